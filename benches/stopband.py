@@ -1,0 +1,28 @@
+"""stopband bench: attenuation of the whole IP at the 52 kHz code after the production trim.
+
+Trim at 27 C (mauldenbench.trim), then at the corner's temperature an AC sweep of band 11 with that t,
+156 kHz to 2 MHz.  atten_db = gain at 1 kHz - the largest gain in that range: the op-amps' feedthrough
+(their output impedance against the banks) is in the transistors and so in the figure.
+"""
+from mauldenbench import deck, env, main, need, run, trim
+
+BODY = """.control
+op
+ac lin 1 1k 1k
+let g1k = db(v(out))[0]
+ac dec 100 156k 2meg
+let g = db(v(out))
+meas ac gmax max g from=156k to=2meg
+let atten_db = g1k - gmax
+print g1k atten_db
+.endc"""
+
+
+def measure():
+    t, _ = trim()
+    (atten,) = need(run("stopband", deck(BODY, band=3, t=t, temp=float(env("SIGNOFF_TEMP")))), "atten_db")
+    return [("trim_t", t), ("atten_db", atten)]
+
+
+if __name__ == "__main__":
+    main(measure)

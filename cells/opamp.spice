@@ -1,0 +1,34 @@
+* opamp: two-stage Miller operational amplifier, sg13_hv (3.3 V) MOS.
+* Ports: inp inn out vbp vdd vss.  vbp is the gate of the bias block's PMOS diode, whose unit
+* (W = 10 um, L = 2 um, 2 fingers) carries 10 uA; every PMOS source here is a whole number of such units.
+* Budget (architecture.md, opamp): <= 80 uA, GBW >= 5 MHz, DC gain >= 70 dB, PM >= 60 deg in its
+* biquad, input and output 0.45-1.55 V at 3.0 V, -40 C, ss.
+* First stage: PMOS pair (inn on the diode side, inp on the output side x: a PMOS gate that rises
+* takes current from its side, so inp up -> x down -> out up), NMOS mirror load.
+* Second stage: NMOS common source from x, PMOS current source; Miller Cc with nulling resistor Rz.
+* Scratch open-loop runs (follower, 4 pF load; tt 27 C 3.3 V / ss -40 C 3.0 V / ff 125 C 3.6 V):
+* A0 72.1 / 73.8 / 69.6 dB, GBW 6.6 / 7.3 / 5.8 MHz, PM 74 / 83 / 65 deg, 70 uA from VDD.
+.subckt opamp inp inn out vbp vdd vss
+* tail: 2 units = 20 uA; L = 2 um for output resistance (CMRR, PSRR) and mirror matching
+XM5a tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+XM5b tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+* input pair: 10 uA each, W/L = 60 near weak inversion (gm/Id about 13, gm about 130 uS) for GBW
+* with a small Cc; 60 um2 of gate each keeps flicker noise and offset (sigma < 2.5 mV) low
+XM1 d1 inn tail vdd sg13_hv_pmos w=60u l=1u ng=6
+XM2 x inp tail vdd sg13_hv_pmos w=60u l=1u ng=6
+* mirror load: W/L = 5 at 10 uA puts x near 0.8 V, M6's gate drive; L = 2 um for gain (A0 +4 dB over 1 um)
+XM3 d1 d1 vss vss sg13_hv_nmos w=10u l=2u ng=2
+XM4 x d1 vss vss sg13_hv_nmos w=10u l=2u ng=2
+* second stage: 4x M4's W/L at 2x M4's current density -> 40 uA with no systematic offset
+XM6 out x vss vss sg13_hv_nmos w=40u l=2u ng=4
+* its source: 4 units = 40 uA; gm6 about 300 uS puts the output pole near 3x GBW with 4 pF of load
+XM7a out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+XM7b out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+XM7c out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+XM7d out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+* Miller cap: 46 x 46 um cap_cmim, 3.2 pF + edge, sets GBW = gm1 / (2 pi Cc) near 6 MHz
+XCc xc out cap_cmim w=46u l=46u
+* nulling resistor: 20 squares of rppd, about 5.2 kohm = (1 + CL/Cc) / gm6, puts the zero in the left
+* half plane near the output pole (12 squares gave 54 deg at ff 125 C with 4 pF, 20 give 65 deg)
+XRz x xc vss rppd w=0.5u l=10u
+.ends opamp
