@@ -13,8 +13,8 @@ def sweep_body(t):
     lines = [".control"]
     for band, fband in BANDS_HZ.items():
         k = int(fband / 1e3)
-        lines += [alter_pins(band, t), "op",
-                  "ac dec 400 500 300k",
+        lines += [alter_pins(band, t),
+                  "ac dec 100 500 300k",
                   "let g = db(v(out))",
                   "meas ac g1k_%d find g at=1k" % k,
                   "let gr = g - g1k_%d" % k,

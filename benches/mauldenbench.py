@@ -52,9 +52,11 @@ def pin_levels(band, t):
 
 
 def alter_pins(band, t):
-    """Control lines that set the pins to another code: new parameters, then the circuit is re-read
-    (the run keeps its mismatch sample across alterparam and reset)."""
-    return "\n".join([f"alterparam {name} = {bit}" for name, bit in pin_levels(band, t).items()] + ["reset"])
+    """Control lines that move the pins' sources to another code (alter: the circuit is not re-read,
+    and the AC analysis that follows finds its own operating point)."""
+    vddd = float(env("SIGNOFF_VDDD"))
+    names = ["vband1", "vband0", "vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
+    return "\n".join(f"alter {name} dc = {vddd * bit:g}" for name, bit in zip(names, pin_levels(band, t).values()))
 
 
 def deck(body, band, t, temp=None, source="dc 1.0 ac 1"):
@@ -111,9 +113,9 @@ def trim(folder=None):
     """The production trim at 27 C: band 52 kHz, t = 0, gains at 1 kHz and 78 kHz into a CSV, then the
     trim procedure (python/maulden_trim) gives the code.  Returns (t, csv path)."""
     folder = Path(folder or env("SIGNOFF_DIR"))
-    body = "\n".join([".control", "op",
-                      "ac lin 1 1k 1k", "let tone_1k_db = db(v(out))[0]", "print tone_1k_db",
-                      "ac lin 1 78k 78k", "let tone_78k_db = db(v(out))[0]", "print tone_78k_db",
+    body = "\n".join([".control",
+                      "ac lin 1 1k 1k", "let tone_1k_db = db(v(out))", "print tone_1k_db",
+                      "ac lin 1 78k 78k", "let tone_78k_db = db(v(out))", "print tone_78k_db",
                       ".endc"])
     found = run("trim27", deck(body, band=3, t=0, temp=27), folder)
     g1k, g78k = need(found, "tone_1k_db", "tone_78k_db")

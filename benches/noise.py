@@ -7,7 +7,6 @@ which covers the resistors' thermal noise and the transistors' thermal and flick
 from mauldenbench import deck, env, main, need, run, trim
 
 BODY = """.control
-op
 noise v(out) Vin dec 50 10 1meg
 setplot noise2
 let out_uvrms = 1e6*onoise_total

@@ -7,7 +7,6 @@ Trim at 27 C (mauldenbench.trim), then at the corner's temperature an AC sweep o
 from mauldenbench import deck, env, main, need, run, trim
 
 BODY = """.control
-op
 ac lin 1 1k 1k
 let g1k = db(v(out))[0]
 ac dec 100 156k 2meg

@@ -13,8 +13,9 @@ run of the kit's typical model, 100 um and 1000 um long).
 import math
 from pathlib import Path
 
-F0 = 52e3            # Hz, the 52 kHz band at N = 128
-N0 = 128             # units selected at the design point
+F0 = 52e3            # Hz, the 52 kHz band
+N0 = 128             # units at which C1 + C2 is given (sizes the units)
+N52 = 125            # units selected at 52 kHz, t = 0 (rtl/gen_capcode_table.py, N52): sets R
 # name, Q (sixth-order Butterworth poles), m = R2/R1, C1 + C2 at N0 (pF), why
 STAGES = [
     ("biquad_q052", 0.5176, 1.0, 14.0, "Equal R: the least total R, so the least thermal noise, for its C."),
@@ -23,6 +24,16 @@ STAGES = [
      "m = 2 as planned; R2's noise reaches the output with a gain of about 2 Q^2 near f0, so this\n"
      "*   stage gets 52 pF against 14 pF for each of the first two (architecture.md, Budgets: noise)."),
 ]
+# QFIX: each stage's capacitor ratio n is raised by QFIX^2 over the ideal one, so that the stage's Q
+# comes out at its target with the parasitics in place: the top-plate leads and switch junctions on a
+# go to ground, not into C1, and the rppd bodies, the op-amp's finite gain and bandwidth all lower Q
+# (design-review.md R1, R4).  Each factor is the product of target / measured Q at N = 128 over two
+# runs of the stageq bench at tt (signoff sim signoff/maulden.toml stageq --corner tt): with QFIX = 1,
+# Q = 0.51356, 0.69049, 1.8183; with the first factors, Q = 0.51683, 0.70582, 1.9179; targets 0.5176,
+# 0.7071, 1.9319.
+QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683),
+        "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582),
+        "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179)}
 # estimated wire loads (schematic only; the drawn block's extraction replaces them)
 WIRE_AB_F = 15e-15   # a and b: about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends
 WIRE_OUT_F = 30e-15  # out: the bank's bottom-plate bus and the route to the next stage
@@ -37,8 +48,9 @@ TEMPLATE = """\
 *   vss (com); op-amp follower (inp = b, inn = fb = out).
 *   w0 = 1 / sqrt(R1 R2 C1 C2),  Q = sqrt(R1 R2 C1 C2) / (C2 (R1 + R2)).
 *   With m = R2/R1 and n = C1/C2:  Q = sqrt(m n) / (1 + m),  so n = Q^2 (1 + m)^2 / m.
-* Design at N = {N0} units (52 kHz band, t = 0), f0 = {f0k:g} kHz:
-*   m = {m:g}, n = {n:.4f};  C1 + C2 = {ctot:g} pF: C1 = {C1:.3f} pF, C2 = {C2:.3f} pF;
+* Capacitors given at N = {N0} units; R sets f0 = {f0k:g} kHz at N = {N52} (52 kHz band, t = 0):
+*   m = {m:g}, n = {n:.4f} (the ideal ratio times QFIX^2 = {qfix2:.4f}, which centres Q with the
+*   parasitics in place: see cells/gen_biquads.py);  C1 + C2 = {ctot:g} pF: C1 = {C1:.3f} pF, C2 = {C2:.3f} pF;
 *   R1 = {R1:.2f} kohm, R2 = {R2:.2f} kohm.  {why}
 * Each capacitor is C = Cu * N (N = 99..392 from the code), so every RC scales alike and Q stays.
 * Units (cap_cmim): C1 unit {s1} x {s1} um = {c1u:.2f} fF, C2 unit {s2} x {s2} um = {c2u:.2f} fF
@@ -79,16 +91,17 @@ def rppd_length_um(ohms):
 
 
 def stage(k, name, q, m, ctot_pf, why):
-    n = q * q * (1 + m) ** 2 / m
+    n = q * q * (1 + m) ** 2 / m * QFIX[name] ** 2
     c2 = ctot_pf / (1 + n)
     c1 = n * c2
-    r1 = 1.0 / (2 * math.pi * F0 * math.sqrt(m * c1 * c2) * 1e-12)
+    k = N52 / N0                                                    # the capacitors at 52 kHz
+    r1 = 1.0 / (2 * math.pi * F0 * math.sqrt(m * c1 * c2) * k * 1e-12)   # w0 = 2 pi 52 kHz at N52
     r2 = m * r1
     s1, s2 = unit_side_um(c1 / N0 * 1e3), unit_side_um(c2 / N0 * 1e3)
     return TEMPLATE.format(name=name, Q=q, k=k, N0=N0, f0k=F0 / 1e3, m=m, n=n, ctot=ctot_pf, C1=c1, C2=c2,
                            R1=r1 / 1e3, R2=r2 / 1e3, why=why, s1=s1, s2=s2, c1u=plate_ff(s1), c2u=plate_ff(s2),
-                           rat=plate_ff(s1) / plate_ff(s2), L1=rppd_length_um(r1), L2=rppd_length_um(r2),
-                           wab=WIRE_AB_F * 1e15, wout=WIRE_OUT_F * 1e15)
+                           rat=plate_ff(s1) / plate_ff(s2), qfix2=QFIX[name] ** 2, L1=rppd_length_um(r1), L2=rppd_length_um(r2),
+                           wab=WIRE_AB_F * 1e15, N52=N52, wout=WIRE_OUT_F * 1e15)
 
 
 def main():

@@ -24,20 +24,20 @@ def test_selected_sum_equals_n_at_every_code():
     for band, t, n, word in rows:
         total = sum(g for k, g in enumerate(GROUPS) if (word >> k) & 1)
         assert total == n, (band, t, n, f"{word:09b}")
-        assert 99 <= n <= 392
+        assert gen.N_MIN <= n <= gen.N_MAX <= 392
         # group 137 is used exactly when N does not fit the binary groups
         assert ((word >> 8) & 1) == (1 if n >= 256 else 0)
 
 
-# Expected N at t = 0: round(128 * 52 / fband) plus the per-band adjustment of the table.
-@pytest.mark.parametrize("band,base", [(0, 303), (1, 208), (2, 158), (3, 128)])
+# Expected N at t = 0: round(125 * 52 / fband) plus the per-band adjustment of the table.
+@pytest.mark.parametrize("band,base", [(0, 295), (1, 203), (2, 155), (3, 125)])
 def test_n_at_zero_trim(band, base):
     assert gen.count(band, 0) == base + gen.ADJ[band]
 
 
 def test_ends_of_the_range():
-    assert gen.count(3, -24) == 99 + gen.ADJ[3]
-    assert gen.count(0, 24) == 392 + gen.ADJ[0]
+    assert gen.count(3, -24) == 96 + gen.ADJ[3]      # 125 * 2^(-24/64) = 96.4
+    assert gen.count(0, 24) == 383 + gen.ADJ[0]      # 125 * 52/22 * 2^(24/64) = 383.2
 
 
 @pytest.mark.parametrize("band", [0, 1, 2, 3])

@@ -1,0 +1,46 @@
+# Maulden: the designer's verbs.  Run from the repository root; needs PDK_ROOT (the kit), ngspice,
+# yosys, python3 with pytest, and the project's sign-off command, signoff.
+#   make sim        the main job: the whole IP at the typical corner (trim, then fc at every band; gain)
+#   make test       what CI runs: the build, the Python tests and the whole sign-off run
+#   make capcode    the code logic, from rtl/ to build/capcode/capcode.spice
+#   make capbank    the capacitor bank bench (capacitance at hot against N*Cu), typical corner
+#   make BENCH      one bench at the typical corner: fc gain stopband noise thd pm supply startup
+#                   offset psrr shape levelup (make BENCH CORNER=ss_cold for another corner)
+#   make biquads    re-type cells/biquad_*.spice from cells/gen_biquads.py
+SHELL   := /bin/bash
+CONFIG  := signoff/maulden.toml
+CORNER  ?= tt
+BENCHES := fc gain stopband noise thd pm supply startup offset psrr shape stageq levelup
+
+include mk/capcode.mk
+
+.PHONY: all sim test pytest signoff biquads biquads-check capbank $(BENCHES)
+
+all: capcode
+
+sim: capcode
+	signoff sim $(CONFIG) fc --corner tt --samples 0
+	signoff sim $(CONFIG) gain --corner tt
+
+pytest:
+	PYTHONPATH=python python3 -m pytest -q tests
+
+# the committed biquad files equal what their generator writes now
+biquads-check:
+	@tmp=$$(mktemp -d) && cp cells/gen_biquads.py $$tmp/ && python3 $$tmp/gen_biquads.py && \
+	for f in biquad_q052 biquad_q071 biquad_q193; do cmp -s $$tmp/$$f.spice cells/$$f.spice || \
+	  { echo "cells/$$f.spice differs from cells/gen_biquads.py's output"; exit 1; }; done; rm -rf $$tmp
+
+biquads:
+	python3 cells/gen_biquads.py
+
+signoff: capcode
+	signoff run $(CONFIG)
+
+test: capcode-table-check biquads-check pytest signoff
+
+capbank: capcode
+	signoff sim $(CONFIG) capbank --corner $(CORNER)
+
+$(BENCHES): capcode
+	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -1,0 +1,99 @@
+Maulden stage Q: f0 and Q of each biquad in the filter core at N = 99, 128 and 392
+* The filter core (bias and the three stages, the last into 1 pF), fed through 1 kohm, with the
+* capacitor code lines at VDD levels as the level shifters drive them.  For each stage k the ratio
+* h = v(stage out)/v(stage in) is a second-order low-pass: where its phase is -90 degrees the frequency
+* is f0 and |h| is Q (exact for an ideal stage; the op-amp's own phase moves it slightly).  Printed as
+* f0_s<k>_n<N> (Hz) and q_s<k>_n<N>, with the Butterworth targets 0.5176, 0.7071, 1.9319.
+* Used to centre each stage's capacitor ratio (cells/gen_biquads.py, QFIX) and to show how far each
+* Q moves with the code.
+.param pc8=0 pc7=0 pc6=1 pc5=1 pc4=0 pc3=0 pc2=0 pc1=1 pc0=1
+.include $ROOT/cells/biquad_q052.spice
+.include $ROOT/cells/biquad_q071.spice
+.include $ROOT/cells/biquad_q193.spice
+Vdd vdd 0 dc {vdd}
+Ib vdd ibias dc 10u
+XB ibias vbp vdd 0 bias
+Vin src 0 dc 1.0 ac 1
+Rs src in 1k
+Vc8 c8 0 dc {pc8*vdd}
+Vc7 c7 0 dc {pc7*vdd}
+Vc6 c6 0 dc {pc6*vdd}
+Vc5 c5 0 dc {pc5*vdd}
+Vc4 c4 0 dc {pc4*vdd}
+Vc3 c3 0 dc {pc3*vdd}
+Vc2 c2 0 dc {pc2*vdd}
+Vc1 c1 0 dc {pc1*vdd}
+Vc0 c0 0 dc {pc0*vdd}
+XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052
+XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071
+XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193
+Cload out 0 1p
+.control
+let vhigh = @vdd[dc]
+let code = 0
+while code < 3
+  if code = 1
+*   N = 128: c7 alone
+    alter vc7 dc = $&vhigh
+    alter vc6 dc = 0
+    alter vc5 dc = 0
+    alter vc1 dc = 0
+    alter vc0 dc = 0
+  end
+  if code = 2
+*   N = 392: c8 and c[7:0] = 255
+    alter vc8 dc = $&vhigh
+    alter vc6 dc = $&vhigh
+    alter vc5 dc = $&vhigh
+    alter vc4 dc = $&vhigh
+    alter vc3 dc = $&vhigh
+    alter vc2 dc = $&vhigh
+    alter vc1 dc = $&vhigh
+    alter vc0 dc = $&vhigh
+  end
+  ac dec 400 5k 200k
+  let h1 = v(s1)/v(in)
+  let h2 = v(s2)/v(s1)
+  let h3 = v(out)/v(s2)
+  let p1 = 180/pi*cph(h1)
+  let p2 = 180/pi*cph(h2)
+  let p3 = 180/pi*cph(h3)
+  let m1 = mag(h1)
+  let m2 = mag(h2)
+  let m3 = mag(h3)
+  meas ac f1 when p1=-90
+  meas ac q1 find m1 when p1=-90
+  meas ac f2 when p2=-90
+  meas ac q2 find m2 when p2=-90
+  meas ac f3 when p3=-90
+  meas ac q3 find m3 when p3=-90
+  if code = 0
+    let f0_s1_n99 = f1
+    let q_s1_n99 = q1
+    let f0_s2_n99 = f2
+    let q_s2_n99 = q2
+    let f0_s3_n99 = f3
+    let q_s3_n99 = q3
+    print f0_s1_n99 q_s1_n99 f0_s2_n99 q_s2_n99 f0_s3_n99 q_s3_n99
+  end
+  if code = 1
+    let f0_s1_n128 = f1
+    let q_s1_n128 = q1
+    let f0_s2_n128 = f2
+    let q_s2_n128 = q2
+    let f0_s3_n128 = f3
+    let q_s3_n128 = q3
+    print f0_s1_n128 q_s1_n128 f0_s2_n128 q_s2_n128 f0_s3_n128 q_s3_n128
+  end
+  if code = 2
+    let f0_s1_n392 = f1
+    let q_s1_n392 = q1
+    let f0_s2_n392 = f2
+    let q_s2_n392 = q2
+    let f0_s3_n392 = f3
+    let q_s3_n392 = q3
+    print f0_s1_n392 q_s1_n392 f0_s2_n392 q_s2_n392 f0_s3_n392 q_s3_n392
+  end
+  let code = code + 1
+end
+.endc

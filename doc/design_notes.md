@@ -1,0 +1,64 @@
+# Design notes
+
+Each design failure met while building Maulden: what failed, its cause, its fix. Figures name the run
+that made them (scratch runs are hand-run ngspice decks outside the repository; `signoff sim` runs
+are the project's benches).
+
+## opamp: follower with the inputs swapped
+- Failed: the first op-amp netlist, as a follower, sat with its output at VDD and the first stage
+  off (scratch open-loop run, tt).
+- Cause: the PMOS pair was wired with inp on the mirror's diode side; with a PMOS pair, the gate on
+  the output side (x) is the non-inverting one (its rise takes current from x, x falls, out rises).
+- Fix: inn on the diode side, inp on x (cells/opamp.spice header says why).
+
+## opamp: phase margin at the fast, hot corner
+- Failed: with a 12-square rppd nulling resistor (3.1 kohm) the open-loop follower had 54 deg of
+  phase margin at ff, 125 C, 3.6 V with 4 pF of load (scratch open-loop runs).
+- Cause: Rz near 1/gm6 only removes the right-half-plane zero; the output pole stays close to the
+  unity-gain frequency when gm6 drops hot.
+- Fix: Rz = 20 squares (5.2 kohm, about (1 + CL/Cc)/gm6): the zero moves into the left half plane
+  near the output pole: 65 deg at ff, 125 C, 3.6 V; 74 deg at tt; 83 deg at ss, -40 C.
+
+## biquads: every stage's Q low, most of all the Q = 1.932 stage
+- Failed: in the filter core at N = 128 the stages' Q came out at 0.5136, 0.6905 and 1.8183 against
+  0.5176, 0.7071 and 1.9319 (stageq bench, tt); the whole IP's -3 dB frequency sat 7.5% low at N = 128
+  and fc * N moved by 4.8% from N = 99 to N = 392 (scratch runs of the filter core).
+- Cause: capacitance from a to ground (the selected units' top-plate leads and the switches'
+  junctions), which adds to the damping term C2 (R1 + R2) + R1 Ca and not to C1; it weighs most where
+  C2 is small against C1 (the Q = 1.932 stage, C1/C2 = 16.8).  The rppd bodies and the op-amp's finite
+  bandwidth add to it (scratch runs with an ideal op-amp and ideal resistors each took away about a
+  third of the spread).
+- Fix: each stage's capacitor ratio is raised by QFIX^2 (cells/gen_biquads.py), found from two runs of
+  the stageq bench; after it the stages' Q at N = 128 are 0.5185, 0.7081, 1.9268 and the Q = 1.932
+  stage moves from 1.908 (N = 99) to 1.966 (N = 392).  What is left moves with the code (the fixed
+  parasitic part); the shape_dev row measures it.
+
+## capbank: the worst corner of the switches is hot
+- Failed: R*C of the groups sized at ss, -40 C understated the worst case by about 2x.
+- Cause: at 125 C the channel mobility falls faster than the threshold.
+- Fix: switch widths sized at ss, 125 C, 3.0 V and a 1.55 V signal: every group at most 8.2 ns
+  (scratch per-group runs).
+
+## capbank: fixed parasitic on hot from wide switches
+- Failed: the 384 fF-unit bank showed 90.3 fF on hot at N = 0.
+- Cause: with an even number of fingers the kit's MOS wrapper gives the larger outer diffusion to the
+  source, which was on hot.
+- Fix: drains on hot: 86.4 fF.
+
+## levelup: power-up state without VDDD
+- Failed: a plain cross-coupled level shifter powered up with o = 3.37 V at ff, 125 C, 3.6 V (2.36 V
+  at fs, 125 C) with VDDD absent (scratch levelup runs).
+- Cause: with both input NMOS off, the symmetric latch settles on whichever side the PMOS drain
+  junctions couple up first as VDD ramps.
+- Fix: a MOS capacitor couples xb to VDD and a weak keeper holds x at 0, so o = 0 is held by
+  conducting devices without VDDD: at most 9 mV at every corner run, 20.5 mV for ramps of 0.5 to 90 us.
+
+## capcode: undriven outputs after mapping
+- Failed: yosys `check -assert` reported n[k] used but not driven after `abc -liberty`.
+- Cause: yosys did not know the kit cells' pin directions.
+- Fix: `read_liberty -lib` of the typical Liberty before synthesis (synth/capcode.tcl).
+
+## trim procedure: rounding
+- Failed: the first test set did not notice round-half-to-even in place of half away from zero.
+- Cause: synthetic gains never gave an exact .5.
+- Fix: a test that fixes t_exact at exact halves.
