@@ -1,10 +1,13 @@
 Maulden phase margin: each op-amp in its biquad with its real load, least and greatest code
 * The filter core (bias and the three stages, the last into 1 pF), fed through 1 kohm.  Each stage's
-* follower loop is broken at its op-amp's inverting input (port fb): a voltage probe Vp (fb - out) and
-* a current probe Ip (into fb) inject in turn (Middlebrook's double injection):
-*   Tv = -v(out)/v(fb) with the voltage injected, Ti = -iy/ix with the current injected, where
-*   iy = -i(Vp) flows from the op-amp output into the break and ix = iy + 1 into the op-amp input;
-*   T = (Tv Ti - 1) / (Tv + Ti + 2),  pm = 180 + phase(T) where |T| = 1.
+* loop is broken at its op-amp's output pin (port oa, o<k> here), where both feedback paths start
+* (out to the inverting input; out through C1 to a and b, the positive path of a Sallen-Key stage):
+* a voltage probe Vp (stage output - o<k>) and a current probe Ip (into the stage output) inject in
+* turn (Middlebrook's double injection, exact whatever the impedances on both sides):
+*   Tv = -v(o<k>)/v(stage output) with the voltage injected, Ti = -iy/ix with the current injected,
+*   where iy = -i(Vp) flows from the op-amp into the break and ix = iy + 1 into the stage's load;
+*   T = (Tv Ti - 1) / (Tv + Ti + 2),  pm = 180 + phase(T) where |T| = 1, less the whole turns that
+*   the unwrapped phase holds at 1 Hz (ph0, printed: near 0 for a negative-feedback loop).
 * Codes: N = 99 (52 kHz, t = -24; c = 0 0110 0011) and N = 392 (22 kHz, t = +24; c8 and c[7:0] = 255),
 * the capacitor code lines driven at VDD levels as the level shifters do.
 .param pc8=0 pc7=0 pc6=1 pc5=1 pc4=0 pc3=0 pc2=0 pc1=1 pc0=1
@@ -26,15 +29,15 @@ Vc3 c3 0 dc {pc3*vdd}
 Vc2 c2 0 dc {pc2*vdd}
 Vc1 c1 0 dc {pc1*vdd}
 Vc0 c0 0 dc {pc0*vdd}
-XS1 in s1 f1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052
-Vp1 f1 s1 dc 0 ac {av1}
-Ip1 0 f1 dc 0 ac {ai1}
-XS2 s1 s2 f2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071
-Vp2 f2 s2 dc 0 ac {av2}
-Ip2 0 f2 dc 0 ac {ai2}
-XS3 s2 out f3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193
-Vp3 f3 out dc 0 ac {av3}
-Ip3 0 f3 dc 0 ac {ai3}
+XS1 in s1 o1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052
+Vp1 s1 o1 dc 0 ac {av1}
+Ip1 0 s1 dc 0 ac {ai1}
+XS2 s1 s2 o2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071
+Vp2 s2 o2 dc 0 ac {av2}
+Ip2 0 s2 dc 0 ac {ai2}
+XS3 s2 out o3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193
+Vp3 out o3 dc 0 ac {av3}
+Ip3 0 out dc 0 ac {ai3}
 Cload out 0 1p
 .control
 let code = 0
@@ -53,60 +56,72 @@ while code < 2
   * stage 1
   alterparam av1 = 1
   reset
-  ac dec 50 1k 100meg
-  let tv = -v(s1)/v(f1)
+  ac dec 40 1 100meg
+  let tv = -v(o1)/v(s1)
+  set vplot = $curplot
   alterparam av1 = 0
   alterparam ai1 = 1
   reset
-  ac dec 50 1k 100meg
+  ac dec 40 1 100meg
   let iy = -i(vp1)
   let ti = -iy/(iy + 1)
   alterparam ai1 = 0
-  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tvv = {$vplot}.tv
+  let tl = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
   meas ac ugf when tdb=0
   meas ac phu find tph at=ugf
-  let pm_deg = 180 + phu
-  print pm_deg
+  let ph0 = tph[0]
+  let turns = floor((ph0 + 180)/360)
+  let pm_deg = 180 + phu - 360*turns
+  print ph0 pm_deg
   * stage 2
   alterparam av2 = 1
   reset
-  ac dec 50 1k 100meg
-  let tv = -v(s2)/v(f2)
+  ac dec 40 1 100meg
+  let tv = -v(o2)/v(s2)
+  set vplot = $curplot
   alterparam av2 = 0
   alterparam ai2 = 1
   reset
-  ac dec 50 1k 100meg
+  ac dec 40 1 100meg
   let iy = -i(vp2)
   let ti = -iy/(iy + 1)
   alterparam ai2 = 0
-  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tvv = {$vplot}.tv
+  let tl = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
   meas ac ugf when tdb=0
   meas ac phu find tph at=ugf
-  let pm_deg = 180 + phu
-  print pm_deg
+  let ph0 = tph[0]
+  let turns = floor((ph0 + 180)/360)
+  let pm_deg = 180 + phu - 360*turns
+  print ph0 pm_deg
   * stage 3
   alterparam av3 = 1
   reset
-  ac dec 50 1k 100meg
-  let tv = -v(out)/v(f3)
+  ac dec 40 1 100meg
+  let tv = -v(o3)/v(out)
+  set vplot = $curplot
   alterparam av3 = 0
   alterparam ai3 = 1
   reset
-  ac dec 50 1k 100meg
+  ac dec 40 1 100meg
   let iy = -i(vp3)
   let ti = -iy/(iy + 1)
   alterparam ai3 = 0
-  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tvv = {$vplot}.tv
+  let tl = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
   meas ac ugf when tdb=0
   meas ac phu find tph at=ugf
-  let pm_deg = 180 + phu
-  print pm_deg
+  let ph0 = tph[0]
+  let turns = floor((ph0 + 180)/360)
+  let pm_deg = 180 + phu - 360*turns
+  print ph0 pm_deg
   let code = code + 1
 end
 .endc

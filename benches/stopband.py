@@ -7,10 +7,9 @@ Trim at 27 C (mauldenbench.trim), then at the corner's temperature an AC sweep o
 from mauldenbench import deck, env, main, need, run, trim
 
 BODY = """.control
-ac lin 1 1k 1k
-let g1k = db(v(out))[0]
-ac dec 100 156k 2meg
+ac dec 100 1k 2meg
 let g = db(v(out))
+meas ac g1k find g at=1k
 meas ac gmax max g from=156k to=2meg
 let atten_db = g1k - gmax
 print g1k atten_db

@@ -21,8 +21,8 @@ XL1 n1 c1 vddd vdd vss levelup
 XL0 n0 c0 vddd vdd vss levelup
 * bias tree: vbp for the three op-amps
 XB ibias vbp vdd vss bias
-* the three stages in rising Q, so that the peaking stage is last; each closes its follower loop
-* here (fb = out), where a phase-margin bench breaks it instead
+* the three stages in rising Q, so that the peaking stage is last; each op-amp's output pin (oa) is
+* tied to its stage output here, where a phase-margin bench breaks the loop instead
 XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd vss biquad_q052
 XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd vss biquad_q071
 XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd vss biquad_q193

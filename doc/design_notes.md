@@ -62,3 +62,22 @@ are the project's benches).
 - Failed: the first test set did not notice round-half-to-even in place of half away from zero.
 - Cause: synthetic gains never gave an exact .5.
 - Fix: a test that fixes t_exact at exact halves.
+
+## Whole IP: operating point lost at -40 C
+- Failed: the fc bench at tt, -40 C ran for over 14 minutes on one band sweep; the filter core alone
+  at -40 C with N = 197 (c7, c6, c2, c0) ended its operating point at v(out) = 0.109 V after dynamic
+  and true gmin stepping both failed (scratch runs of the bench's own decks).
+- Cause: every one of the banks' 2,352 cap_cmim units carries the kit's 55 mohm series resistor, so
+  the matrix holds conductances from about 18 S down to the femtosiemens of off switches; with the
+  default pivot thresholds the factorisation lost the solution.
+- Fix: pivrel = 1e-5 and pivtol = 1e-18 in the sign-off configuration's spice options: the same core
+  converged in 6.6 s to v(out) = 1.00001 V, and the whole IP at band 32 kHz, -40 C in 21 s.
+
+## Code table: the 22 kHz band ran out of units
+- Failed: with the plan's Nb = 128 * 52 / fband, the fc bench at tt, 27 C trimmed to t = -4 and left
+  the bands at +2.31% (22 kHz), +1.46%, +0.31%, -0.96% (52 kHz); correcting 22 kHz by +7 units would
+  have asked for 399 units at t = +24, beyond the bank's 392.
+- Cause: the fixed parasitics (switch junctions, rppd bodies, wire estimates) and the op-amps' shift
+  weigh more at small counts, so the high bands come out low against the low bands.
+- Fix: the stages are designed for 52 kHz at 125 units (R up by 128/125) and the table adds
+  +7 (22 kHz) and +3 (32 kHz) units; the 22 kHz band needs 390 at t = +24.
