@@ -1,8 +1,9 @@
 Maulden THD: a 2 kHz, 1.0 Vpp tone through the whole IP at each band code (row thd, at 3.0 V)
 * The source is a 2 kHz sine of 0.5 V amplitude about 1.0 V behind 1 kohm, starting at its zero
-* crossing.  The filter settles within 0.4 ms (its slowest poles, 22 kHz band, decay in about 50 us);
-* 4 periods from 1 ms to 3 ms are written on a uniform 0.5 us grid to thd_b<band>.txt, and
-* benches/thd_post.py takes their spectrum (bins at exact harmonics of 2 kHz).  Band codes 0..3, t = 0.
+* crossing.  The slowest poles (Q = 1.93 stage, 22 kHz band) decay with a time constant of 28 us, so
+* by 0.5 ms the start has died away by e^-18; the 2 periods from 0.5 ms to 1.5 ms are written on a
+* uniform 1 us grid (500 points a period) to thd_b<band>.txt, and benches/thd_post.py takes their
+* spectrum (bins at exact harmonics of 2 kHz).  Band codes 0..3, t = 0.
 .param vdd_ac=0 pb1=0 pb0=0 pt5=0 pt4=0 pt3=0 pt2=0 pt1=0 pt0=0
 .include $ROOT/benches/fixture_ip.spice
 Vin src 0 dc 1.0 sin(1.0 0.5 2k)
@@ -20,7 +21,7 @@ while band < 4
     alterparam pb0 = 1
   end
   reset
-  tran 0.5u 3m 1m 0.5u
+  tran 1u 1.5m 0.5m 1u
   linearize v(out)
   let vo = v(out)
   set fname = thd_b{$&band}.txt
