@@ -19,7 +19,29 @@ alike, so every stage keeps its Q, and the response its shape, at every band and
 
 ## Results
 
-RESULTS_TABLE
+Figures from one whole sign-off run, `bash .ci/run` in a fresh clone on 2026-12-24 (its
+`signoff run signoff/maulden.toml` ended SIGNOFF OPEN: every locked transistor row met, the rows below
+marked pending are listed in signoff/pending). Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high
+R and C), ff_hot (125 C, 3.6 V, low R and C). Source: transistor-level schematics of cells/ (all
+blocks), the code logic as synthesised kit cells; nothing is drawn or extracted yet.
+
+| Row | Limit | Figure at tt | Worst over what was run | Corners run | Source |
+|---|---|---|---|---|---|
+| fc_27c_tt: -3 dB frequency error after the 27 C trim, every band | at most 3% | 0.95% | 0.95% | tt | schematic |
+| fc_27c: the same at every corner | at most 3% | 0.95% | 2.02% (ss_cold) | tt, ss_cold, ff_hot | schematic |
+| fc_temp: the same at -40 C and 125 C | at most 8% | 1.46% (-40 C), 3.05% (125 C) | 4.13% (ss_cold, 125 C) | all three, each at -40 and 125 C | schematic |
+| fc_27c_mismatch: the same over 8 mismatch samples | at most 3% | 0.90..1.05% | 1.05% | tt, 8 samples | schematic |
+| gain_1k: passband gain at 1 kHz, every band | 0 +- 0.1 dB | -0.0007..-0.00006 dB | -0.012 dB (ff_hot) | all three | schematic |
+| stopband: 156 kHz-2 MHz, 52 kHz code, trimmed | at least 50 dB | 58.4 dB | 58.4 dB | all three | schematic (the extracted Q = 1.932 stage is pending) |
+| noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uVrms | 148.5 uV | 154.1 uV (ss_cold) | all three at 125 C | schematic |
+| thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -68.6 dBc | -68.1 dBc (ff_hot) | all three at 3.0 V | schematic |
+| phase_margin: each op-amp in its stage, least and greatest code (N = 96, 390) | at least 55 deg | 78.8 deg | 70.3 deg (ff_hot) | all three | schematic (after the CI run the bench moved from N = 99, 392 to the table's 96, 390: `signoff sim ... pm` gave 78.8, 85.7, 70.3 deg at tt, ss_cold, ff_hot) |
+| supply_current: VDD, 3.3 V, 27 C, from a transient | at most 400 uA | 211.5 uA | 211.5 uA | tt | schematic |
+| startup: settling after power-up, either supply first, VDDD late | at most 200 us | 138.1 us | 165.0 us (ss_cold) | all three | schematic |
+| offset (stretch): mean +- 3 sigma, 30 samples | within +-15 mV | -8.3..+10.1 mV | 10.1 mV | tt, 30 samples | schematic |
+| psrr (stretch): VDD at 10 kHz | at least 50 dB | 35.6 dB (missed) | 34.9 dB (ss_cold) | all three | schematic |
+| shape_dev (the project's own row): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.194 dB (missed; pending) | 0.194 dB | tt | schematic |
+| model_fc, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | as locked | not built (pending) | | | |
 
 Every figure above is from transistor-level schematics (no block is drawn or extracted yet), simulated
 in ngspice by the sign-off configuration signoff/maulden.toml. Rows not met, and every part of the

@@ -81,3 +81,22 @@ are the project's benches).
   weigh more at small counts, so the high bands come out low against the low bands.
 - Fix: the stages are designed for 52 kHz at 125 units (R up by 128/125) and the table adds
   +7 (22 kHz) and +3 (32 kHz) units; the 22 kHz band needs 390 at t = +24.
+
+## Phase-margin probe at the op-amp's inverting input read the wrong loop
+- Failed: with the probe between the stage output and the op-amp's inverting input, the pm bench
+  printed phase margins of 336..364 deg at tt; the loop gain at 100 Hz was 46.5 dB with +90 deg of
+  phase, falling 20 dB a decade (scratch debug run of the bench's own deck).
+- Cause: a Sallen-Key stage has a second, positive feedback path from the output through C1 to a and
+  b, the op-amp's non-inverting input; broken at the inverting input, the measured gain is about
+  -1/beta of that path (1/(w R1 C1)), not the stage's loop gain.
+- Fix: the biquads bring the op-amp's output pin out as port oa (tied to out by the parent) and the
+  bench breaks the loop there, where both paths start, with Middlebrook's double injection; phase
+  counted from its value at 1 Hz.  Now 78.8 deg at tt, 85.7 at ss_cold, 70.3 at ff_hot (least of the
+  six loops each, at N = 96 and 390, pm bench, signoff sim).
+
+## Whole-IP THD transient too long for CI
+- Failed: the thd bench with 4 periods on a 0.5 us grid after 1 ms took about 7 minutes a band at tt
+  (signoff sim thd --corner tt; -68.6 dBc at 22 kHz, -71.3 dBc at 32 kHz before it was stopped).
+- Cause: the whole IP (logic included) integrated over 3 ms at 0.5 us steps.
+- Fix: 2 periods from 0.5 ms on a 1 us grid (the slowest pole's time constant is 28 us, so the start
+  has decayed by e^-18 at 0.5 ms).
