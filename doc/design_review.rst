@@ -24,7 +24,9 @@ run that made them; "pending" names an item of signoff/pending.
      - Bottom plates on the bank's low-impedance node (out for C1, vss for C2); top plates switched
        onto a or b when selected, shorted to the common node when not.  Estimated plate capacitance
        per unit in the schematic.  What remains on a grows with N (top-plate leads) or is fixed
-       (switch junctions); the stage's capacitor ratio is centred for it (cells/gen_biquads.py, QFIX).
+       (switch junctions); the stage's capacitor ratio is centred for it (cells/gen_biquads.py, QFIX),
+       and the fixed part's band-to-band residue is in the table (+7 units at 22 kHz, +3 at 32 kHz;
+       52 kHz at 125 units so that 22 kHz still fits 392 at t = +24).
      - capbank bench (capacitance at hot at N = 0, 99, 128, 302, 392 against N*Cu); stageq bench (each
        stage's Q at N = 99, 128, 392); fc rows at every band; row shape_dev; later the extracted
        Q = 1.932 biquad (pending drawn_q193).
@@ -50,7 +52,8 @@ run that made them; "pending" names an item of signoff/pending.
      - moderate
      - Group R*C at most 10 ns, sized at the worst corner (ss, 125 C, 3.0 V, 1.55 V signal): at most
        8.2 ns; not equal across groups (see S2).
-     - row phase_margin (pm bench, N = 99 and 392, every corner); row supply_current; capbank bench
+     - row phase_margin (pm bench, the table's least and greatest N, 96 and 390, every corner); row
+       supply_current; capbank bench
        (rc_n392).
    * - R5
      - With VDDD absent or late the level shifters' latches power up undefined, and a separately
@@ -80,7 +83,8 @@ run that made them; "pending" names an item of signoff/pending.
      - serious
      - Ninth group of 137 units; c[8:0] are group selects: c[7:0] = N up to 255, above that c8 = 1 and
        c[7:0] = N - 137.  The generator checks the selected sum at every code.
-     - tests/test_capcode_table.py (sum at every code, N = 99..392); capbank bench at N = 302 and 392.
+     - tests/test_capcode_table.py (sum at every code, N = 96..390 within the bank's 392); capbank
+       bench at N = 302 and 392.
    * - S2
      - Switches in proportion to the group keep their junctions on b at every code: about 9% of C2 at
        N = 99 in the Q = 1.932 stage, so its Q moves with the code while no row looks at Q or flatness.
