@@ -35,7 +35,7 @@ blocks), the code logic as synthesised kit cells; nothing is drawn or extracted 
 | stopband: 156 kHz-2 MHz, 52 kHz code, trimmed | at least 50 dB | 58.4 dB | 58.4 dB | all three | schematic (the extracted Q = 1.932 stage is pending) |
 | noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uVrms | 148.5 uV | 154.1 uV (ss_cold) | all three at 125 C | schematic |
 | thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -68.6 dBc | -68.1 dBc (ff_hot) | all three at 3.0 V | schematic |
-| phase_margin: each op-amp in its stage, least and greatest code (N = 96, 390) | at least 55 deg | 78.8 deg | 70.3 deg (ff_hot) | all three | schematic (after the CI run the bench moved from N = 99, 392 to the table's 96, 390: `signoff sim ... pm` gave 78.8, 85.7, 70.3 deg at tt, ss_cold, ff_hot) |
+| phase_margin: each op-amp in its stage, least and greatest code (N = 96, 390) | at least 55 deg | 78.8 deg | 70.3 deg (ff_hot) | all three | schematic (from a second whole `.ci/run` on 2026-12-24, after the bench moved to the table's N = 96 and 390: 78.8, 85.7, 70.3 deg at tt, ss_cold, ff_hot; the other figures of that run equal the first's) |
 | supply_current: VDD, 3.3 V, 27 C, from a transient | at most 400 uA | 211.5 uA | 211.5 uA | tt | schematic |
 | startup: settling after power-up, either supply first, VDDD late | at most 200 us | 138.1 us | 165.0 us (ss_cold) | all three | schematic |
 | offset (stretch): mean +- 3 sigma, 30 samples | within +-15 mV | -8.3..+10.1 mV | 10.1 mV | tt, 30 samples | schematic |
