@@ -5,7 +5,7 @@ temperature (SIGNOFF_TEMP), an AC sweep of the whole IP at each band code with t
 frequency is where the gain falls 3 dB below its 1 kHz value.  Prints each band's signed error and
 err_pct, the worst |error| over the four bands.
 """
-from mauldenbench import BANDS_HZ, deck, env, main, need, run, trim, alter_pins, BenchError
+from mauldenbench import BANDS_HZ, alter_pins, main, need, run_trimmed
 
 
 def sweep_body(t):
@@ -24,8 +24,7 @@ def sweep_body(t):
 
 
 def measure():
-    t, _ = trim()
-    found = run("bands", deck(sweep_body(t), band=0, t=t, temp=float(env("SIGNOFF_TEMP"))))
+    t, found = run_trimmed("bands", sweep_body, band=0)
     figures = [("trim_t", t)]
     errors = []
     for band, fband in BANDS_HZ.items():

@@ -110,8 +110,9 @@ def need(found, *names):
 
 
 def trim(folder=None):
-    """The production trim at 27 C: band 52 kHz, t = 0, gains at 1 kHz and 78 kHz into a CSV, then the
-    trim procedure (python/maulden_trim) gives the code.  Returns (t, csv path)."""
+    """The production trim at 27 C: band 52 kHz, t = 0, gains at 1 kHz and 78 kHz into a CSV
+    (trim_tones.csv in the bench's folder), then the trim procedure (python/maulden_trim) gives the
+    code t, which is returned."""
     folder = Path(folder or env("SIGNOFF_DIR"))
     body = "\n".join([".control",
                       "ac lin 1 1k 1k", "let tone_1k_db = db(v(out))", "print tone_1k_db",
@@ -126,7 +127,14 @@ def trim(folder=None):
     match = re.fullmatch(r"t = (-?\d+)\s*", done.stdout)
     if done.returncode != 0 or not match:
         raise BenchError(f"trim procedure refused {csv.name}: {done.stderr.strip() or done.stdout.strip()}")
-    return int(match[1]), csv
+    return int(match[1])
+
+
+def run_trimmed(name, body, band):
+    """The production trim at 27 C, then a deck at the row's temperature (SIGNOFF_TEMP) with band code
+    band and the trim's t; its control body is body(t).  Returns (t, the values the run printed)."""
+    t = trim()
+    return t, run(name, deck(body(t), band=band, t=t, temp=float(env("SIGNOFF_TEMP"))))
 
 
 def main(measure):

@@ -4,7 +4,7 @@ Trim at 27 C (mauldenbench.trim), then .noise at the row's temperature (SIGNOFF_
 with that t.  out_uvrms = the integrated output noise from ngspice's noise analysis (onoise_total),
 which covers the resistors' thermal noise and the transistors' thermal and flicker noise.
 """
-from mauldenbench import deck, env, main, need, run, trim
+from mauldenbench import main, need, run_trimmed
 
 BODY = """.control
 noise v(out) Vin dec 50 10 1meg
@@ -15,8 +15,8 @@ print out_uvrms
 
 
 def measure():
-    t, _ = trim()
-    (noise,) = need(run("noise", deck(BODY, band=3, t=t, temp=float(env("SIGNOFF_TEMP")))), "out_uvrms")
+    t, found = run_trimmed("noise", lambda t: BODY, band=3)
+    (noise,) = need(found, "out_uvrms")
     return [("trim_t", t), ("out_uvrms", noise)]
 
 

@@ -4,7 +4,7 @@ Trim at 27 C (mauldenbench.trim), then at the corner's temperature an AC sweep o
 156 kHz to 2 MHz.  atten_db = gain at 1 kHz - the largest gain in that range: the op-amps' feedthrough
 (their output impedance against the banks) is in the transistors and so in the figure.
 """
-from mauldenbench import deck, env, main, need, run, trim
+from mauldenbench import main, need, run_trimmed
 
 BODY = """.control
 ac dec 100 1k 2meg
@@ -17,8 +17,8 @@ print g1k atten_db
 
 
 def measure():
-    t, _ = trim()
-    (atten,) = need(run("stopband", deck(BODY, band=3, t=t, temp=float(env("SIGNOFF_TEMP")))), "atten_db")
+    t, found = run_trimmed("stopband", lambda t: BODY, band=3)
+    (atten,) = need(found, "atten_db")
     return [("trim_t", t), ("atten_db", atten)]
 
 
