@@ -100,3 +100,21 @@ are the project's benches).
 - Cause: the whole IP (logic included) integrated over 3 ms at 0.5 us steps.
 - Fix: 2 periods from 0.5 ms on a 1 us grid (the slowest pole's time constant is 28 us, so the start
   has decayed by e^-18 at 0.5 ms).
+
+## shape_dev: the response's shape moves with the code (three attempts)
+- Failed: the deviation from the ideal Butterworth up to fc reads 0.194 dB at 22 kHz, t = +24
+  (N = 390) against the row's 0.1 dB, and 0.011 dB at 52 kHz, t = -24 (N = 96) (shape bench, tt,
+  whole sign-off run).
+- Cause: capacitance on a and b that does not scale with N (switch junctions, rppd bodies, wire
+  estimates, the op-amp's input) weighs most against C2 of the Q = 1.932 stage; its share falls as N
+  grows, so each Q rises with N (Q = 1.932 stage: 1.908 at N = 99, 1.927 at 128, 1.966 at 392,
+  stageq bench).
+- Attempts: 1. switches at R*C <= 10 ns with minimum switches in the small groups, which keeps the
+  fixed part at 0.39% of N*Cu at N = 99 for the smallest unit (capbank bench); 2. capacitor ratios
+  centred at N = 128 (QFIX); 3. every Q lowered a little (0.3%, 0.6%, 0.9%) to balance the deviation
+  over the codes: 0.101 dB at N = 96 and 0.090 dB at N = 390 (0.102 dB with 0.95 of that step),
+  shape bench at tt on a scratch copy.
+- Not adopted: attempt 3 is at the limit at best, and lowering every Q grew the two-tone trim's error
+  at ss_cold, 27 C from 2.02% to 2.51% against fc_27c's 3% (fc bench, signoff sim).  The row stays
+  pending; the next step is at the cause: less fixed capacitance on a and b (smaller selecting
+  switches on the C1 bank, shorter rppd), or a Q = 1.932 stage with a larger C2.
