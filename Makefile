@@ -5,7 +5,7 @@
 #   make capcode    the code logic, from rtl/ to build/capcode/capcode.spice
 #   make capbank    the capacitor bank bench (capacitance at hot against N*Cu), typical corner
 #   make BENCH      one bench at the typical corner: fc gain stopband noise thd pm supply startup
-#                   offset psrr shape levelup (make BENCH CORNER=ss_cold for another corner)
+#                   offset psrr shape stageq levelup (make BENCH CORNER=ss_cold for another corner)
 #   make biquads    re-type cells/biquad_*.spice from cells/gen_biquads.py
 SHELL   := /bin/bash
 CONFIG  := signoff/maulden.toml
