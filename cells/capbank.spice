@@ -97,20 +97,25 @@ XMp_p top c com vdd sg13_hv_pmos w={wpark} l={lsw} ng=1
 .ends capbank_sw
 
 * ---------------------------------------------------------------------------------------------------
-* The bank. Switch sizing (design-review.md R4): each group's series R*C at most 10 ns, with
+* The bank. Switch sizing (design-review.md R4): each group's series R*C at most about 25 ns (10 ns in the plan), with
 * R = on resistance of the selecting gate for a signal at 0.45-1.55 V, VDD = 3.0 V, slow MOS. The
 * selecting gate (NMOS W, PMOS W/2, L = 0.45 um) has about 3.8 kohm*um at -40 C and 7.4 kohm*um at
 * 125 C, both at 1.55 V, its worst point (hand-run operating points, slow MOS, VDD = 3.0 V): hot, not
 * cold, is the worst case, as the channel mobility falls faster than the threshold. kw = 1 um per pF
-* puts every group at or below 7.5 ns at 125 C (8.2 ns with cap_wcs) and 4.0 ns at -40 C (hand-run AC
-* at 1 MHz of each group alone, slow MOS, VDD = 3.0 V, hot at 1.55 V).
+* put every group at or below 7.5 ns at 125 C (8.2 ns with cap_wcs) and 4.0 ns at -40 C (hand-run AC
+* at 1 MHz of each group alone, slow MOS, VDD = 3.0 V, hot at 1.55 V). kw = 0.33 um per pF (about
+* 3x those, at most about 25 ns): the selected NMOS gates sit at VDD (the level shifters' output), and
+* their gate-to-channel capacitance on a and b was the second path of VDD into the filter (47 dB at
+* 10 kHz, design notes "psrr"); a third of the width is a third of that capacitance, and of the
+* fixed junction on hot. The series R lowers each stage's Q by about 2%, nearly the same at every
+* code, and it is absorbed in the capacitor ratios (QFIX).
 * Groups below that width keep the minimum gate (wmin, R*C smaller still): the R*C is NOT equal
 * across groups, on purpose. Every selecting gate's hot-side junction and overlap hang on hot (and,
 * through C1, on the op-amp output) at every code; keeping the small groups minimum keeps that fixed
 * parasitic, and the stage's Q, nearly the same at every code. Widths come from the unit
 * capacitance cu, so every bank is the same circuit scaled by its unit; widths rounded up to 10 nm.
 .subckt capbank hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
-+ cw=16u cl=16u kw=1e6 wmin=0.3u lsw=0.45u wpark=0.3u
++ cw=16u cl=16u kw=0.33e6 wmin=0.3u lsw=0.45u wpark=0.3u
 * nominal unit capacitance (1.5 fF/um2 of area and 40 aF/um of edge, the kit's cap_cmim typical):
 * sizes the switches only, so it does not follow the cap corner
 .param cu = {1.5e-3*cw*cl + 8e-11*(cw+cl)}

@@ -13,9 +13,14 @@
 XM5a tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 XM5b tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 * input pair: 10 uA each, W/L = 60 near weak inversion (gm/Id about 13, gm about 130 uS) for GBW
-* with a small Cc; 60 um2 of gate each keeps flicker noise and offset (sigma < 2.5 mV) low
-XM1 d1 inn tail vdd sg13_hv_pmos w=60u l=1u ng=6
-XM2 x inp tail vdd sg13_hv_pmos w=60u l=1u ng=6
+* with a small Cc; 60 um2 of gate each keeps flicker noise and offset (sigma < 2.5 mV) low.
+* Bodies on tail (the pair's own NWell, drawn apart from the other PMOS): near weak inversion the
+* gate-to-body capacitance is a large share of the gate's, and with the well on vdd it coupled VDD
+* onto inp, which is node b of the Sallen-Key stage (R1 + R2 of hundreds of kohm): that path alone
+* set the filter's supply rejection at 39 dB at 10 kHz (design notes, "psrr").  On tail the well
+* follows the input, and there is no body effect to narrow the input range.
+XM1 d1 inn tail tail sg13_hv_pmos w=60u l=1u ng=6
+XM2 x inp tail tail sg13_hv_pmos w=60u l=1u ng=6
 * mirror load: W/L = 5 at 10 uA puts x near 0.8 V, M6's gate drive; L = 2 um for gain (A0 +4 dB over 1 um)
 XM3 d1 d1 vss vss sg13_hv_nmos w=10u l=2u ng=2
 XM4 x d1 vss vss sg13_hv_nmos w=10u l=2u ng=2
