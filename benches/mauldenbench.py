@@ -73,6 +73,90 @@ def deck(body, band, t, temp=None, source="dc 1.0 ac 1"):
     return "\n".join(lines)
 
 
+_INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
+
+
+def included_files(path):
+    """path and every file it .includes, depth first, each once.  An include is found beside the
+    including file, then from the project's root; $ROOT stands for the project's root.  A file that
+    can't be found raises BenchError."""
+    found, todo = [], [Path(path)]
+    while todo:
+        current = todo.pop(0)
+        if current in found:
+            continue
+        try:
+            text = current.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read {current}: {error}") from error
+        found.append(current)
+        for line in text.splitlines():
+            match = _INCLUDE.match(line)
+            if not match:
+                continue
+            name = match[1].strip("'\"").replace("$ROOT", str(ROOT))
+            target = Path(name) if Path(name).is_absolute() else current.parent / name
+            if not target.exists() and not Path(name).is_absolute():
+                target = ROOT / name
+            todo.append(target.resolve())
+    return found
+
+
+def joined_lines(text):
+    """The lines of a SPICE text with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$ ")[0].rstrip() if "$ " in raw else raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckts(text):
+    """Every .subckt of a SPICE text: name -> (ports, elements), where each element is
+    (name, nets, kind) in lower case: for an X line the nets before its subcircuit's name and kind that
+    name; for a primitive (R, C, M, ...) its first two or four nodes and kind its letter."""
+    found, current = {}, None
+    for line in joined_lines(text):
+        words = [w for w in line.lower().split() if "=" not in w]
+        if words[0] == ".subckt":
+            current = words[1]
+            found.setdefault(current, [])
+            found[current].append((words[2:], []))
+        elif words[0] == ".ends":
+            current = None
+        elif current and not words[0].startswith("."):
+            name = words[0]
+            if name[0] == "x":
+                nets, kind = words[1:-1], words[-1]
+            elif name[0] == "m":
+                nets, kind = words[1:5], "m"
+            else:
+                nets, kind = words[1:3], name[0]
+            found[current][-1][1].append((name, nets, kind))
+    return found
+
+
+def definitions(path):
+    """Every subcircuit defined in path and the files it includes: name -> [(file, ports, elements)].
+    A name defined more than once raises BenchError: ngspice would quietly keep one of them, and a
+    drawn block's extracted netlist could be replaced by its schematic (design review D2)."""
+    found = {}
+    for file in included_files(path):
+        for name, defs in subckts(file.read_text()).items():
+            for ports, elements in defs:
+                found.setdefault(name, []).append((file, ports, elements))
+    twice = {name: [str(d[0]) for d in defs] for name, defs in found.items() if len(defs) > 1}
+    if twice:
+        raise BenchError("subcircuits defined more than once: " +
+                         "; ".join(f"{name} in {', '.join(files)}" for name, files in sorted(twice.items())))
+    return found
+
+
 def values(text):
     """Every `name = number` line of a log, in order, as (name, float)."""
     found = []
@@ -84,11 +168,13 @@ def values(text):
 
 
 def run(name, text, folder=None):
-    """Write the deck, run ngspice on it in the bench's folder and return the log's values as a dict
-    (a name printed twice keeps its last value).  Errors in the log or a non-zero exit raise."""
+    """Write the deck, refuse it if it defines a subcircuit twice, run ngspice on it in the bench's
+    folder and return the log's values as a dict (a name printed twice keeps its last value).  Errors
+    in the log or a non-zero exit raise."""
     folder = Path(folder or env("SIGNOFF_DIR"))
     path = folder / f"{name}.sp"
     path.write_text(text)
+    definitions(path)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

@@ -119,3 +119,122 @@ def test_values_reads_printed_figures_only():
         mauldenbench.need(found, "err")            # not finite
     with pytest.raises(mauldenbench.BenchError):
         mauldenbench.need(found, "fc_32")          # never printed
+
+
+# --- the fixture refuses a deck that defines a subcircuit twice (design review D2) ---
+
+def test_definitions_follow_includes_and_read_elements(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "stage.spice").write_text(
+        "* a stage\n.subckt stage in out vss\nXR1 in a vss rppd w=0.5u\n+ l=10u\nXOA a out opamp\n.ends stage\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include cells/stage.spice\nX1 i o 0 stage\n.end\n")
+    found = mauldenbench.definitions(deck)
+    (file, ports, elements), = found["stage"]
+    assert ports == ["in", "out", "vss"]
+    assert elements == [("xr1", ["in", "a", "vss"], "rppd"), ("xoa", ["a", "out"], "opamp")]
+
+
+@pytest.mark.parametrize("first", ["netlist.spice", "schematic.spice"])
+def test_a_subcircuit_defined_twice_is_refused(tmp_path, first):
+    # the drawn block from the extracted netlist and again from its schematic, in both orders
+    (tmp_path / "netlist.spice").write_text(".subckt biquad_q193 in out\nC1 in out 1p\n.ends\n")
+    (tmp_path / "schematic.spice").write_text(".subckt biquad_q193 in out\nC1 in out 2p\n.ends\n")
+    second = "schematic.spice" if first == "netlist.spice" else "netlist.spice"
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"title\n.include {first}\n.include {second}\n.end\n")
+    with pytest.raises(mauldenbench.BenchError, match="biquad_q193"):
+        mauldenbench.definitions(deck)
+
+
+def test_a_missing_include_is_refused(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include absent.spice\n.end\n")
+    with pytest.raises(mauldenbench.BenchError, match="absent"):
+        mauldenbench.definitions(deck)
+
+
+def test_the_fixture_defines_each_subcircuit_once():
+    assert "maulden" in mauldenbench.definitions(mauldenbench.ROOT / "benches" / "fixture_ip.spice")
+
+
+# --- noise shares (benches/noise.py, design review C2 and D6) ---
+import struct  # noqa: E402
+
+import noise  # noqa: E402
+
+TOP = ".subckt maulden in out vdd vss\nXS1 in s1 s1 vdd vss sch\nXS2 s1 s2 s2 vdd vss sch\nXS3 s2 out out vdd vss drawn\nXB vbp vdd vss bias\n.ends\n"
+SCHEMATIC = ".subckt sch in out oa vdd vss\nXR1 in a vss rppd\nXR2 a b vss rppd\nXC1 a out vdd vss capbank\nXOA b out oa vbp vdd vss opamp\n.ends\n"
+# the drawn stage as extraction gives it: renumbered devices, R2 split in two segments, op-amp inner
+# nets named xoa_*, a dummy resistor segment tied to vss
+DRAWN = (".subckt drawn in out oa vdd vss\nX7 a r2m vss rppd\nX3 in a vss rppd\nX9 r2m b vss rppd\nX11 vss vss vss rppd\n"
+         "X5 xoa_x b xoa_tail vdd sg13_hv_pmos\nX6 oa vbp vdd vdd sg13_hv_pmos\nX8 a xc1_t0 xc1_c0 vss sg13_hv_nmos\n.ends\n")
+
+
+def test_stage_blocks_by_nets_not_names():
+    subs = mauldenbench.subckts(DRAWN)
+    blocks = noise.stage_blocks(*subs["drawn"][0])
+    assert blocks == {"x7": "r2", "x3": "r1", "x9": "r2", "x11": "banks", "x5": "opamp", "x6": "opamp", "x8": "banks"}
+    subs = mauldenbench.subckts(SCHEMATIC)
+    assert noise.stage_blocks(*subs["sch"][0]) == {"xr1": "r1", "xr2": "r2", "xc1": "banks", "xoa": "opamp"}
+
+
+def test_integral_of_a_known_density():
+    freq = [10 * 10 ** (k / 10) for k in range(51)]                    # 10 Hz .. 1 MHz, 10 a decade
+    flat = [1e-7] * len(freq)                                          # 100 nV/sqrt(Hz), white
+    assert noise.integrate_square(freq, flat) == pytest.approx(1e-14 * (1e6 - 10), rel=1e-3)
+    pink = [1e-7 * math.sqrt(1e3 / f) for f in freq]                   # 1/f: 1e-11 V^2 per neper
+    assert noise.integrate_square(freq, pink) == pytest.approx(1e-11 * math.log(1e5), rel=1e-9)
+
+
+def test_shares_sum_by_block(tmp_path):
+    subs = {n: d[0] for n, d in mauldenbench.subckts(TOP + SCHEMATIC + DRAWN).items()}
+    freq = [10 * 10 ** (k / 10) for k in range(51)]
+    white = lambda nv: [nv * 1e-9] * len(freq)                         # noqa: E731
+    names = ["frequency", "onoise_spectrum",
+             "onoise_n.xdut.xs3.x7.nr1", "onoise_n.xdut.xs3.x7.nr1_body thermal noise",
+             "onoise_n.xdut.xs3.x9.nr1", "onoise_n.xdut.xs1.xoa.xm1.nsg13_hv_pmos",
+             "onoise_n.xdut.xs1.xoa.xm1.nsg13_hv_pmos_flicker", "onoise_n.xdut.xb.xmn1.nsg13_hv_nmos",
+             "onoise_n.xdut.xl0.xmn1.nsg13_hv_nmos"]
+    columns = [freq, white(500), white(30), white(30), white(40), white(20), white(20), white(10), white(5)]
+    parts = noise.shares(names, columns, subs)
+    band = math.sqrt(1e6 - 10)
+    # R2 of stage 3 is two segments, 30 and 40 nV/sqrt(Hz): 50 together (not 70, not 40)
+    assert parts["s3_r2"] == pytest.approx(1e6 * 50e-9 * band, rel=1e-3)
+    assert parts["s1_opamp"] == pytest.approx(1e6 * 20e-9 * band, rel=1e-3)   # its flicker part not counted twice
+    assert parts["bias"] == pytest.approx(1e6 * 10e-9 * band, rel=1e-3)
+    assert parts["rest"] == pytest.approx(1e6 * 5e-9 * band, rel=1e-3)
+    assert set(parts) == {"s3_r2", "s1_opamp", "bias", "rest"}
+
+
+def test_a_device_outside_its_stage_netlist_fails():
+    subs = {n: d[0] for n, d in mauldenbench.subckts(TOP + SCHEMATIC + DRAWN).items()}
+    freq = [10.0, 100.0]
+    with pytest.raises(mauldenbench.BenchError, match="x99"):
+        noise.shares(["frequency", "onoise_n.xdut.xs3.x99.nr1"], [freq, [1e-9, 1e-9]], subs)
+
+
+def _raw(path, names, columns, flags="real"):
+    head = (f"Title: t\nPlotname: Noise Spectral Density Curves\nFlags: {flags}\nNo. Variables: {len(names)}\n"
+            f"No. Points: {len(columns[0])}\nVariables:\n" +
+            "".join(f"\t{i}\t{n}\tvoltage\n" for i, n in enumerate(names)) + "Binary:\n")
+    rows = [v for point in zip(*columns) for v in point]
+    path.write_bytes(head.encode() + struct.pack(f"<{len(rows)}d", *rows))
+
+
+def test_raw_reader_known_values_and_bad_files(tmp_path):
+    good = tmp_path / "good.raw"
+    _raw(good, ["frequency", "onoise_n.x.r1_body thermal noise"], [[10.0, 100.0, 1000.0], [3e-9, 2e-9, 1e-9]])
+    names, columns = noise.read_raw(good)
+    assert names == ["frequency", "onoise_n.x.r1_body thermal noise"]
+    assert list(columns[1]) == [3e-9, 2e-9, 1e-9]
+    with pytest.raises(mauldenbench.BenchError):
+        noise.read_raw(tmp_path / "absent.raw")
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(good.read_bytes()[:-8])
+    with pytest.raises(mauldenbench.BenchError):
+        noise.read_raw(cut)
+    text = tmp_path / "text.raw"
+    text.write_text("Title: t\nValues:\n0 1\n")
+    with pytest.raises(mauldenbench.BenchError):
+        noise.read_raw(text)
