@@ -7,6 +7,11 @@
 #   make BENCH      one bench at the typical corner: fc gain stopband noise thd pm supply startup
 #                   offset psrr shape stageq levelup (make BENCH CORNER=ss_cold for another corner)
 #   make biquads    re-type cells/biquad_*.spice from cells/gen_biquads.py
+#   make layout     draw the Q = 1.932 biquad: build/layout/biquad_q193.gds (layout/biquad_q193.py)
+#   make drawn      its sign-off: DRC, LVS and phase_margin_q193 on the extracted block
+#                   (signoff/biquad_q193.toml)
+#   make crossings  each block's shortest bench once at the corner crossings, outside CI
+#                   (crossings/maulden_crossings.toml; crossings/run.py writes doc/crossings.md)
 SHELL   := /bin/bash
 CONFIG  := signoff/maulden.toml
 CORNER  ?= tt
@@ -14,7 +19,7 @@ BENCHES := fc gain stopband noise thd pm supply startup offset psrr shape stageq
 
 include mk/capcode.mk
 
-.PHONY: all sim test pytest signoff biquads biquads-check capbank $(BENCHES)
+.PHONY: all sim test pytest signoff biquads biquads-check capbank crossings $(BENCHES)
 
 all: capcode
 
@@ -42,5 +47,22 @@ test: capcode-table-check biquads-check pytest signoff
 capbank: capcode
 	signoff sim $(CONFIG) capbank --corner $(CORNER)
 
+# the drawn Q = 1.932 biquad (never committed: built here)
+.PHONY: layout drawn
+layout:
+	python3 layout/biquad_q193.py
+
+drawn: layout
+	signoff run signoff/biquad_q193.toml
+
+# not part of test: run once before the corners count as closed (about an hour on 3 cores)
+crossings: capcode
+	python3 crossings/run.py -j 3
+
 $(BENCHES): capcode
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the project's own measure of LU.b and the wide-line spacings on the drawn Q = 1.932 biquad (doc/rules.md)
+.PHONY: rules
+rules: layout
+	python3 layout/rules.py build/layout/biquad_q193.gds

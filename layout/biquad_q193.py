@@ -1,0 +1,864 @@
+#!/usr/bin/env python3
+"""Draws Maulden's Q = 1.932 biquad (cells/biquad_q193.spice) and writes build/layout/biquad_q193.gds.
+
+Run from anywhere: python3 layout/biquad_q193.py  (or $PYTHON_EXE).  The kit's PCells (SG13_dev: cmim,
+rppd, nmosHV, pmosHV, ptap1, ntap1, via_stack), created one at a time, and this script's own rectangles,
+placed and wired for this block alone (Maulden architecture, "Layout (second step): biquad_q193").
+
+Every size comes from where the schematic takes it: the unit plates and the resistor segments from
+cells/gen_biquads.py (values()), the switch widths from the rule in cells/capbank_d.spice's Xs lines
+(which must equal capbank's, cells/capbank.spice), the switch cell's devices from capbank_sw, the op-amp's
+from cells/opamp.spice.  A re-fit of the ratio or a new switch rule redraws the block.
+
+Floorplan (y up): C2 array and its group buses at the bottom right, the resistor chain and the Miller
+capacitor at the bottom left; the strip (C1 switches | op-amp | C2 switches, each in a substrate guard
+ring, PMOS row over a channel of Metal4 tracks over the NMOS row); the C1 group buses; the C1 array on top.
+Layers by use: Metal1/Metal2 device straps, Metal3 vertical drops, Metal4 horizontal tracks and buses,
+Metal5 the banks' bottom plates (com), TopMetal1 the top plates (groups), TopMetal2 the few longer group
+leads of the centre columns.
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "cells"))
+import gen_biquads  # noqa: E402  (the stage's values: plates, segments)
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+NAME = "biquad_q193"
+OUT = ROOT / "build/layout" / f"{NAME}.gds"
+MIM_GR = 174800.0          # um2: the kit's recommended chip-wide MIM maximum (rule MIM.gR)
+
+# ------------------------------------------------------------------------------------------------
+# The sizes, read from the schematic's sources
+V = gen_biquads.values(NAME)
+S1, S2 = V["s1"], V["s2"]                      # unit sides (um), C1 and C2
+NSEG, LSEG = V["n1"] + V["n2"], round(V["Lseg"], 2)   # rppd segments of R1 and R2, one length (as typed)
+
+
+def spice_lines(path, subckt):
+    """The lines of one .subckt (continuations joined, comment lines left out)."""
+    text = (ROOT / path).read_text().replace("\n+", " ")
+    body = re.search(rf"^\.subckt {subckt}\b(.*?)^\.ends", text, re.M | re.S)
+    return [line.strip() for line in body.group(0).splitlines() if line.strip() and not line.startswith("*")]
+
+
+def group_units():
+    """Units of each group g0..g8 of capbank_d (its Xg lines: a unit, or a capbank_d_gN of N units)."""
+    found = [re.search(r"capbank_d_(unit|g(\d+))\b", line) for line in spice_lines("cells/capbank_d.spice", "capbank_d")
+             if line.startswith("Xg")]
+    return [1 if m.group(1) == "unit" else int(m.group(2)) for m in found]
+
+
+GROUPS = group_units()                         # units of c0..c8
+
+
+def params(words):
+    """key=value pairs of a SPICE line (a value in braces may hold spaces)."""
+    text = words if isinstance(words, str) else " ".join(words)
+    return dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", text))
+
+
+def ev(expr, scope):
+    """A SPICE expression of the cells' sizes, evaluated with their names (a number's suffix u: 1e-6)."""
+    expr = re.sub(r"(\d+(?:\.\d*)?)u\b", r"(\1e-6)", expr.strip("{}"))
+    return eval(expr, {"max": max, "min": min, "ceil": math.ceil}, dict(scope))
+
+
+def switch_widths(cw):
+    """Selecting NMOS width (m) of each group: the Xs lines of capbank_d, which must equal capbank's."""
+    drawn = [line for line in spice_lines("cells/capbank_d.spice", "capbank_d") if line.startswith("Xs")]
+    schem = [line for line in spice_lines("cells/capbank.spice", "capbank") if line.startswith("Xs")]
+    head = spice_lines("cells/capbank_d.spice", "capbank_d")[0]
+    if [params(line) for line in drawn] != [params(line) for line in schem] or \
+            params(head) != params(spice_lines("cells/capbank.spice", "capbank")[0]):
+        sys.exit("capbank_d's switch rule (cells/capbank_d.spice, Xs lines) differs from capbank's: not drawn")
+    scope = {k: ev(v, {}) for k, v in params(head).items()}
+    scope.update(cw=cw * 1e-6, cl=cw * 1e-6)
+    cu_line = next(line for line in spice_lines("cells/capbank_d.spice", "capbank_d") if line.startswith(".param cu"))
+    scope["cu"] = ev(cu_line.split("=", 1)[1].strip(), scope)
+    widths = [ev(params(line)["wn"], scope) for line in drawn]
+    return widths, scope
+
+
+def switch_cell_devices(wn, scope):
+    """capbank_sw's devices as (name, d, g, s, kind, w um, l um, ng, body), its .param lines
+    evaluated, and its ports."""
+    lines = spice_lines("cells/capbank.spice", "capbank_sw")
+    local = dict(scope)
+    local.update({k: ev(v, scope) for k, v in params(lines[0].split()[1:]).items()})
+    local["wn"] = wn
+    devices = []
+    for line in lines[1:]:
+        if line.startswith(".param"):
+            key, expr = line[len(".param"):].split("=", 1)
+            local[key.strip()] = ev(expr.strip(), local)
+        elif line.startswith("XM"):
+            words = line.split()
+            p = params(words[6:])
+            devices.append((words[0], *words[1:4], "p" if "pmos" in words[5] else "n",
+                            round(ev(p["w"], local) * 1e6, 3), round(ev(p["l"], local) * 1e6, 3), int(round(ev(p["ng"], local))),
+                            words[4]))
+    return devices, lines[0].split()[2:8]
+
+
+def opamp_devices():
+    """cells/opamp.spice: {name: (d, g, s, kind, w, l, ng)}, Cc (w, l) and Rz (w, l) in um."""
+    found, caps, res = {}, {}, {}
+    for line in spice_lines("cells/opamp.spice", "opamp")[1:]:
+        words = line.split()
+        p = params(words)
+        um = {k: round(ev(v, {}) * 1e6, 3) for k, v in p.items() if k in ("w", "l")}
+        if words[0].startswith("XM"):
+            found[words[0][2:]] = (*words[1:4], "p" if "pmos" in words[5] else "n", um["w"], um["l"], int(p["ng"]), words[4])
+        elif "cap_cmim" in line:
+            caps = um
+        elif "rppd" in line:
+            res = um
+    return found, caps, res
+
+
+# ------------------------------------------------------------------------------------------------
+# Layout helpers
+LY = db.Layout()
+LY.dbu = 0.001
+TOP = LY.create_cell(NAME)
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+          "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+          "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+          "MIM": (36, 0), "Vmim": (129, 0)}
+LI = {name: LY.layer(*ld) for name, ld in LAYERS.items()}
+
+
+def q(v):
+    """um to database units on the kit's 5 nm grid."""
+    return int(round(v / 0.005)) * 5
+
+
+def rect(layer, x1, y1, x2, y2):
+    TOP.shapes(LI[layer]).insert(db.Box(q(min(x1, x2)), q(min(y1, y2)), q(max(x1, x2)), q(max(y1, y2))))
+
+
+_PCELLS = {}
+
+
+def pcell(name, **p):
+    """One kit PCell variant, created once (one at a time) and checked to hold shapes."""
+    key = (name, tuple(sorted(p.items())))
+    if key not in _PCELLS:
+        cell = LY.create_cell(name, "SG13_dev", p)
+        if cell is None or cell.bbox().empty():
+            sys.exit(f"PCell {name} {p} came out empty: a bad parameter")
+        _PCELLS[key] = cell
+    return _PCELLS[key]
+
+
+def place(cell, x, y, rot=0):
+    TOP.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot, False, q(x), q(y))))
+
+
+def shapes_of(cell, layer):
+    return sorted((p.bbox().to_dtype(LY.dbu) for p in db.Region(cell.begin_shapes_rec(LI[layer])).merged().each()),
+                  key=lambda b: (b.left, b.bottom))
+
+
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def via(x, y, bottom, top):
+    """A kit via stack; the thin metals it passes get pads of the least area (0.52 x 0.29 um)."""
+    place(pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
+    for layer in STACK[STACK.index(bottom) + 1:STACK.index(top)]:
+        if layer in ("Metal2", "Metal3", "Metal4"):
+            rect(layer, x - 0.26, y - 0.145, x + 0.26, y + 0.145)
+
+
+def label(layer, x, y, text):
+    """A port: text on the layer's label purpose and a small pin shape, in the top cell."""
+    n, _ = LAYERS[layer]
+    TOP.shapes(LY.layer(n, 25)).insert(db.Text(text, db.Trans(q(x), q(y))))
+    TOP.shapes(LY.layer(n, 2)).insert(db.Box(q(x - 0.05), q(y - 0.05), q(x + 0.05), q(y + 0.05)))
+
+
+W3, W4 = 0.3, 0.4     # Metal3 drop and Metal4 track widths
+
+
+def drop(x, y1, y2, start, end="Metal4"):
+    """A Metal3 vertical from a strap at (x, y1) (start: Metal1 or Metal2) to a Metal4 track at y2."""
+    if start != "Metal3":
+        via(x, y1, start, "Metal3")
+    rect("Metal3", x - W3 / 2, min(y1, y2) - 0.15, x + W3 / 2, max(y1, y2) + 0.15)
+    if end == "Metal4":
+        via(x, y2, "Metal3", "Metal4")
+
+
+def hline(layer, x1, x2, y, w):
+    rect(layer, min(x1, x2), y - w / 2, max(x1, x2), y + w / 2)
+
+
+MIM_AREA = {"C1 bank": 0.0, "C2 bank": 0.0, "Miller capacitor": 0.0, "C1 edge strips": 0.0, "C2 dummy units": 0.0}
+
+
+def cmim(w, l, x, y, account):
+    """A cap_cmim with its MIM's lower left corner at (x, y)."""
+    place(pcell("cmim", w=f"{w}u", l=f"{l}u"), x, y)
+    MIM_AREA[account] += w * l
+
+
+def ptap_bar(x1, y1, x2, y2):
+    """A substrate tie bar (kit ptap1) over the rectangle; long side along x or y."""
+    w, l = x2 - x1, y2 - y1
+    if w >= l:
+        place(pcell("ptap1", w=f"{l:.3f}u", l=f"{w:.3f}u"), x1, y2, 3)   # turned: its l runs along x
+    else:
+        place(pcell("ptap1", w=f"{w:.3f}u", l=f"{l:.3f}u"), x1, y1)
+
+
+def guard_ring(x1, y1, x2, y2, w=0.8):
+    """A substrate guard ring (vss): four ptap1 bars, Metal1 closed over the corners."""
+    x1, y1, x2, y2 = (round(v, 2) for v in (x1, y1, x2, y2))
+    ptap_bar(x1, y1, x2, y1 + w)
+    ptap_bar(x1, y2 - w, x2, y2)
+    ptap_bar(x1, y1 + w + 0.4, x1 + w, y2 - w - 0.4)
+    ptap_bar(x2 - w, y1 + w + 0.4, x2, y2 - w - 0.4)
+    for (xa, xb) in ((x1, x1 + w), (x2 - w, x2)):
+        rect("Metal1", xa + 0.15, y1 + 0.15, xb - 0.15, y2 - 0.15)
+    for (ya, yb) in ((y1, y1 + w), (y2 - w, y2)):
+        rect("Metal1", x1 + 0.15, ya + 0.15, x2 - 0.15, yb - 0.15)
+
+
+# ------------------------------------------------------------------------------------------------
+# Channel tracks (Metal4) of the strip, bottom to top; loc1..loc3 are each cell's own nets
+# a and b (the hot nodes) get an empty track on each side and a narrower line: their capacitance is
+# fixed capacitance on the stage's a and b, which moves Q with the code (design review C4)
+TRACKS = ["vss", "loc1", "loc2", "loc3", "out", "oa", "", "a", "", "b", "", "vbp"] + [f"c{k}" for k in range(9)] + ["vdd"]
+HOT_W = 0.3
+PITCH_T = 0.9
+USED = {}            # (track, owner) -> x of its drops
+
+
+class Channel:
+    """The strip's Metal4 tracks: one y for each net, a cell's own nets on loc1..loc3."""
+
+    def __init__(self, y0):
+        self.y = {name: y0 + i * PITCH_T for i, name in enumerate(TRACKS) if name}
+        self.top = y0 + (len(TRACKS) - 1) * PITCH_T
+
+    def at(self, owner, local):
+        return Tracks(self, owner, local)
+
+
+class Tracks(dict):
+    """{net: track y} as one cell sees the channel; local maps its own nets onto loc1..loc3."""
+
+    def __init__(self, channel, owner, local):
+        super().__init__(channel.y)
+        self.update({net: channel.y[track] for net, track in local.items()})
+        self.owner, self.local = owner, local
+
+
+M3_LINES = []        # (x, y1, y2, owner:net) of every Metal3 vertical, checked for clashes at the end
+
+
+def drop_to(tracks, x, y, net, start):
+    """A drop from (x, y) to the track of net, recorded for its track's extent."""
+    yt = tracks[net]
+    drop(x, y, yt, start)
+    key = tracks.local.get(net, net)
+    USED.setdefault((key, tracks.owner if net in tracks.local else None), []).append(x)
+    M3_LINES.append((x, min(y, yt), max(y, yt), f"{tracks.owner}:{net}"))
+
+
+def draw_tracks(channel):
+    for (track, owner), xs in USED.items():
+        hline("Metal4", min(xs) - 0.3, max(xs) + 0.3, channel.y[track], HOT_W if track in ("a", "b") else W4)
+
+
+# ------------------------------------------------------------------------------------------------
+# Transistors: each kit PCell gets three straps: the gate (poly bar, contacts, Metal1) on the side of
+# the channel, the drains (Metal2 across the inner strips, on Via1 pads), the sources (Metal1 bar on the
+# far side).  A Metal3 drop from each strap reaches its Metal4 track.  A device sits in a slot (a whole
+# number of 1.2 um); its three drops take the slot's lanes, 1.2 um apart, which for the NMOS row lie
+# at 0.6 um and for the PMOS row at 0 um of that grid: drops from the two rows never share a lane.
+class Mos:
+    def __init__(self, kind, w, l, ng, x0, yref, toward):
+        """kind n or p; the slot starts at x0, the Activ 0.5 um in; toward = +1: the channel is above
+        (Activ top at yref), -1: below (Activ bottom at yref)."""
+        self.cell = pcell("pmosHV" if kind == "p" else "nmosHV", w=f"{w}u", l=f"{l}u", ng=ng)
+        act = shapes_of(self.cell, "Activ")[0]
+        self.fw = act.height()
+        self.x0, self.toward, self.kind = x0, toward, kind
+        ax, ay = x0 + 0.5, (yref - self.fw if toward > 0 else yref)
+        place(self.cell, ax, ay)
+        self.ay = ay
+        top, bot = ay + self.fw, ay
+        self.strips = [(ax + b.left, ax + b.right) for b in shapes_of(self.cell, "Metal1")]
+        gates = [(ax + b.left, ax + b.right) for b in shapes_of(self.cell, "GatPoly")]
+        near, far = (top, bot) if toward > 0 else (bot, top)
+        s = toward
+        # gate strap: poly bar 0.30-0.66 um off the Activ, a contact on each finger, Metal1 bar
+        g1, g2 = near + s * 0.30, near + s * 0.66
+        self.gy = (g1 + g2) / 2
+        for (x1, x2) in gates:
+            rect("GatPoly", x1, near, x2, g2)
+            xc = (x1 + x2) / 2
+            rect("Cont", xc - 0.08, self.gy - 0.08, xc + 0.08, self.gy + 0.08)
+        rect("GatPoly", gates[0][0], g1, gates[-1][1], g2)
+        self.gbar = [gates[0][0], gates[-1][1]]
+        # sources: the even strips, to a Metal1 bar 0.35-0.65 um beyond the far edge
+        self.sy = far - s * 0.5
+        src = self.strips[0::2]
+        for (x1, x2) in src:
+            rect("Metal1", x1, far, x2, far - s * 0.65)
+        self.sbar = [src[0][0], src[-1][1]]
+        # drains: the odd strips, Via1 pads and a Metal2 bar across the middle of the Activ
+        self.dy = (top + bot) / 2
+        drn = self.strips[1::2]
+        for (x1, x2) in drn:
+            xc = (x1 + x2) / 2
+            rect("Metal1", xc - 0.16, self.dy - 0.16, xc + 0.16, self.dy + 0.16)
+            rect("Via1", xc - 0.095, self.dy - 0.095, xc + 0.095, self.dy + 0.095)
+        self.dbar = [(drn[0][0] + drn[0][1]) / 2 - 0.145, (drn[-1][0] + drn[-1][1]) / 2 + 0.145]
+
+    def lane(self, i):
+        return self.x0 + (0.6 if self.kind == "n" else 1.2) + 1.2 * i
+
+    def straps(self, order):
+        """The three straps' bars, stretched over the slot's lanes so that each drop lands on its own."""
+        gx, dx, sx = (self.lane(order.index(key)) for key in "gds")
+        rect("Metal1", min(self.gbar[0], gx - 0.2), self.gy - 0.13, max(self.gbar[1], gx + 0.2), self.gy + 0.13)
+        rect("Metal1", min(self.sbar[0], sx - 0.2), self.sy - 0.15, max(self.sbar[1], sx + 0.2), self.sy + 0.15)
+        rect("Metal2", min(self.dbar[0], dx - 0.2), self.dy - 0.15, max(self.dbar[1], dx + 0.2, self.dbar[0] + 0.5), self.dy + 0.15)
+
+    def wire(self, tracks, d, g, s, order="gds"):
+        """Drops from the straps to the nets' tracks; order: which strap takes lanes 0, 1, 2 (g gate,
+        d drains, s sources)."""
+        self.straps(order)
+        for key, y, start, net in (("g", self.gy, "Metal1", g), ("d", self.dy, "Metal2", d), ("s", self.sy, "Metal1", s)):
+            drop_to(tracks, self.lane(order.index(key)), y, net, start)
+
+    def dummy(self, tracks, net):
+        """A dummy: gate, drains and sources on one net (a shorted device, which LVS drops)."""
+        self.straps("gds")
+        for (x1, x2) in self.strips[1::2]:
+            rect("Metal1", x1, self.ay if self.toward > 0 else self.ay + self.fw, x2, self.sy)
+        xl = self.x0 - 0.15
+        rect("Metal1", xl, min(self.gy, self.sy) - 0.15, xl + 0.3, max(self.gy, self.sy) + 0.15)
+        rect("Metal1", xl, self.gy - 0.13, self.gbar[1], self.gy + 0.13)
+        rect("Metal1", xl, self.sy - 0.15, self.sbar[1], self.sy + 0.15)
+        drop_to(tracks, self.lane(2), self.sy, net, "Metal1")
+
+
+def slot_width(kind, w, l, ng):
+    cell = pcell("pmosHV" if kind == "p" else "nmosHV", w=f"{w}u", l=f"{l}u", ng=ng)
+    aw = shapes_of(cell, "Activ")[0].width()
+    return max(3.6, math.ceil((aw + 1.1) / 1.2) * 1.2)
+
+
+# ------------------------------------------------------------------------------------------------
+# The strip: rows and channel heights
+FW_MAX = 10.0                     # the tallest finger of either row (op-amp: M1, M2, M6)
+YS = 0.0                          # strip base (bottom of the guard rings)
+Y_NTOP = YS + 0.8 + 0.6 + 0.65 + FW_MAX      # NMOS Activ tops
+CH = Channel(Y_NTOP + 1.8)
+Y_PBOT = CH.top + 1.8                        # PMOS Activ bottoms
+Y_NTAP = Y_PBOT + FW_MAX + 0.65 + 0.9        # the NWell tie bar (1 um)
+Y_RTOP = Y_NTAP + 1.0 + 1.6 + 0.8            # top of the guard rings
+NW_Y1, NW_Y2 = Y_PBOT - 1.6, Y_NTAP + 1.0 + 0.8
+
+REGIONS = {}
+
+
+def region(name, x1, x2, wells=None):
+    """A guard-ringed slice of the strip: substrate ring; NWells over the PMOS row, each with its tie
+    bar (ntap1) on top.  wells: [(x from, x to, net)]; the default one well on vdd, its tie bar's
+    Metal1 reaching the slice's first edge lane."""
+    guard_ring(x1, YS, x2, Y_RTOP)
+    bars = {}
+    for (xa, xb, net) in wells or [(x1 + 2.0, x2 - 2.0, "vdd")]:
+        rect("NWell", xa, NW_Y1, xb, NW_Y2)
+        place(pcell("ntap1", w="1u", l=f"{round(xb - xa - 1.0, 2):.2f}u"), xa + 0.5, Y_NTAP + 1.0, 3)
+        bars[net] = (xa + 0.6, xb - 0.6)
+    if wells is None:
+        bars["vdd"] = (x1 + 1.3, x2 - 2.6)
+    for net, (xa, xb) in bars.items():
+        rect("Metal1", xa, Y_NTAP + 0.15, xb, Y_NTAP + 0.85)
+    REGIONS[name] = (x1, x2)
+    return bars
+
+
+def row_cover(x1, x2):
+    """ThickGateOx over both rows of a slice (every device here is sg13_hv)."""
+    rect("ThickGateOx", x1, Y_NTOP - FW_MAX - 0.9, x2, Y_NTOP + 1.0)
+    rect("ThickGateOx", x1, Y_PBOT - 1.0, x2, Y_PBOT + FW_MAX + 1.2)
+
+
+def edge_lanes(x1):
+    """The four free lanes at a slice's left (inside its ring): ties and lines that pass the rows."""
+    return [x1 + 1.6 + 0.6 * k for k in range(4)]
+
+
+def ties(name, x, channel_tracks, vdd=True):
+    """vdd from the NWell tie bar and vss from the ring's lower bar, down and up to their tracks."""
+    if vdd:
+        drop_to(channel_tracks, x, Y_NTAP + 0.5, "vdd", "Metal1")
+    drop_to(channel_tracks, x + 0.6, YS + 0.4, "vss", "Metal1")
+
+
+# ------------------------------------------------------------------------------------------------
+# Switch cells (capbank_sw) for one bank: returns {group: (x of its line to the bus)}
+def switch_cells(bank, x, cw, com, hot, upward):
+    widths, scope = switch_widths(cw)
+    lines = {}
+    for k, wn in enumerate(widths):
+        found, ports = switch_cell_devices(wn, scope)
+        # capbank_sw as it stands: its NMOS in the lower row, its PMOS over them, in its own order; the
+        # net of the group's plates (top) on loc2, its inner nets (cb, ...) on loc1 and loc3
+        inner = sorted({n for dev in found for n in dev[1:4]} - set(ports))
+        if len(inner) > 2 or ports != ["hot", "top", "com", "c", "vdd", "vss"]:
+            sys.exit(f"capbank_sw has ports {ports} and inner nets {inner}: the strip draws hot top com c vdd vss and two inner nets")
+        if any(dev[8] != ("vdd" if dev[4] == "p" else "vss") for dev in found):
+            sys.exit("capbank_sw has a body off vdd (PMOS) or vss (NMOS): its well plan is not drawn here")
+        owner = f"{bank}{k}"
+        tracks = CH.at(owner, {"top": "loc2", **dict(zip(inner, ("loc1", "loc3")))})
+        nets = {"hot": hot, "com": com, "c": f"c{k}", "top": "top", "vdd": "vdd", "vss": "vss", **{n: n for n in inner}}
+        xn = xp = x
+        # the selecting gates (a pin on hot) first, both rows from the cell's left edge, their hot
+        # drops in the first lanes (0.6 um apart, the rest of the cell's drops 1.2 um or more away
+        # wherever their spans meet): the least coupling from hot to the cell's other nets
+        found.sort(key=lambda dev: "hot" not in dev[1:4])
+        for kind_row in ("n", "p"):
+            for name, d, g, s, kind, w, l, ng, body in found:
+                if kind != kind_row:
+                    continue
+                m = Mos(kind, w, l, ng, xn if kind == "n" else xp, Y_NTOP if kind == "n" else Y_PBOT, +1 if kind == "n" else -1)
+                order = ("dsg" if d == "hot" else "sdg") if "hot" in (d, s) else "gds"
+                m.wire(tracks, nets[d], nets[g], nets[s], order)
+                if kind == "n":
+                    xn += slot_width(kind, w, l, ng)
+                else:
+                    xp += slot_width(kind, w, l, ng)
+        xe = max(xn, xp)
+        # the group's line to its bus: a free lane at the cell's right end, through the PMOS row (C1,
+        # upward) or the NMOS row (C2, downward)
+        xl = xe + 0.6
+        yend = Y_RTOP + 0.6 if upward else YS - 0.6
+        drop_to(tracks, xl, yend, "top", "Metal3")
+        lines[k] = xl
+        x = xe + 1.2
+    return lines, x
+
+
+# ------------------------------------------------------------------------------------------------
+# The op-amp (cells/opamp.spice), in its own guard ring
+def opamp(x):
+    devs, cc, rz = opamp_devices()
+    if devs["1"][7] != devs["2"][7] or any(dev[7] != ("vdd" if dev[3] == "p" else "vss")
+                                           for name, dev in devs.items() if name not in ("1", "2")):
+        sys.exit("the op-amp's bodies differ from the drawn wells (pair: one well of its own; other PMOS: vdd)")
+    tracks = CH.at("opamp", {"tail": "loc1", "d1": "loc2", "x": "loc3"})
+    net = {"inn": "out", "inp": "b", "out": "oa", "tail": "tail", "d1": "d1", "x": "x", "vbp": "vbp", "vdd": "vdd", "vss": "vss"}
+
+    def merged(*names):
+        """Parallel devices of the schematic drawn as one (LVS adds parallel widths)."""
+        d, g, s, kind, w, l, ng, b = devs[names[0]]
+        return d, g, s, kind, sum(devs[n][4] for n in names), l, sum(devs[n][6] for n in names), b
+
+    def half(name):
+        d, g, s, kind, w, l, ng, b = devs[name]
+        return d, g, s, kind, w / 2, l, ng // 2, b
+
+    def finger(name):
+        d, g, s, kind, w, l, ng, b = devs[name]
+        return d, g, s, kind, w / ng, l, 1, b
+
+    # PMOS row.  Input pair common-centroid A B B A (A = M1 on inn, B = M2 on inp): a gradient across
+    # the row moves both devices alike, so it adds no offset; a dummy finger at each end gives the
+    # outer fingers the same neighbours as the inner ones.
+    # The pair's NWell is its own, on its body net (opamp.spice: tail), apart from the vdd well of M5
+    # and M7 by a spacer slot whose lanes carry the two wells' ties.
+    prow = [("dummy", finger("1")), ("A", half("1")), ("B", half("2")), ("B", half("2")), ("A", half("1")),
+            ("dummy", finger("1")), ("spacer", None), ("M5", merged("5a", "5b")), ("M7", merged("7a", "7b", "7c", "7d"))]
+    pair_body = devs["1"][7]
+    # NMOS row.  Mirror interdigitated M3 M4 M3 M4 (halves of one finger each), dummies at the ends,
+    # so both mirror halves see the same surroundings and the same mean position; then M6.
+    nrow = [("dummy", finger("3")), ("M3", half("3")), ("M4", half("4")), ("M3", half("3")), ("M4", half("4")),
+            ("dummy", finger("3")), ("M6", devs["6"])]
+    ends, spacer = [], None
+    for row, yref, toward in ((prow, Y_PBOT, -1), (nrow, Y_NTOP, +1)):
+        xx = x
+        for name, dev in row:
+            if name == "spacer":
+                spacer = (xx, xx + 4.8)              # wide enough for NBL.c between the two wells' ties
+                xx += 4.8
+                continue
+            d, g, s, kind, w, l, ng, b = dev
+            m = Mos(kind, w, l, ng, xx, yref, toward)
+            if name == "dummy":
+                m.dummy(tracks, net[pair_body] if kind == "p" else "vss")
+            else:
+                m.wire(tracks, net[d], net[g], net[s])
+            xx += slot_width(kind, w, l, ng)
+        ends.append(xx)
+    return max(ends), cc, rz, tracks, spacer, net[pair_body]
+
+
+# ------------------------------------------------------------------------------------------------
+# Column plan of both banks (49 columns of 8 units; column 0 holds the four smallest groups' units)
+NCOL, NROW = 49, 8
+MIXED = ["g0", "g1", "g1", "g2", "g2", "g2", "g2", "g8"]      # column 0, from the row next to the strip
+
+
+def column_plan():
+    """The group of each column.  The centre column is the 137 group's 17th; pairs of columns at equal
+    distance from the centre carry one group each, so every binary group's centroid sits on the
+    centre column; the pairs of the 16, 32, 64, 128 and 137 groups alternate (interleaved) along the
+    row, so a gradient of second order also falls alike on them.  Column 0 holds the 1, 2 and 4
+    groups and the 137 group's 137th unit, column 48 the 8 group: the small groups take the only
+    place left off-centre (their share of the total is 2%)."""
+    plan = [None] * NCOL
+    c = NCOL // 2
+    plan[c], plan[0], plan[NCOL - 1] = 8, "mix", 3
+    pairs = {4: 1, 5: 2, 6: 4, 7: 8, 8: 8}
+    order = sorted(((j + 0.5) / n, -k, k) for k, n in pairs.items() for j in range(n))
+    for d, (_, _, k) in enumerate(order, 1):
+        plan[c - d] = plan[c + d] = k
+    counts = [sum(NROW for p in plan if p == k) + MIXED.count(f"g{k}") for k in range(9)]
+    if counts != GROUPS or None in plan:
+        sys.exit(f"the column plan holds {counts} units in the groups, capbank_d {GROUPS}: not drawn")
+    return plan
+
+
+PLAN = column_plan()
+
+
+def centroids(pitch):
+    """Each group's centroid (um) from the array's centre, x and y."""
+    units = {}
+    for i, p in enumerate(PLAN):
+        for r in range(NROW):
+            k = int(MIXED[r][1:]) if p == "mix" else p
+            units.setdefault(k, []).append((i * pitch, r * pitch))
+    cx, cy = (NCOL - 1) * pitch / 2, (NROW - 1) * pitch / 2
+    return {k: (sum(u[0] for u in v) / len(v) - cx, sum(u[1] for u in v) / len(v) - cy, len(v)) for k, v in units.items()}
+
+
+M4_LINES = []        # (x, y1, y2, what): Metal4 verticals of the bus channels
+
+
+def m4_vertical(x, y1, y2, what, via_at=()):
+    rect("Metal4", x - 0.2, min(y1, y2) - 0.15, x + 0.2, max(y1, y2) + 0.15)
+    for y in via_at:
+        via(x, y, "Metal3", "Metal4")
+    M4_LINES.append((x, min(y1, y2), max(y1, y2), what))
+
+
+def bank(tag, side, pitch, x0, y0, toward, account, dummy_units):
+    """One bank's unit array.  toward = -1: the strip is below (C1; rows go up from y0), +1: above
+    (C2; rows go down from y0).  Returns {group: [x of its landing]}, y of the landings, plane box."""
+    cell = pcell("cmim", w=f"{side}u", l=f"{side}u")
+    t = shapes_of(cell, "TopMetal1")[0]
+    toff, tw = t.left, t.width()
+    up = -toward                           # +1: rows go up
+
+    def unit_y(r):                         # MIM lower edge of row r
+        return y0 + r * pitch if up > 0 else y0 - r * pitch
+
+    for i, p in enumerate(PLAN):
+        for r in range(NROW):
+            cmim(side, side, x0 + i * pitch, unit_y(r), account)
+    # plates of one group joined along the column on TopMetal1
+    def join(i, r1, r2):
+        ya, yb = unit_y(min(r1, r2, key=lambda r: unit_y(r))), unit_y(max(r1, r2, key=lambda r: unit_y(r)))
+        rect("TopMetal1", x0 + i * pitch + toff, ya + toff, x0 + i * pitch + toff + tw, yb + toff + tw)
+
+    land = {}
+    edge = unit_y(0) + (0 if up > 0 else side)         # row 0's MIM edge toward the strip
+    ring = pitch if dummy_units else 1.6 + 1.14        # the dummies' depth beyond the array
+    y_land = edge - up * (ring + 0.6 + 1.0 + 2.0)      # TopMetal2 to TopMetal1 landing, beyond the plane
+    y_m4 = y_land - up * 2.2                           # TopMetal1 down to Metal4 beside it
+
+    def lead(x, r, k, jog_to=None):
+        """TopVia2 on row r's plate at x, TopMetal2 (a jog to jog_to first) to the landing."""
+        yc = unit_y(r) + side / 2
+        via(x, yc, "TopMetal1", "TopMetal2")
+        xt = x if jog_to is None else jog_to
+        if jog_to is not None:
+            rect("TopMetal2", min(x, xt) - 1.0, yc - 1.0, max(x, xt) + 1.0, yc + 1.0)
+        rect("TopMetal2", xt - 1.0, min(yc, y_land) - 1.0, xt + 1.0, max(yc, y_land) + 1.0)
+        via(xt, y_land, "TopMetal1", "TopMetal2")
+        rect("TopMetal1", xt - 0.95, min(y_land, y_m4) - 0.95, xt + 0.95, max(y_land, y_m4) + 0.82)
+        via(xt, y_m4, "Metal4", "TopMetal1")
+        land.setdefault(k, []).append(xt)
+
+    for i, p in enumerate(PLAN):
+        xc = x0 + i * pitch + side / 2
+        if p != "mix":
+            join(i, 0, NROW - 1)
+            lead(xc, 0, p)
+        else:
+            lead(xc, 0, 0)
+            join(i, 1, 2)
+            join(i, 3, 6)
+            xl = x0 - ring - 3.0
+            lead(xc, 1, 1, xl)
+            lead(xc, 3, 2, xl - 4.2)
+            lead(xc, 7, 8, xl - 8.4)
+    # edge dummies
+    xa, xb = x0, x0 + (NCOL - 1) * pitch + side
+    ya, yb = min(unit_y(0), unit_y(NROW - 1)), max(unit_y(0), unit_y(NROW - 1)) + side
+    if dummy_units:
+        # full units at the array's pitch all round, their plates joined into one ring on TopMetal1
+        # and tied to the bottom plate (com) at the corners: shorted, they only keep the outer units'
+        # surroundings like the inner ones'
+        spots = [(x0 + i * pitch, y) for i in range(-1, NCOL + 1) for y in (ya - pitch, yb - side + pitch)]
+        spots += [(x, ya + r * pitch) for r in range(NROW) for x in (x0 - pitch, xb - side + pitch)]
+        for (x, y) in spots:
+            cmim(side, side, x, y, "C2 dummy units")
+        lo, hi = x0 - pitch + toff, xb + pitch - side + toff + tw
+        for y in (ya - pitch + toff, yb + pitch - side + toff):
+            rect("TopMetal1", lo, y, hi, y + tw)
+        for x in (x0 - pitch + toff, xb + pitch - side + toff):
+            rect("TopMetal1", x, ya - pitch + toff, x + tw, yb + pitch - side + toff + tw)
+        box = (x0 - pitch - 2.4, ya - pitch - 0.6, xb + pitch + 2.4, yb + pitch + 0.6)
+        yl, yh = ya - pitch + toff + tw / 2, yb + pitch - side + toff + tw / 2
+        tie_at = [(lo - 1.6, yl), (hi + 1.6, yh)]
+        rect("TopMetal1", lo - 2.42, yl - 0.82, lo + 1.0, yl + 0.82)
+        rect("TopMetal1", hi - 1.0, yh - 0.82, hi + 2.42, yh + 0.82)
+    else:
+        # narrow MIM strips (the least MIM that gives the outer units a MIM neighbour: rule MIM.gR's
+        # budget, design review D3), their top plates on one TopMetal1 ring tied to com at two corners
+        g, ws = 1.6, 1.14
+        cmim(xb - xa, ws, xa, ya - g - ws, "C1 edge strips")
+        cmim(xb - xa, ws, xa, yb + g, "C1 edge strips")
+        cmim(ws, yb - ya, xa - g - ws, ya, "C1 edge strips")
+        cmim(ws, yb - ya, xb + g, ya, "C1 edge strips")
+        c = ws / 2
+        lo, hi = xa - g - c - 0.82, xb + g + c + 0.82
+        for y in (ya - g - c, yb + g + c):
+            rect("TopMetal1", lo, y - 0.82, hi, y + 0.82)
+        for x in (xa - g - c, xb + g + c):
+            rect("TopMetal1", x - 0.82, ya - g - c - 0.82, x + 0.82, yb + g + c + 0.82)
+        box = (xa - g - ws - 0.6 - 2.5, ya - g - ws - 0.6, xb + g + ws + 0.6 + 2.5, yb + g + ws + 0.6)
+        tie_at = [(xa - g - c - 2.5, yb + g + c), (xb + g + c + 2.5, yb + g + c)]
+        rect("TopMetal1", tie_at[0][0] - 0.82, yb + g + c - 0.82, lo + 1.0, yb + g + c + 0.82)
+        rect("TopMetal1", hi - 1.0, yb + g + c - 0.82, tie_at[1][0] + 0.82, yb + g + c + 0.82)
+    for (x, y) in tie_at:
+        via(x, y, "Metal5", "TopMetal1")
+    rect("Metal5", *box)
+    return land, y_m4, box
+
+
+def bus_ys(y_near, away):
+    """Bus of each group: the 1-unit group's next to the strip, the 137 group's farthest (the groups
+    with most columns then cross the fewest switch lines)."""
+    return {k: y_near + away * 1.2 * k for k in range(9)}
+
+
+def clear_x0(x0, pitch, side, ring, lines, ys):
+    """The array's first x from x0 whose landings' Metal4 verticals keep clear of the switch lines'
+    where their spans meet (a column's runs from the far side to its bus, a switch line's from the
+    strip to its own: they meet when the switch line's bus lies beyond the column's)."""
+    far = lambda k, kk: abs(ys[kk] - ys[0]) > abs(ys[k] - ys[0])
+    for step in range(400):
+        x = x0 + 0.05 * step
+        cols = [(x + i * pitch + side / 2, p) for i, p in enumerate(PLAN) if p != "mix"]
+        cols += [(x + side / 2, 0)] + [(x - ring - 3.0 - 4.2 * j, k) for j, k in enumerate((1, 2, 8))]
+        if all(abs(a - lines[kk]) >= 0.8 for a, k in cols for kk in range(9) if far(k, kk)):
+            return x
+    sys.exit("no place for the array clear of the switch lines")
+
+
+def bus_channel(lands, y_m4, lines, y_line_end, ys, what):
+    """Group buses (Metal3, one per group) between an array's landings and its switch lines; each
+    landing and switch line reaches its bus on a Metal4 vertical."""
+    for k in range(9):
+        y = ys[k]
+        xs = lands.get(k, []) + [lines[k]]
+        hline("Metal3", min(xs) - 0.3, max(xs) + 0.3, y, 0.5)
+        for x in lands.get(k, []):
+            m4_vertical(x, y_m4, y, f"{what} column:g{k}", via_at=(y,))
+        m4_vertical(lines[k], y_line_end, y, f"{what} switch:g{k}", via_at=(y_line_end, y))
+
+
+# ------------------------------------------------------------------------------------------------
+# Resistor chain: R1 and R2 as NSEG equal rppd segments, one length, one orientation (along x), in
+# series as a serpentine, with a dummy segment at each end (both its ends on vss, the guard ring): the
+# outer active segments see the same neighbours as the inner ones, so R2/R1 = n2/n1 holds.
+def resistors(x_right, y_top):
+    """The chain's right ends at x_right, its top segment's top at y_top.  Returns the taps' points."""
+    seg = pcell("rppd", w="0.5u", l=f"{LSEG:.2f}u", b=0)
+    pitch = 2.0
+    n = NSEG + 2
+    ys = [y_top - 0.5 - pitch * (n - 1 - j) for j in range(n)]   # body bottoms, j = 0 the lower dummy
+    xl = x_right - LSEG
+    for y in ys:
+        place(seg, x_right, y, 1)               # turned: the body runs from x_right - LSEG to x_right
+
+    ends = shapes_of(seg, "Metal1")                 # the contact pads, PCell's bottom end first
+    lo, hi = min(ends, key=lambda e: e.bottom), max(ends, key=lambda e: e.bottom)
+
+    def pad(j, right):
+        """Centre of a segment's end pad (turned by 90 degrees: PCell (x, y) -> (x_right - y, y_j + x))."""
+        e = lo if right else hi
+        return x_right - (e.bottom + e.top) / 2, ys[j] + (e.left + e.right) / 2
+
+    def join(j1, j2, right):
+        (x, y1), (_, y2) = pad(j1, right), pad(j2, right)
+        rect("Metal1", x - 0.18, y1 - 0.23, x + 0.18, y2 + 0.23)
+
+    # active segments 1..NSEG: in at segment 1's right end; pairs joined at alternate ends
+    for j in range(1, NSEG):
+        join(j, j + 1, right=(j % 2 == 0))
+    taps = {"in": pad(1, True), "a": pad(V["n1"], True), "b": pad(NSEG, True)}
+    assert V["n1"] % 2 == 0 and NSEG % 2 == 0, "the taps sit at the right ends"
+    # ring round the chain; the dummies' ends onto it
+    rx1, rx2 = xl - 0.43 - 3.0, x_right + 0.43 + 6.4
+    ry1, ry2 = ys[0] - 2.5, ys[-1] + 0.5 + 2.5
+    guard_ring(rx1, ry1, rx2, ry2)
+    for j in (0, n - 1):
+        (xa, y), (xb, _) = pad(j, False), pad(j, True)
+        rect("Metal1", rx1 + 0.4, y - 0.23, xa + 0.215, y + 0.23)
+        rect("Metal1", xb - 0.215, y - 0.23, rx2 - 0.4, y + 0.23)
+    return taps, (rx1, ry1, rx2, ry2)
+
+
+def check_lines(lines, layer, pitch):
+    """Verticals of one layer from different nets must keep their space where their spans meet."""
+    bad = []
+    for i, (x1, a1, b1, w1) in enumerate(lines):
+        for (x2, a2, b2, w2) in lines[i + 1:]:
+            if abs(x1 - x2) < pitch and a1 < b2 + 0.5 and a2 < b1 + 0.5 and w1.split(":")[-1] != w2.split(":")[-1]:
+                bad.append(f"{w1} at x {x1:.2f} and {w2} at x {x2:.2f}")
+    if bad:
+        sys.exit(f"{layer} verticals clash: " + "; ".join(bad[:8]))
+
+
+def main():
+    # the strip: C1 switches | op-amp | C2 switches, each slice in its own guard ring
+    x = 0.0
+    c1_x1 = x
+    c1_lines, x = switch_cells("C1_", x + 7.2, S1, "out", "a", upward=True)
+    c1_x2 = math.ceil((x + 2.4) / 1.2) * 1.2
+    region("C1 switches", c1_x1, c1_x2)
+    op_x1 = c1_x2 + 1.2
+    op_end, cc, rz, op_tracks, spacer, body = opamp(op_x1 + 7.2)
+    op_x2 = math.ceil((op_end + 7.2) / 1.2) * 1.2
+    region("op-amp", op_x1, op_x2, wells=[(op_x1 + 2.0, spacer[0] + 0.6, body), (spacer[1] - 0.6, op_x2 - 2.0, "vdd")])
+    # the two wells' ties, down the spacer's lanes (the PMOS row's parity: no NMOS drop shares them)
+    for net, lane in ((body, spacer[0] + 1.2), ("vdd", spacer[0] + 3.6)):
+        xa, xb = (spacer[0] - 0.5, lane + 0.3) if net == body else (lane - 0.3, spacer[1] + 0.5)
+        rect("Metal1", xa, Y_NTAP + 0.15, xb, Y_NTAP + 0.85)
+        drop_to(op_tracks, lane, Y_NTAP + 0.5, net, "Metal1")
+    c2_x1 = op_x2 + 1.2
+    c2_lines, x = switch_cells("C2_", c2_x1 + 7.2, S2, "vss", "b", upward=False)
+    c2_x2 = math.ceil((x + 2.4) / 1.2) * 1.2
+    region("C2 switches", c2_x1, c2_x2)
+    for name, (x1, x2) in REGIONS.items():
+        row_cover(x1 + 6.4, x2 - 1.6)
+    # ties of each slice (edge lanes 0, 1) and the lanes that leave the strip
+    lanes = {name: edge_lanes(x1) for name, (x1, x2) in REGIONS.items()}
+    for name, (x1, x2) in REGIONS.items():
+        ties(name, lanes[name][0], CH.at(name, {}), vdd=(name != "op-amp"))
+    gtracks = CH.at("strip", {})
+    # right-edge lanes of the op-amp slice: x (to Rz) and oa (to Cc)
+    op_right = [op_x2 - 1.6 - 0.6 * k for k in range(4)]
+
+    # resistor chain below the C1 switches, its taps at the op-amp slice's left lanes
+    taps, rbox = resistors(op_x1 + 1.6 - 2.0, YS - 6.0)
+    # a and b climb lanes 0 and 3, the vss tie's lane 1 between them (a shield: little a-to-b coupling)
+    for net, lane in (("a", lanes["op-amp"][0]), ("b", lanes["op-amp"][3])):
+        x, y = taps[net]
+        rect("Metal1", x - 0.215, y - 0.23, lane + 0.2, y + 0.23)
+        drop_to(gtracks, lane, y, net, "Metal1")
+    label("Metal1", *taps["in"], "in")
+    # Miller capacitor and nulling resistor below the op-amp slice
+    ccx, ccy = op_x2 - 8.0 - cc["w"], YS - 10.0 - cc["l"]
+    cmim(cc["w"], cc["l"], ccx, ccy, "Miller capacitor")
+    rzc = pcell("rppd", w=f"{rz['w']}u", l=f"{rz['l']}u", b=0)
+    rz_right = op_right[1] - 1.5
+    rz_y = YS - 4.5
+    place(rzc, rz_right, rz_y, 1)
+    # Rz's right end: x; its left end: xc, the Miller capacitor's top plate (TopMetal1)
+    rect("Metal1", rz_right, rz_y + 0.02, op_right[0] + 0.2, rz_y + 0.48)
+    drop_to(op_tracks, op_right[0], rz_y + 0.25, "x", "Metal1")
+    xl = rz_right - rz["l"] - 0.43
+    via(xl + 0.215, rz_y + 0.25, "Metal1", "TopMetal1")
+    rect("TopMetal1", xl + 0.215 - 0.82, ccy + cc["l"] - 2.0, xl + 0.215 + 0.82, rz_y + 0.25 + 0.82)
+    # its bottom plate (Metal5): oa, by a tab to the slice's right lane
+    rect("Metal5", ccx + cc["w"], ccy + cc["l"] - 3.0, op_right[1] + 0.5, ccy + cc["l"])
+    via(op_right[1], ccy + cc["l"] - 1.5, "Metal3", "Metal5")
+    drop_to(op_tracks, op_right[1], ccy + cc["l"] - 1.5, "oa", "Metal3")
+
+    # C1 bank above the strip, its buses between
+    y_bus1 = Y_RTOP + 2.0
+    p1 = max(S1 + 0.6, shapes_of(pcell("cmim", w=f"{S1}u", l=f"{S1}u"), "TopMetal1")[0].width() + 1.64) + 0.1
+    p1 = math.ceil(p1 / 0.1) * 0.1
+    x_mid = (c1_x1 + c2_x2) / 2
+    ys1 = bus_ys(y_bus1, +1)
+    x0 = clear_x0(x_mid - (NCOL * p1) / 2, p1, S1, 1.6 + 1.14, c1_lines, ys1)
+    y_land_gap = 1.6 + 1.14 + 0.6 + 1.0 + 2.0 + 2.2
+    y0 = y_bus1 + 1.2 * 8 + 2.0 + y_land_gap
+    land1, y_m41, box1 = bank("C1", S1, p1, x0, y0, -1, "C1 bank", dummy_units=False)
+    bus_channel(land1, y_m41, c1_lines, Y_RTOP + 0.6, ys1, "C1")
+    # com of C1 (out): the plane down to the out track
+    x_out = lanes["C1 switches"][2]
+    via(x_out, box1[1] + 0.5, "Metal4", "Metal5")
+    m4_vertical(x_out, box1[1] + 0.5, Y_RTOP + 0.6, "C1 com:out", via_at=(Y_RTOP + 0.6,))
+    drop_to(gtracks, x_out, Y_RTOP + 0.6, "out", "Metal3")
+
+    # C2 bank below the strip, right of the Miller capacitor
+    y_bus2 = YS - 2.0
+    t2 = shapes_of(pcell("cmim", w=f"{S2}u", l=f"{S2}u"), "TopMetal1")[0].width()
+    p2 = math.ceil((max(S2 + 0.6, t2 + 1.64) + 0.05) / 0.05) * 0.05
+    ys2 = bus_ys(y_bus2, -1)
+    x0_2 = clear_x0(max(ccx + cc["w"] + 25.0, (c2_x1 + c2_x2) / 2 - NCOL * p2 / 2), p2, S2, p2, c2_lines, ys2)
+    y0_2 = y_bus2 - 1.2 * 8 - 2.0 - (p2 + 0.6 + 1.0 + 2.0 + 2.2) - S2
+    land2, y_m42, box2 = bank("C2", S2, p2, x0_2, y0_2, +1, "C2 bank", dummy_units=True)
+    bus_channel(land2, y_m42, c2_lines, YS - 0.6, ys2, "C2")
+    # com of C2 (vss): the plane up to the C2 slice's ring
+    x_vss = lanes["C2 switches"][3]
+    rect("Metal5", min(x_vss - 0.5, box2[0]), box2[3] - 1.4, max(x_vss + 0.5, box2[0] + 1.0), box2[3])
+    via(x_vss, box2[3] - 0.7, "Metal4", "Metal5")
+    m4_vertical(x_vss, box2[3] - 0.7, YS + 0.4, "C2 com:vss")
+    via(x_vss, YS + 0.4, "Metal1", "Metal4")
+
+    check_lines(M3_LINES, "Metal3", 0.59)
+    check_lines(M4_LINES, "Metal4", 0.75)
+    draw_tracks(CH)
+    # ports on the tracks, at the strip's left
+    for net in ["out", "oa", "vbp", "vdd", "vss"] + [f"c{k}" for k in range(9)]:
+        xs = USED[(net, None)]
+        label("Metal4", min(xs), CH.y[net], net)
+
+    for name, (dx, dy, count) in sorted(centroids(p1).items()):
+        print(f"group {name:>3} ({count:3d} units): centroid {dx / p1:+.3f}, {dy / p1:+.3f} unit pitches from the centre")
+    total = sum(MIM_AREA.values())
+    for k, v in MIM_AREA.items():
+        print(f"MIM {k}: {v:.1f} um2")
+    print(f"MIM block total: {total:.1f} um2")
+    # the IP's MIM with this block as drawn: the two schematic stages' banks (392 units each), their
+    # op-amps' Miller capacitors and the bias block's decoupling, from the same sources
+    others = sum(NROW * NCOL * (v["s1"] ** 2 + v["s2"] ** 2) for v in map(gen_biquads.values, ("biquad_q052", "biquad_q071")))
+    others += 2 * cc["w"] * cc["l"]
+    cd = params(next(line for line in spice_lines("cells/bias.spice", "bias") if "cap_cmim" in line))
+    others += ev(cd["w"], {}) * ev(cd["l"], {}) * 1e12
+    ip = total + others
+    print(f"MIM of the IP with this block: {ip:.0f} um2 ({100 * ip / MIM_GR:.1f}% of MIM.gR, {MIM_GR:.0f} um2)")
+    bbox = TOP.dbbox()
+    print(f"block: {bbox.width():.1f} x {bbox.height():.1f} um = {bbox.area():.0f} um2")
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    LY.write(str(OUT))
+    print(f"wrote {OUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
