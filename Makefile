@@ -1,7 +1,8 @@
 # Maulden: the designer's verbs.  Run from the repository root; needs PDK_ROOT (the kit), ngspice,
 # yosys, python3 with pytest, and the project's sign-off command, signoff.
 #   make sim        the main job: the whole IP at the typical corner (trim, then fc at every band; gain)
-#   make test       what CI runs: the build, the Python tests and the whole sign-off run
+#   make test       what CI runs: the build, the Python tests, the rule script on the drawn block and the
+#                   whole sign-off run of both configurations (signoff/maulden.toml, signoff/biquad_q193.toml)
 #   make capcode    the code logic, from rtl/ to build/capcode/capcode.spice
 #   make capbank    the capacitor bank bench (capacitance at hot against N*Cu), typical corner
 #   make BENCH      one bench at the typical corner: fc gain stopband noise thd pm supply startup
@@ -10,6 +11,7 @@
 #   make layout     draw the Q = 1.932 biquad: build/layout/biquad_q193.gds (layout/biquad_q193.py)
 #   make drawn      its sign-off: DRC, LVS and phase_margin_q193 on the extracted block
 #                   (signoff/biquad_q193.toml)
+#   make rules      the project's own LU.b and wide-line spacings on build/layout/biquad_q193.gds (doc/rules.md)
 #   make crossings  each block's shortest bench once at the corner crossings, outside CI
 #                   (crossings/maulden_crossings.toml; crossings/run.py writes doc/crossings.md)
 SHELL   := /bin/bash
@@ -23,7 +25,7 @@ include mk/capcode.mk
 
 all: capcode
 
-sim: capcode
+sim: capcode layout
 	signoff sim $(CONFIG) fc --corner tt --samples 0
 	signoff sim $(CONFIG) gain --corner tt
 
@@ -39,12 +41,14 @@ biquads-check:
 biquads:
 	python3 cells/gen_biquads.py
 
-signoff: capcode
+# both configurations: the whole IP (with the drawn block extracted) and the drawn block alone
+signoff: capcode layout
 	signoff run $(CONFIG)
+	signoff run signoff/biquad_q193.toml
 
-test: capcode-table-check biquads-check pytest signoff
+test: capcode-table-check biquads-check pytest rules signoff
 
-capbank: capcode
+capbank: capcode layout
 	signoff sim $(CONFIG) capbank --corner $(CORNER)
 
 # the drawn Q = 1.932 biquad (never committed: built here)
@@ -59,7 +63,7 @@ drawn: layout
 crossings: capcode
 	python3 crossings/run.py -j 3
 
-$(BENCHES): capcode
+$(BENCHES): capcode layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the project's own measure of LU.b and the wide-line spacings on the drawn Q = 1.932 biquad (doc/rules.md)

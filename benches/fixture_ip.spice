@@ -4,9 +4,11 @@
 * 0 but for supply rejection), and the pin levels as
 * parameters pb1 pb0 (band[1:0]) and pt5..pt0 (trim[5:0], two's complement), each 0 or 1.
 * vdd and vddd are the corner's (supplied with the models).
+* The drawn Q = 1.932 biquad is not included here: it is a listed cell of the sign-off configuration,
+* which supplies its extracted netlist (design review D2; the command benches refuse a deck that
+* defines a subcircuit twice).
 .include ../cells/biquad_q052.spice
 .include ../cells/biquad_q071.spice
-.include ../cells/biquad_q193.spice
 .include ../cells/maulden.spice
 * Supplies and bias are constant unless a power-up bench sets up = 1 (by alterparam): then VDD and the
 * bias current rise in 10 us from tvdd, and VDDD in 10 us from tvddd (a late or absent VDDD).

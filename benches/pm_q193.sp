@@ -11,7 +11,7 @@ Maulden phase margin of the drawn Q = 1.932 stage's op-amp under its real load, 
 *   T = (Tv Ti - 1) / (Tv + Ti + 2),  pm = 180 + phase(T) where |T| = 1, less the whole turns that the
 *   unwrapped phase holds at 1 Hz (ph0, printed: near 0 for a negative-feedback loop).
 * Codes: the least and the greatest of the table (rtl/gen_capcode_table.py): N = 96 (52 kHz, t = -24;
-* c = 0 0110 0000) and N = 390 (22 kHz, t = +24; c8 and c[7:0] = 253 = 1111 1101), the code lines
+* c = 0 0110 0000) and N = 392 (22 kHz, t = +24; c8 and c[7:0] = 255 = 1111 1111: every unit), the code lines
 * driven at VDD levels as the level shifters do.
 .param pc8=0 pc7=0 pc6=1 pc5=1 pc4=0 pc3=0 pc2=0 pc1=0 pc0=0
 .param av3=0 ai3=0
@@ -50,7 +50,7 @@ while code < 2
     alterparam pc4 = 1
     alterparam pc3 = 1
     alterparam pc2 = 1
-    alterparam pc1 = 0
+    alterparam pc1 = 1
     alterparam pc0 = 1
   end
   alterparam av3 = 1

@@ -9,7 +9,6 @@ Maulden stage Q: f0 and Q of each biquad in the filter core at N = 99, 128 and 3
 .param pc8=0 pc7=0 pc6=1 pc5=1 pc4=0 pc3=0 pc2=0 pc1=1 pc0=1
 .include $ROOT/cells/biquad_q052.spice
 .include $ROOT/cells/biquad_q071.spice
-.include $ROOT/cells/biquad_q193.spice
 Vdd vdd 0 dc {vdd}
 Ib vdd ibias dc 10u
 XB ibias vbp vdd 0 bias

@@ -26,14 +26,17 @@ STAGES = [
 ]
 # QFIX: each stage's capacitor ratio n is raised by QFIX^2 over the ideal one, so that the stage's Q
 # comes out at its target with the parasitics in place: the top-plate leads and switch junctions on a
-# go to ground, not into C1, and the rppd bodies, the op-amp's finite gain and bandwidth all lower Q
-# (design-review.md R1, R4).  Each factor is the product of target / measured Q at N = 128 over two
-# runs of the stageq bench at tt (signoff sim signoff/maulden.toml stageq --corner tt): with QFIX = 1,
-# Q = 0.51356, 0.69049, 1.8183; with the first factors, Q = 0.51683, 0.70582, 1.9179; targets 0.5176,
-# 0.7071, 1.9319.
-QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683),
-        "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582),
-        "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179)}
+# go to ground, not into C1, and the rppd bodies, the switches' series resistance, the op-amp's finite
+# gain and bandwidth all lower or lift Q (design-review.md R1, R4).  Each factor is the product of
+# target / measured Q at N = 128 over runs of the stageq bench at tt (signoff sim
+# signoff/maulden.toml stageq --corner tt): with QFIX = 1, Q = 0.51356, 0.69049, 1.8183; with the
+# first factors, Q = 0.51683, 0.70582, 1.9179; with the switches at R*C of about 25 ns (kw = 0.33 um
+# per pF), Q = 0.52057, 0.71332 on the schematic stages and 1.9433 on the drawn stage, extracted
+# (design review D7: the drawn stage is fitted on its extraction, since the stage the whole IP
+# simulates is that one); targets 0.5176, 0.7071, 1.9319.
+QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.52057),
+        "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582) * (0.7071 / 0.71332),
+        "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179) * (1.9319 / 1.9433)}
 # estimated wire loads (schematic only; the drawn block's extraction replaces them)
 WIRE_AB_F = 15e-15   # a and b: about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends
 WIRE_OUT_F = 30e-15  # out: the bank's bottom-plate bus and the route to the next stage

@@ -34,10 +34,14 @@ import sys
 # with ADJ = 0 and Nb = 128 * 52 / fband trimmed to t = -4 and gave +2.31% (22 kHz), +1.46% (32 kHz),
 # +0.31% (42 kHz), -0.96% (52 kHz; the trim sets this band itself, so its entry stays 0). Each entry is
 # the relative error times the count (fc falls about as 1/N): 22 kHz +7, 32 kHz +3, 42 kHz 0.
-ADJ = {0: 7, 1: 3, 2: 0, 3: 0}
+# Re-fitted with the drawn Q = 1.932 stage extracted and every switch at R*C of about 25 ns (design
+# review D7): the same bench with 7, 3, 0 trimmed to t = -5 and gave +0.58% (22 kHz), +0.61% (32 kHz),
+# +0.37% (42 kHz), -0.11% (52 kHz); against the 52 kHz band, +0.69%, +0.72%, +0.48% of 287, 195 and
+# 147 units: +2, +1, +1.  At 22 kHz, t = +24 the count is then 392, the whole bank.
+ADJ = {0: 9, 1: 4, 2: 1, 3: 0}
 
 # Units selected at 52 kHz, t = 0. The plan's 128 would leave the 22 kHz band, with its +7 units, at
-# 399 at t = +24, beyond the bank's 392; at 125 it needs 390. The stages are designed for 52 kHz at
+# 399 at t = +24, beyond the bank's 392; at 125 it needs 390 (392 with the re-fitted +9). The stages are designed for 52 kHz at
 # 125 units (cells/gen_biquads.py, N52).
 N52 = 125
 
