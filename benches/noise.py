@@ -92,13 +92,12 @@ def integrate_square(freq, density):
 def device_totals(names):
     """The names of device totals among a noise plot's vectors: onoise_<device>, less the parts that
     ngspice lists after each device (its name followed by '_' or ' ' and the part's name)."""
-    devices = sorted(n for n in names if n.startswith("onoise_") and n != "onoise_spectrum")
-    totals = []
-    for name in devices:
-        if totals and (name.startswith(totals[-1] + "_") or name.startswith(totals[-1] + " ")):
-            continue
-        totals.append(name)
-    return totals
+    devices = {n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"}
+
+    def part(name):
+        return any(name[:i] in devices for i, ch in enumerate(name) if ch in "_ " and i > len("onoise_"))
+
+    return sorted(n for n in devices if not part(n))
 
 
 def chain(elements, start, stop):

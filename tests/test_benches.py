@@ -207,6 +207,15 @@ def test_shares_sum_by_block(tmp_path):
     assert set(parts) == {"s3_r2", "s1_opamp", "bias", "rest"}
 
 
+def test_device_totals_whatever_the_sort_order():
+    # rfloat1's parts sort after rfloat10 ('0' < '_'): each part still goes with its own device
+    names = ["frequency", "onoise_spectrum", "onoise_r.x.rfloat1", "onoise_r.x.rfloat10",
+             "onoise_r.x.rfloat10_thermal", "onoise_r.x.rfloat1_1overf", "onoise_r.x.rfloat1_thermal",
+             "onoise_n.x.xr1.nr1", "onoise_n.x.xr1.nr1_body thermal noise"]
+    assert noise.device_totals(names) == ["onoise_n.x.xr1.nr1", "onoise_r.x.rfloat1", "onoise_r.x.rfloat10"]
+    assert noise.device_totals(list(reversed(names))) == noise.device_totals(names)
+
+
 def test_a_device_outside_its_stage_netlist_fails():
     subs = {n: d[0] for n, d in mauldenbench.subckts(TOP + SCHEMATIC + DRAWN).items()}
     freq = [10.0, 100.0]

@@ -118,3 +118,65 @@ are the project's benches).
   at ss_cold, 27 C from 2.02% to 2.51% against fc_27c's 3% (fc bench, signoff sim).  The row stays
   pending; the next step is at the cause: less fixed capacitance on a and b (smaller selecting
   switches on the C1 bank, shorter rppd), or a Q = 1.932 stage with a larger C2.
+
+## psrr: where VDD reached the output (design review C3)
+- Failed: supply rejection 35.6 dB at 10 kHz at tt against the stretch row's 50 (psrr bench, whole
+  sign-off run of 2026-12-24).
+- Split, one run each (scratch copies of the psrr bench's deck at tt, band 52 kHz, t = 0, each VDD
+  path given its own supply node and the AC on that one alone): op-amps and bias 39.4 dB; level
+  shifters (the selecting gates' drive) 46.8 dB; the switches' PMOS wells on a and b 60.4 dB; the banks'
+  cb inverters 69.5 dB.  All four in phase (within 5 degrees), so they add.  Inside the op-amps the
+  tails, the bias diode and the second stage's sources cancel each other (vbp follows VDD); what is
+  left is the input pair's body: with its well on VDD, its gate-to-body capacitance (large near weak
+  inversion) couples VDD onto inp, which is node b of each stage, and R1 + R2 of hundreds of kohm turn
+  that current into output (48.2 dB at stage 1's output, 39.4 dB after stage 3).
+- Cause 1: the input pair's well on VDD.  Fix: the pair in its own NWell tied to tail (cells/opamp.spice;
+  drawn so in the Q = 1.932 stage): that path fell to 81 dB.
+- Cause 2: the selected NMOS gates sit at VDD (the level shifters' output), and their gate-to-channel
+  capacitance lies on a and b.  Fix at the cause: a third of the switch width (kw = 0.33 um per pF, R*C
+  at most about 25 ns against the plan's 10 ns), which is a third of that capacitance and of the fixed
+  junction on a and b: 54.5 dB.  A filtered switch drive was not used (design review D5).
+- After both: 51.6 dB at tt on the schematic (signoff sim psrr --corner tt, scratch copy of the tree
+  with both fixes).  Phase margin at ff_hot rose from 70.3 to 73.0 deg (body effect gone); the stages'
+  Q rose by about 1.5% (less fixed capacitance, more series R), re-centred through QFIX.
+
+## Noise shares (design review C2)
+- The noise bench now prints each block's share.  ngspice's integrated per-device figures (noise2
+  plot) came out wrong for the kit's OSDI devices (a 393 kohm rppd at 125 C read 25.9 "V"), while its
+  per-device densities (noise1 plot) add up in squares to the total density within 0.01% (scratch run
+  at 40 kHz, tt, 125 C); so the bench integrates the densities itself (10 points a decade: their root
+  sum of squares reads 151.4 against 153.7 uV from the row's 50 points a decade, tt, 125 C).
+- First run on the extracted stage failed: the extraction's floating-net resistors (Rfloat1, Rfloat10,
+  ...) sort so that a device's parts do not follow it (Rfloat1_1overf after Rfloat10).  Fix: a part is
+  told from its device by the whole name set, not by order (a test holds both orders).
+- Shares at ss_cold, 125 C with the drawn stage extracted (signoff sim noise --corner ss_cold, 153.7 uV
+  in all): stage 3 R2 113.4, stage 3 op-amp 54.3, stage 2 R2 48.1, stage 2 R1 33.4, stage 2 op-amp
+  30.6, stage 1 R2 27.9, stage 3 R1 26.3, stage 1 op-amp 24.3, stage 1 R1 23.9, stage 3 banks 11.3 uV.
+
+## Drawn Q = 1.932 stage: layout failures met while drawing
+- The kit's 1 x 1 via stack leaves its Metal2, 3 and 4 islands below the least area (253 errors of
+  M2.d): pads of 0.52 x 0.29 um on each thin metal a stack passes.
+- A Via1 landing on a drain strip was 0.087 um2 (M1.d): 0.32 x 0.32 um pads.
+- The thick-gate oxide came within 0.05 um of a guard ring's active (TGO.b): the oxide stops 0.35 um
+  away.
+- The resistor ring was off the 5 nm grid, sized from the unrounded segment length (96.5296 um): the
+  length as the schematic types it (96.53 um).
+- LVS: 27 PMOS bodies on a floating well (the NWell tie's Metal1 did not reach the tie's lane): the tie
+  bar extended.  The Miller capacitor and the C2 bottom plane were not reached by their vias: Metal5
+  tabs to the lanes.
+- NBL.c: the kit's ntap1 draws buried N layer, so the pair's own well tie (tail) and the vdd tie need
+  3.2 um between them: a 4.8 um spacer.
+- Metal4 runs crossed in the bus channel (found by the script's own clash check): the 137 group's bus
+  farthest from the strip, each array placed clear of the switch lines.
+
+## Drawn Q = 1.932 stage: its Q moves more with the code than the schematic's estimate (D7)
+- Failed: extracted, the stage's Q ran from 1.905 (N = 99) to 1.987 (N = 392) and f0 at N = 128 fell
+  3.8% against the schematic stage with estimates (stageq bench at tt, extracted block); the drawn
+  schematic without estimates gives 2.020 to 2.043.
+- Cause: the extracted wiring: about 20 fF from a and 25 fF from b to ground and static nets, and the
+  group nets' coupling to a and b, against C2 of 2 pF at N = 99.
+- Fix (D7): QFIX of the drawn stage and the table's residues re-fitted on the extracted block through
+  their generators: Q = 1.897 / 1.934 / 1.977 at N = 99 / 128 / 392; after the trim at tt, 27 C the four
+  bands read -0.03%, +0.23%, -0.16%, -0.11% (fc bench, signoff sim at tt, 27 C) against +0.58%, +0.61%,
+  +0.37%, -0.11% before the residues (+9, +4, +1, 0 units now).  The spread of Q with the code is what
+  row shape_dev measures; it stays pending.
