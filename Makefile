@@ -59,9 +59,10 @@ layout:
 drawn: layout
 	signoff run signoff/biquad_q193.toml
 
-# not part of test: run once before the corners count as closed (about an hour on 3 cores)
-crossings: capcode
-	python3 crossings/run.py -j 3
+# not part of test: run once before the corners count as closed (about 20 minutes on 3 cores);
+# CROSSINGS_ARGS passes more options to crossings/run.py (for example --corner NAME, or --source outside git)
+crossings: capcode layout
+	python3 crossings/run.py -j 3 $(CROSSINGS_ARGS)
 
 $(BENCHES): capcode layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -52,7 +52,7 @@ run that made them; "pending" names an item of signoff/pending.
      - moderate
      - Group R*C at most 10 ns, sized at the worst corner (ss, 125 C, 3.0 V, 1.55 V signal): at most
        8.2 ns; not equal across groups (see S2).
-     - row phase_margin (pm bench, the table's least and greatest N, 96 and 390, every corner); row
+     - row phase_margin (pm bench, the table's least and greatest N, 96 and 392, every corner); row
        supply_current; capbank bench
        (rc_n392).
    * - R5
@@ -83,7 +83,7 @@ run that made them; "pending" names an item of signoff/pending.
      - serious
      - Ninth group of 137 units; c[8:0] are group selects: c[7:0] = N up to 255, above that c8 = 1 and
        c[7:0] = N - 137.  The generator checks the selected sum at every code.
-     - tests/test_capcode_table.py (sum at every code, N = 96..390 within the bank's 392); capbank
+     - tests/test_capcode_table.py (sum at every code, N = 96..392 within the bank's 392); capbank
        bench at N = 302 and 392.
    * - S2
      - Switches in proportion to the group keep their junctions on b at every code: about 9% of C2 at
@@ -94,3 +94,106 @@ run that made them; "pending" names an item of signoff/pending.
        shape.
      - row shape_dev (deviation from the ideal Butterworth up to fc, every band at t = -24 and +24,
        at most 0.1 dB); stageq bench.
+
+Review of the first circuit, and of the plan for the drawn block, the model and the logic
+-------------------------------------------------------------------------------------------
+
+A reading of the first circuit as built (cells, benches, the sign-off configuration, a whole CI run)
+gave rows C1-C6; a reading of plan revision 3 against the built cells gave rows D1-D8.  "Not built
+yet" names an item of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - THD of -68.1 dBc from a 1 us-step transient: nothing shows it is the circuit, not the integrator.
+     - moderate
+     - One run outside CI at a 4x finer step and reltol 1e-5; the CI bench changes if they differ by more
+       than 2 dB.
+     - doc/design_notes.md, "THD: the circuit, not the integrator" (both figures and their runs).
+   * - C2
+     - Noise 154.1 uVrms at ss_cold against 160, with no figure saying which block makes it.
+     - moderate
+     - The noise bench prints each stage's R1, R2, op-amp and bank share (and the bias's and the rest's),
+       summed by terminal nets (see D6).
+     - row noise and its printed share_* figures; tests/test_benches.py (shares, integration, raw reader).
+   * - C3
+     - Supply rejection 34.9 dB at 10 kHz against the stretch row's 50.
+     - moderate (stretch)
+     - Split by path (design notes, "psrr"): the input pair's well on VDD coupled VDD onto b; the
+       selected NMOS gates at VDD onto a and b.  The pair in its own well on tail; the switches at a third
+       of the width (R*C about 25 ns).  51.6 dB on schematics at tt; 48.3 dB with the drawn stage
+       extracted, where the code lines' wiring couples to a and b.
+     - row psrr (stretch); signoff/pending psrr_stretch with the figures and the split.
+   * - C4
+     - The passband's shape moves with the code (Q of the Q = 1.932 stage rises with N).
+     - moderate
+     - After the specification is built: always-selected units in C1 against the fixed term, the
+       residues found again.  Not spent on here.
+     - row shape_dev (pending after three attempts); stageq bench.
+   * - C5
+     - The drawn block's LVS reference would carry wire loads and estimated plate capacitors.
+     - serious
+     - The drawn stage's schematic (cells/biquad_q193.spice, typed out by cells/gen_biquads.py) has no
+       estimates; its banks are capbank_d (cells/capbank_d.spice), named apart from the estimated capbank.
+     - signoff/biquad_q193.toml: DRC, LVS and phase_margin_q193 on the extracted block.
+   * - C6
+     - The rppd body capacitance counted twice on a and b after extraction.
+     - moderate
+     - Counted once, in the kit's model (postsim unset): Magic puts each segment's poly-to-substrate
+       capacitance on a body node of its own, joined to the segment's ends by about 20 aF only; stated in
+       the drawn stage's schematic header.
+     - stageq and pm benches on the extracted block.
+   * - D1
+     - A model with node a's capacitance inside C1 misses the Q = 1.932 stage's Q by 1.7-4% of fc.
+     - serious
+     - The model carries a's capacitance to ground apart and each rppd's body at its ends.
+     - Not built yet (row model_fc).
+   * - D2
+     - Once drawn, the block could be loaded twice (extracted and schematic) and "extracted" figures come
+       from the schematic.
+     - serious
+     - The fixture and the decks no longer include the drawn stage; the command benches list it in cell;
+       the command benches refuse a deck that defines a subcircuit twice.
+     - tests/test_benches.py (a subcircuit defined twice, both orders; a missing include); every whole-IP
+       bench, whose stage-3 f0 and Q differ from the schematic's (stageq bench).
+   * - D3
+     - Full-size dummy rings take the IP's MIM to 111% of the kit's recommended chip-wide maximum.
+     - serious
+     - Narrow MIM strips around the C1 array, full dummy units only around the small C2 array; the layout
+       script prints the MIM total.
+     - layout/biquad_q193.py's MIM lines (make layout): the IP at 98.9% of MIM.gR; README.
+   * - D4
+     - A planted unit-capacitor slip is trimmed away and fails no row.
+     - serious
+     - Faults aimed at rows the trim does not absorb: the nulling resistor left out (phase_margin); a
+       layout slip caught by DRC.
+     - [[fault]] entries of signoff/maulden.toml and signoff/biquad_q193.toml, each seen to flip its
+       item.
+   * - D5
+     - A filtered switch drive for PSRR holds the switches half on for 180 us after VDD.
+     - serious
+     - Not used: the PSRR paths were split first and cured at their causes (C3).
+     - rows psrr (stretch) and startup.
+   * - D6
+     - Noise shares read by device name fail on the extracted stage.
+     - moderate
+     - Devices sorted into blocks by their nets in the stage's netlist (op-amp nets, the R1 and R2
+       chains), not by name.
+     - tests/test_benches.py (an extracted stage with renumbered devices and a split R2); row noise.
+   * - D7
+     - QFIX and the residues fitted to estimated parasitics.
+     - moderate
+     - Re-fitted on the extracted stage through cells/gen_biquads.py and rtl/gen_capcode_table.py.
+     - fc rows; stageq bench on the extracted block (design notes, "D7").
+   * - D8
+     - A model op-amp output resistance taken at DC misses the stopband by tens of dB.
+     - moderate
+     - Fit the closed-loop output impedance.
+     - Not built yet (row model_fc; the model's stopband in the datasheet).

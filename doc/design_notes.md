@@ -180,3 +180,35 @@ are the project's benches).
   bands read -0.03%, +0.23%, -0.16%, -0.11% (fc bench, signoff sim at tt, 27 C) against +0.58%, +0.61%,
   +0.37%, -0.11% before the residues (+9, +4, +1, 0 units now).  The spread of Q with the code is what
   row shape_dev measures; it stays pending.
+
+## thd: the figure is the circuit's, not the integrator's (design review C1)
+- Question: the thd bench read -68.1 dBc at ff_hot, 3.0 V from a 1 us-step transient of two periods;
+  nothing showed that the figure was the circuit's and not the integrator's.
+- Run: band 0 (22 kHz) at 3.0 V on two scratch copies of benches/thd.sp cut to that band (same source,
+  fixture and record from 0.5 to 1.5 ms, benches/thd_post.py's functions), through a scratch
+  configuration including signoff/maulden.toml (signoff sim, --corner tt --at vdd=3.0, and --corner
+  ff_hot), one core each.  The fine copy steps at 0.25 us (tran 0.25u 1.5m 0.5m 0.25u) with reltol 1e-5;
+  the other keeps the bench's 1 us step and reltol 1e-4.
+
+  | Tree | Corner | 1 us, reltol 1e-4 | 0.25 us, reltol 1e-5 | Run times |
+  |---|---|---|---|---|
+  | drawn stage extracted, input pair on its own well | tt | -78.397 dBc | -78.397 dBc | 77 s / 246 s |
+  | the same | ff_hot | -77.967 dBc | -77.975 dBc | 81 s / 254 s |
+  | all schematic, before the psrr repairs | tt | -68.630 dBc | -68.630 dBc | 100 s / 338 s |
+  | the same | ff_hot | -68.134 dBc | -68.134 dBc | 91 s / 262 s |
+
+- Result: the finer step and tolerance move the figure by at most 0.01 dB (each harmonic above
+  -100 dBc by at most 0.1 dB), far inside the review's 2 dB: the CI bench stays as it is.  Which change
+  moved THD from -68 to -78 dBc (the input pair's body on tail removes its body effect; the smaller
+  switches) was not run apart.  Not run: the finer step at bands 1 to 3, and at ss_cold.
+
+## Crossings: the switches' R*C over the plan's 10 ns
+- Found: at the crossings (doc/crossings.md, make crossings) every row held is met, but the capacitor
+  switches' R*C (capbank bench, N = 392, a 1.55 V signal) reads up to 21.5 ns at ss, 125 C, 3.0 V
+  against the plan's 10 ns budget (Maulden architecture, capbank), at 7 of 13 crossings.
+- Cause: the switches were made three times narrower for supply rejection (section "psrr"); before,
+  the same crossings gave at most 7.2 ns.
+- Not mended: the budget served Q's steadiness and the op-amps' load (design review R4), and what it
+  protects holds at the crossings: fc after the trim (at most 2.21% at 27 C, 3.38% hot), phase
+  margin (at least 80.0 deg), THD (-76.9 dBc at worst).  The cell states its own bound, about 25 ns; the
+  plan's figure stays listed in signoff/pending until the plan is revised.
