@@ -33,10 +33,17 @@ STAGES = [
 # first factors, Q = 0.51683, 0.70582, 1.9179; with the switches at R*C of about 25 ns (kw = 0.33 um
 # per pF), Q = 0.52057, 0.71332 on the schematic stages and 1.9433 on the drawn stage, extracted
 # (design review D7: the drawn stage is fitted on its extraction, since the stage the whole IP
-# simulates is that one); targets 0.5176, 0.7071, 1.9319.
+# simulates is that one), then 1.9452 once its a and b lanes were shielded from the code lines;
+# targets 0.5176, 0.7071, 1.9319.
 QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.52057),
         "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582) * (0.7071 / 0.71332),
-        "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179) * (1.9319 / 1.9433)}
+        "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179) * (1.9319 / 1.9433) * (1.9319 / 1.9452)}
+# F0FIX: the drawn stage's R1 and R2 are scaled so that its f0 meets the two schematic stages' at
+# N = 128: the extracted wiring on a, b and the group plates (about 4% of f0 at N = 128) is not in
+# the ideal equations, and stages of one Butterworth response must share f0, or its shape bends at
+# every code (row shape_dev).  The factor is f0 of the drawn stage, extracted, over the mean of the
+# other two at N = 128 (stageq bench at tt, before this factor): 47341 Hz against 49260 and 49165 Hz.
+F0FIX = {"biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2)}
 # estimated wire loads (schematic only; the drawn block's extraction replaces them)
 WIRE_AB_F = 15e-15   # a and b: about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends
 WIRE_OUT_F = 30e-15  # out: the bank's bottom-plate bus and the route to the next stage
@@ -148,7 +155,7 @@ def values(name):
     c2 = ctot_pf / (1 + n)
     c1 = n * c2
     k = N52 / N0                                                    # the capacitors at 52 kHz
-    r1 = 1.0 / (2 * math.pi * F0 * math.sqrt(m * c1 * c2) * k * 1e-12)   # w0 = 2 pi 52 kHz at N52
+    r1 = 1.0 / (2 * math.pi * F0 * math.sqrt(m * c1 * c2) * k * 1e-12) * F0FIX.get(name, 1.0)   # w0 = 2 pi 52 kHz at N52
     r2 = m * r1
     s1, s2 = unit_side_um(c1 / N0 * 1e3), unit_side_um(c2 / N0 * 1e3)
     v = dict(name=name, Q=q, m=m, n=n, ctot=ctot_pf, C1=c1, C2=c2, R1=r1, R2=r2, s1=s1, s2=s2, why=why, k=k)

@@ -12,10 +12,15 @@ from cells/opamp.spice.  A re-fit of the ratio or a new switch rule redraws the 
 
 Floorplan (y up): C2 array and its group buses at the bottom right, the resistor chain and the Miller
 capacitor at the bottom left; the strip (C1 switches | op-amp | C2 switches, each in a substrate guard
-ring, PMOS row over a channel of Metal4 tracks over the NMOS row); the C1 group buses; the C1 array on top.
+ring, PMOS row over a channel of tracks over the NMOS row); the C1 group buses; the C1 array on top.
 Layers by use: Metal1/Metal2 device straps, Metal3 vertical drops, Metal4 horizontal tracks and buses,
-Metal5 the banks' bottom plates (com), TopMetal1 the top plates (groups), TopMetal2 the few longer group
-leads of the centre columns.
+Metal5 the banks' bottom plates (com) and the strip's code, vbp and vdd tracks, TopMetal1 the top plates
+(groups), TopMetal2 the few longer group leads of the centre columns.  The hot nodes a and b are kept off
+the code lines, cb, vbp and vdd (each selected group's gates sit at VDD: the stage's supply rejection)
+by shields on out, the op-amp's output (for b it follows b; for a it adds to C1): a Metal2 plane under
+the a and b tracks, out tracks (Metal4 and Metal5) between them and the Metal5 band, Metal4 covers
+over the drops from the PMOS row, Metal2 strips under them, and Metal5 bridges of a and b over
+the few code and cb drops that must cross them.
 """
 import math
 import os
@@ -191,13 +196,14 @@ def label(layer, x, y, text):
 W3, W4 = 0.3, 0.4     # Metal3 drop and Metal4 track widths
 
 
-def drop(x, y1, y2, start, end="Metal4"):
-    """A Metal3 vertical from a strap at (x, y1) (start: Metal1 or Metal2) to a Metal4 track at y2."""
+def drop(x, y1, y2, start, end="Metal4", w=W3):
+    """A Metal3 vertical from a strap at (x, y1) (start: Metal1 or Metal2) to a track at y2 (end: Metal4
+    or Metal5)."""
     if start != "Metal3":
         via(x, y1, start, "Metal3")
-    rect("Metal3", x - W3 / 2, min(y1, y2) - 0.15, x + W3 / 2, max(y1, y2) + 0.15)
-    if end == "Metal4":
-        via(x, y2, "Metal3", "Metal4")
+    rect("Metal3", x - w / 2, min(y1, y2) - 0.15, x + w / 2, max(y1, y2) + 0.15)
+    if end in ("Metal4", "Metal5"):
+        via(x, y2, "Metal3", end)
 
 
 def hline(layer, x1, x2, y, w):
@@ -236,11 +242,16 @@ def guard_ring(x1, y1, x2, y2, w=0.8):
 
 
 # ------------------------------------------------------------------------------------------------
-# Channel tracks (Metal4) of the strip, bottom to top; loc1..loc3 are each cell's own nets
-# a and b (the hot nodes) get an empty track on each side and a narrower line: their capacitance is
-# fixed capacitance on the stage's a and b, which moves Q with the code (design review C4)
-TRACKS = ["vss", "loc1", "loc2", "loc3", "out", "oa", "", "a", "", "b", "", "vbp"] + [f"c{k}" for k in range(9)] + ["vdd"]
-HOT_W = 0.3
+# Channel tracks of the strip, bottom to top; loc1..loc3 are each cell's own nets
+# a and b (the hot nodes) get an empty track on each side and the narrowest line: their capacitance is
+# fixed capacitance on the stage's a and b, which moves Q with the code (design review C4).  oa below
+# and out above them are shields (both run the length of a and b); the codes, vbp (which follows VDD)
+# and vdd lie above out on Metal5 (UPPER), so that a Metal4 cover on out can pass between them and a
+# drop of a or b from the PMOS row
+TRACKS = ["vss", "loc1", "loc2", "loc3", "", "oa", "", "a", "", "b", "", "out", ""] + [f"c{k}" for k in range(9)] + ["vbp", "vdd"]
+UPPER = {f"c{k}" for k in range(9)} | {"vbp", "vdd"}
+HOT_W = 0.2          # a, b and the code tracks: Metal4 and Metal5 least width
+QUIET_W = 0.2        # drops of a, b and the codes: Metal3 least width
 PITCH_T = 0.9
 USED = {}            # (track, owner) -> x of its drops
 
@@ -266,20 +277,109 @@ class Tracks(dict):
 
 
 M3_LINES = []        # (x, y1, y2, owner:net) of every Metal3 vertical, checked for clashes at the end
+COVERS = []          # (x, top of its Metal2 strip) of every a, b or group plate drop from above
+
+
+def track_layer(track):
+    return "Metal5" if track in UPPER else "Metal4"
 
 
 def drop_to(tracks, x, y, net, start):
     """A drop from (x, y) to the track of net, recorded for its track's extent."""
     yt = tracks[net]
-    drop(x, y, yt, start)
     key = tracks.local.get(net, net)
+    drop(x, y, yt, start, end=track_layer(key), w=QUIET_W if net in ("a", "b") or re.fullmatch(r"c\d", net) else W3)
+    if net in ("a", "b", "top") and y > yt:
+        # its Metal2 strip (see draw_tracks) stops 0.25 um short of the drop's strap, or for a group
+        # plate's drop from a PMOS device, below the device (clear of its drain bar)
+        top = y - (0.145 if start == "Metal1" else 0.15) - 0.25
+        COVERS.append((x, min(top, Y_PBOT - 0.3) if net == "top" and start != "Metal3" else top))
     USED.setdefault((key, tracks.owner if net in tracks.local else None), []).append(x)
     M3_LINES.append((x, min(y, yt), max(y, yt), f"{tracks.owner}:{net}"))
 
 
+def crossings(channel):
+    """x of every drop of a code, cb, vbp or vdd line that crosses the a or b track."""
+    found = set()
+    for (x, y1, y2, who) in M3_LINES:
+        if re.fullmatch(r"c\d|cb|vbp|vdd", who.split(":")[-1]):
+            for track in ("a", "b"):
+                xs = USED[(track, None)]
+                if y1 < channel.y[track] < y2 and min(xs) - 0.3 <= x <= max(xs) + 0.3:
+                    found.add(round(x, 3))
+    groups = []
+    for x in sorted(found):
+        if groups and x - groups[-1][-1] < 2.0:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    return groups
+
+
 def draw_tracks(channel):
+    # the shields' extent: a's and b's, and every drop that gets a cover or strip on out
+    hot = USED[("a", None)] + USED[("b", None)] + [x for (x, _) in COVERS]
+    # two drops of one net that end on one track 0.6 um apart (a code's drops from both rows): their
+    # Metal4 pads joined
+    ends = sorted((y2 if abs(y2 - channel.y.get(who.split(":")[-1], -1)) < 0.01 else y1, x, who.split(":")[-1])
+                  for (x, y1, y2, who) in M3_LINES if who.split(":")[-1] in channel.y)
+    for (ya, xa, na), (yb, xb, nb) in zip(ends, ends[1:]):
+        if na == nb and abs(ya - yb) < 0.01 and xb - xa < 1.0:
+            rect("Metal4", xa - 0.26, ya - 0.145, xb + 0.26, ya + 0.145)
+    gaps = crossings(channel)
     for (track, owner), xs in USED.items():
-        hline("Metal4", min(xs) - 0.3, max(xs) + 0.3, channel.y[track], HOT_W if track in ("a", "b") else W4)
+        if track in ("oa", "out"):
+            xs = xs + [min(hot), max(hot)]
+        x1, x2, y = min(xs) - 0.3, max(xs) + 0.3, channel.y[track]
+        if track in ("a", "b"):
+            # a and b pass each crossing of a code, cb, vbp or vdd drop on a Metal5 bridge, over a
+            # Metal4 cover on out that lies between the bridge and that drop
+            for g in gaps:
+                if x1 < g[0] - 0.75 and g[-1] + 0.75 < x2:
+                    hline("Metal4", x1, g[0] - 0.55, y, HOT_W)
+                    for xv in (g[0] - 0.75, g[-1] + 0.75):
+                        via(xv, y, "Metal4", "Metal5")
+                    hline("Metal5", g[0] - 0.75 - 0.1, g[-1] + 0.75 + 0.1, y, HOT_W)
+                    x1 = g[-1] + 0.55
+                elif x1 <= g[-1] + 0.75 and g[0] - 0.75 <= x2:
+                    sys.exit(f"a code, cb, vbp or vdd drop at x {g[0]:.2f} crosses the end of track {track}")
+            hline("Metal4", x1, x2, y, HOT_W)
+        else:
+            hline(track_layer(track), x1, x2, y, HOT_W if re.fullmatch(r"c\d", track) else W4)
+    for g in gaps:
+        for x in g:
+            rect("Metal4", x - 0.3, channel.y["oa"] + 0.45, x + 0.3, channel.y["out"])
+    # out under and over the hot lanes: a Metal2 plane from the oa track to the out track (between a
+    # and b and the substrate) and a Metal5 line over the out track (between the bridges and the
+    # Metal5 band), both joined to the out track where no drop passes
+    x1, x2 = min(hot) - 0.3, max(hot) + 0.3
+    rect("Metal2", x1, channel.y["oa"] - 0.3, x2, channel.y["out"] + 0.3)
+    # in the switch slices the plane reaches down to the NMOS row's gate straps (under the NMOS hot
+    # drops), and a Metal2 strip runs up under each a, b or plate drop from the PMOS row toward its
+    # strap (over the well's edge)
+    for name, (r1, r2) in REGIONS.items():
+        if name != "op-amp":
+            rect("Metal2", max(x1, r1), Y_NTOP + 0.9, min(x2, r2), channel.y["out"] + 0.3)
+    for (x, ytop) in COVERS:
+        rect("Metal2", x - 0.4, channel.y["out"], x + 0.4, ytop)
+    hline("Metal5", x1, x2, channel.y["out"], W4)
+    y = channel.y["out"]
+    free = [x for x in (x1 + 0.05 * i for i in range(int((x2 - x1) / 0.05))) if all(
+        abs(x - xl) >= 0.7 or not (y1 - 0.6 < y < y2 + 0.6) for (xl, y1, y2, who) in M3_LINES)]
+    picks = []
+    for x in free:
+        if not picks or x - picks[-1] > 40.0:
+            picks.append(x)
+    if len(picks) < 2:
+        sys.exit("no free place to join the out plane and line to the out track")
+    for x in picks:
+        via(x, y, "Metal2", "Metal4")
+        via(x, y, "Metal4", "Metal5")
+    # a Metal4 cover on out over each a, b or group plate drop from the PMOS row, from the out track
+    # through the Metal5 band (codes, vbp, vdd) to the channel's top: the drop crosses none of those
+    # lines (a selected group's plate is on hot)
+    for (x, y) in COVERS:
+        rect("Metal4", x - 0.3, channel.y["out"] - 0.2, x + 0.3, channel.top + 0.5)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -289,14 +389,15 @@ def draw_tracks(channel):
 # number of 1.2 um); its three drops take the slot's lanes, 1.2 um apart, which for the NMOS row lie
 # at 0.6 um and for the PMOS row at 0 um of that grid: drops from the two rows never share a lane.
 class Mos:
-    def __init__(self, kind, w, l, ng, x0, yref, toward):
-        """kind n or p; the slot starts at x0, the Activ 0.5 um in; toward = +1: the channel is above
-        (Activ top at yref), -1: below (Activ bottom at yref)."""
+    def __init__(self, kind, w, l, ng, x0, yref, toward, shift=0.0, flip=False):
+        """kind n or p; the slot starts at x0, the Activ 0.5 um (+ shift) in; toward = +1: the channel
+        is above (Activ top at yref), -1: below (Activ bottom at yref).  flip: the drains are the even
+        strips (the first at the Activ's left end), the sources the odd ones."""
         self.cell = pcell("pmosHV" if kind == "p" else "nmosHV", w=f"{w}u", l=f"{l}u", ng=ng)
         act = shapes_of(self.cell, "Activ")[0]
         self.fw = act.height()
-        self.x0, self.toward, self.kind = x0, toward, kind
-        ax, ay = x0 + 0.5, (yref - self.fw if toward > 0 else yref)
+        self.x0, self.toward, self.kind, self.flip = x0, toward, kind, flip
+        ax, ay = x0 + 0.5 + shift, (yref - self.fw if toward > 0 else yref)
         place(self.cell, ax, ay)
         self.ay = ay
         top, bot = ay + self.fw, ay
@@ -313,15 +414,15 @@ class Mos:
             rect("Cont", xc - 0.08, self.gy - 0.08, xc + 0.08, self.gy + 0.08)
         rect("GatPoly", gates[0][0], g1, gates[-1][1], g2)
         self.gbar = [gates[0][0], gates[-1][1]]
-        # sources: the even strips, to a Metal1 bar 0.35-0.65 um beyond the far edge
+        # sources: the even strips (odd if flip), to a Metal1 bar 0.35-0.65 um beyond the far edge
         self.sy = far - s * 0.5
-        src = self.strips[0::2]
+        src = self.strips[1::2] if flip else self.strips[0::2]
         for (x1, x2) in src:
             rect("Metal1", x1, far, x2, far - s * 0.65)
         self.sbar = [src[0][0], src[-1][1]]
-        # drains: the odd strips, Via1 pads and a Metal2 bar across the middle of the Activ
+        # drains: the odd strips (even if flip), Via1 pads and a Metal2 bar across the middle of the Activ
         self.dy = (top + bot) / 2
-        drn = self.strips[1::2]
+        drn = self.strips[0::2] if flip else self.strips[1::2]
         for (x1, x2) in drn:
             xc = (x1 + x2) / 2
             rect("Metal1", xc - 0.16, self.dy - 0.16, xc + 0.16, self.dy + 0.16)
@@ -336,14 +437,19 @@ class Mos:
         gx, dx, sx = (self.lane(order.index(key)) for key in "gds")
         rect("Metal1", min(self.gbar[0], gx - 0.2), self.gy - 0.13, max(self.gbar[1], gx + 0.2), self.gy + 0.13)
         rect("Metal1", min(self.sbar[0], sx - 0.2), self.sy - 0.15, max(self.sbar[1], sx + 0.2), self.sy + 0.15)
-        rect("Metal2", min(self.dbar[0], dx - 0.2), self.dy - 0.15, max(self.dbar[1], dx + 0.2, self.dbar[0] + 0.5), self.dy + 0.15)
+        lo, hi = min(self.dbar[0], dx - 0.2), max(self.dbar[1], dx + 0.2)
+        if hi - lo < 0.5:           # the least area: a flipped device's bar grows away from its gate
+            lo, hi = (hi - 0.5, hi) if self.flip else (lo, lo + 0.5)
+        rect("Metal2", lo, self.dy - 0.15, hi, self.dy + 0.15)
 
-    def wire(self, tracks, d, g, s, order="gds"):
+    def wire(self, tracks, d, g, s, order="gds", skip=""):
         """Drops from the straps to the nets' tracks; order: which strap takes lanes 0, 1, 2 (g gate,
-        d drains, s sources)."""
+        d drains, s sources); skip: straps joined otherwise, with no drop of their own."""
         self.straps(order)
+        self.gx = self.lane(order.index("g"))
         for key, y, start, net in (("g", self.gy, "Metal1", g), ("d", self.dy, "Metal2", d), ("s", self.sy, "Metal1", s)):
-            drop_to(tracks, self.lane(order.index(key)), y, net, start)
+            if key not in skip:
+                drop_to(tracks, self.lane(order.index(key)), y, net, start)
 
     def dummy(self, tracks, net):
         """A dummy: gate, drains and sources on one net (a shorted device, which LVS drops)."""
@@ -357,10 +463,10 @@ class Mos:
         drop_to(tracks, self.lane(2), self.sy, net, "Metal1")
 
 
-def slot_width(kind, w, l, ng):
+def slot_width(kind, w, l, ng, shift=0.0):
     cell = pcell("pmosHV" if kind == "p" else "nmosHV", w=f"{w}u", l=f"{l}u", ng=ng)
     aw = shapes_of(cell, "Activ")[0].width()
-    return max(3.6, math.ceil((aw + 1.1) / 1.2) * 1.2)
+    return max(3.6, math.ceil((aw + 1.1 + shift) / 1.2) * 1.2)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -372,33 +478,38 @@ CH = Channel(Y_NTOP + 1.8)
 Y_PBOT = CH.top + 1.8                        # PMOS Activ bottoms
 Y_NTAP = Y_PBOT + FW_MAX + 0.65 + 0.9        # the NWell tie bar (1 um)
 Y_RTOP = Y_NTAP + 1.0 + 1.6 + 0.8            # top of the guard rings
-NW_Y1, NW_Y2 = Y_PBOT - 1.6, Y_NTAP + 1.0 + 0.8
+NW_Y1 = Y_PBOT - 0.7       # the NWell 0.7 um below the PMOS Activ (NW.c1: 0.62): a and b drop past it
 
 REGIONS = {}
+REGION_FW = {}       # slice -> its tallest PMOS finger, where less than FW_MAX
+Y_TAP = {}           # slice -> y of its NWell tie bar
 
 
 def region(name, x1, x2, wells=None):
     """A guard-ringed slice of the strip: substrate ring; NWells over the PMOS row, each with its tie
-    bar (ntap1) on top.  wells: [(x from, x to, net)]; the default one well on vdd, its tie bar's
-    Metal1 reaching the slice's first edge lane."""
+    bar (ntap1) on top, as close over the slice's tallest PMOS finger as the op-amp's (a switch slice's
+    well ends low: the group lines that leave the strip upward pass little well).  wells: [(x from,
+    x to, net)]; the default one well on vdd, its tie bar's Metal1 reaching the slice's first edge
+    lane."""
     guard_ring(x1, YS, x2, Y_RTOP)
+    y_tap = Y_TAP[name] = Y_PBOT + REGION_FW.get(name, FW_MAX) + 0.65 + 0.9
     bars = {}
     for (xa, xb, net) in wells or [(x1 + 2.0, x2 - 2.0, "vdd")]:
-        rect("NWell", xa, NW_Y1, xb, NW_Y2)
-        place(pcell("ntap1", w="1u", l=f"{round(xb - xa - 1.0, 2):.2f}u"), xa + 0.5, Y_NTAP + 1.0, 3)
+        rect("NWell", xa, NW_Y1, xb, y_tap + 1.0 + 0.8)
+        place(pcell("ntap1", w="1u", l=f"{round(xb - xa - 1.0, 2):.2f}u"), xa + 0.5, y_tap + 1.0, 3)
         bars[net] = (xa + 0.6, xb - 0.6)
     if wells is None:
         bars["vdd"] = (x1 + 1.3, x2 - 2.6)
     for net, (xa, xb) in bars.items():
-        rect("Metal1", xa, Y_NTAP + 0.15, xb, Y_NTAP + 0.85)
+        rect("Metal1", xa, y_tap + 0.15, xb, y_tap + 0.85)
     REGIONS[name] = (x1, x2)
     return bars
 
 
-def row_cover(x1, x2):
+def row_cover(name, x1, x2):
     """ThickGateOx over both rows of a slice (every device here is sg13_hv)."""
     rect("ThickGateOx", x1, Y_NTOP - FW_MAX - 0.9, x2, Y_NTOP + 1.0)
-    rect("ThickGateOx", x1, Y_PBOT - 1.0, x2, Y_PBOT + FW_MAX + 1.2)
+    rect("ThickGateOx", x1, Y_PBOT - 1.0, x2, Y_PBOT + REGION_FW.get(name, FW_MAX) + 1.2)
 
 
 def edge_lanes(x1):
@@ -409,7 +520,7 @@ def edge_lanes(x1):
 def ties(name, x, channel_tracks, vdd=True):
     """vdd from the NWell tie bar and vss from the ring's lower bar, down and up to their tracks."""
     if vdd:
-        drop_to(channel_tracks, x, Y_NTAP + 0.5, "vdd", "Metal1")
+        drop_to(channel_tracks, x, Y_TAP[name] + 0.5, "vdd", "Metal1")
     drop_to(channel_tracks, x + 0.6, YS + 0.4, "vss", "Metal1")
 
 
@@ -418,6 +529,7 @@ def ties(name, x, channel_tracks, vdd=True):
 def switch_cells(bank, x, cw, com, hot, upward):
     widths, scope = switch_widths(cw)
     lines = {}
+    fw_p = 0.0
     for k, wn in enumerate(widths):
         found, ports = switch_cell_devices(wn, scope)
         # capbank_sw as it stands: its NMOS in the lower row, its PMOS over them, in its own order; the
@@ -431,29 +543,87 @@ def switch_cells(bank, x, cw, com, hot, upward):
         tracks = CH.at(owner, {"top": "loc2", **dict(zip(inner, ("loc1", "loc3")))})
         nets = {"hot": hot, "com": com, "c": f"c{k}", "top": "top", "vdd": "vdd", "vss": "vss", **{n: n for n in inner}}
         xn = xp = x
+        prev = {}            # row -> (its last device, that device's gate net, its gate drop left out)
+        cb_gate = None       # the PMOS selecting gate on an inner net: joined to that net's PMOS drain
         # the selecting gates (a pin on hot) first, both rows from the cell's left edge, their hot
         # drops in the first lanes (0.6 um apart, the rest of the cell's drops 1.2 um or more away
         # wherever their spans meet): the least coupling from hot to the cell's other nets
         found.sort(key=lambda dev: "hot" not in dev[1:4])
         for kind_row in ("n", "p"):
-            for name, d, g, s, kind, w, l, ng, body in found:
-                if kind != kind_row:
-                    continue
-                m = Mos(kind, w, l, ng, xn if kind == "n" else xp, Y_NTOP if kind == "n" else Y_PBOT, +1 if kind == "n" else -1)
+            row = [dev for dev in found if dev[4] == kind_row]
+            for i, (name, d, g, s, kind, w, l, ng, body) in enumerate(row):
+                after = row[i + 1][2] if i + 1 < len(row) else None
+                # a selecting gate (drain on hot): its Activ moved right so that the hot drop's lane
+                # (lane 0) lies left of the gate's poly and strap, and with an odd ng its drains are
+                # the even strips, the first next to that lane: the hot drop and drain bar cross no
+                # gate (on c or cb) where the device has one finger
+                shift = 0.6 if d == "hot" else 0.0
+                m = Mos(kind, w, l, ng, xn if kind == "n" else xp, Y_NTOP if kind == "n" else Y_PBOT, +1 if kind == "n" else -1,
+                        shift=shift, flip=(d == "hot" and ng % 2 == 1))
+                if kind == "p":
+                    fw_p = max(fw_p, m.fw)
                 order = ("dsg" if d == "hot" else "sdg") if "hot" in (d, s) else "gds"
-                m.wire(tracks, nets[d], nets[g], nets[s], order)
+                # gates on one net next to each other in a row share one drop (their straps joined
+                # on Metal1), the next device's where the first is a selecting gate (its gate's drop
+                # then runs 1.8 um from the PMOS selecting gate's drop on top, not 0.6 um); the
+                # PMOS selecting gate (on cb) reaches cb's PMOS drain by a Metal2 jumper: fewer
+                # drops of c and cb cross the hot track (hot = a or b)
+                skip = ""
+                last = prev.get(kind)
+                joined = last is not None and last[1] == g and g not in ("hot", "top")
+                if joined and not last[2]:
+                    skip = "g"
+                if d == "hot" and (after == g or (kind == "p" and g in inner)):
+                    skip = "g"
+                m.wire(tracks, nets[d], nets[g], nets[s], order, skip)
+                if joined:
+                    rect("Metal1", last[0].gx - 0.2, m.gy - 0.13, m.gx + 0.2, m.gy + 0.13)
+                if kind == "p" and d == "hot" and g in inner:
+                    cb_gate = (m, g)
+                elif kind == "p" and cb_gate and d == cb_gate[1]:
+                    # Metal2 from the selecting gate's strap, below it toward the channel, to this
+                    # drain's drop
+                    gm = cb_gate[0]
+                    yj = gm.gy - 0.62
+                    dx = m.lane(order.index("d"))
+                    via(gm.gx, gm.gy, "Metal1", "Metal2")
+                    rect("Metal2", gm.gx - 0.15, yj - 0.15, gm.gx + 0.15, gm.gy + 0.15)
+                    rect("Metal2", gm.gx - 0.15, yj - 0.15, dx + 0.15, yj + 0.15)
+                    via(dx, yj, "Metal2", "Metal3")
+                    cb_gate = None
+                prev[kind] = (m, g, skip == "g")
                 if kind == "n":
-                    xn += slot_width(kind, w, l, ng)
+                    xn += slot_width(kind, w, l, ng, shift)
                 else:
-                    xp += slot_width(kind, w, l, ng)
+                    xp += slot_width(kind, w, l, ng, shift)
         xe = max(xn, xp)
+        # an out line (Metal3) between a code drop from the NMOS row and a plate drop (top) from the
+        # PMOS row where nothing else lies between them: a selected group's plate is on hot
+        own = [(xl_, y1, y2, who.split(":")[-1]) for (xl_, y1, y2, who) in M3_LINES if who.split(":")[0] == owner]
+        for (xc, c1, c2, net) in own:
+            if net != f"c{k}" or c1 > CH.y["loc2"]:
+                continue
+            for (xt, t1, t2, net2) in own:
+                if net2 == "top" and 1.7 < xc - xt < 3.1 and t2 > CH.y["out"] and not any(
+                        xt < xo < xc and o1 < CH.y["out"] < o2 for (xo, o1, o2, _) in own):
+                    xs = round(min((xt + xc) / 2, xt + 0.9) / 0.05) * 0.05
+                    ys1, ys2 = CH.y["loc2"] + 0.45, min(c2, t2) - 0.45
+                    rect("Metal3", xs - 0.15, ys1, xs + 0.15, ys2)
+                    via(xs, CH.y["out"], "Metal3", "Metal4")
+                    M3_LINES.append((xs, ys1, ys2, f"{owner}:out"))
+                    USED[("out", None)].append(xs)
         # the group's line to its bus: a free lane at the cell's right end, through the PMOS row (C1,
         # upward) or the NMOS row (C2, downward)
         xl = xe + 0.6
         yend = Y_RTOP + 0.6 if upward else YS - 0.6
         drop_to(tracks, xl, yend, "top", "Metal3")
+        if upward:
+            # through the PMOS row the line runs over a wider Metal2 strip on com (out), which keeps
+            # the well (vdd) off the group's plates
+            rect("Metal2", xe - 0.3, Y_PBOT - 1.8, xe + 1.75, yend - 0.4)
         lines[k] = xl
         x = xe + 1.2
+    REGION_FW[f"{bank[:2]} switches"] = fw_p
     return lines, x
 
 
@@ -763,7 +933,7 @@ def main():
     c2_x2 = math.ceil((x + 2.4) / 1.2) * 1.2
     region("C2 switches", c2_x1, c2_x2)
     for name, (x1, x2) in REGIONS.items():
-        row_cover(x1 + 6.4, x2 - 1.6)
+        row_cover(name, x1 + 6.4, x2 - 1.6)
     # ties of each slice (edge lanes 0, 1) and the lanes that leave the strip
     lanes = {name: edge_lanes(x1) for name, (x1, x2) in REGIONS.items()}
     for name, (x1, x2) in REGIONS.items():
@@ -837,7 +1007,7 @@ def main():
     # ports on the tracks, at the strip's left
     for net in ["out", "oa", "vbp", "vdd", "vss"] + [f"c{k}" for k in range(9)]:
         xs = USED[(net, None)]
-        label("Metal4", min(xs), CH.y[net], net)
+        label(track_layer(net), min(xs), CH.y[net], net)
 
     for name, (dx, dy, count) in sorted(centroids(p1).items()):
         print(f"group {name:>3} ({count:3d} units): centroid {dx / p1:+.3f}, {dy / p1:+.3f} unit pitches from the centre")

@@ -38,6 +38,9 @@ import sys
 # review D7): the same bench with 7, 3, 0 trimmed to t = -5 and gave +0.58% (22 kHz), +0.61% (32 kHz),
 # +0.37% (42 kHz), -0.11% (52 kHz); against the 52 kHz band, +0.69%, +0.72%, +0.48% of 287, 195 and
 # 147 units: +2, +1, +1.  At 22 kHz, t = +24 the count is then 392, the whole bank.
+# After the drawn stage's a and b were shielded and its f0 aligned (cells/gen_biquads.py, F0FIX), the
+# same bench trimmed to t = -3 and gave -0.70%, -0.79%, -0.59%, -0.62%: within a third of a unit of the
+# 52 kHz band, so the entries stay.
 ADJ = {0: 9, 1: 4, 2: 1, 3: 0}
 
 # Units selected at 52 kHz, t = 0. The plan's 128 would leave the 22 kHz band, with its +7 units, at

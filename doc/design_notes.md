@@ -212,3 +212,34 @@ are the project's benches).
   protects holds at the crossings: fc after the trim (at most 2.21% at 27 C, 3.38% hot), phase
   margin (at least 80.0 deg), THD (-76.9 dBc at worst).  The cell states its own bound, about 25 ns; the
   plan's figure stays listed in signoff/pending until the plan is revised.
+
+## Drawn Q = 1.932 stage: code lines coupled VDD onto a and b
+- Failed: supply rejection read 48.3 dB at tt with the stage extracted against 51.6 dB with it as a
+  schematic (psrr bench, signoff sim at tt).  A split of the VDD paths on the extracted netlist
+  (scratch copy of the bench's deck, each path on its own supply node) put the level shifters' path at
+  51.0 dB against 54.5 on the schematic: in the extraction, b coupled to the code lines by about 6.5 fF
+  (c0 2.09 fF) and to vdd by 1.45 fF, a by 9.1 fF to codes, cb and vdd together.
+- Cause: the a and b drops crossed and ran beside the code tracks and the switches' gate drops.
+- Fix: out (which b follows) as a shield plane and tracks under and beside the a and b lanes; the code,
+  vbp and vdd tracks on Metal5 above the shield; a and b bridge over the few code drops that still
+  cross; the selecting gates placed so that the hot drop does not cross its own gate.  a: 9.06 -> 3.19 fF,
+  b: 9.31 -> 1.39 fF to codes, cb and vdd (what is left on a is inside the kit's multi-finger switches
+  and the PMOS drains in their well); supply rejection 51.1 dB at tt (psrr bench, signoff sim), phase
+  margin of the stage alone 73.2 deg at ff_hot (was 75.1).
+- Failures met on the way: a Metal2 strip under a PMOS plate drop ran into a 3-finger switch's drain bar
+  (LVS: a shorted to out), fixed by stopping the strips 0.3 um short; two via pads of one net 0.6 um
+  apart on one track (M4.b), joined; a wide Metal2 strip 0.05-0.19 um from a neighbour (M2.b, and the
+  project's rule script's wide-line Metal2 rule), started 0.3 um further left; a shield's pad past the
+  end of its out track (M4.d), the track extended; floating shield islands past b's end (seen in the
+  extraction), the shields cover every drop.
+
+## Drawn Q = 1.932 stage: its f0 below the other two stages' (D7, second part)
+- Failed: row shape_dev read 0.25 to 0.37 dB at tt (shape bench, signoff sim) after the first re-fit,
+  worse than on schematics (0.194).
+- Cause: the re-fit centred the drawn stage's Q but not its f0: extracted, it sat 4% below the two
+  schematic stages at N = 128 (47.3 against 49.2 kHz), and a Butterworth response needs its stages at one
+  f0 (the trim moves all three together).
+- Fix: F0FIX in cells/gen_biquads.py scales the drawn stage's R1 and R2 by its f0 over the others'
+  mean at N = 128: then 49.30 kHz against 49.26 and 49.17 kHz, Q = 1.910 / 1.936 / 1.976 at N = 99 / 128 /
+  392 (stageq bench at tt); the fc bench at tt, 27 C then reads -0.70%, -0.79%, -0.59%, -0.62% at 22, 32,
+  42, 52 kHz, so the table's residues stay.
