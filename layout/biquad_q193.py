@@ -421,10 +421,10 @@ class Mos:
             rect("Metal1", x1, far, x2, far - s * 0.65)
         self.sbar = [src[0][0], src[-1][1]]
         # drains: the odd strips (even if flip), Via1 pads and a Metal2 bar across the middle of the Activ
-        self.dy = (top + bot) / 2
+        self.dy = q((top + bot) / 2) * 0.001     # on the 5 nm grid: an Activ of odd height has its middle off it
         drn = self.strips[0::2] if flip else self.strips[1::2]
         for (x1, x2) in drn:
-            xc = (x1 + x2) / 2
+            xc = q((x1 + x2) / 2) * 0.001
             rect("Metal1", xc - 0.16, self.dy - 0.16, xc + 0.16, self.dy + 0.16)
             rect("Via1", xc - 0.095, self.dy - 0.095, xc + 0.095, self.dy + 0.095)
         self.dbar = [(drn[0][0] + drn[0][1]) / 2 - 0.145, (drn[-1][0] + drn[-1][1]) / 2 + 0.145]

@@ -47,6 +47,16 @@ Every figure above is from transistor-level schematics (no block is drawn or ext
 in ngspice by the sign-off configuration signoff/maulden.toml. Rows not met, and every part of the
 specification not built yet, are listed in signoff/pending, which CI prints.
 
+## Area and MIM
+
+The drawn Q = 1.932 biquad (layout/biquad_q193.py, `make layout`, picture doc/biquad_q193_layout.png
+made by layout/plot_layout.py) is 848.2 x 273.4 um = 231,895 um2.  Its MIM: the C1 bank, the C2 bank,
+the Miller capacitor and the dummies (narrow MIM strips around C1, full units around C2), 111,204 um2
+in all, as the layout script prints.  Every MIM device of the IP (the three stages' banks, the three
+Miller capacitors, the bias decoupling, the dummies of the drawn stage; the two schematic stages'
+banks counted from their units) comes to 172,851 um2, 98.9% of the kit's recommended chip-wide maximum
+(MIM.gR, 174,800 um2), as the layout script prints: the integrator has 1,949 um2 left for its own MIM.
+
 ## Two commands on a fresh machine
 
     make sim          # the main job: the whole IP at the typical corner (trim, then fc at every band; gain)

@@ -243,3 +243,13 @@ are the project's benches).
   mean at N = 128: then 49.30 kHz against 49.26 and 49.17 kHz, Q = 1.910 / 1.936 / 1.976 at N = 99 / 128 /
   392 (stageq bench at tt); the fc bench at tt, 27 C then reads -0.70%, -0.79%, -0.59%, -0.62% at 22, 32,
   42, 52 kHz, so the table's residues stay.
+
+## Drawn Q = 1.932 stage: a Via1 off the grid after the re-fit
+- Failed: KLayout DRC found three Via1 of 0.19 x 0.195 um (V1.a) in the whole CI run after the
+  re-fit of QFIX and F0FIX (signoff run signoff/biquad_q193.toml in .ci/run, fresh clone).
+- Cause: the re-fit changed the unit capacitance and so the switch widths; a switch whose Activ has
+  an odd number of 5 nm steps has its middle between grid points, and the drain pads were drawn about
+  that middle, each edge rounded to the grid on its own.
+- Fix: the drain strips' middles are put on the 5 nm grid before the pads are drawn about them:
+  DRC clean again (signoff run signoff/biquad_q193.toml: SIGNOFF PASS).  Any re-fit of the generator
+  is followed by the drawn block's sign-off run, not only by the benches.
