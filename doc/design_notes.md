@@ -253,3 +253,15 @@ are the project's benches).
 - Fix: the drain strips' middles are put on the 5 nm grid before the pads are drawn about them:
   DRC clean again (signoff run signoff/biquad_q193.toml: SIGNOFF PASS).  Any re-fit of the generator
   is followed by the drawn block's sign-off run, not only by the benches.
+
+## startup bench: the integrator stopped during the late VDDD ramp
+- Failed: in the whole CI run after the drain pads were put on the grid, the startup bench's third
+  case (VDD first, VDDD from 150 us) at ss_cold stopped with "Timestep too small; time = 153.9 us ...
+  trouble with node ibias" and gave no value (signoff run in .ci/run, fresh clone); the run before, on a
+  layout that differed by at most 2.5 nm, had passed (163.2 us).
+- Cause: the integrator, free to grow its step on the flat stretch before the ramp, met the level
+  shifters' switching as VDDD passes about 0.4 V with too long a step and could not recover (the same
+  deck with rshunt = 1e12, trtol = 1, gmin = 1e-11 or maxord = 2 stopped at the same point; scratch runs
+  of the CI run's own deck).
+- Fix: the bench holds each transient's step at or below 0.1 us (tran 0.2u 400u 0 0.1u): the same case
+  then settles in 163.2 us (scratch run of the CI run's deck with that step).
