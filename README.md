@@ -19,33 +19,43 @@ alike, so every stage keeps its Q, and the response its shape, at every band and
 
 ## Results
 
-Figures from one whole sign-off run, `bash .ci/run` in a fresh clone on 2026-12-24 (its
-`signoff run signoff/maulden.toml` ended SIGNOFF OPEN: every locked transistor row met, the rows below
-marked pending are listed in signoff/pending). Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high
-R and C), ff_hot (125 C, 3.6 V, low R and C). Source: transistor-level schematics of cells/ (all
-blocks), the code logic as synthesised kit cells; nothing is drawn or extracted yet.
+Figures from one whole sign-off run, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-25
+(about 20 minutes on 8 cores). Its `signoff run signoff/maulden.toml` ended SIGNOFF OPEN (every locked
+transistor row met; the rows marked pending are in signoff/pending) and `signoff run
+signoff/biquad_q193.toml` ended SIGNOFF PASS (KLayout DRC clean, netgen LVS matched, phase_margin_q193
+met). Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high R and C), ff_hot (125 C, 3.6 V, low R and
+C). Source, for every whole-IP row: the Q = 1.932 stage drawn (layout/biquad_q193.py) and extracted by
+Magic (capacitance), the rest transistor-level schematics of cells/ (signoff labels such a mixed netlist
+"schematic"), the code logic as synthesised kit cells.
 
 | Row | Limit | Figure at tt | Worst over what was run | Corners run | Source |
 |---|---|---|---|---|---|
-| fc_27c_tt: -3 dB frequency error after the 27 C trim, every band | at most 3% | 0.95% | 0.95% | tt | schematic |
-| fc_27c: the same at every corner | at most 3% | 0.95% | 2.02% (ss_cold) | tt, ss_cold, ff_hot | schematic |
-| fc_temp: the same at -40 C and 125 C | at most 8% | 1.46% (-40 C), 3.05% (125 C) | 4.13% (ss_cold, 125 C) | all three, each at -40 and 125 C | schematic |
-| fc_27c_mismatch: the same over 8 mismatch samples | at most 3% | 0.90..1.05% | 1.05% | tt, 8 samples | schematic |
-| gain_1k: passband gain at 1 kHz, every band | 0 +- 0.1 dB | -0.0007..-0.00006 dB | -0.012 dB (ff_hot) | all three | schematic |
-| stopband: 156 kHz-2 MHz, 52 kHz code, trimmed | at least 50 dB | 58.4 dB | 58.4 dB | all three | schematic (the extracted Q = 1.932 stage is pending) |
-| noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uVrms | 148.5 uV | 154.1 uV (ss_cold) | all three at 125 C | schematic |
-| thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -68.6 dBc | -68.1 dBc (ff_hot) | all three at 3.0 V | schematic |
-| phase_margin: each op-amp in its stage, least and greatest code (N = 96, 390) | at least 55 deg | 78.8 deg | 70.3 deg (ff_hot) | all three | schematic (from a second whole `.ci/run` on 2026-12-24, after the bench moved to the table's N = 96 and 390: 78.8, 85.7, 70.3 deg at tt, ss_cold, ff_hot; the other figures of that run equal the first's) |
-| supply_current: VDD, 3.3 V, 27 C, from a transient | at most 400 uA | 211.5 uA | 211.5 uA | tt | schematic |
-| startup: settling after power-up, either supply first, VDDD late | at most 200 us | 138.1 us | 165.0 us (ss_cold) | all three | schematic |
-| offset (stretch): mean +- 3 sigma, 30 samples | within +-15 mV | -8.3..+10.1 mV | 10.1 mV | tt, 30 samples | schematic |
-| psrr (stretch): VDD at 10 kHz | at least 50 dB | 35.6 dB (missed) | 34.9 dB (ss_cold) | all three | schematic |
-| shape_dev (the project's own row): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.194 dB (missed; pending) | 0.194 dB | tt | schematic |
+| fc_27c_tt: -3 dB frequency error after the 27 C trim, every band | at most 3% | 0.79% | 0.79% | tt | stage 3 extracted, rest schematic |
+| fc_27c: the same at every corner | at most 3% | 0.79% | 1.98% (ss_cold) | tt, ss_cold, ff_hot | stage 3 extracted, rest schematic |
+| fc_temp: the same at -40 C and 125 C | at most 8% | 0.49% (-40 C), 2.91% (125 C) | 4.12% (ss_cold, 125 C) | all three, each at -40 and 125 C | stage 3 extracted, rest schematic |
+| fc_27c_mismatch: the same over 8 mismatch samples | at most 3% | 0.77..0.87% | 0.87% | tt, 8 samples | stage 3 extracted, rest schematic |
+| gain_1k: passband gain at 1 kHz, every band | 0 +- 0.1 dB | -0.0013..-0.0007 dB | -0.0072 dB (ff_hot) | all three | stage 3 extracted, rest schematic |
+| stopband: 156 kHz-2 MHz, 52 kHz code, trimmed, with the extracted Q = 1.932 stage in place | at least 50 dB | 58.2 dB | 58.2 dB (ss_cold) | all three | stage 3 extracted, rest schematic |
+| noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uVrms | 146.3 uV | 152.3 uV (ss_cold) | all three at 125 C | stage 3 extracted, rest schematic |
+| thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -78.6 dBc | -78.1 dBc (ff_hot) | all three at 3.0 V | stage 3 extracted, rest schematic |
+| phase_margin: each op-amp in its stage, least and greatest code (N = 96, 392) | at least 55 deg | 82.3 deg | 73.3 deg (ff_hot) | all three | stage 3 extracted, rest schematic |
+| phase_margin_q193: the drawn stage alone, fed by a schematic Q = 0.707 stage, into 1 pF, N = 96 and 392 | at least 55 deg | 82.3 deg | 73.3 deg (ff_hot) | all three | extracted (signoff/biquad_q193.toml) |
+| supply_current: VDD, 3.3 V, 27 C, from a transient | at most 400 uA | 211.6 uA | 211.6 uA | tt | stage 3 extracted, rest schematic |
+| startup: settling after power-up, either supply first, VDDD late | at most 200 us | 137.4 us | 163.2 us (ss_cold) | all three | stage 3 extracted, rest schematic |
+| offset (stretch): mean +- 3 sigma, 30 samples | within +-15 mV | -10.0..+9.9 mV | 10.0 mV | tt, 30 samples | stage 3 extracted, rest schematic |
+| psrr (stretch): VDD at 10 kHz | at least 50 dB | 51.2 dB | 50.6 dB (ss_cold) | all three | stage 3 extracted, rest schematic |
+| shape_dev (the project's own row): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.176 dB (missed; pending) | 0.176 dB | tt | stage 3 extracted, rest schematic |
 | model_fc, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | as locked | not built (pending) | | | |
 
-Every figure above is from transistor-level schematics (no block is drawn or extracted yet), simulated
-in ngspice by the sign-off configuration signoff/maulden.toml. Rows not met, and every part of the
-specification not built yet, are listed in signoff/pending, which CI prints.
+Where the noise comes from (the noise bench's shares, same run, ss_cold, 125 C, 152.3 uVrms): stage 3
+R2 111.7 uV, stage 3 op-amp 54.8, stage 2 R2 48.3, stage 2 R1 33.0, stage 2 op-amp 30.9, stage 1 R2
+27.4, stage 3 R1 26.0, stage 1 op-amp 24.2, stage 1 R1 23.3, stage 3 banks 11.1, the rest under 5 uV.
+
+Planted faults, each run by the same sign-off runs and each seen to fail its item: the op-amp's
+nulling resistor left out (tests/faults/opamp_no_nulling_resistor.patch, phase_margin) and Metal4
+left out of the via stacks' least-area pads (tests/faults/layout_via_pads.patch, DRC).  The corner
+crossings (doc/crossings.md) were run once, outside CI, by `make crossings`, before the last layout
+changes (shielding of a and b, the stage's f0 alignment); they are not run again here.
 
 ## Area and MIM
 
