@@ -128,9 +128,11 @@ yet" names an item of signoff/pending.
      - moderate (stretch)
      - Split by path (design notes, "psrr"): the input pair's well on VDD coupled VDD onto b; the
        selected NMOS gates at VDD onto a and b.  The pair in its own well on tail; the switches at a third
-       of the width (R*C about 25 ns).  51.6 dB on schematics at tt; 48.3 dB with the drawn stage
-       extracted, where the code lines' wiring couples to a and b.
-     - row psrr (stretch); signoff/pending psrr_stretch with the figures and the split.
+       of the width (R*C about 25 ns).  51.6 dB on schematics at tt; with the drawn stage extracted,
+       48.3 dB until its a and b lanes were shielded from the code lines, then 51.2 dB at tt and
+       50.6 dB at ss_cold (whole CI run).
+     - row psrr (stretch, met at every corner); design notes "psrr" and "code lines coupled VDD onto a
+       and b"; signoff/pending capbank_rc_budget (the switches' R*C against the plan's 10 ns).
    * - C4
      - The passband's shape moves with the code (Q of the Q = 1.932 stage rises with N).
      - moderate
