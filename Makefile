@@ -14,6 +14,15 @@
 #   make rules      the project's own LU.b and wide-line spacings on build/layout/biquad_q193.gds (doc/rules.md)
 #   make crossings  each block's shortest bench once at the corner crossings, outside CI
 #                   (crossings/maulden_crossings.toml; crossings/run.py writes doc/crossings.md)
+#   make model      the Verilog-A model (models/maulden.va) against the transistors at one corner: block
+#                   simulations, parameters, OpenVAF, trim, fc at every band (benches/model.py, row model_fc)
+#   make model-sweep  the model's long temperature sweeps, -40..125 C in 5 C steps, every band, with each
+#                   corner's parameters (models/sweep.py: doc/model_sweep.csv, doc/model_stopband.csv,
+#                   doc/model_fc_temp.png; needs python3's matplotlib)
+#   make logic      the code logic's self-checking bench and reset test in Icarus (benches/logic.py)
+#   make flow       the code logic through the kit's stock OpenROAD flow (flow/run.py)
+#   make datasheet  doc/datasheet.md and its plots (doc/datasheet.py) from the last `make signoff` run
+#                   (build/signoff/*/spec/values.csv), the response bench at tt and the model sweep's files
 SHELL   := /bin/bash
 CONFIG  := signoff/maulden.toml
 CORNER  ?= tt
@@ -54,7 +63,8 @@ capbank: capcode layout
 # the drawn Q = 1.932 biquad (never committed: built here)
 .PHONY: layout drawn
 layout:
-	python3 layout/biquad_q193.py
+	@mkdir -p build/layout
+	set -o pipefail; python3 layout/biquad_q193.py | tee build/layout/biquad_q193.txt
 
 drawn: layout
 	signoff run signoff/biquad_q193.toml
@@ -71,3 +81,29 @@ $(BENCHES): capcode layout
 .PHONY: rules
 rules: layout
 	python3 layout/rules.py build/layout/biquad_q193.gds
+
+# --- the model, the code logic, the datasheet ---
+.PHONY: model model-sweep logic flow datasheet
+model: capcode layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the model bench at the three corners (in parallel, a folder each), then the sweeps on the model
+model-sweep: capcode layout
+	@rm -rf build/model-sweep && mkdir -p build/model-sweep
+	rc=0; for c in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) model --corner $$c --out build/model-sweep/$$c > build/model-sweep/$$c.log 2>&1 & \
+	done; for j in 1 2 3; do wait -n || rc=1; done; tail -n 2 build/model-sweep/*.log; exit $$rc
+	python3 models/sweep.py build/model-sweep
+
+logic:
+	signoff sim $(CONFIG) logic
+
+flow:
+	signoff sim $(CONFIG) flow
+
+# needs a finished `make signoff` (both configurations) and `make model-sweep`
+DATASHEET_RUN ?= make signoff (signoff run signoff/maulden.toml and signoff/biquad_q193.toml) of $(shell date -u -r build/signoff/maulden/spec/values.csv +%F 2>/dev/null), source $(shell git log -1 --format=%h 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with changes')
+datasheet: capcode layout
+	signoff sim $(CONFIG) response --corner tt --out build/datasheet/response
+	python3 layout/plot_layout.py
+	python3 doc/datasheet.py --run "$(DATASHEET_RUN)"

@@ -206,7 +206,13 @@ def trim(folder=None):
                       ".endc"])
     found = run("trim27", deck(body, band=3, t=0, temp=27), folder)
     g1k, g78k = need(found, "tone_1k_db", "tone_78k_db")
-    csv = folder / "trim_tones.csv"
+    return trim_code(folder / "trim_tones.csv", g1k, g78k)
+
+
+def trim_code(csv, g1k, g78k):
+    """The trim procedure (python/maulden_trim) on the gains at 1 kHz and 78 kHz (dB), written to the
+    CSV file csv as a tester would: returns the code t, or raises BenchError if it refuses them."""
+    csv = Path(csv)
     csv.write_text(f"frequency,gain_dB\n1000,{g1k:.6f}\n78000,{g78k:.6f}\n")
     done = subprocess.run([sys.executable, "-m", "maulden_trim", str(csv)], capture_output=True, text=True,
                           env={**os.environ, "PYTHONPATH": str(ROOT / "python")})

@@ -155,8 +155,13 @@ yet" names an item of signoff/pending.
    * - D1
      - A model with node a's capacitance inside C1 misses the Q = 1.932 stage's Q by 1.7-4% of fc.
      - serious
-     - The model carries a's capacitance to ground apart and each rppd's body at its ends.
-     - Not built yet (row model_fc).
+     - The model (models/maulden.va) carries a's capacitance to ground apart (Ca = ka N + ca0) and
+       each rppd's body at its ends; the model bench measures C1, Ca and C2 of each stage with a, b and
+       the output driven apart, on the netlist the whole IP uses (the drawn stage extracted), and
+       prints the model's stage f0 and Q beside the transistors' at N = 96, 207 and 392, refusing to
+       give model_fc if any differs by more than 2%.
+     - Row model_fc (benches/model.py): 0.39% tt, 0.35% ss_cold, 0.55% ff_hot (signoff sim, each
+       corner); the stages' Q within 0.92% (design notes, "Model").
    * - D2
      - Once drawn, the block could be loaded twice (extracted and schematic) and "extracted" figures come
        from the schematic.
@@ -175,7 +180,9 @@ yet" names an item of signoff/pending.
      - A planted unit-capacitor slip is trimmed away and fails no row.
      - serious
      - Faults aimed at rows the trim does not absorb: the nulling resistor left out (phase_margin); a
-       layout slip caught by DRC.
+       layout slip caught by DRC; the Miller capacitor with half its side, which moves the model's
+       GBW (7.18 to 28.2 MHz) and fails phase_margin (51.4 deg at ff_hot; at half the area it did not
+       fail: design notes); the code logic's ninth group read as 128 (logic bench, 60 codes).
      - [[fault]] entries of signoff/maulden.toml and signoff/biquad_q193.toml, each seen to flip its
        item.
    * - D5
@@ -197,5 +204,8 @@ yet" names an item of signoff/pending.
    * - D8
      - A model op-amp output resistance taken at DC misses the stopband by tens of dB.
      - moderate
-     - Fit the closed-loop output impedance.
-     - Not built yet (row model_fc; the model's stopband in the datasheet).
+     - The model's op-amp is a two-stage Miller macromodel (gm1 from GBW and Cc, gm6, ro); gm6 is
+       fitted to the transistors' closed-loop output impedance at 1 MHz (414 ohm at tt), which puts
+       the model's at 52 kHz at 25.7 ohm against the transistors' 25.8 (model bench, tt).
+     - The model's stopband beside the transistors' in doc/datasheet.md (58.2 dB model, tt, 27 C,
+       make model-sweep).

@@ -11,13 +11,16 @@ CAPCODE_SRC   := rtl/capcode.sv rtl/capcode_table.svh
 
 capcode: $(CAPCODE_BUILD)/capcode.spice
 
-# The committed table must equal what the generator writes now.
-$(CAPCODE_BUILD)/table.ok: rtl/gen_capcode_table.py rtl/capcode_table.svh
+# The committed tables (the logic's and the model's) must equal what the generator writes now.
+$(CAPCODE_BUILD)/table.ok: rtl/gen_capcode_table.py rtl/capcode_table.svh models/capcode_table.vams
 	@mkdir -p $(CAPCODE_BUILD)
 	python3 rtl/gen_capcode_table.py --out $(CAPCODE_BUILD)/capcode_table.svh
 	@cmp -s $(CAPCODE_BUILD)/capcode_table.svh rtl/capcode_table.svh || \
 	  { echo "capcode: rtl/capcode_table.svh differs from the generator's output; run python3 rtl/gen_capcode_table.py"; exit 1; }
 	python3 rtl/gen_capcode_table.py --csv > $(CAPCODE_BUILD)/capcode_table.csv
+	python3 rtl/gen_capcode_table.py --vams $(CAPCODE_BUILD)/capcode_table.vams
+	@cmp -s $(CAPCODE_BUILD)/capcode_table.vams models/capcode_table.vams || \
+	  { echo "capcode: models/capcode_table.vams differs from the generator's output; run python3 rtl/gen_capcode_table.py --vams models/capcode_table.vams"; exit 1; }
 	@touch $@
 
 capcode-table-check: $(CAPCODE_BUILD)/table.ok

@@ -1,0 +1,408 @@
+"""model bench: the Verilog-A model of Maulden (models/maulden.va) against the transistors (row model_fc).
+
+At the corner (SIGNOFF_HEADER, SIGNOFF_NETLIST: the netlist the whole IP uses, the drawn Q = 1.932 stage
+extracted), in this bench's own folder:
+  1. block simulations:
+     - the op-amp open loop (DC gain a0, gain-bandwidth gbw = |A(100 kHz)| * 100 kHz, open-loop output
+       resistance ro) and as a follower (closed-loop output impedance at 1 MHz);
+     - one rppd resistor of each stage's geometry at -40, 27 and 125 C (R0, ta, tb: three points, three
+       unknowns) and its body capacitance (both ends driven alike);
+     - each stage's capacitances in the filter core, on the netlist the whole IP uses (the drawn stage
+       extracted), with a, b and the stage's output driven apart (sources on xs<k>.a and xs<k>.b) at the
+       four bands' counts at t = 0: C1 = cu1 N + c10, a's own Ca = ka N + ca0 (design review D1) and
+       C2 = cu2 N + cb, each a least-squares line in N;
+     - each stage's f0 and Q in the filter core at N = 96, 207 and 392 (as the stageq bench measures them).
+  2. the op-amp's gm6 from its closed-loop output impedance (design review D8); gm1 from gbw and the
+     Miller capacitor; nothing else is fitted: every other parameter is a measured value.
+  3. the model: the parameters written to model_params.spice in this folder, models/maulden.va compiled
+     by OpenVAF, its stage f0 and Q printed beside the transistors' (all three codes); the bench fails if
+     they differ by more than Q_TOL or F0_TOL at any code, since model_fc would not then count.
+  4. the trim procedure (python/maulden_trim) on the model's own two tones at 27 C, then each band at the
+     corner's temperature on the model and on the transistors (the whole IP) at the same codes.
+Prints fc_agree_pct, the worst |fc_model / fc_transistors - 1| over the four bands, and each band's
+signed figure.  Figures from the model say so in their names (model_*); the rest are transistor figures.
+"""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+from mauldenbench import BANDS_HZ, ROOT, BenchError, alter_pins, deck, env, main, need, pin_levels, run, trim_code
+
+sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "rtl"))
+import gen_biquads  # noqa: E402  the stages' design values (the one source of sizes)
+import gen_capcode_table  # noqa: E402  the code's group selects
+
+STAGES = ("biquad_q052", "biquad_q071", "biquad_q193")
+CODES = (96, 207, 392)          # stages compared at the table's ends and middle (52 kHz t = -24, 32 kHz t = 0, 22 kHz t = +24)
+# the capacitances are measured at the four bands' counts at t = 0 (rtl/gen_capcode_table.py) and a
+# line through them by least squares: the drawn bank's group straps add 45 to 170 fF per selected group
+# and couple to one another, so its capacitance is no exact line in N (design notes, "Model"), and the
+# line is made best where the bands work
+CAP_CODES = tuple(gen_capcode_table.count(band, 0) for band in (3, 2, 1, 0))
+TEMPS = (-40.0, 27.0, 125.0)    # rppd: the specification's range and the trim's temperature
+CC = 1.5e-15 * 46 * 46 + 40e-18 * 4 * 46   # the op-amp's Miller cap_cmim, 46 x 46 um (cells/opamp.spice)
+Q_TOL = 2.0                     # % the model stage Q may differ from the transistors' at any code (the row's own 2%)
+F0_TOL = 2.0                    # % for f0 (the drawn stage's group straps bend f0 * N by about 1%: design notes)
+VA = ROOT / "models" / "maulden.va"
+
+
+# ---------------------------------------------------------------------------------------------------
+# block simulations (transistors, at the corner)
+
+def block_deck(title, body, includes=()):
+    lines = [f"* Maulden model bench: {title} at {env('SIGNOFF_CORNER')}",
+             f".include {env('SIGNOFF_HEADER')}",
+             f".include {env('SIGNOFF_NETLIST')}"]
+    lines += [f".include {ROOT / name}" for name in includes]
+    return "\n".join(lines + [body, ".end", ""])
+
+
+OPAMP = """Vdd vdd 0 dc {vdd}
+Ib vdd ibias dc 10u
+XB ibias vbp vdd 0 bias
+* open loop: DC feedback through 1 MH, inn held at AC ground by 1 F (loop corner near 0.2 mHz)
+Vp inp 0 dc 1.0 ac 1
+XO inp inn out vbp vdd 0 opamp
+Lf out inn 1meg
+Cf inn 0 1
+Iz 0 out dc 0 ac 0
+* 2 pF: about the bank's bottom plates and the next stage on a stage's output
+Cl out 0 2p
+* follower, 1 A of AC into its output: the closed-loop output impedance
+Vp2 inp2 0 dc 1.0 ac 0
+XF inp2 outf outf vbp vdd 0 opamp
+Izf 0 outf dc 0 ac 1
+Clf outf 0 2p
+.control
+ac dec 50 1 100meg
+let adb = db(v(out))
+let am = mag(v(out))
+let zm = mag(v(outf))
+meas ac a0_db find adb at=1
+meas ac a_100k find am at=100k
+meas ac ugf_hz when adb=0
+meas ac zcl_1meg find zm at=1meg
+meas ac zcl_52k find zm at=52k
+print a0_db a_100k ugf_hz zcl_1meg zcl_52k
+alter vp ac = 0
+alter iz ac = 1
+ac lin 3 0.5 1.5
+let zo = mag(v(out))
+meas ac ro_ol find zo at=1
+print ro_ol
+.endc"""
+
+
+def rppd_body(lengths):
+    """Each geometry k: p_k at 1.01 V, n_k at 1.0 V (body on vss, as in the stages); R from the DC
+    current at each temperature; the body capacitance from an AC run with both ends driven alike."""
+    lines = []
+    for k, length in enumerate(lengths):
+        lines += [f"Vp{k} p{k} 0 dc 1.01 ac 1", f"Vn{k} n{k} 0 dc 1.0 ac 1",
+                  f"XR{k} p{k} n{k} 0 rppd w=0.5u l={length:.4f}u"]
+    lines += [".control", "ac lin 1 10k 10k"]
+    for k in range(len(lengths)):
+        lines += [f"let cbody_{k} = mag(i(vp{k}) + i(vn{k})) / (2 * pi * 10k)", f"print cbody_{k}"]
+    for j, temp in enumerate(TEMPS):
+        lines += [f"set temp = {temp:g}", "op"]
+        for k in range(len(lengths)):
+            lines += [f"let r_{k}_{j} = 0.01 / (-i(vp{k}))", f"print r_{k}_{j}"]
+    return "\n".join(lines + [".endc"])
+
+
+def code_lines(n, prefix="vc", level="vhigh"):
+    """alter lines that set the nine select sources to the group selects of count n."""
+    word = gen_capcode_table.selects(n)
+    return [f"alter {prefix}{bit} dc = {'$&' + level if (word >> bit) & 1 else 0}" for bit in range(8, -1, -1)]
+
+
+def select_sources(prefix="vc", node="c"):
+    """The nine select sources (alter them with code_lines), at 0 until then."""
+    return [f"{prefix}{bit} {node}{bit} 0 dc 0" for bit in range(8, -1, -1)]
+
+
+CAP_NODES = ("a", "b")             # each stage's inner nodes, driven by name (xs<k>.a, xs<k>.b)
+CAP_CONFIGS = ("a", "ao", "bo")    # which of a, b and the stage output carry 1 V of AC (the rest 0)
+
+
+def caps_body():
+    """The filter core with every stage's input, a, b and output held by sources at the operating point
+    (1.0 V).  Per stage and code, three AC runs at 10 kHz: a alone driven (C1 + Ca), a and the output
+    driven alike (Ca: C1 carries no current), b and the output driven alike (everything on b to ground,
+    with the op-amp's input pair bootstrapped as in the stage).  Printed as the imaginary part of the
+    driven node's source current over omega."""
+    lines = ["Vdd vdd 0 dc {vdd}", "Ib vdd ibias dc 10u", "XB ibias vbp vdd 0 bias",
+             "Vin in 0 dc 1.0 ac 0"] + select_sources() + [
+             "XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052",
+             "XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071",
+             "XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193", "Cload out 0 1p"]
+    outs = ("s1", "s2", "out")
+    for k in range(1, 4):
+        lines += [f"Va{k} xs{k}.a 0 dc 1.0 ac 0", f"Vb{k} xs{k}.b 0 dc 1.0 ac 0", f"Vo{k} {outs[k - 1]} 0 dc 1.0 ac 0"]
+    lines += [".control", "let vhigh = @vdd[dc]", "let w = 2 * pi * 10k"]
+    for n in CAP_CODES:
+        lines += code_lines(n)
+        for k in range(1, 4):
+            for cfg in CAP_CONFIGS:
+                on = [f"v{x}{k}" for x in cfg]
+                lines += [f"alter {src} ac = 1" for src in on] + ["ac lin 1 10k 10k"]
+                node = "va" if cfg[0] == "a" else "vb"
+                lines += [f"let c_{cfg}_{k}_n{n} = -imag(i({node}{k})) / w", f"print c_{cfg}_{k}_n{n}"]
+                lines += [f"alter {src} ac = 0" for src in on]
+    return "\n".join(lines + [".endc"])
+
+
+def stages_body():
+    """The filter core (bias and the three stages, the last into 1 pF) fed through 1 kohm, the select
+    lines at VDD levels; each stage's f0 (phase -90 degrees) and Q (|h| there) at each code."""
+    lines = ["Vdd vdd 0 dc {vdd}", "Ib vdd ibias dc 10u", "XB ibias vbp vdd 0 bias",
+             "Vin src 0 dc 1.0 ac 1", "Rs src in 1k"] + select_sources() + [
+             "XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052",
+             "XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071",
+             "XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193",
+             "Cload out 0 1p", ".control", "let vhigh = @vdd[dc]"]
+    for n in CODES:
+        lines += code_lines(n) + ["ac dec 400 5k 200k"] + stage_measures("v(in)", "v(s1)", "v(s2)", "v(out)", n, "")
+    return "\n".join(lines + [".endc"])
+
+
+def stage_measures(v_in, v1, v2, v3, n, tag):
+    lines = []
+    for k, (a, b) in enumerate(((v_in, v1), (v1, v2), (v2, v3)), 1):
+        lines += [f"let h{k} = {b} / {a}", f"let p{k} = 180 / pi * cph(h{k})", f"let m{k} = mag(h{k})",
+                  f"meas ac f0{tag}_s{k}_n{n} when p{k}=-90", f"meas ac q{tag}_s{k}_n{n} find m{k} when p{k}=-90",
+                  f"print f0{tag}_s{k}_n{n} q{tag}_s{k}_n{n}"]
+    return lines
+
+
+# ---------------------------------------------------------------------------------------------------
+# the model's equations (the same as models/maulden.va), for the fit
+
+def rtemp(r0, ta, tb, temp):
+    dt = temp - 27.0
+    return r0 * (1.0 + ta * dt + tb * dt * dt)
+
+
+def opamp_derived(op):
+    gm1 = 2 * math.pi * op["gbw"] * op["cc"]
+    return gm1, op["a0"] / (gm1 * op["gm6"] * op["ro"])
+
+
+# ---------------------------------------------------------------------------------------------------
+# the model's runs
+
+def model_card(name, op, stages):
+    params = {"a0": op["a0"], "gbw": op["gbw"], "cc": op["cc"], "gm6": op["gm6"], "ro": op["ro"],
+              "vth": float(env("SIGNOFF_VDDD")) / 2}
+    for k, st in enumerate(stages, 1):
+        for key in ("r1", "r2", "ta", "tb", "cr1", "cr2", "cu1", "c10", "cu2", "cb", "ka", "ca0"):
+            params[f"{key}_{k}"] = st[key]
+    text = " ".join(f"{key}={value:.9g}" for key, value in params.items())
+    return f".model {name} maulden_model {text}\n"
+
+
+def model_deck(osdi, params_file, body, band, t):
+    """The model in the whole IP's bench conditions: 1 kohm source, 1 pF load, the pins at VDDD levels."""
+    vddd = float(env("SIGNOFF_VDDD"))
+    levels = pin_levels(band, t)
+    pins = ["band1", "band0", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+    lines = [f"* Maulden model at {env('SIGNOFF_CORNER')}", f".include {params_file}",
+             "Vin src 0 dc 1.0 ac 1", "Rs src in 1k", "Cload out 0 1p", "Vdd vdd 0 dc " + env("SIGNOFF_VDD")]
+    names = ["vband1", "vband0", "vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
+    for name, pin, bit in zip(names, pins, levels.values()):
+        lines.append(f"{name} {pin} 0 dc {vddd * bit:g}")
+    lines += ["NIP in out " + " ".join(pins) + " vdd 0 maulden_ip", ".control", f"pre_osdi {osdi}", body, ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def model_trim(folder, osdi, params_file):
+    """The trim procedure on the model's own two tones at 27 C (band 52 kHz, t = 0)."""
+    body = "\n".join(["set temp = 27", "ac lin 1 1k 1k", "let tone_1k_db = db(v(out))", "print tone_1k_db",
+                      "ac lin 1 78k 78k", "let tone_78k_db = db(v(out))", "print tone_78k_db"])
+    found = run("model_trim27", model_deck(osdi, params_file, body, band=3, t=0), folder)
+    g1k, g78k = need(found, "tone_1k_db", "tone_78k_db")
+    return trim_code(folder / "model_trim_tones.csv", g1k, g78k)
+
+
+def band_sweeps(t):
+    """Control lines: each band code with trim t, an AC sweep and its -3 dB frequency fc_<k>."""
+    lines = []
+    for band, fband in BANDS_HZ.items():
+        k = int(fband / 1e3)
+        lines += [alter_pins(band, t), "ac dec 100 500 300k", "let g = db(v(out))",
+                  f"meas ac g1k_{k} find g at=1k", f"let gr = g - g1k_{k}", f"meas ac fc_{k} when gr=-3 fall=1",
+                  f"print fc_{k}"]
+    return lines
+
+
+def model_stage_body(temp):
+    """The model's own stages at the codes of CODES that the table gives, measured as the transistors'."""
+    lines = [f"set temp = {temp:g}"]
+    for n, (band, t) in code_pins().items():
+        lines += [alter_pins(band, t), "ac dec 400 5k 200k"]
+        lines += stage_measures("v(in)", "v(nip#s1)", "v(nip#s2)", "v(out)", n, "_model")
+    return "\n".join(lines)
+
+
+def code_pins():
+    """For each count of CODES, a band and trim code whose table entry gives it."""
+    found = {}
+    for band, t, n, _ in gen_capcode_table.table():
+        if n in CODES and n not in found:
+            found[n] = (band, t)
+    if set(found) != set(CODES):
+        raise BenchError(f"the code table gives no code for N = {sorted(set(CODES) - set(found))}")
+    return found
+
+
+# ---------------------------------------------------------------------------------------------------
+
+def measure():
+    folder = Path(env("SIGNOFF_DIR"))
+    temp = float(env("SIGNOFF_TEMP"))
+    figures = []
+
+    # 1. blocks
+    found = run("opamp", block_deck("the op-amp", OPAMP))
+    a0_db, a100k, ugf, zcl, zcl52, ro = need(found, "a0_db", "a_100k", "ugf_hz", "zcl_1meg", "zcl_52k", "ro_ol")
+    op = {"a0": 10 ** (a0_db / 20), "gbw": a100k * 100e3, "cc": CC, "ro": ro}
+    op["gm6"] = fit_gm6(op, zcl, 1e6)
+    figures += [("opamp_a0_db", a0_db), ("opamp_gbw_hz", op["gbw"]), ("opamp_ugf_hz", ugf),
+                ("opamp_ro_ohm", ro), ("opamp_zcl_1meg_ohm", zcl), ("opamp_zcl_52k_ohm", zcl52),
+                ("opamp_gm6_s", op["gm6"]), ("model_zcl_52k_ohm", abs(zcl_model(op, 52e3)))]
+
+    geo = []
+    for name in STAGES:
+        v = gen_biquads.values(name)
+        if name in gen_biquads.SEGMENTS:
+            geo.append((v["Lseg"], v["n1"], v["n2"]))
+        elif v["m"] == 1:       # R1 and R2 one resistor each, of one length
+            geo.append((gen_biquads.rppd_length_um(v["R1"]), 1, 1))
+        else:
+            raise BenchError(f"{name}: R2 of another length than R1 is not measured here")
+    found = run("rppd", block_deck("rppd", rppd_body([g[0] for g in geo])))
+    stages = []
+    for k, (name, (length, n1, n2)) in enumerate(zip(STAGES, geo)):
+        rs = need(found, *[f"r_{k}_{j}" for j in range(3)])
+        (cbody,) = need(found, f"cbody_{k}")
+        r0, ta, tb = fit_rt(rs)
+        stages.append({"r1": n1 * r0, "r2": n2 * r0, "ta": ta, "tb": tb, "cr1": n1 * cbody, "cr2": n2 * cbody})
+        figures += [(f"rppd_s{k + 1}_r0_ohm", r0), (f"rppd_s{k + 1}_ta", ta), (f"rppd_s{k + 1}_tb", tb),
+                    (f"rppd_s{k + 1}_cbody_f", cbody)]
+
+    found = run("caps", block_deck("the stages' capacitances", caps_body(), includes=(
+        "cells/biquad_q052.spice", "cells/biquad_q071.spice")))
+    for k, st in enumerate(stages, 1):
+        c = {(cfg, n): need(found, f"c_{cfg}_{k}_n{n}")[0] for cfg in CAP_CONFIGS for n in CAP_CODES}
+        c1 = {n: c[("a", n)] - c[("ao", n)] for n in CAP_CODES}                       # a to the output
+        ca = {n: c[("ao", n)] - 0.5 * (st["cr1"] + st["cr2"]) for n in CAP_CODES}     # a to ground
+        c2 = {n: c[("bo", n)] - 0.5 * st["cr2"] for n in CAP_CODES}                   # b to ground
+        st["cu1"], st["c10"] = line(c1)
+        st["ka"], st["ca0"] = line(ca)
+        st["cu2"], st["cb"] = line(c2)
+        if not (st["cu1"] > 0 and st["cu2"] > 0 and st["ka"] >= 0):
+            raise BenchError(f"stage {k}: capacitances per unit cu1 {st['cu1']:.3g}, cu2 {st['cu2']:.3g}, "
+                             f"ka {st['ka']:.3g} F: a driven node is not the stage's (xs{k}.a, xs{k}.b)")
+        figures += [(f"model_s{k}_{key}_f", st[key]) for key in ("cu1", "c10", "ka", "ca0", "cu2", "cb")]
+
+    found = run("stages", block_deck("the stages", stages_body(), includes=(
+        "cells/biquad_q052.spice", "cells/biquad_q071.spice")))
+    target = {}
+    for k in range(1, 4):
+        for n in CODES:
+            target[(k, n)] = tuple(need(found, f"f0_s{k}_n{n}", f"q_s{k}_n{n}"))
+
+    # 3. the model: parameters, compile, its stages beside the transistors'
+    params_file = folder / "model_params.spice"
+    params_file.write_text(f"* Maulden model parameters at {env('SIGNOFF_CORNER')} (benches/model.py)\n"
+                           + model_card("maulden_ip", op, stages))
+    osdi = folder / "maulden.osdi"
+    done = subprocess.run(["openvaf", str(VA), "-o", str(osdi)], capture_output=True, text=True)
+    if done.returncode != 0 or not osdi.exists():
+        raise BenchError(f"openvaf failed on {VA.name}: {(done.stderr or done.stdout).strip()[-300:]}")
+    found = run("model_stages", model_deck(osdi, params_file, model_stage_body(temp), band=3, t=0), folder)
+    worst_q = worst_f0 = 0.0
+    for k in range(1, 4):
+        for n in CODES:
+            f0m, qm = need(found, f"f0_model_s{k}_n{n}", f"q_model_s{k}_n{n}")
+            f0t, qt = target[(k, n)]
+            figures += [(f"q_s{k}_n{n}", qt), (f"model_q_s{k}_n{n}", qm),
+                        (f"f0_s{k}_n{n}_hz", f0t), (f"model_f0_s{k}_n{n}_hz", f0m)]
+            worst_q = max(worst_q, abs(100 * (qm / qt - 1)))
+            worst_f0 = max(worst_f0, abs(100 * (f0m / f0t - 1)))
+    figures += [("model_stage_q_dev_pct", worst_q), ("model_stage_f0_dev_pct", worst_f0)]
+    if worst_q > Q_TOL or worst_f0 > F0_TOL:
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+        raise BenchError(f"the model's stages differ from the transistors' by {worst_q:.3g}% in Q and "
+                         f"{worst_f0:.3g}% in f0 (at most {Q_TOL}% and {F0_TOL}%): model_fc would not count")
+
+    # 4. trim on the model, then each band on the model and on the transistors at the same codes
+    t = model_trim(folder, osdi, params_file)
+    found_m = run("model_bands", model_deck(osdi, params_file, "\n".join([f"set temp = {temp:g}"] + band_sweeps(t)),
+                                            band=0, t=t), folder)
+    found_t = run("bands", deck("\n".join([".control"] + band_sweeps(t) + [".endc"]), band=0, t=t, temp=temp))
+    figures.append(("model_trim_t", t))
+    agree = []
+    for fband in BANDS_HZ.values():
+        k = int(fband / 1e3)
+        (fm,) = need(found_m, f"fc_{k}")
+        (ft,) = need(found_t, f"fc_{k}")
+        agree.append(100 * (fm / ft - 1))
+        figures += [(f"model_fc_{k}k_hz", fm), (f"fc_{k}k_hz", ft), (f"agree_{k}k_pct", agree[-1])]
+    figures.append(("fc_agree_pct", max(abs(a) for a in agree)))
+    return figures
+
+
+def line(values):
+    """Slope per unit and value at N = 0 of the least-squares line through a capacitance measured at
+    several counts ({N: farad})."""
+    ns = sorted(values)
+    if len(ns) < 2:
+        raise BenchError("a capacitance line needs two counts at least")
+    mean_n = sum(ns) / len(ns)
+    mean_c = sum(values[n] for n in ns) / len(ns)
+    slope = sum((n - mean_n) * (values[n] - mean_c) for n in ns) / sum((n - mean_n) ** 2 for n in ns)
+    return slope, mean_c - slope * mean_n
+
+
+def fit_rt(rs):
+    """R0, ta, tb of R(T) = R0 (1 + ta dT + tb dT^2) through the three points of TEMPS."""
+    (t1, t2, t3), (r1, r2, r3) = [x - 27.0 for x in TEMPS], rs
+    if t2 != 0:
+        raise BenchError("the rppd fit needs 27 C as its middle temperature")
+    # r1 = r0 (1 + ta t1 + tb t1^2), r3 = r0 (1 + ta t3 + tb t3^2)
+    y1, y3 = r1 / r2 - 1, r3 / r2 - 1
+    tb = (y3 / t3 - y1 / t1) / (t3 - t1)
+    ta = y1 / t1 - tb * t1
+    return r2, ta, tb
+
+
+def zcl_model(op, freq):
+    """The model op-amp's closed-loop (follower) output impedance at freq."""
+    s = 2j * math.pi * freq
+    gm1, r1o = opamp_derived(op)
+    cc, gm6, ro = op["cc"], op["gm6"], op["ro"]
+    vx_per_vo = (gm1 + s * cc) / (1 / r1o + s * cc)
+    return 1 / (1 / ro + s * cc + (gm6 - s * cc) * vx_per_vo)
+
+
+def fit_gm6(op, zcl, freq):
+    """gm6 such that the model follower's |Zout(freq)| is the transistors' (bisection in log gm6)."""
+    lo, hi = 1e-6, 1.0
+    if not abs(zcl_model({**op, "gm6": lo}, freq)) > zcl > abs(zcl_model({**op, "gm6": hi}, freq)):
+        raise BenchError(f"no gm6 gives a closed-loop output impedance of {zcl:.4g} ohm at {freq:g} Hz")
+    for _ in range(100):
+        mid = math.sqrt(lo * hi)
+        if abs(zcl_model({**op, "gm6": mid}, freq)) > zcl:
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
+if __name__ == "__main__":
+    main(measure)

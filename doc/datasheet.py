@@ -1,0 +1,367 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md and its plots (make datasheet).  doc/datasheet.md is generated: edit this
+script, not the file.
+
+    python3 doc/datasheet.py --run "LABEL" [--values CSV] [--drawn CSV] [--response DIR] [--noise DIR]
+                             [--layout TXT] [--logic TXT]
+
+Inputs (each must be there; a missing or unread input stops it with exit 1):
+  --values    spec/values.csv of a sign-off run of the whole IP (signoff run signoff/maulden.toml)
+  --drawn     spec/values.csv of the drawn block's run (signoff run signoff/biquad_q193.toml)
+  --noise     that run's noise bench folders (spec/noise), each holding noise_parts.raw (.noise at 125 C)
+  --response  a run of the response bench at tt (signoff sim ... response --corner tt)
+  --layout    what the layout script printed (block and MIM areas)
+  --logic     the code logic's synthesis report (build/capcode/capcode_stat.txt)
+  --flow      that run's flow bench folder (spec/flow), holding the stock flow's 6_report.json
+  --run       the words that name the run (command, date and source), printed beside every figure
+and the model sweep's doc/model_sweep.csv and doc/model_stopband.csv (make model-sweep).
+Writes doc/datasheet.md, doc/response_tt.png and doc/noise_125c.png.
+"""
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from noise import read_raw  # noqa: E402  (the noise bench's reader of ngspice's binary raw files)
+
+LIMITS = ROOT / "signoff" / "maulden.limits.toml"
+DRAWN_LIMITS = ROOT / "signoff" / "biquad_q193.limits.toml"
+CONFIG = ROOT / "signoff" / "maulden.toml"
+DOC = ROOT / "doc"
+
+EXT = "transistors; the Q = 1.932 stage extracted (Magic, C only), the rest schematic"
+# where each row's figure comes from (Maulden architecture, "Benches and rows")
+SOURCE = {
+    "fc_27c_tt": EXT, "fc_27c": EXT, "fc_temp": EXT, "fc_27c_mismatch": EXT + ", 8 fixed-seed mismatch samples",
+    "gain_1k": EXT, "stopband": EXT, "noise": EXT + " (.noise)", "thd": EXT, "supply_current": EXT,
+    "startup": EXT, "offset": EXT + ", 30 fixed-seed mismatch samples", "psrr": EXT,
+    "phase_margin": EXT + ": each stage's op-amp in its stage",
+    "phase_margin_q193": "transistors, extracted: the drawn stage's op-amp in its stage",
+    "model_fc": "Verilog-A model against transistors (" + EXT + ")",
+    "logic_bench": "RTL in Icarus", "logic_reset": "RTL in Icarus",
+    "flow_setup": "routed logic, OpenROAD (kit's stock flow), slow and fast Liberty",
+    "flow_hold": "routed logic, OpenROAD (kit's stock flow), slow and fast Liberty",
+    "flow_violations": "routed logic, OpenROAD (kit's stock flow)",
+    "shape_dev": EXT,
+}
+PINS = [("in", "input", "signal input, about 1.0 V common mode, from a 1 kohm source"),
+        ("out", "output", "filtered output into the ADC's sampling load (1 pF on the bench)"),
+        ("ibias", "input", "10 uA bias current from the bench, into the NMOS diode"),
+        ("band1, band0", "input", "band code at VDDD levels: 00 22 kHz, 01 32 kHz, 10 42 kHz, 11 52 kHz"),
+        ("trim5..trim0", "input", "frequency trim t at VDDD levels, two's complement, -24..+24 (beyond: saturated)"),
+        ("vdd", "supply", "analog supply, 3.0 to 3.6 V"),
+        ("vddd", "supply", "the host's core supply (1.2 V nominal), feeds only the code logic"),
+        ("vss", "supply", "ground")]
+
+
+class SheetError(RuntimeError):
+    pass
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as f:
+            rows = list(csv.DictReader(f))
+    except OSError as error:
+        raise SheetError(f"cannot read {path}: {error}") from error
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise SheetError(f"{path}: not a values.csv of a sign-off run")
+    found = {}
+    for r in rows:
+        try:
+            value = float(r["value"])
+        except ValueError as error:
+            raise SheetError(f"{path}: unreadable value {r['value']!r} of row {r['row']}") from error
+        found.setdefault(r["row"], []).append((r["where"], value))
+    return found
+
+
+def spec_rows(path):
+    return tomllib.loads(Path(path).read_text())["spec"]
+
+
+def fmt(x):
+    if x is None:
+        return "-"
+    if x == 0:
+        return "0"
+    return f"{x:.4g}" if abs(x) >= 1e-3 else f"{x:.3e}"
+
+
+def limit_text(spec):
+    lo, hi = spec.get("min"), spec.get("max")
+    if lo is not None and hi is not None:
+        return f"{fmt(lo)} to {fmt(hi)}"
+    return f"at least {fmt(lo)}" if lo is not None else f"at most {fmt(hi)}"
+
+
+def meets(spec, value):
+    lo, hi = spec.get("min"), spec.get("max")
+    ok = True
+    if lo is not None:
+        ok = ok and value >= lo
+    if hi is not None:
+        ok = ok and value <= hi
+        if lo is None and value < 0 and spec.get("unit") in ("%",):
+            ok = False
+    return ok
+
+
+def corner_of(where):
+    """The corner of a values.csv 'where' ("ss_cold temp=125", "tt, 3sigma of 30 samples", ...)."""
+    return re.split(r"[\s,]", where.strip())[0]
+
+
+def table_rows(specs, values, pending):
+    out = []
+    for spec in specs:
+        name = spec["name"]
+        got = values.get(name, [])
+        if not got:
+            out.append(f"| {spec.get('about', name)} ({name}) | {limit_text(spec)} | - | - | - | {spec.get('unit', '')} "
+                       f"| - | {SOURCE.get(name, '')} | not measured in this run |")
+            continue
+        vals = [v for _, v in got]
+        tt = [v for w, v in got if corner_of(w) == "tt"]
+        typ = fmt(tt[0]) if len(tt) == 1 else (f"{fmt(min(tt))}..{fmt(max(tt))}" if tt else "-")
+        corners = sorted({corner_of(w) for w, _ in got})
+        ok = all(meets(spec, v) for v in vals)
+        status = "met" if ok else "missed"
+        if spec.get("stretch"):
+            status += " (stretch, gates nothing)"
+        if not ok and any(p.split(":")[-1] == name for p in pending):
+            status += ", listed in signoff/pending"
+        out.append(f"| {spec.get('about', name)} ({name}) | {limit_text(spec)} | {fmt(min(vals))} | {typ} | "
+                   f"{fmt(max(vals))} | {spec.get('unit', '')} | {', '.join(corners)} | {SOURCE.get(name, '')} | {status} |")
+    return out
+
+
+def axes():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt.subplots(figsize=(6.4, 3.8), dpi=100)
+
+
+def finish(fig, ax, xlabel, ylabel, title, png):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+def plot_response(folder, png):
+    fig, ax = axes()
+    for khz in (22, 32, 42, 52):
+        files = sorted(Path(folder).rglob(f"response_{khz}k.txt"))
+        if len(files) != 1:
+            raise SheetError(f"expected one response_{khz}k.txt under {folder}, found {len(files)}")
+        pts = [tuple(map(float, line.split()[:2])) for line in files[0].read_text().splitlines() if line.strip()]
+        if len(pts) < 10:
+            raise SheetError(f"{files[0]}: too few points")
+        ax.semilogx([p[0] for p in pts], [p[1] for p in pts], label=f"{khz} kHz")
+    ax.axhline(-3, color="k", lw=0.6)
+    ax.axhline(-50, color="k", lw=0.6, ls="--")
+    ax.axvline(156e3, color="k", lw=0.6, ls="--")
+    ax.set_ylim(-120, 5)
+    finish(fig, ax, "frequency (Hz)", "gain (dB)",
+           "Whole IP after the 27 C trim, tt, 27 C (transistors, Q = 1.932 stage extracted)", png)
+
+
+def plot_noise(folder, png):
+    raws = sorted(Path(folder).rglob("noise_parts.raw"))
+    if not raws:
+        raise SheetError(f"no noise_parts.raw under {folder}")
+    fig, ax = axes()
+    for raw in raws:
+        names, cols = read_raw(raw)
+        if "frequency" not in names or "onoise_spectrum" not in names:
+            raise SheetError(f"{raw}: no frequency or onoise_spectrum")
+        f, d = cols[names.index("frequency")], cols[names.index("onoise_spectrum")]
+        ax.loglog(f, [x * 1e9 for x in d], label=re.sub(r"_temp_(-?[0-9.]+?)(\.0)?$", r", \1 C", raw.parent.name))
+    finish(fig, ax, "frequency (Hz)", "output noise (nV/sqrt(Hz))",
+           "Output noise density, 52 kHz code after the trim, 125 C (.noise, transistors)", png)
+
+
+def layout_lines(path):
+    text = Path(path).read_text()
+    want = [r"^MIM block total: .*", r"^MIM of the IP with this block: .*", r"^block: .*"]
+    found = []
+    for pattern in want:
+        match = re.search(pattern, text, re.M)
+        if not match:
+            raise SheetError(f"{path}: no line like {pattern!r}")
+        found.append(match[0])
+    return found
+
+
+def logic_area(path):
+    match = re.search(r"Chip area for module '\\capcode': ([0-9.]+)", Path(path).read_text())
+    if not match:
+        raise SheetError(f"{path}: no chip area")
+    return float(match[1])
+
+
+def flow_area(folder):
+    """The routed logic's die area and cell count from the stock flow's final report (6_report.json)."""
+    import json
+    found = sorted(Path(folder).rglob("6_report.json"))
+    if len(found) != 1:
+        raise SheetError(f"expected one 6_report.json under {folder}, found {len(found)}")
+    data = json.loads(found[0].read_text())
+    try:
+        return data["finish__design__die__area"], data["finish__design__instance__count__stdcell"]
+    except KeyError as error:
+        raise SheetError(f"{found[0]}: no {error}") from error
+
+
+def sweep_summary():
+    rows = list(csv.DictReader(line for line in (DOC / "model_sweep.csv").read_text().splitlines()
+                               if not line.startswith("#")))
+    if not rows:
+        raise SheetError("doc/model_sweep.csv holds no rows")
+    out = []
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        mine = [r for r in rows if r["corner"] == corner]
+        if not mine:
+            raise SheetError(f"doc/model_sweep.csv has no corner {corner}")
+        worst = max(mine, key=lambda r: abs(float(r["err_pct"])))
+        out.append(f"| {corner} parameters | {mine[0]['trim_t']} | {float(worst['err_pct']):+.2f}% "
+                   f"({worst['band_khz']} kHz, {worst['temp_c']} C) |")
+    stop = list(csv.DictReader(line for line in (DOC / "model_stopband.csv").read_text().splitlines()
+                               if not line.startswith("#")))
+    return out, stop
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots.")
+    ap.add_argument("--run", required=True, help="the words naming the sign-off run (command, date, source)")
+    ap.add_argument("--values", default=str(ROOT / "build/signoff/maulden/spec/values.csv"))
+    ap.add_argument("--drawn", default=str(ROOT / "build/signoff/biquad_q193/spec/values.csv"))
+    ap.add_argument("--noise", default=str(ROOT / "build/signoff/maulden/spec/noise"))
+    ap.add_argument("--response", default=str(ROOT / "build/datasheet/response"))
+    ap.add_argument("--layout", default=str(ROOT / "build/layout/biquad_q193.txt"))
+    ap.add_argument("--logic", default=str(ROOT / "build/capcode/capcode_stat.txt"))
+    ap.add_argument("--flow", default=str(ROOT / "build/signoff/maulden/spec/flow"))
+    args = ap.parse_args(argv)
+    try:
+        values = read_values(args.values)
+        drawn = read_values(args.drawn)
+        pending = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+                   if line.strip() and not line.startswith("#")]
+        specs = spec_rows(LIMITS)
+        own = [s for s in tomllib.loads(CONFIG.read_text()).get("spec", [])]
+        drawn_specs = spec_rows(DRAWN_LIMITS)
+        corners = tomllib.loads(LIMITS.read_text())["corner"]
+        plot_response(args.response, DOC / "response_tt.png")
+        plot_noise(args.noise, DOC / "noise_125c.png")
+        areas = layout_lines(args.layout)
+        logic = logic_area(args.logic)
+        die, cells = flow_area(args.flow)
+        sweep_rows, stop = sweep_summary()
+        rows = table_rows(specs, values, pending) + table_rows(own, values, pending) + table_rows(drawn_specs, drawn, pending)
+    except (SheetError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    stop_text = ", ".join(f"{r['corner']} {float(r['atten_db']):.1f} dB" for r in stop)
+    transistor_stop = values.get("stopband", [])
+    lines = [
+        "# Maulden datasheet",
+        "",
+        "Generated by `make datasheet` (doc/datasheet.py) from a sign-off run and the model sweep; edit the",
+        "generator, not this file.",
+        "",
+        f"Run: {args.run}.",
+        "",
+        "## What it is",
+        "Maulden is a trimmed, band-selectable sixth-order Butterworth anti-aliasing low-pass filter for IHP",
+        "SG13G2 (22, 32, 42 or 52 kHz), ahead of the ADC of an industrial vibration-monitoring chip: three",
+        "unity-gain Sallen-Key biquads (Q = 0.518, 0.707, 1.932), each around a two-stage Miller op-amp in",
+        "sg13_hv MOS, with rppd resistors and switched cap_cmim banks.  One code word sets all six",
+        "capacitor banks in the same proportion, so every stage keeps its Q at every band and trim code; one",
+        "trim at 27 C (two tester tones, python/maulden_trim) holds the -3 dB frequency over -40 to 125 C.",
+        "",
+        "## Pins",
+        "| Pin | Kind | Function |",
+        "|---|---|---|",
+    ] + [f"| {p} | {k} | {d} |" for p, k, d in PINS] + [
+        "",
+        "## Conditions",
+        "Bias 10 uA from the bench; source 1 kohm; load 1 pF.  The corners (signoff/maulden.limits.toml):",
+        "",
+        "| Corner | Process | VDD (V) | VDDD (V) | Temperature (C) |",
+        "|---|---|---|---|---|",
+    ] + [f"| {c['name']} | {c['process']} | {c['vdd']} | {c.get('params', {}).get('vddd', '-')} | {c['temp']} |"
+         for c in corners] + [
+        "",
+        "Rows with their own temperature or supply (the specification's) are run at that temperature or",
+        "supply at each corner: fc_27c at 27 C, fc_temp at -40 and 125 C, noise at 125 C, THD at 3.0 V.",
+        "",
+        "## Performance",
+        f"Every row of the specification, the project's own row shape_dev and the drawn block's own row.  Min",
+        "and max are over every corner and condition run; typ is the tt corner.  Figures from the run named",
+        "above.",
+        "",
+        "| Row | Limit | Min | Typ (tt) | Max | Unit | Corners | Source | Status |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ] + rows + [
+        "",
+        "## Frequency response (tt)",
+        "![response](response_tt.png)",
+        "",
+        "From the response bench (benches/response.py) at tt, 27 C, after the production trim: transistors,",
+        "the Q = 1.932 stage extracted.  Dashed: the stopband's 50 dB from 156 kHz.",
+        "",
+        "## fc against temperature (model)",
+        "![fc against temperature](model_fc_temp.png)",
+        "",
+        "From `make model-sweep` (models/sweep.py, doc/model_sweep.csv): the Verilog-A model",
+        "(models/maulden.va) with each corner's parameters from the model bench, trimmed once at 27 C by",
+        "the trim procedure on its own two tones, -40 to 125 C in 5 C steps, every band.  The model holds",
+        "the resistors' R(T) and the op-amp's and capacitors' values measured at the corner's temperature;",
+        "the capacitors' own temperature coefficient (3.6 ppm/K in the kit's model) is left out.",
+        "",
+        "| Parameters | Trim t | Worst fc error, -40..125 C, four bands |",
+        "|---|---|---|",
+    ] + sweep_rows + [
+        "",
+        f"Model stopband at the 52 kHz code (doc/model_stopband.csv, at each corner's temperature): {stop_text};",
+        "transistors (row stopband): " + ", ".join(f"{w} {v:.1f} dB" for w, v in transistor_stop) + ".",
+        "",
+        "## Output noise at 125 C",
+        "![noise](noise_125c.png)",
+        "",
+        "From the noise bench's .noise at 125 C (noise_parts.raw of the run named above, 10 points a decade),",
+        "transistors, the Q = 1.932 stage extracted.",
+        "",
+        "## Layout, area and MIM",
+        "![layout](biquad_q193_layout.png)",
+        "",
+        "The drawn Q = 1.932 biquad (layout/biquad_q193.py; picture by layout/plot_layout.py).  As the layout",
+        "script prints:",
+        "",
+    ] + [f"- {a}" for a in areas] + [
+        f"- code logic (capcode): {logic:.1f} um2 of kit standard cells as the project's synthesis maps it",
+        f"  (Yosys, the netlist the benches simulate); routed by the kit's stock flow (flow bench, the run",
+        f"  named above): {cells} standard-cell instances (the flow's own count), die {die:.0f} um2.",
+        "",
+        "The two schematic stages, the bias block and the level shifters are not drawn; their MIM is counted",
+        "from their units in the IP's MIM line above, which is what the integrator has to budget against the",
+        "kit's recommended chip-wide maximum (MIM.gR, 174,800 um2).",
+        "",
+    ]
+    (DOC / "datasheet.md").write_text("\n".join(lines))
+    print("wrote doc/datasheet.md, doc/response_tt.png, doc/noise_125c.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

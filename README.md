@@ -19,14 +19,16 @@ alike, so every stage keeps its Q, and the response its shape, at every band and
 
 ## Results
 
-Figures from one whole sign-off run, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-25
-(about 20 minutes on 8 cores). Its `signoff run signoff/maulden.toml` ended SIGNOFF OPEN (every locked
-transistor row met; the rows marked pending are in signoff/pending) and `signoff run
+Figures from one whole sign-off run of both configurations, `make signoff` on this machine on
+2026-12-25 (04:46 to 05:07 UTC, 8 cores), on the working tree of the commit that added the model, the
+logic bench, the flow and the datasheet.  `signoff run signoff/maulden.toml` ended SIGNOFF OPEN (every
+locked row met; only the project's own row shape_dev missed, listed in signoff/pending) and `signoff run
 signoff/biquad_q193.toml` ended SIGNOFF PASS (KLayout DRC clean, netgen LVS matched, phase_margin_q193
-met). Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high R and C), ff_hot (125 C, 3.6 V, low R and
-C). Source, for every whole-IP row: the Q = 1.932 stage drawn (layout/biquad_q193.py) and extracted by
+met).  Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high R and C), ff_hot (125 C, 3.6 V, low R and
+C).  Source, for every whole-IP row: the Q = 1.932 stage drawn (layout/biquad_q193.py) and extracted by
 Magic (capacitance), the rest transistor-level schematics of cells/ (signoff labels such a mixed netlist
-"schematic"), the code logic as synthesised kit cells.
+"schematic"), the code logic as synthesised kit cells.  doc/datasheet.md (made by `make datasheet` from
+this run) gives min, typ and max of every row.
 
 | Row | Limit | Figure at tt | Worst over what was run | Corners run | Source |
 |---|---|---|---|---|---|
@@ -44,18 +46,35 @@ Magic (capacitance), the rest transistor-level schematics of cells/ (signoff lab
 | startup: settling after power-up, either supply first, VDDD late | at most 200 us | 137.4 us | 163.2 us (ss_cold) | all three | stage 3 extracted, rest schematic |
 | offset (stretch): mean +- 3 sigma, 30 samples | within +-15 mV | -10.0..+9.9 mV | 10.0 mV | tt, 30 samples | stage 3 extracted, rest schematic |
 | psrr (stretch): VDD at 10 kHz | at least 50 dB | 51.2 dB | 50.6 dB (ss_cold) | all three | stage 3 extracted, rest schematic |
+| model_fc: the Verilog-A model's -3 dB frequency against the transistors', every band, after the model's own trim | at most 2% | 0.39% | 0.55% (ff_hot) | all three | model against stage 3 extracted, rest schematic |
+| logic_bench: the self-checking Icarus bench, 256 codes against its own reference | 0 mismatches | 0 | 0 | no corner (Icarus) | RTL |
+| logic_reset: the reset state from time zero, unknown output bits | 0 | 0 | 0 | no corner (Icarus) | RTL |
+| flow_setup: setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 ns | 5.73 ns (slow) | 5.73 ns | the flow's slow and fast | routed logic (OpenROAD) |
+| flow_hold: hold slack, the same | at least 0 ns | 0.23 ns (fast) | 0.23 ns | the flow's slow and fast | routed logic (OpenROAD) |
+| flow_violations: routing DRC, antenna, slew, capacitance and fanout violations | 0 | 0 | 0 | the flow's platform | routed logic (OpenROAD) |
 | shape_dev (the project's own row): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.176 dB (missed; pending) | 0.176 dB | tt | stage 3 extracted, rest schematic |
-| model_fc, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | as locked | not built (pending) | | | |
 
-Where the noise comes from (the noise bench's shares, same run, ss_cold, 125 C, 152.3 uVrms): stage 3
-R2 111.7 uV, stage 3 op-amp 54.8, stage 2 R2 48.3, stage 2 R1 33.0, stage 2 op-amp 30.9, stage 1 R2
-27.4, stage 3 R1 26.0, stage 1 op-amp 24.2, stage 1 R1 23.3, stage 3 banks 11.1, the rest under 5 uV.
+Where the noise comes from (the noise bench's shares, ss_cold, 125 C, 152.3 uVrms, in the previous
+whole CI run; the circuit has not changed since): stage 3 R2 111.7 uV, stage 3 op-amp 54.8, stage 2 R2
+48.3, stage 2 R1 33.0, stage 2 op-amp 30.9, stage 1 R2 27.4, stage 3 R1 26.0, stage 1 op-amp 24.2,
+stage 1 R1 23.3, stage 3 banks 11.1, the rest under 5 uV.
+
+The model (models/maulden.va, OpenVAF) takes every parameter from the model bench's block simulations
+at the corner (benches/model.py): the op-amp's A0, GBW and closed-loop output impedance, each stage's
+rppd R(T) and body capacitance, and each stage's C1, a's own capacitance and C2 with a, b and the
+output driven apart, on the netlist the whole IP uses.  It carries the long sweeps (`make model-sweep`,
+doc/model_sweep.csv, doc/model_fc_temp.png): after the model's own 27 C trim, the worst fc error from
+-40 to 125 C over the four bands is 2.53% with the tt parameters, 3.58% with ss_cold's and 2.60% with
+ff_hot's (run 2026-12-25 05:08 UTC).
 
 Planted faults, each run by the same sign-off runs and each seen to fail its item: the op-amp's
-nulling resistor left out (tests/faults/opamp_no_nulling_resistor.patch, phase_margin) and Metal4
-left out of the via stacks' least-area pads (tests/faults/layout_via_pads.patch, DRC).  The corner
-crossings (doc/crossings.md) were run once, outside CI, by `make crossings`, before the last layout
-changes (shielding of a and b, the stage's f0 alignment); they are not run again here.
+nulling resistor left out (tests/faults/opamp_no_nulling_resistor.patch, phase_margin); the op-amp's
+Miller capacitor with half its side, which moves the GBW the model bench prints from 7.18 to 28.2 MHz
+(tests/faults/opamp_miller_quarter.patch, phase_margin); the code logic's ninth group read as 128
+(tests/faults/capcode_group137_as_128.patch, logic_bench); Metal4 left out of the via stacks'
+least-area pads (tests/faults/layout_via_pads.patch, DRC).  The corner crossings (doc/crossings.md)
+were run once, outside CI, by `make crossings`, before the last layout changes (shielding of a and b,
+the stage's f0 alignment); they are not run again here.
 
 ## Area and MIM
 
@@ -78,7 +97,10 @@ measures LU.b and the wide-line spacings on it with the project's own rule scrip
 runs the whole sign-off of both configurations: `signoff run signoff/maulden.toml` (the whole IP, with
 the drawn stage extracted) and `signoff run signoff/biquad_q193.toml` (the drawn stage alone: KLayout
 DRC, netgen LVS, phase_margin_q193 on its extraction).  `make crossings` runs each block's shortest
-bench at the corner crossings, once, outside CI (doc/crossings.md).
+bench at the corner crossings, once, outside CI (doc/crossings.md).  Outside `make test` too: `make
+model` (the model bench at one corner), `make model-sweep` (the model's long temperature sweeps), `make
+logic` (the Icarus benches), `make flow` (the stock OpenROAD flow on the code logic) and `make
+datasheet` (doc/datasheet.md and its plots, after `make signoff` and `make model-sweep`).
 
 ## Tools it needs
 
@@ -86,6 +108,9 @@ bench at the corner crossings, once, outside CI (doc/crossings.md).
   line is SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is in signoff/pending.
 - ngspice (45, with OSDI), yosys (with read_slang), python3 (3.11) with pytest and klayout's module
   (`klayout.db`), KLayout, Magic and netgen (used by signoff for DRC, extraction and LVS), GNU make.
+- OpenVAF (the model), Icarus Verilog 13 (iverilog, vvp: the logic bench), OpenROAD with the stock
+  OpenROAD flow under `FLOW_HOME` (the flow bench; .ci/run defaults it to /opt/orfs/flow).
+- For `make model-sweep` and `make datasheet` only: python3's matplotlib (`pip install matplotlib`).
 - The IHP SG13G2 kit under `PDK_ROOT` (ihp-sg13g2: sg13_hv and sg13_lv MOS, rppd, cap_cmim, the
   sg13g2_stdcell library).
 
@@ -98,9 +123,11 @@ bench at the corner crossings, once, outside CI (doc/crossings.md).
 | crossings/ | maulden_crossings.toml (the crossing corners, outside signoff/ so CI does not run it) and run.py, which writes doc/crossings.md |
 | rtl/ | capcode.sv (combinational code logic), its table capcode_table.svh generated by gen_capcode_table.py |
 | synth/ | yosys script for capcode, and netlist2spice.py, which types the mapped netlist out as SPICE |
+| models/ | maulden.va, the Verilog-A model (OpenVAF); capcode_table.vams, its code table, generated by rtl/gen_capcode_table.py; sweep.py, the long temperature sweeps on the model (make model-sweep) |
+| flow/ | the kit's stock OpenROAD flow for capcode: capcode/config.mk and constraint.sdc, and run.py, the flow bench |
 | mk/ | make rules for the code logic |
 | benches/ | plain ngspice decks and command benches (Python) for every row; fixture_ip.spice is the whole-IP fixture |
 | python/maulden_trim/ | the trim procedure (product code): two tones in a CSV -> trim code |
-| tests/ | pytest tests of the trim procedure, the code table, the benches' measurement code and the rule script; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches, each a deliberate test bug) |
+| tests/ | pytest tests of the trim procedure, the code table, the benches' measurement code (model, logic and flow benches too) and the rule script; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches, each a deliberate test bug) |
 | signoff/ | maulden.toml (benches, cells, own rows, faults) and biquad_q193.toml (the drawn stage, kind analog), each including its equal copy of the lock (maulden.limits.toml, biquad_q193.limits.toml); pending |
-| doc/ | design_review.rst (findings and what covers them), design_notes.md (design failures, causes, fixes), crossings.md (generated), rules.md, biquad_q193_layout.png |
+| doc/ | datasheet.md with its generator datasheet.py and plots (response_tt.png, noise_125c.png, model_fc_temp.png, biquad_q193_layout.png); model_sweep.csv and model_stopband.csv (from make model-sweep); design_review.rst (findings and what covers them), design_notes.md (design failures, causes, fixes), crossings.md (generated), rules.md |

@@ -265,3 +265,44 @@ are the project's benches).
   of the CI run's own deck).
 - Fix: the bench holds each transient's step at or below 0.1 us (tran 0.2u 400u 0 0.1u): the same case
   then settles in 163.2 us (scratch run of the CI run's deck with that step).
+
+## Model: a fit of each stage's capacitances to its f0 and Q would not hold
+- Failed: a first model bench fitted four capacitances a stage (cu1, cu2, cb, ca0; ka from the bank)
+  so that the model stage gave the transistors' f0 and Q at N = 96 and 392.  At tt it came out with
+  unphysical fixed parts (stage 2: cb = -188 fF, ca0 = +481 fF) and at ff_hot Newton's method left the
+  region where the stage's phase crosses -90 degrees and stopped (signoff sim signoff/maulden.toml model,
+  tt and ff_hot).
+- Cause: f0 and Q at two codes fix the products (C1 + Ca) C2 and the damping C2 (R1 + R2) + R1 Ca, not
+  the split of the fixed capacitance between a and b: the system is nearly singular.
+- Fix: no fit.  The bench measures each stage's capacitances on the netlist the whole IP uses, with a,
+  b and the stage's output held by sources at 1.0 V and driven apart (ngspice joins a top-level node
+  named xs3.a to the instance's inner node a): C1 from a alone less a and output together, Ca from a and
+  output together, everything on b from b and output together (the op-amp's input pair bootstrapped as
+  in the stage).  Only gm6 is fitted, to the op-amp's closed-loop output impedance at 1 MHz.
+
+## Model: the drawn bank's capacitance is no line in N
+- Failed: with the capacitances measured at N = 96 and 392 and a line drawn through them, model_fc
+  read 1.27% (tt), 1.39% (ss_cold), 1.26% (ff_hot), and the drawn stage's model f0 was 1.2% above the
+  transistors' at N = 207 (signoff sim ... model, each corner).
+- Cause: each of the drawn bank's groups brings its own strap and lead.  With one group selected at a
+  time (scratch run of the bench's capacitance deck at tt on the extracted stage, N = 0 and each group
+  alone), a's capacitance per unit is 435 fF for the 1-unit group, 419 (2), 404 (4), 398 (8), 394.5
+  (16), 393.1 (32), 392.1 (64), 391.3 (128), 390.9 (137) and 388.6 fF with all 392 selected: 45 to 166
+  fF a group beyond the units, and less with all selected than the groups' sum, since a selected strap
+  next to a parked one (on out) adds to C1 and two selected ones do not.  The schematic banks are within
+  0.6 fF a group.
+- Fix: the model keeps C = cu N + c0 (Maulden architecture, "Model"), and the bench draws the line by
+  least squares through the four bands' counts at t = 0 (125, 156, 207, 304), where the bands work:
+  model_fc 0.39% (tt), 0.35% (ss_cold), 0.55% (ff_hot); the stages' f0 at the table's ends (96, 392) are
+  then up to 1.7% off (ff_hot), within the bench's 2% gate.  Not done: a model with each group's own
+  capacitance (27 parameters a stage), or a layout whose straps scale with their groups.
+
+## Planted fault: a Miller capacitor at half its area does not fail
+- Failed: the fault that design review D4 names, the op-amp's Miller capacitor at half size (32.5 x
+  32.5 um), left the phase margin at 82.3 deg (tt) and 73.3 deg (ff_hot): no row failed (pm bench on a
+  patched copy, signoff sim ... pm).
+- Cause: the nulling resistor's zero moves with Cc and keeps cancelling the output pole; doubling the
+  GBW to about 12 MHz still leaves the output pole well above it.
+- Fix: the planted slip is the capacitor drawn with half its side (23 x 23 um, a quarter of the area):
+  GBW about four times, phase margin 57.9 deg at tt and 51.4 deg at ff_hot (pm bench on a patched copy):
+  row phase_margin fails (tests/faults/opamp_miller_quarter.patch).
