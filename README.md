@@ -20,8 +20,10 @@ alike, so every stage keeps its Q, and the response its shape, at every band and
 ## Results
 
 Figures from one whole sign-off run of both configurations, `make signoff` on this machine on
-2026-12-25 (04:46 to 05:07 UTC, 8 cores), on the working tree of the commit that added the model, the
-logic bench, the flow and the datasheet.  `signoff run signoff/maulden.toml` ended SIGNOFF OPEN (every
+2026-12-25 (04:46 to 05:07 UTC, 8 cores), on the working tree of commit 6663e62 before its last edits.
+The whole CI run on that commit (`bash .ci/run` in a fresh clone with an empty HOME, 05:14 to 05:35 UTC)
+exited 0 and gave values.csv files equal, figure for figure, to that run's for both configurations.
+`signoff run signoff/maulden.toml` ended SIGNOFF OPEN (every
 locked row met; only the project's own row shape_dev missed, listed in signoff/pending) and `signoff run
 signoff/biquad_q193.toml` ended SIGNOFF PASS (KLayout DRC clean, netgen LVS matched, phase_margin_q193
 met).  Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high R and C), ff_hot (125 C, 3.6 V, low R and
