@@ -112,18 +112,23 @@ def rppd_body(lengths):
     return "\n".join(lines + [".endc"])
 
 
-def code_lines(n, prefix="vc", level="vhigh"):
-    """alter lines that set the nine select sources to the group selects of count n."""
+def code_lines(n):
+    """alter lines that set the nine select sources to the group selects of count n (at VDD levels,
+    the control variable vhigh)."""
     word = gen_capcode_table.selects(n)
-    return [f"alter {prefix}{bit} dc = {'$&' + level if (word >> bit) & 1 else 0}" for bit in range(8, -1, -1)]
+    return [f"alter vc{bit} dc = {'$&vhigh' if (word >> bit) & 1 else 0}" for bit in range(8, -1, -1)]
 
 
-def select_sources(prefix="vc", node="c"):
-    """The nine select sources (alter them with code_lines), at 0 until then."""
-    return [f"{prefix}{bit} {node}{bit} 0 dc 0" for bit in range(8, -1, -1)]
+def filter_core(source):
+    """The filter core: bias, the nine select sources (at 0 until code_lines moves them), the three
+    stages (the last into 1 pF), fed by the source lines given."""
+    return (["Vdd vdd 0 dc {vdd}", "Ib vdd ibias dc 10u", "XB ibias vbp vdd 0 bias"] + source
+            + [f"Vc{bit} c{bit} 0 dc 0" for bit in range(8, -1, -1)]
+            + ["XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052",
+               "XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071",
+               "XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193", "Cload out 0 1p"])
 
 
-CAP_NODES = ("a", "b")             # each stage's inner nodes, driven by name (xs<k>.a, xs<k>.b)
 CAP_CONFIGS = ("a", "ao", "bo")    # which of a, b and the stage output carry 1 V of AC (the rest 0)
 
 
@@ -133,11 +138,7 @@ def caps_body():
     driven alike (Ca: C1 carries no current), b and the output driven alike (everything on b to ground,
     with the op-amp's input pair bootstrapped as in the stage).  Printed as the imaginary part of the
     driven node's source current over omega."""
-    lines = ["Vdd vdd 0 dc {vdd}", "Ib vdd ibias dc 10u", "XB ibias vbp vdd 0 bias",
-             "Vin in 0 dc 1.0 ac 0"] + select_sources() + [
-             "XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052",
-             "XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071",
-             "XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193", "Cload out 0 1p"]
+    lines = filter_core(["Vin in 0 dc 1.0 ac 0"])
     outs = ("s1", "s2", "out")
     for k in range(1, 4):
         lines += [f"Va{k} xs{k}.a 0 dc 1.0 ac 0", f"Vb{k} xs{k}.b 0 dc 1.0 ac 0", f"Vo{k} {outs[k - 1]} 0 dc 1.0 ac 0"]
@@ -157,12 +158,7 @@ def caps_body():
 def stages_body():
     """The filter core (bias and the three stages, the last into 1 pF) fed through 1 kohm, the select
     lines at VDD levels; each stage's f0 (phase -90 degrees) and Q (|h| there) at each code."""
-    lines = ["Vdd vdd 0 dc {vdd}", "Ib vdd ibias dc 10u", "XB ibias vbp vdd 0 bias",
-             "Vin src 0 dc 1.0 ac 1", "Rs src in 1k"] + select_sources() + [
-             "XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052",
-             "XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071",
-             "XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193",
-             "Cload out 0 1p", ".control", "let vhigh = @vdd[dc]"]
+    lines = filter_core(["Vin src 0 dc 1.0 ac 1", "Rs src in 1k"]) + [".control", "let vhigh = @vdd[dc]"]
     for n in CODES:
         lines += code_lines(n) + ["ac dec 400 5k 200k"] + stage_measures("v(in)", "v(s1)", "v(s2)", "v(out)", n, "")
     return "\n".join(lines + [".endc"])
