@@ -44,6 +44,12 @@ QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.520
 # every code (row shape_dev).  The factor is f0 of the drawn stage, extracted, over the mean of the
 # other two at N = 128 (stageq bench at tt, before this factor): 47341 Hz against 49260 and 49165 Hz.
 F0FIX = {"biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2)}
+# FIXED: always-selected units (no switch) in each stage's C1 and C2, as (f1, f2): whole units of the
+# stage's own unit size, wired straight from hot to com (Maulden architecture, "Fixed units"; design
+# review C4, F2).  What sits fixed on b (switch junctions, the op-amp's input, wiring), on a to ground
+# and the op-amp's shift make Q fall at small N and give each stage its own n0 in f0 ~ 1/(N + n0);
+# fixed units in C1 hold Q at every code, and in C2 they bring the three stages' n0 together.
+FIXED = {"biquad_q052": (0, 0), "biquad_q071": (0, 0), "biquad_q193": (0, 0)}
 # estimated wire loads (schematic only; the drawn block's extraction replaces them)
 WIRE_AB_F = 15e-15   # a and b: about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends
 WIRE_OUT_F = 30e-15  # out: the bank's bottom-plate bus and the route to the next stage
@@ -82,7 +88,7 @@ XR2 a b vss rppd w=0.5u l={L2:.2f}u
 XC1 a out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank cw={s1}u cl={s1}u
 * C2 bank, {C2:.3f} pF at N = {N0}: bottom plates on vss, top plates switched onto b
 XC2 b vss c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank cw={s2}u cl={s2}u
-* unity-gain follower: inp = b, inn = out, output on oa (tied to out by the parent)
+{fixed}* unity-gain follower: inp = b, inn = out, output on oa (tied to out by the parent)
 XOA b out oa vbp vdd vss opamp
 * estimated wire loads (schematic only; extraction of the drawn block replaces them):
 * a and b: {wab:g} fF each (about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends)
@@ -128,7 +134,7 @@ DRAWN = """\
 XC1 a out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank_d cw={s1}u cl={s1}u
 * C2 bank, {C2:.3f} pF at N = {N0}: bottom plates on vss, top plates switched onto b
 XC2 b vss c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank_d cw={s2}u cl={s2}u
-* unity-gain follower: inp = b, inn = out, output on oa (tied to out by the parent)
+{fixed}* unity-gain follower: inp = b, inn = out, output on oa (tied to out by the parent)
 XOA b out oa vbp vdd vss opamp
 .ends {name}
 """
@@ -158,7 +164,9 @@ def values(name):
     r1 = 1.0 / (2 * math.pi * F0 * math.sqrt(m * c1 * c2) * k * 1e-12) * F0FIX.get(name, 1.0)   # w0 = 2 pi 52 kHz at N52
     r2 = m * r1
     s1, s2 = unit_side_um(c1 / N0 * 1e3), unit_side_um(c2 / N0 * 1e3)
-    v = dict(name=name, Q=q, m=m, n=n, ctot=ctot_pf, C1=c1, C2=c2, R1=r1, R2=r2, s1=s1, s2=s2, why=why, k=k)
+    f1, f2 = FIXED[name]
+    v = dict(name=name, Q=q, m=m, n=n, ctot=ctot_pf, C1=c1, C2=c2, R1=r1, R2=r2, s1=s1, s2=s2, why=why, k=k,
+             f1=f1, f2=f2)
     if name in SEGMENTS:
         n1, n2 = SEGMENTS[name]
         # every segment alike: R1 / n1 = R2 / n2 (m = n2 / n1), each with its own ends (140 ohm)
@@ -167,13 +175,25 @@ def values(name):
     return v
 
 
+def fixed_lines(v, unit, extra=""):
+    """The stage's always-selected units: f1 units from a to out (C1) and f2 from b to vss (C2), each
+    a whole unit of its bank with no switch; nothing when the stage has none."""
+    lines = []
+    for bank, hot, com, count, side in (("C1", "a", "out", v["f1"], v["s1"]), ("C2", "b", "vss", v["f2"], v["s2"])):
+        if count:
+            lines.append(f"* {bank}'s {count} always-selected units (no switch): hold Q and align f0 at every code")
+            lines += [f"X{bank}f{i} {hot} {com}{extra} {unit} cw={side}u cl={side}u" for i in range(1, count + 1)]
+    return "".join(line + "\n" for line in lines)
+
+
 def stage(k, name, q, m, ctot_pf, why):
     v = values(name)
     n, c1, c2, r1, r2, s1, s2, k = (v[key] for key in ("n", "C1", "C2", "R1", "R2", "s1", "s2", "k"))
     return TEMPLATE.format(name=name, Q=q, k=k, N0=N0, f0k=F0 / 1e3, m=m, n=n, ctot=ctot_pf, C1=c1, C2=c2,
                            R1=r1 / 1e3, R2=r2 / 1e3, why=why, s1=s1, s2=s2, c1u=plate_ff(s1), c2u=plate_ff(s2),
                            rat=plate_ff(s1) / plate_ff(s2), qfix2=QFIX[name] ** 2, L1=rppd_length_um(r1), L2=rppd_length_um(r2),
-                           wab=WIRE_AB_F * 1e15, N52=N52, wout=WIRE_OUT_F * 1e15)
+                           wab=WIRE_AB_F * 1e15, N52=N52, wout=WIRE_OUT_F * 1e15,
+                           fixed=fixed_lines(v, "capbank_unit", " vss"))
 
 
 def drawn(stage_no, name):
@@ -190,7 +210,8 @@ def drawn(stage_no, name):
                         C1=v["C1"], C2=v["C2"], R1=v["R1"] / 1e3, R2=v["R2"] / 1e3, why=v["why"], s1=v["s1"], s2=v["s2"],
                         c1u=plate_ff(v["s1"]), c2u=plate_ff(v["s2"]), rat=plate_ff(v["s1"]) / plate_ff(v["s2"]),
                         qfix2=QFIX[name] ** 2, N52=N52, n1=v["n1"], n2=v["n2"], Lseg=v["Lseg"],
-                        Rseg=(507.81 * v["Lseg"] + 140.0) / 1e3, resistors="\n".join(lines))
+                        Rseg=(507.81 * v["Lseg"] + 140.0) / 1e3, resistors="\n".join(lines),
+                        fixed=fixed_lines(v, "capbank_d_unit"))
 
 
 def main():
