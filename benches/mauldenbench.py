@@ -51,18 +51,46 @@ def pin_levels(band, t):
     return dict(zip(PINS, [(band >> 1) & 1, band & 1] + trim_bits(t)))
 
 
-def alter_pins(band, t):
+TESTER_VDD, TESTER_VDDD, TESTER_TEMP = 3.3, 1.2, 27.0   # the production trim's conditions (Maulden
+                                                        # architecture, "Trim procedure"; design review E2)
+_SUPPLY = re.compile(r"^\s*\.param\s+(vdd|vddd)\s*=\s*\S+\s*$", re.I)
+
+
+def header(supply=None, folder=None):
+    """The corner's header (SIGNOFF_HEADER: models, seed, temperature, vdd and vddd).  With supply =
+    (vdd, vddd) a copy is written into the run folder with those two supplies instead of the corner's
+    (the process, resistor and capacitor corners stay: the same part, on the tester).  Returns its path;
+    a header without exactly one .param line for each supply raises BenchError."""
+    path = env("SIGNOFF_HEADER")
+    if supply is None:
+        return path
+    lines = Path(path).read_text().splitlines()
+    found = [_SUPPLY.match(line)[1].lower() for line in lines if _SUPPLY.match(line)]
+    if sorted(found) != ["vdd", "vddd"]:
+        raise BenchError(f"{path}: expected one .param line each for vdd and vddd, found {found}")
+    values = dict(zip(("vdd", "vddd"), supply))
+    out = [f".param {_SUPPLY.match(line)[1].lower()}={values[_SUPPLY.match(line)[1].lower()]:g}"
+           if _SUPPLY.match(line) else line for line in lines]
+    copy = Path(folder or env("SIGNOFF_DIR")) / f"header_{supply[0]:g}v.spice"
+    copy.write_text("\n".join(out) + "\n")
+    return str(copy)
+
+
+def alter_pins(band, t, vddd=None):
     """Control lines that move the pins' sources to another code (alter: the circuit is not re-read,
-    and the AC analysis that follows finds its own operating point)."""
-    vddd = float(env("SIGNOFF_VDDD"))
+    and the AC analysis that follows finds its own operating point); vddd is the pins' high level
+    (the corner's unless given)."""
+    vddd = float(env("SIGNOFF_VDDD")) if vddd is None else vddd
     names = ["vband1", "vband0", "vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
     return "\n".join(f"alter {name} dc = {vddd * bit:g}" for name, bit in zip(names, pin_levels(band, t).values()))
 
 
-def deck(body, band, t, temp=None, source="dc 1.0 ac 1"):
-    """The whole IP in benches/fixture_ip.spice, with the input source and the pins set."""
-    lines = [f"* Maulden whole-IP bench at {env('SIGNOFF_CORNER')}",
-             f".include {env('SIGNOFF_HEADER')}"]
+def deck(body, band, t, temp=None, source="dc 1.0 ac 1", supply=None, folder=None):
+    """The whole IP in benches/fixture_ip.spice, with the input source and the pins set; supply =
+    (vdd, vddd) runs it at those supplies instead of the corner's (see header)."""
+    lines = [f"* Maulden whole-IP bench at {env('SIGNOFF_CORNER')}" +
+             (f", supplies {supply[0]:g} V and {supply[1]:g} V" if supply else ""),
+             f".include {header(supply, folder)}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")   # the last .temp holds: this run's own temperature
     lines += [f".include {env('SIGNOFF_NETLIST')}",
@@ -196,15 +224,17 @@ def need(found, *names):
 
 
 def trim(folder=None):
-    """The production trim at 27 C: band 52 kHz, t = 0, gains at 1 kHz and 78 kHz into a CSV
-    (trim_tones.csv in the bench's folder), then the trim procedure (python/maulden_trim) gives the
-    code t, which is returned."""
+    """The production trim on the tester, at 27 C, 3.3 V and 1.2 V whatever the corner's supplies (the
+    part's process, resistor and capacitor corners stay): band 52 kHz, t = 0, gains at 1 kHz and 78 kHz
+    into a CSV (trim_tones.csv in the bench's folder), then the trim procedure (python/maulden_trim)
+    gives the code t, which is returned."""
     folder = Path(folder or env("SIGNOFF_DIR"))
     body = "\n".join([".control",
                       "ac lin 1 1k 1k", "let tone_1k_db = db(v(out))", "print tone_1k_db",
                       "ac lin 1 78k 78k", "let tone_78k_db = db(v(out))", "print tone_78k_db",
                       ".endc"])
-    found = run("trim27", deck(body, band=3, t=0, temp=27), folder)
+    found = run("trim27", deck(body, band=3, t=0, temp=TESTER_TEMP, supply=(TESTER_VDD, TESTER_VDDD), folder=folder),
+                folder)
     g1k, g78k = need(found, "tone_1k_db", "tone_78k_db")
     return trim_code(folder / "trim_tones.csv", g1k, g78k)
 
@@ -223,8 +253,9 @@ def trim_code(csv, g1k, g78k):
 
 
 def run_trimmed(name, body, band):
-    """The production trim at 27 C, then a deck at the row's temperature (SIGNOFF_TEMP) with band code
-    band and the trim's t; its control body is body(t).  Returns (t, the values the run printed)."""
+    """The production trim (27 C, 3.3 V: trim), then a deck at the row's temperature (SIGNOFF_TEMP) and
+    the corner's supplies with band code band and the trim's t; its control body is body(t).  Returns
+    (t, the values the run printed)."""
     t = trim()
     return t, run(name, deck(body(t), band=band, t=t, temp=float(env("SIGNOFF_TEMP"))))
 

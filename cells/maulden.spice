@@ -21,11 +21,15 @@ XL1 n1 c1 vddd vdd vss levelup
 XL0 n0 c0 vddd vdd vss levelup
 * bias tree: vbp for the three op-amps
 XB ibias vbp vdd vss bias
-* the three stages in rising Q, so that the peaking stage is last; each op-amp's output pin (oa) is
-* tied to its stage output here, where a phase-margin bench breaks the loop instead
+* the three stages in the order 0.518 -> 1.932 -> 0.707 (Maulden architecture, "Block diagram", revision
+* 4; design review E7): the Q = 1.932 stage's R2, the largest noise source, peaks near fc and is then
+* taken down by the Q = 0.707 stage behind it, instead of reaching the output straight (108.9 against
+* 146.3 uV at tt, 125 C); the price is an inner peak of about 1.17x the input at the middle stage's
+* output near 0.84 fc (row headroom_thd).  Each op-amp's output pin (oa) is tied to its stage output
+* here, where a phase-margin bench breaks the loop instead.
 XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd vss biquad_q052
-XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd vss biquad_q071
-XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd vss biquad_q193
+XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd vss biquad_q193
+XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd vss biquad_q071
 * estimated wire loads of the code bus: 9 lines of about 600 um of Metal3 to six banks, 60 fF each
 Cwc8 c8 vss 60f
 Cwc7 c7 vss 60f
