@@ -3,12 +3,14 @@
 // The reference model below is written here from the rule of Maulden architecture, "The code" and "Logic
 // (third step): capcode", with the per-band residues of the table's generator (see adj below); it reads
 // neither rtl/capcode_table.svh nor the generator's code:
-//   N  = round(Nb * 2^(ts/64)) + adj(band)     round half up, real arithmetic
-//   Nb = 125 * 52 / fband                       fband = 22, 32, 42, 52 kHz for band = 00, 01, 10, 11
+//   N  = round(Nb * 2^(ts/64) - 15.6) + adj(band)   round half up, real arithmetic
+//   Nb = (116 + 15.6) * 52 / fband              fband = 22, 32, 42, 52 kHz for band = 00, 01, 10, 11
+//                                               (116 units at 52 kHz, t = 0; 15.6 units the stages' common
+//                                               offset, always-selected units and fixed parasitics)
 //   ts = t saturated to -24..+24                t = trim[5:0] as two's complement, -32..31
 //   N <= 255: n = N;  N >= 256: n[8] = 1, n[7:0] = N - 137   (groups 1, 2, 4 .. 128 and 137 units)
 // A code fails when n holds an X or Z bit, when n differs from the reference, when the groups that n
-// selects (1*n0 + 2*n1 + ... + 128*n7 + 137*n8) do not sum to N, when N lies outside 96..392 (a bank
+// selects (1*n0 + 2*n1 + ... + 128*n7 + 137*n8) do not sum to N, when N lies outside 80..392 (a bank
 // holds 392 units), or when the unrounded count lies within 1e-9 of a half (the rounding would be
 // ambiguous).  Each failed code prints one line starting with MISMATCH; the end prints
 // `mismatches = K` (codes that failed any check) and `codes = K` (codes checked).
@@ -24,7 +26,7 @@ module logic_tb;
 
   capcode dut (.band(band), .trim(trim), .n(n));
 
-  localparam int N_MIN = 96;    // smallest count the banks are sized for (Maulden architecture, "The code")
+  localparam int N_MIN = 80;    // smallest count the table may give (its least is 86, at 52 kHz, t = -24)
   localparam int N_MAX = 392;   // a bank's whole count: 1 + 2 + ... + 128 + 137
 
   // band[1:0] -> fband in kHz
@@ -38,13 +40,12 @@ module logic_tb;
   endfunction
 
   // Per-band residue in whole units, typed here (not read) from the generator's ADJ
-  // (rtl/gen_capcode_table.py), re-fitted there in simulation; Maulden architecture, "The code" still
-  // gives the first fit, +7, +3, 0, 0.
+  // (rtl/gen_capcode_table.py), fitted there in simulation with the stages' common offset.
   function automatic int adj(input int b);
     case (b)
-      0: return 9;   // 22 kHz
-      1: return 4;   // 32 kHz
-      2: return 1;   // 42 kHz
+      0: return 0;   // 22 kHz
+      1: return 0;   // 32 kHz
+      2: return 0;   // 42 kHz
       default: return 0;   // 52 kHz
     endcase
   endfunction
@@ -55,9 +56,9 @@ module logic_tb;
     return t;
   endfunction
 
-  // The unrounded count x = Nb * 2^(ts/64).
+  // The unrounded count x = Nb * 2^(ts/64) - 15.6.
   function automatic real unrounded(input int b, input int t);
-    return (125.0 * 52.0 / band_khz(b)) * $pow(2.0, saturate(t) / 64.0);
+    return ((116.0 + 15.6) * 52.0 / band_khz(b)) * $pow(2.0, saturate(t) / 64.0) - 15.6;
   endfunction
 
   // N: x rounded half up, plus the band's residue.

@@ -7,7 +7,8 @@ which covers the resistors' thermal noise and the transistors' thermal and flick
 Beside it, where the noise comes from (design review C2): a second .noise of the same circuit, 10
 points a decade, writes each device's output noise density (V/sqrt(Hz)) to noise_parts.raw; each
 device's square is integrated over 10 Hz-1 MHz and summed per block, and each block's share is printed
-in uVrms (share_s<k>_r1_uv, _r2_uv, _opamp_uv, _banks_uv for stage k, share_bias_uv, share_rest_uv),
+in uVrms (share_<stage>_r1_uv, _r2_uv, _opamp_uv, _banks_uv for each stage, named by its subcircuit:
+q052, q193, q071 in the cascade's order; share_bias_uv, share_rest_uv),
 with share_sum_uv, the root of their sum of squares, which should come near out_uvrms (the coarser
 grid).  Devices are sorted into blocks by their stage's netlist, not by device name (review D6: the
 extracted stage renumbers its devices and splits its resistors):
@@ -141,6 +142,10 @@ def shares(names, columns, subcircuits, top="maulden"):
             stage_type[name] = kind
     if set(stage_type) != set(STAGES):
         raise BenchError(f"the top {top} has stages {sorted(stage_type)}, not {list(STAGES)}")
+    if len(set(stage_type.values())) != len(STAGES):
+        raise BenchError(f"the top {top}'s stages share a subcircuit ({stage_type}): their shares would merge")
+    # each share is named by its stage's subcircuit (q052, q193, q071), not by its place in the cascade
+    label = {s: stage_type[s].removeprefix("biquad_") for s in STAGES}
     blocks = {s: stage_blocks(*subcircuits[stage_type[s]]) for s in STAGES}
     sums = {}
     for name in device_totals(names):
@@ -151,7 +156,7 @@ def shares(names, columns, subcircuits, top="maulden"):
             element = path[2]
             if element not in blocks[path[1]]:
                 raise BenchError(f"{name}: no element {element} in stage {path[1]}")
-            key = f"s{path[1][2]}_{blocks[path[1]][element]}"
+            key = f"{label[path[1]]}_{blocks[path[1]][element]}"
         elif len(path) > 1 and path[0] == "xdut" and path[1] == "xb":
             key = "bias"
         else:

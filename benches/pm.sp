@@ -1,5 +1,7 @@
 Maulden phase margin: each op-amp in its biquad with its real load, least and greatest code
-* The filter core (bias and the three stages, the last into 1 pF), fed through 1 kohm.  Each stage's
+* The filter core (bias and the three stages in the top's order, 0.518 -> 1.932 -> 0.707, the last into
+* 1 pF), fed through 1 kohm, so each op-amp drives its real load: the Q = 0.518 stage's and the drawn
+* Q = 1.932 stage's the next stage's R1 and their own C1 banks, the Q = 0.707 stage's the ADC's 1 pF.  Each stage's
 * loop is broken at its op-amp's output pin (port oa, o<k> here), where both feedback paths start
 * (out to the inverting input; out through C1 to a and b, the positive path of a Sallen-Key stage):
 * a voltage probe Vp (stage output - o<k>) and a current probe Ip (into the stage output) inject in
@@ -8,10 +10,10 @@ Maulden phase margin: each op-amp in its biquad with its real load, least and gr
 *   where iy = -i(Vp) flows from the op-amp into the break and ix = iy + 1 into the stage's load;
 *   T = (Tv Ti - 1) / (Tv + Ti + 2),  pm = 180 + phase(T) where |T| = 1, less the whole turns that
 *   the unwrapped phase holds at 1 Hz (ph0, printed: near 0 for a negative-feedback loop).
-* Codes: the least and the greatest of the table (rtl/gen_capcode_table.py): N = 96 (52 kHz, t = -24;
-* c = 0 0110 0000) and N = 392 (22 kHz, t = +24; c8 and c[7:0] = 255 = 1111 1111: every unit), the capacitor code
-* lines driven at VDD levels as the level shifters do.
-.param pc8=0 pc7=0 pc6=1 pc5=1 pc4=0 pc3=0 pc2=0 pc1=0 pc0=0
+* Codes: the least and the greatest of the table (rtl/gen_capcode_table.py): N = 86 (52 kHz, t = -24;
+* c = 0 0101 0110) and N = 392 (c8 and c[7:0] = 255 = 1111 1111: every unit, above the table's greatest,
+* 388 at 22 kHz, t = +24), the capacitor code lines driven at VDD levels as the level shifters do.
+.param pc8=0 pc7=0 pc6=1 pc5=0 pc4=1 pc3=0 pc2=1 pc1=1 pc0=0
 .param av1=0 ai1=0 av2=0 ai2=0 av3=0 ai3=0
 .include $ROOT/cells/biquad_q052.spice
 .include $ROOT/cells/biquad_q071.spice
@@ -32,10 +34,10 @@ Vc0 c0 0 dc {pc0*vdd}
 XS1 in s1 o1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052
 Vp1 s1 o1 dc 0 ac {av1}
 Ip1 0 s1 dc 0 ac {ai1}
-XS2 s1 s2 o2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071
+XS2 s1 s2 o2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193
 Vp2 s2 o2 dc 0 ac {av2}
 Ip2 0 s2 dc 0 ac {ai2}
-XS3 s2 out o3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193
+XS3 s2 out o3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071
 Vp3 out o3 dc 0 ac {av3}
 Ip3 0 out dc 0 ac {ai3}
 Cload out 0 1p

@@ -1,23 +1,26 @@
 Maulden phase margin of the drawn Q = 1.932 stage's op-amp under its real load, least and greatest code
-* The drawn biquad_q193 (signoff supplies its extracted netlist) after the schematic biquad_q071 stage,
-* which is driven from 1 kohm: the drawn stage sees the previous stage's real output impedance, as in the
-* filter; its output into 1 pF (the filter's load).  The bias block feeds both op-amps.
-* Its loop is broken at the op-amp's output pin (port oa, o3 here), where both feedback paths start
+* The drawn biquad_q193 (signoff supplies its extracted netlist) in its place in the cascade (Maulden
+* architecture, "Block diagram", revision 4): after the schematic biquad_q052 stage, which is driven from
+* 1 kohm, so the drawn stage sees the previous stage's real output impedance; its output drives the
+* schematic biquad_q071 stage (its R1, and through it the rest of that stage), which drives the filter's
+* 1 pF, as in the filter.  The bias block feeds the three op-amps.
+* Its loop is broken at the op-amp's output pin (port oa, o2 here), where both feedback paths start
 * (out to the inverting input; out through C1 to a and b, the positive path of a Sallen-Key stage): a
-* voltage probe Vp3 (out - o3) and a current probe Ip3 (into out) inject in turn (Middlebrook's double
+* voltage probe Vp2 (s2 - o2) and a current probe Ip2 (into s2) inject in turn (Middlebrook's double
 * injection, as benches/pm.sp does for each stage):
-*   Tv = -v(o3)/v(out) with the voltage injected, Ti = -iy/ix with the current injected, where
-*   iy = -i(Vp3) flows from the op-amp into the break and ix = iy + 1 into the stage's load;
+*   Tv = -v(o2)/v(s2) with the voltage injected, Ti = -iy/ix with the current injected, where
+*   iy = -i(Vp2) flows from the op-amp into the break and ix = iy + 1 into the stage's load;
 *   T = (Tv Ti - 1) / (Tv + Ti + 2),  pm = 180 + phase(T) where |T| = 1, less the whole turns that the
 *   unwrapped phase holds at 1 Hz (ph0, printed: near 0 for a negative-feedback loop).
-* Codes: the least and the greatest of the table (rtl/gen_capcode_table.py): N = 96 (52 kHz, t = -24;
-* c = 0 0110 0000) and N = 392 (22 kHz, t = +24; c8 and c[7:0] = 255 = 1111 1111: every unit), the code lines
-* driven at VDD levels as the level shifters do.
-.param pc8=0 pc7=0 pc6=1 pc5=1 pc4=0 pc3=0 pc2=0 pc1=0 pc0=0
-.param av3=0 ai3=0
+* Codes: the least and the greatest of the table (rtl/gen_capcode_table.py): N = 86 (52 kHz, t = -24;
+* c = 0 0101 0110) and N = 392 (c8 and c[7:0] = 255 = 1111 1111: every unit, above the table's greatest,
+* 388 at 22 kHz, t = +24), the code lines driven at VDD levels as the level shifters do.
+.param pc8=0 pc7=0 pc6=1 pc5=0 pc4=1 pc3=0 pc2=1 pc1=1 pc0=0
+.param av2=0 ai2=0
 .include $ROOT/cells/opamp.spice
 .include $ROOT/cells/capbank.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/biquad_q052.spice
 .include $ROOT/cells/biquad_q071.spice
 Vdd vdd 0 dc {vdd}
 Ib vdd ibias dc 10u
@@ -33,10 +36,11 @@ Vc3 c3 0 dc {pc3*vdd}
 Vc2 c2 0 dc {pc2*vdd}
 Vc1 c1 0 dc {pc1*vdd}
 Vc0 c0 0 dc {pc0*vdd}
-XS2 in s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071
-XS3 s2 out o3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193
-Vp3 out o3 dc 0 ac {av3}
-Ip3 0 out dc 0 ac {ai3}
+XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052
+XS2 s1 s2 o2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193
+Vp2 s2 o2 dc 0 ac {av2}
+Ip2 0 s2 dc 0 ac {ai2}
+XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071
 Cload out 0 1p
 .control
 set num_threads=1
@@ -53,18 +57,18 @@ while code < 2
     alterparam pc1 = 1
     alterparam pc0 = 1
   end
-  alterparam av3 = 1
+  alterparam av2 = 1
   reset
   ac dec 40 1 100meg
-  let tv = -v(o3)/v(out)
+  let tv = -v(o2)/v(s2)
   set vplot = $curplot
-  alterparam av3 = 0
-  alterparam ai3 = 1
+  alterparam av2 = 0
+  alterparam ai2 = 1
   reset
   ac dec 40 1 100meg
-  let iy = -i(vp3)
+  let iy = -i(vp2)
   let ti = -iy/(iy + 1)
-  alterparam ai3 = 0
+  alterparam ai2 = 0
   let tvv = {$vplot}.tv
   let tl = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(tl)

@@ -10,19 +10,45 @@ All values at N = 128 units (52 kHz band, t = 0).  Units are square cap_cmim pla
 40 aF/um of edge, the kit's model); rppd is 0.5 um wide, R = 507.81 ohm/um * L + 140 ohm (a scratch DC
 run of the kit's typical model, 100 um and 1000 um long).
 """
+import importlib.util
 import math
 from pathlib import Path
 
+def _table():
+    """The code table's generator (rtl/gen_capcode_table.py), for its N52 and N_OFF."""
+    spec = importlib.util.spec_from_file_location("gen_capcode_table",
+                                                  Path(__file__).resolve().parents[1] / "rtl" / "gen_capcode_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 F0 = 52e3            # Hz, the 52 kHz band
 N0 = 128             # units at which C1 + C2 is given (sizes the units)
-N52 = 125            # units selected at 52 kHz, t = 0 (rtl/gen_capcode_table.py, N52): sets R
-# name, Q (sixth-order Butterworth poles), m = R2/R1, C1 + C2 at N0 (pF), why
+N52 = _table().N52   # units selected at 52 kHz, t = 0 (rtl/gen_capcode_table.py, N52)
+N_OFF = _table().N_OFF   # the stages' common offset in units: each capacitor is Cu * (N + N_OFF) with the
+                     # always-selected units (FIXED) and what sits fixed on a and b; R sets f0 = 52 kHz
+                     # at N52 + N_OFF effective units
+# name, Q (sixth-order Butterworth poles), m = R2/R1, C1 + C2 at N0 (pF), why; in the cascade's order
+# (Maulden architecture, "Block diagram", revision 4: 0.518 -> 1.932 -> 0.707).
+# C1 + C2 (revision 4, "Budgets": capacitance traded for MIM).  A stage's resistor noise power goes as
+# 1/C at a fixed RC, the op-amps' does not, and its MIM area (units and dummies) as C, so the least total
+# noise for a given area gives stage i a capacitance in proportion to sqrt(a_i / A_i), a_i its resistor
+# noise power and A_i its MIM area a pF.  From the noise bench's shares in this order before the trade
+# (ss_cold, 125 C, 52 kHz code: 113.2 uV in all; R1 and R2 noise 1294, 5304 and 2569 uV^2 for the Q =
+# 0.518, 1.932 and 0.707 stages at 14, 52 and 14 pF; op-amps, banks and bias 3300 uV^2) and the areas of
+# the whole IP's MIM line (about 2210, 2100 and 2150 um^2 a pF with dummies), the weights come out 0.20,
+# 0.22 and 0.29: with the IP's MIM at most 80% of MIM.gR, about 0.71x, 0.71x and 0.89x of the old values.
 STAGES = [
-    ("biquad_q052", 0.5176, 1.0, 14.0, "Equal R: the least total R, so the least thermal noise, for its C."),
-    ("biquad_q071", 0.7071, 1.0, 14.0, "Equal R: the least total R, so the least thermal noise, for its C."),
-    ("biquad_q193", 1.9319, 2.0, 52.0,
+    ("biquad_q052", 0.5176, 1.0, 10.0,
+     "Equal R: the least total R, so the least thermal noise, for its C.  10 pF: its R1 and R2\n"
+     "*   make the least noise of the three stages (cells/gen_biquads.py, STAGES)."),
+    ("biquad_q193", 1.9319, 2.0, 37.0,
      "m = 2 as planned; R2's noise reaches the output with a gain of about 2 Q^2 near f0, so this\n"
-     "*   stage gets 52 pF against 14 pF for each of the first two (architecture.md, Budgets: noise)."),
+     "*   stage gets the most capacitance, 37 pF (cells/gen_biquads.py, STAGES)."),
+    ("biquad_q071", 0.7071, 1.0, 12.5,
+     "Equal R: the least total R, so the least thermal noise, for its C.  Last in the cascade, its\n"
+     "*   resistors' noise reaches the output unfiltered: 12.5 pF (cells/gen_biquads.py, STAGES)."),
 ]
 # QFIX: each stage's capacitor ratio n is raised by QFIX^2 over the ideal one, so that the stage's Q
 # comes out at its target with the parasitics in place: the top-plate leads and switch junctions on a
@@ -34,9 +60,11 @@ STAGES = [
 # per pF), Q = 0.52057, 0.71332 on the schematic stages and 1.9433 on the drawn stage, extracted
 # (design review D7: the drawn stage is fitted on its extraction, since the stage the whole IP
 # simulates is that one), then 1.9452 once its a and b lanes were shielded from the code lines;
+# after the stage order 0.518 -> 1.932 -> 0.707, the capacitance traded down (STAGES) and the fixed
+# units (FIXED), Q = 0.51768 and 0.71293 on the schematic stages;
 # targets 0.5176, 0.7071, 1.9319.
-QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.52057),
-        "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582) * (0.7071 / 0.71332),
+QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.52057) * (0.5176 / 0.51768),
+        "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582) * (0.7071 / 0.71332) * (0.7071 / 0.71293),
         "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179) * (1.9319 / 1.9433) * (1.9319 / 1.9452)}
 # F0FIX: the drawn stage's R1 and R2 are scaled so that its f0 meets the two schematic stages' at
 # N = 128: the extracted wiring on a, b and the group plates (about 4% of f0 at N = 128) is not in
@@ -49,7 +77,11 @@ F0FIX = {"biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2)}
 # review C4, F2).  What sits fixed on b (switch junctions, the op-amp's input, wiring), on a to ground
 # and the op-amp's shift make Q fall at small N and give each stage its own n0 in f0 ~ 1/(N + n0);
 # fixed units in C1 hold Q at every code, and in C2 they bring the three stages' n0 together.
-FIXED = {"biquad_q052": (0, 0), "biquad_q071": (0, 0), "biquad_q193": (0, 0)}
+# Sized so that each stage's effective offsets in C1 and C2 both come near the code table's common N_OFF
+# (rtl/gen_capcode_table.py): offsets before the fixed units, from the stageq bench at tt (f0 and Q at
+# N = 96 and 392, the drawn stage extracted): 3.5 and 4.4 units (Q = 0.518), 3.3 and 15.7 (Q = 1.932),
+# 1.9 and 4.7 (Q = 0.707).
+FIXED = {"biquad_q052": (12, 11), "biquad_q193": (12, 0), "biquad_q071": (14, 11)}
 # estimated wire loads (schematic only; the drawn block's extraction replaces them)
 WIRE_AB_F = 15e-15   # a and b: about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends
 WIRE_OUT_F = 30e-15  # out: the bank's bottom-plate bus and the route to the next stage
@@ -71,7 +103,8 @@ TEMPLATE = """\
 *   vss (com); op-amp follower (inp = b, inn = out, output oa = out).
 *   w0 = 1 / sqrt(R1 R2 C1 C2),  Q = sqrt(R1 R2 C1 C2) / (C2 (R1 + R2)).
 *   With m = R2/R1 and n = C1/C2:  Q = sqrt(m n) / (1 + m),  so n = Q^2 (1 + m)^2 / m.
-* Capacitors given at N = {N0} units; R sets f0 = {f0k:g} kHz at N = {N52} (52 kHz band, t = 0):
+* Capacitors given at N = {N0} units; R sets f0 = {f0k:g} kHz at N = {N52} (52 kHz band, t = 0), that is
+*   at N52 + N_OFF = {neff:g} effective units (the always-selected units and what sits fixed on a and b):
 *   m = {m:g}, n = {n:.4f} (the ideal ratio times QFIX^2 = {qfix2:.4f}, which centres Q with the
 *   parasitics in place: see cells/gen_biquads.py);  C1 + C2 = {ctot:g} pF: C1 = {C1:.3f} pF, C2 = {C2:.3f} pF;
 *   R1 = {R1:.2f} kohm, R2 = {R2:.2f} kohm.  {why}
@@ -113,9 +146,10 @@ DRAWN = """\
 *   vss (com); op-amp follower (inp = b, inn = out, output oa = out).
 *   w0 = 1 / sqrt(R1 R2 C1 C2),  Q = sqrt(R1 R2 C1 C2) / (C2 (R1 + R2)).
 *   With m = R2/R1 and n = C1/C2:  Q = sqrt(m n) / (1 + m),  so n = Q^2 (1 + m)^2 / m.
-* Capacitors given at N = {N0} units; R sets f0 = {f0k:g} kHz at N = {N52} (52 kHz band, t = 0):
-*   m = {m:g}, n = {n:.4f} (the ideal ratio times QFIX^2 = {qfix2:.4f}, fitted on the schematic stage
-*   with its estimates: see cells/gen_biquads.py);  C1 + C2 = {ctot:g} pF: C1 = {C1:.3f} pF, C2 = {C2:.3f} pF;
+* Capacitors given at N = {N0} units; R sets f0 = {f0k:g} kHz at N = {N52} (52 kHz band, t = 0), that is
+*   at N52 + N_OFF = {neff:g} effective units (the always-selected units and what sits fixed on a and b):
+*   m = {m:g}, n = {n:.4f} (the ideal ratio times QFIX^2 = {qfix2:.4f}, fitted on this stage as drawn and
+*   extracted: see cells/gen_biquads.py);  C1 + C2 = {ctot:g} pF: C1 = {C1:.3f} pF, C2 = {C2:.3f} pF;
 *   R1 = {R1:.2f} kohm, R2 = {R2:.2f} kohm.  {why}
 * Each capacitor is C = Cu * N (N = 99..392 from the code), so every RC scales alike and Q stays.
 * Units (cap_cmim): C1 unit {s1} x {s1} um = {c1u:.2f} fF, C2 unit {s2} x {s2} um = {c2u:.2f} fF
@@ -160,7 +194,7 @@ def values(name):
     n = q * q * (1 + m) ** 2 / m * QFIX[name] ** 2
     c2 = ctot_pf / (1 + n)
     c1 = n * c2
-    k = N52 / N0                                                    # the capacitors at 52 kHz
+    k = (N52 + N_OFF) / N0                                          # the capacitors at 52 kHz, effective
     r1 = 1.0 / (2 * math.pi * F0 * math.sqrt(m * c1 * c2) * k * 1e-12) * F0FIX.get(name, 1.0)   # w0 = 2 pi 52 kHz at N52
     r2 = m * r1
     s1, s2 = unit_side_um(c1 / N0 * 1e3), unit_side_um(c2 / N0 * 1e3)
@@ -188,11 +222,11 @@ def fixed_lines(v, unit, extra=""):
 
 def stage(k, name, q, m, ctot_pf, why):
     v = values(name)
-    n, c1, c2, r1, r2, s1, s2, k = (v[key] for key in ("n", "C1", "C2", "R1", "R2", "s1", "s2", "k"))
+    n, c1, c2, r1, r2, s1, s2 = (v[key] for key in ("n", "C1", "C2", "R1", "R2", "s1", "s2"))
     return TEMPLATE.format(name=name, Q=q, k=k, N0=N0, f0k=F0 / 1e3, m=m, n=n, ctot=ctot_pf, C1=c1, C2=c2,
                            R1=r1 / 1e3, R2=r2 / 1e3, why=why, s1=s1, s2=s2, c1u=plate_ff(s1), c2u=plate_ff(s2),
                            rat=plate_ff(s1) / plate_ff(s2), qfix2=QFIX[name] ** 2, L1=rppd_length_um(r1), L2=rppd_length_um(r2),
-                           wab=WIRE_AB_F * 1e15, N52=N52, wout=WIRE_OUT_F * 1e15,
+                           wab=WIRE_AB_F * 1e15, N52=N52, wout=WIRE_OUT_F * 1e15, neff=N52 + N_OFF,
                            fixed=fixed_lines(v, "capbank_unit", " vss"))
 
 
@@ -209,7 +243,7 @@ def drawn(stage_no, name):
     return DRAWN.format(name=name, Q=v["Q"], stage=stage_no, N0=N0, f0k=F0 / 1e3, m=v["m"], n=v["n"], ctot=v["ctot"],
                         C1=v["C1"], C2=v["C2"], R1=v["R1"] / 1e3, R2=v["R2"] / 1e3, why=v["why"], s1=v["s1"], s2=v["s2"],
                         c1u=plate_ff(v["s1"]), c2u=plate_ff(v["s2"]), rat=plate_ff(v["s1"]) / plate_ff(v["s2"]),
-                        qfix2=QFIX[name] ** 2, N52=N52, n1=v["n1"], n2=v["n2"], Lseg=v["Lseg"],
+                        qfix2=QFIX[name] ** 2, N52=N52, neff=N52 + N_OFF, n1=v["n1"], n2=v["n2"], Lseg=v["Lseg"],
                         Rseg=(507.81 * v["Lseg"] + 140.0) / 1e3, resistors="\n".join(lines),
                         fixed=fixed_lines(v, "capbank_d_unit"))
 

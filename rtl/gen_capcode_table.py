@@ -4,8 +4,11 @@
 Every capacitor of the filter is C = Cu * N with its own unit Cu and one shared count N (Maulden architecture,
 "The code: one word for all six capacitors"):
 
-    N(band, t) = round(Nb(band) * 2^(ts/64)) + ADJ[band]
-    Nb(band)   = 125 * 52 kHz / fband
+    N(band, t) = round((N52 + N_OFF) * 52 kHz / fband * 2^(ts/64) - N_OFF) + ADJ[band]
+    N52        = 116, the count at 52 kHz, t = 0
+    N_OFF      = the stages' common offset: each stage's capacitors are Cu * (N + N_OFF), N_OFF units of
+                 always-selected units and fixed parasitics on a and b together, so f0 goes as
+                 1 / (N + N_OFF) and the frequency scales by 2^(ts/64) and 52 kHz / fband exactly
     ts         = t saturated to -24..+24 (codes -32..-25 and +25..+31 give the end values)
 
 round() is round-half-up (floor(x + 0.5)); no value of the table lies on a half.
@@ -30,30 +33,32 @@ import math
 import os
 import sys
 
-# Per-band correction of N in whole units, found in simulation of the whole filter (the fixed parasitic
-# on A and B, the rppd bodies and the op-amp shift, which weigh more at the small counts of the high
-# bands). Run: the fc bench at tt, 27 C (signoff sim signoff/maulden.toml fc --corner tt --samples 0)
-# with ADJ = 0 and Nb = 128 * 52 / fband trimmed to t = -4 and gave +2.31% (22 kHz), +1.46% (32 kHz),
-# +0.31% (42 kHz), -0.96% (52 kHz; the trim sets this band itself, so its entry stays 0). Each entry is
-# the relative error times the count (fc falls about as 1/N): 22 kHz +7, 32 kHz +3, 42 kHz 0.
-# Re-fitted with the drawn Q = 1.932 stage extracted and every switch at R*C of about 25 ns (design
-# review D7): the same bench with 7, 3, 0 trimmed to t = -5 and gave +0.58% (22 kHz), +0.61% (32 kHz),
-# +0.37% (42 kHz), -0.11% (52 kHz); against the 52 kHz band, +0.69%, +0.72%, +0.48% of 287, 195 and
-# 147 units: +2, +1, +1.  At 22 kHz, t = +24 the count is then 392, the whole bank.
-# After the drawn stage's a and b were shielded and its f0 aligned (cells/gen_biquads.py, F0FIX), the
-# same bench trimmed to t = -3 and gave -0.70%, -0.79%, -0.59%, -0.62%: within a third of a unit of the
-# 52 kHz band, so the entries stay.
-ADJ = {0: 9, 1: 4, 2: 1, 3: 0}
+# The stages' common offset in units (Maulden architecture, "Fixed units"; design review C4, F2): each
+# stage's always-selected units (cells/gen_biquads.py, FIXED) bring its C1 and C2 to Cu1 * (N + N_OFF) and
+# Cu2 * (N + N_OFF) with what sits fixed on a and b, so every stage's f0 goes as 1 / (N + N_OFF).  Fitted
+# with the stageq bench (signoff sim signoff/maulden.toml stageq --corner tt, the drawn stage extracted):
+# each stage's effective offsets in C1 and C2, solved from its f0 and Q at N = 96 and 392, before the
+# fixed units: 3.5 and 4.4 (Q = 0.518), 3.3 and 15.7 (Q = 1.932: its 15 fF C2 unit against about 230 fF
+# fixed on b), 1.9 and 4.7 units (Q = 0.707); the largest sets the common offset.
+N_OFF = 15.6
 
-# Units selected at 52 kHz, t = 0. The plan's 128 would leave the 22 kHz band, with its +7 units, at
-# 399 at t = +24, beyond the bank's 392; at 125 it needs 390 (392 with the re-fitted +9). The stages are designed for 52 kHz at
-# 125 units (cells/gen_biquads.py, N52).
-N52 = 125
+# Per-band correction of N in whole units, found in simulation of the whole filter (the op-amps' shift
+# and what the common offset leaves): the fc bench at tt, 27 C (signoff sim signoff/maulden.toml fc
+# --corner tt --samples 0).  Earlier tables, with no fixed units and no offset in the rule, carried
+# +9, +4, +1, 0 units here (22, 32, 42, 52 kHz), which took an offset of about 6.6 units at t = 0 only.
+ADJ = {0: 0, 1: 0, 2: 0, 3: 0}
+
+# Units selected at 52 kHz, t = 0.  With the common offset, the 22 kHz band at t = +24 asks for
+# 3.065 (N52 + N_OFF) - N_OFF units, which must fit the bank's 392: N52 = 116 gives 388 (the old 125 would
+# need 415).  The stages are designed for 52 kHz at N52 + N_OFF effective units (cells/gen_biquads.py
+# reads both from here).
+N52 = 116
 
 BAND_KHZ = {0: 22, 1: 32, 2: 42, 3: 52}   # band[1:0] -> fc in kHz
 T_SAT = 24                                # the table covers t = -24..+24; codes beyond saturate
 GROUPS = (1, 2, 4, 8, 16, 32, 64, 128, 137)  # units in groups n0..n8 of each bank
-N_MIN, N_MAX = 96, 392                    # N must stay within these (a bank holds 392 units)
+N_MIN, N_MAX = 80, 392                    # N must stay within these (a bank holds 392 units; the table's
+                                          # least is 86, at 52 kHz, t = -24)
 
 SVH_NAME = "capcode_table.svh"
 VAMS_PATH = os.path.join("models", "capcode_table.vams")   # from the repository root
@@ -61,8 +66,9 @@ COMMAND = "python3 rtl/gen_capcode_table.py"
 
 
 def nb(band):
-    """Nominal count at t = 0: N52 units at 52 kHz, inversely proportional to the band frequency."""
-    return N52 * 52.0 / BAND_KHZ[band]
+    """Nominal effective count at t = 0, N + N_OFF: N52 + N_OFF units at 52 kHz, inversely proportional
+    to the band frequency."""
+    return (N52 + N_OFF) * 52.0 / BAND_KHZ[band]
 
 
 def saturate(t):
@@ -75,7 +81,7 @@ def count(band, t):
         raise ValueError(f"band {band} is not one of {sorted(BAND_KHZ)}")
     if not -32 <= t <= 31:
         raise ValueError(f"trim {t} is outside -32..31")
-    x = nb(band) * 2.0 ** (saturate(t) / 64.0)
+    x = nb(band) * 2.0 ** (saturate(t) / 64.0) - N_OFF
     if abs(x - math.floor(x) - 0.5) < 1e-9:
         raise AssertionError(f"band {band} t {t}: {x} lies on a half, rounding is ambiguous")
     n = int(math.floor(x + 0.5)) + ADJ[band]
@@ -108,8 +114,8 @@ def table():
 def case_function(head, intro, begin, entry, end):
     """A generated case table over every {band, trim} code: the head comment lines, then begin, one
     entry(code, band, t, N, word) a code, then end."""
-    rule = [f"// N = round(Nb(band) * 2^(ts/64)) + adj(band), ts = trim saturated to -24..+24,",
-            f"// Nb = {N52}*52/fband; adj = " + ", ".join(f"{BAND_KHZ[b]} kHz: {ADJ[b]}" for b in sorted(ADJ)) + "."]
+    rule = [f"// N = round((N52 + N_OFF) * 52/fband * 2^(ts/64) - N_OFF) + adj(band), ts = trim saturated to -24..+24,",
+            f"// N52 = {N52}, N_OFF = {N_OFF:g}; adj = " + ", ".join(f"{BAND_KHZ[b]} kHz: {ADJ[b]}" for b in sorted(ADJ)) + "."]
     lines = head + rule + intro + [""] + begin
     lines += [entry((band << 6) | (t & 0x3F), band, t, n, word) for band, t, n, word in table()]
     return "\n".join(lines + end + [""])

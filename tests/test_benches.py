@@ -163,20 +163,22 @@ import struct  # noqa: E402
 
 import noise  # noqa: E402
 
-TOP = ".subckt maulden in out vdd vss\nXS1 in s1 s1 vdd vss sch\nXS2 s1 s2 s2 vdd vss sch\nXS3 s2 out out vdd vss drawn\nXB vbp vdd vss bias\n.ends\n"
-SCHEMATIC = ".subckt sch in out oa vdd vss\nXR1 in a vss rppd\nXR2 a b vss rppd\nXC1 a out vdd vss capbank\nXOA b out oa vbp vdd vss opamp\n.ends\n"
+TOP = (".subckt maulden in out vdd vss\nXS1 in s1 s1 vdd vss biquad_q052\nXS2 s1 s2 s2 vdd vss biquad_q193\n"
+       "XS3 s2 out out vdd vss biquad_q071\nXB vbp vdd vss bias\n.ends\n")
+_STAGE = "in out oa vdd vss\nXR1 in a vss rppd\nXR2 a b vss rppd\nXC1 a out vdd vss capbank\nXOA b out oa vbp vdd vss opamp\n.ends\n"
+SCHEMATIC = ".subckt biquad_q052 " + _STAGE + ".subckt biquad_q071 " + _STAGE
 # the drawn stage as extraction gives it: renumbered devices, R2 split in two segments, op-amp inner
 # nets named xoa_*, a dummy resistor segment tied to vss
-DRAWN = (".subckt drawn in out oa vdd vss\nX7 a r2m vss rppd\nX3 in a vss rppd\nX9 r2m b vss rppd\nX11 vss vss vss rppd\n"
+DRAWN = (".subckt biquad_q193 in out oa vdd vss\nX7 a r2m vss rppd\nX3 in a vss rppd\nX9 r2m b vss rppd\nX11 vss vss vss rppd\n"
          "X5 xoa_x b xoa_tail vdd sg13_hv_pmos\nX6 oa vbp vdd vdd sg13_hv_pmos\nX8 a xc1_t0 xc1_c0 vss sg13_hv_nmos\n.ends\n")
 
 
 def test_stage_blocks_by_nets_not_names():
     subs = mauldenbench.subckts(DRAWN)
-    blocks = noise.stage_blocks(*subs["drawn"][0])
+    blocks = noise.stage_blocks(*subs["biquad_q193"][0])
     assert blocks == {"x7": "r2", "x3": "r1", "x9": "r2", "x11": "banks", "x5": "opamp", "x6": "opamp", "x8": "banks"}
     subs = mauldenbench.subckts(SCHEMATIC)
-    assert noise.stage_blocks(*subs["sch"][0]) == {"xr1": "r1", "xr2": "r2", "xc1": "banks", "xoa": "opamp"}
+    assert noise.stage_blocks(*subs["biquad_q052"][0]) == {"xr1": "r1", "xr2": "r2", "xc1": "banks", "xoa": "opamp"}
 
 
 def test_integral_of_a_known_density():
@@ -192,19 +194,20 @@ def test_shares_sum_by_block(tmp_path):
     freq = [10 * 10 ** (k / 10) for k in range(51)]
     white = lambda nv: [nv * 1e-9] * len(freq)                         # noqa: E731
     names = ["frequency", "onoise_spectrum",
-             "onoise_n.xdut.xs3.x7.nr1", "onoise_n.xdut.xs3.x7.nr1_body thermal noise",
-             "onoise_n.xdut.xs3.x9.nr1", "onoise_n.xdut.xs1.xoa.xm1.nsg13_hv_pmos",
+             "onoise_n.xdut.xs2.x7.nr1", "onoise_n.xdut.xs2.x7.nr1_body thermal noise",
+             "onoise_n.xdut.xs2.x9.nr1", "onoise_n.xdut.xs1.xoa.xm1.nsg13_hv_pmos",
              "onoise_n.xdut.xs1.xoa.xm1.nsg13_hv_pmos_flicker", "onoise_n.xdut.xb.xmn1.nsg13_hv_nmos",
              "onoise_n.xdut.xl0.xmn1.nsg13_hv_nmos"]
     columns = [freq, white(500), white(30), white(30), white(40), white(20), white(20), white(10), white(5)]
     parts = noise.shares(names, columns, subs)
     band = math.sqrt(1e6 - 10)
-    # R2 of stage 3 is two segments, 30 and 40 nV/sqrt(Hz): 50 together (not 70, not 40)
-    assert parts["s3_r2"] == pytest.approx(1e6 * 50e-9 * band, rel=1e-3)
-    assert parts["s1_opamp"] == pytest.approx(1e6 * 20e-9 * band, rel=1e-3)   # its flicker part not counted twice
+    # R2 of the drawn Q = 1.932 stage (second in the cascade) is two segments, 30 and 40 nV/sqrt(Hz):
+    # 50 together (not 70, not 40), named by its subcircuit, not by its place
+    assert parts["q193_r2"] == pytest.approx(1e6 * 50e-9 * band, rel=1e-3)
+    assert parts["q052_opamp"] == pytest.approx(1e6 * 20e-9 * band, rel=1e-3)   # its flicker part not counted twice
     assert parts["bias"] == pytest.approx(1e6 * 10e-9 * band, rel=1e-3)
     assert parts["rest"] == pytest.approx(1e6 * 5e-9 * band, rel=1e-3)
-    assert set(parts) == {"s3_r2", "s1_opamp", "bias", "rest"}
+    assert set(parts) == {"q193_r2", "q052_opamp", "bias", "rest"}
 
 
 def test_device_totals_whatever_the_sort_order():

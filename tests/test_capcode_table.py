@@ -29,15 +29,24 @@ def test_selected_sum_equals_n_at_every_code():
         assert ((word >> 8) & 1) == (1 if n >= 256 else 0)
 
 
-# Expected N at t = 0: round(125 * 52 / fband) plus the per-band adjustment of the table.
-@pytest.mark.parametrize("band,base", [(0, 295), (1, 203), (2, 155), (3, 125)])
+# Expected N at t = 0: round((116 + 15.6) * 52 / fband - 15.6) plus the per-band adjustment of the table.
+@pytest.mark.parametrize("band,base", [(0, 295), (1, 198), (2, 147), (3, 116)])
 def test_n_at_zero_trim(band, base):
+    assert (gen.N52, gen.N_OFF) == (116, 15.6)
     assert gen.count(band, 0) == base + gen.ADJ[band]
 
 
 def test_ends_of_the_range():
-    assert gen.count(3, -24) == 96 + gen.ADJ[3]      # 125 * 2^(-24/64) = 96.4
-    assert gen.count(0, 24) == 383 + gen.ADJ[0]      # 125 * 52/22 * 2^(24/64) = 383.2
+    assert gen.count(3, -24) == 86 + gen.ADJ[3]      # 131.6 * 2^(-24/64) - 15.6 = 85.9
+    assert gen.count(0, 24) == 388 + gen.ADJ[0]      # 131.6 * 52/22 * 2^(24/64) - 15.6 = 387.8
+
+
+def test_the_offset_scales_the_effective_count():
+    # N + N_OFF, not N, goes as 2^(t/64) and 52 kHz / fband (before rounding and the residues)
+    for band in range(4):
+        for t in (-24, -7, 0, 13, 24):
+            x = gen.nb(band) * 2.0 ** (t / 64.0)
+            assert abs(gen.count(band, t) - gen.ADJ[band] - (x - gen.N_OFF)) <= 0.5
 
 
 @pytest.mark.parametrize("band", [0, 1, 2, 3])
