@@ -1,0 +1,3 @@
+* no .ends
+.subckt opamp inp inn out vbp vdd vss
+XCc xc out cap_cmim w=40u l=25u
