@@ -5,20 +5,24 @@
 // logic pins as voltages against vss with threshold vth; vdd and vss.  The model carries no supply
 // current and no noise: it is the filter's small-signal transfer, for the long temperature sweeps.
 //
-// Three unity-gain Sallen-Key stages k = 1, 2, 3 (Q = 0.518, 0.707, 1.932), each:
+// Three unity-gain Sallen-Key stages k = 1, 2, 3 in the top's order (cells/maulden.spice: Q = 0.518, 1.932,
+// 0.707; Maulden architecture, "Block diagram"; design review E7), stage k's parameters fitted on the
+// top's k-th stage, each:
 //   R1 from the stage input to a, R2 from a to b, rppd:  R(T) = R0 (1 + ta (T - 27) + tb (T - 27)^2),
 //     each with half its body capacitance to vss at either end;
-//   C1 = cu1 N + c10 from a to the stage output (c10: wiring between a and the output, no unit);  a's own capacitance to ground Ca = ka N + ca0 (switch
+//   C1 = cu1 N + c10 from a to the stage output (c10: what no code selects, such as wiring between a and
+//     the output and any always-selected units);  a's own capacitance to ground Ca = ka N + ca0 (switch
 //     junctions, plate leads and wiring on a; lumped into C1 it would lift the Q = 1.932 stage's Q:
 //     design review D1);
-//   C2 = cu2 N + cb from b to vss (everything on b goes to ground);
+//   C2 = cu2 N + cb from b to vss (everything on b goes to ground, always-selected units in cb);
 //   an op-amp follower (inp = b, inn = output): a two-stage Miller amplifier of DC gain a0 and
 //   gain-bandwidth gbw, first stage gm1 = 2 pi gbw cc into x (resistance r1o), Miller cc from x to the
 //   output, second stage gm6 with output resistance ro, so that a0 = gm1 r1o gm6 ro and the closed-loop
 //   output impedance is the Miller op-amp's, about 1/gm6 near gbw (design review D8).
 // N, the count of units every bank selects, comes from {band, trim} by the code logic's table
 // (models/capcode_table.vams, from rtl/gen_capcode_table.py like rtl/capcode_table.svh).
-// Every parameter is fitted from block simulations at the corner (benches/model.py).
+// Every parameter is set by the model bench (benches/model.py): from block simulations at the corner,
+// and cc from the op-amp's netlist (its XCc size, the kit's cap_cmim).
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -35,11 +39,11 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
   // the op-amp (one design in all three stages)
   parameter real a0 = 4000 from (1:inf);          // DC gain
   parameter real gbw = 6e6 from (0:inf);          // gain-bandwidth product (Hz)
-  parameter real cc = 3.18e-12 from (0:inf);      // Miller capacitor (F)
+  parameter real cc = 3.18e-12 from (0:inf);      // Miller capacitor (F; the bench reads it from cells/opamp.spice)
   parameter real gm6 = 3e-4 from (0:inf);         // second-stage transconductance (S)
   parameter real ro = 2e5 from (0:inf);           // open-loop output resistance (ohm)
 
-  // stage 1 (Q = 0.518)
+  // stage 1 (Q = 0.518; defaults are rough design values, every one is set by the model bench)
   parameter real r1_1 = 150e3 from (0:inf);       // R1 at 27 C (ohm)
   parameter real r2_1 = 150e3 from (0:inf);       // R2 at 27 C (ohm)
   parameter real ta_1 = 1.7e-4;                   // rppd first-order temperature coefficient (1/K)
@@ -52,29 +56,29 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
   parameter real cb_1 = 0;                        // fixed capacitance on b (F)
   parameter real ka_1 = 0;                        // a's capacitance to ground per unit (F)
   parameter real ca0_1 = 0;                       // a's fixed capacitance to ground (F)
-  // stage 2 (Q = 0.707)
-  parameter real r1_2 = 150e3 from (0:inf);
-  parameter real r2_2 = 150e3 from (0:inf);
+  // stage 2 (Q = 1.932)
+  parameter real r1_2 = 50e3 from (0:inf);
+  parameter real r2_2 = 100e3 from (0:inf);
   parameter real ta_2 = 1.7e-4;
   parameter real tb_2 = 4e-7;
   parameter real cr1_2 = 0 from [0:inf);
   parameter real cr2_2 = 0 from [0:inf);
-  parameter real cu1_2 = 6e-14 from (0:inf);
+  parameter real cu1_2 = 3.5e-13 from (0:inf);
   parameter real c10_2 = 0;
-  parameter real cu2_2 = 4e-14 from (0:inf);
+  parameter real cu2_2 = 6e-14 from (0:inf);
   parameter real cb_2 = 0;
   parameter real ka_2 = 0;
   parameter real ca0_2 = 0;
-  // stage 3 (Q = 1.932)
-  parameter real r1_3 = 50e3 from (0:inf);
-  parameter real r2_3 = 100e3 from (0:inf);
+  // stage 3 (Q = 0.707)
+  parameter real r1_3 = 150e3 from (0:inf);
+  parameter real r2_3 = 150e3 from (0:inf);
   parameter real ta_3 = 1.7e-4;
   parameter real tb_3 = 4e-7;
   parameter real cr1_3 = 0 from [0:inf);
   parameter real cr2_3 = 0 from [0:inf);
-  parameter real cu1_3 = 3.5e-13 from (0:inf);
+  parameter real cu1_3 = 6e-14 from (0:inf);
   parameter real c10_3 = 0;
-  parameter real cu2_3 = 6e-14 from (0:inf);
+  parameter real cu2_3 = 4e-14 from (0:inf);
   parameter real cb_3 = 0;
   parameter real ka_3 = 0;
   parameter real ca0_3 = 0;
@@ -102,7 +106,7 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
     gm1 = 2.0 * `M_PI * gbw * cc;
     r1o = a0 / (gm1 * gm6 * ro);
 
-    // stage 1: in -> s1
+    // stage 1 (Q = 0.518): in -> s1
     I(in, a1) <+ V(in, a1) / rtemp(r1_1, ta_1, tb_1, dt);
     I(a1, b1) <+ V(a1, b1) / rtemp(r2_1, ta_1, tb_1, dt);
     I(in, vss) <+ 0.5 * cr1_1 * ddt(V(in, vss));
@@ -113,7 +117,7 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
     I(x1, s1) <+ cc * ddt(V(x1, s1));
     I(s1, vss) <+ gm6 * V(x1, vss) + V(s1, vss) / ro;
 
-    // stage 2: s1 -> s2
+    // stage 2 (Q = 1.932): s1 -> s2
     I(s1, a2) <+ V(s1, a2) / rtemp(r1_2, ta_2, tb_2, dt);
     I(a2, b2) <+ V(a2, b2) / rtemp(r2_2, ta_2, tb_2, dt);
     I(s1, vss) <+ 0.5 * cr1_2 * ddt(V(s1, vss));
@@ -124,7 +128,7 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
     I(x2, s2) <+ cc * ddt(V(x2, s2));
     I(s2, vss) <+ gm6 * V(x2, vss) + V(s2, vss) / ro;
 
-    // stage 3: s2 -> out
+    // stage 3 (Q = 0.707): s2 -> out
     I(s2, a3) <+ V(s2, a3) / rtemp(r1_3, ta_3, tb_3, dt);
     I(a3, b3) <+ V(a3, b3) / rtemp(r2_3, ta_3, tb_3, dt);
     I(s2, vss) <+ 0.5 * cr1_3 * ddt(V(s2, vss));
