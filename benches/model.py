@@ -1,7 +1,8 @@
 """model bench: the Verilog-A model of Maulden (models/maulden.va) against the transistors (row model_fc).
 
 At the corner (SIGNOFF_HEADER, SIGNOFF_NETLIST: the netlist the whole IP uses, the drawn Q = 1.932 stage
-extracted), in this bench's own folder:
+extracted), in this bench's own folder, with the stages in the top's order (cells/maulden.spice, read
+here: stage k of the model is stage k of the top, xs1 = Q 0.518, xs2 = Q 1.932, xs3 = Q 0.707):
   1. block simulations:
      - the op-amp open loop (DC gain a0, gain-bandwidth gbw = |A(100 kHz)| * 100 kHz, open-loop output
        resistance ro) and as a follower (closed-loop output impedance at 1 MHz);
@@ -13,12 +14,15 @@ extracted), in this bench's own folder:
        C2 = cu2 N + cb, each a least-squares line in N;
      - each stage's f0 and Q in the filter core at N = 96, 207 and 392 (as the stageq bench measures them).
   2. the op-amp's gm6 from its closed-loop output impedance (design review D8); gm1 from gbw and the
-     Miller capacitor; nothing else is fitted: every other parameter is a measured value.
+     Miller capacitor, whose size is read from cells/opamp.spice (its XCc line, by the kit's cap_cmim:
+     cells/cap_cmim.py; design review E3); nothing else is fitted: every other parameter is a measured
+     value.
   3. the model: the parameters written to model_params.spice in this folder, models/maulden.va compiled
      by OpenVAF, its stage f0 and Q printed beside the transistors' (all three codes); the bench fails if
      they differ by more than Q_TOL or F0_TOL at any code, since model_fc would not then count.
-  4. the trim procedure (python/maulden_trim) on the model's own two tones at 27 C, then each band at the
-     corner's temperature on the model and on the transistors (the whole IP) at the same codes.
+  4. the trim procedure (python/maulden_trim) on the model's own two tones at the tester's 27 C and
+     3.3 V (the pins at its 1.2 V; design review E2), then each band at the row's temperature and the
+     corner's supplies on the model and on the transistors (the whole IP) at the same codes.
 Prints fc_agree_pct, the worst |fc_model / fc_transistors - 1| over the four bands, and each band's
 signed figure.  Figures from the model say so in their names (model_*); the rest are transistor figures.
 """
@@ -27,14 +31,38 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mauldenbench import BANDS_HZ, ROOT, BenchError, alter_pins, deck, env, main, need, pin_levels, run, trim_code
+from mauldenbench import (BANDS_HZ, ROOT, TESTER_TEMP, TESTER_VDD, TESTER_VDDD, BenchError, alter_pins, deck, env,
+                          main, need, pin_levels, run, subckts, trim_code)
 
 sys.path.insert(0, str(ROOT / "cells"))
 sys.path.insert(0, str(ROOT / "rtl"))
+import cap_cmim  # noqa: E402  the kit's cap_cmim: a device's size from its line, its capacitance
 import gen_biquads  # noqa: E402  the stages' design values (the one source of sizes)
 import gen_capcode_table  # noqa: E402  the code's group selects
 
-STAGES = ("biquad_q052", "biquad_q071", "biquad_q193")
+
+def top_stages(path=ROOT / "cells" / "maulden.spice"):
+    """The biquads of the top in the signal's order, from in to out (its X lines of a biquad_* cell,
+    each fed by the one before): stage k of the model is the k-th of these."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    found = subckts(text).get("maulden")
+    if not found or len(found) != 1:
+        raise BenchError(f"{path}: no single .subckt maulden")
+    chain = {nets[0]: (nets[1], kind) for _, nets, kind in found[0][1] if kind.startswith("biquad_")}
+    order, node = [], "in"
+    while node in chain and len(order) <= len(chain):
+        node, kind = chain[node]
+        order.append(kind)
+    if node != "out" or len(order) != 3 or len(chain) != 3:
+        raise BenchError(f"{path}: the biquads do not form one chain of three from in to out ({order})")
+    return tuple(order)
+
+
+STAGES = top_stages()           # ("biquad_q052", "biquad_q193", "biquad_q071"): Maulden architecture, "Block diagram"
+SCHEMATIC_STAGES = tuple(f"cells/{name}.spice" for name in STAGES if name not in gen_biquads.DRAWN_STAGES)
 CODES = (96, 207, 392)          # stages compared at the table's ends and middle (52 kHz t = -24, 32 kHz t = 0, 22 kHz t = +24)
 # the capacitances are measured at the four bands' counts at t = 0 (rtl/gen_capcode_table.py) and a
 # line through them by least squares: the drawn bank's group straps add 45 to 170 fF per selected group
@@ -42,7 +70,6 @@ CODES = (96, 207, 392)          # stages compared at the table's ends and middle
 # line is made best where the bands work
 CAP_CODES = tuple(gen_capcode_table.count(band, 0) for band in (3, 2, 1, 0))
 TEMPS = (-40.0, 27.0, 125.0)    # rppd: the specification's range and the trim's temperature
-CC = 1.5e-15 * 46 * 46 + 40e-18 * 4 * 46   # the op-amp's Miller cap_cmim, 46 x 46 um (cells/opamp.spice)
 Q_TOL = 2.0                     # % the model stage Q may differ from the transistors' at any code (the row's own 2%)
 F0_TOL = 2.0                    # % for f0 (the drawn stage's group straps bend f0 * N by about 1%: design notes)
 VA = ROOT / "models" / "maulden.va"
@@ -119,14 +146,17 @@ def code_lines(n):
     return [f"alter vc{bit} dc = {'$&vhigh' if (word >> bit) & 1 else 0}" for bit in range(8, -1, -1)]
 
 
+STAGE_NODES = ("in", "s1", "s2", "out")   # stage k runs from STAGE_NODES[k - 1] to STAGE_NODES[k]
+
+
 def filter_core(source):
     """The filter core: bias, the nine select sources (at 0 until code_lines moves them), the three
-    stages (the last into 1 pF), fed by the source lines given."""
+    stages in the top's order (STAGES; the last into 1 pF), fed by the source lines given."""
     return (["Vdd vdd 0 dc {vdd}", "Ib vdd ibias dc 10u", "XB ibias vbp vdd 0 bias"] + source
             + [f"Vc{bit} c{bit} 0 dc 0" for bit in range(8, -1, -1)]
-            + ["XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052",
-               "XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071",
-               "XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193", "Cload out 0 1p"])
+            + [f"XS{k} {STAGE_NODES[k - 1]} {STAGE_NODES[k]} {STAGE_NODES[k]} c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 {name}"
+               for k, name in enumerate(STAGES, 1)]
+            + ["Cload out 0 1p"])
 
 
 CAP_CONFIGS = ("a", "ao", "bo")    # which of a, b and the stage output carry 1 V of AC (the rest 0)
@@ -139,9 +169,8 @@ def caps_body():
     with the op-amp's input pair bootstrapped as in the stage).  Printed as the imaginary part of the
     driven node's source current over omega."""
     lines = filter_core(["Vin in 0 dc 1.0 ac 0"])
-    outs = ("s1", "s2", "out")
     for k in range(1, 4):
-        lines += [f"Va{k} xs{k}.a 0 dc 1.0 ac 0", f"Vb{k} xs{k}.b 0 dc 1.0 ac 0", f"Vo{k} {outs[k - 1]} 0 dc 1.0 ac 0"]
+        lines += [f"Va{k} xs{k}.a 0 dc 1.0 ac 0", f"Vb{k} xs{k}.b 0 dc 1.0 ac 0", f"Vo{k} {STAGE_NODES[k]} 0 dc 1.0 ac 0"]
     lines += [".control", "let vhigh = @vdd[dc]", "let w = 2 * pi * 10k"]
     for n in CAP_CODES:
         lines += code_lines(n)
@@ -160,7 +189,7 @@ def stages_body():
     lines at VDD levels; each stage's f0 (phase -90 degrees) and Q (|h| there) at each code."""
     lines = filter_core(["Vin src 0 dc 1.0 ac 1", "Rs src in 1k"]) + [".control", "let vhigh = @vdd[dc]"]
     for n in CODES:
-        lines += code_lines(n) + ["ac dec 400 5k 200k"] + stage_measures("v(in)", "v(s1)", "v(s2)", "v(out)", n, "")
+        lines += code_lines(n) + ["ac dec 400 5k 200k"] + stage_measures(*[f"v({node})" for node in STAGE_NODES], n, "")
     return "\n".join(lines + [".endc"])
 
 
@@ -181,6 +210,15 @@ def rtemp(r0, ta, tb, temp):
     return r0 * (1.0 + ta * dt + tb * dt * dt)
 
 
+def miller_cc(path=ROOT / "cells" / "opamp.spice"):
+    """The op-amp's Miller capacitor (F): its XCc line's w and l in cells/opamp.spice by the kit's
+    cap_cmim (cells/cap_cmim.py), so that the model's gm1 = 2 pi gbw cc follows the circuit's."""
+    try:
+        return cap_cmim.miller_cc(path)
+    except cap_cmim.CmimError as error:
+        raise BenchError(f"the op-amp's Miller capacitor: {error}") from error
+
+
 def opamp_derived(op):
     gm1 = 2 * math.pi * op["gbw"] * op["cc"]
     return gm1, op["a0"] / (gm1 * op["gm6"] * op["ro"])
@@ -199,13 +237,15 @@ def model_card(name, op, stages):
     return f".model {name} maulden_model {text}\n"
 
 
-def model_deck(osdi, params_file, body, band, t):
-    """The model in the whole IP's bench conditions: 1 kohm source, 1 pF load, the pins at VDDD levels."""
-    vddd = float(env("SIGNOFF_VDDD"))
+def model_deck(osdi, params_file, body, band, t, supply=None):
+    """The model in the whole IP's bench conditions: 1 kohm source, 1 pF load, the pins at VDDD levels;
+    supply = (vdd, vddd) in place of the corner's (the model's transfer has no supply in it: only its
+    pins' levels and its vdd pin take them)."""
+    vdd, vddd = supply or (float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDD")))
     levels = pin_levels(band, t)
     pins = ["band1", "band0", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
-    lines = [f"* Maulden model at {env('SIGNOFF_CORNER')}", f".include {params_file}",
-             "Vin src 0 dc 1.0 ac 1", "Rs src in 1k", "Cload out 0 1p", "Vdd vdd 0 dc " + env("SIGNOFF_VDD")]
+    lines = [f"* Maulden model at {env('SIGNOFF_CORNER')}, supplies {vdd:g} V and {vddd:g} V", f".include {params_file}",
+             "Vin src 0 dc 1.0 ac 1", "Rs src in 1k", "Cload out 0 1p", f"Vdd vdd 0 dc {vdd:g}"]
     names = ["vband1", "vband0", "vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
     for name, pin, bit in zip(names, pins, levels.values()):
         lines.append(f"{name} {pin} 0 dc {vddd * bit:g}")
@@ -215,10 +255,12 @@ def model_deck(osdi, params_file, body, band, t):
 
 
 def model_trim(folder, osdi, params_file):
-    """The trim procedure on the model's own two tones at 27 C (band 52 kHz, t = 0)."""
-    body = "\n".join(["set temp = 27", "ac lin 1 1k 1k", "let tone_1k_db = db(v(out))", "print tone_1k_db",
+    """The trim procedure on the model's own two tones on the tester (band 52 kHz, t = 0): at 27 C, 3.3 V
+    and the pins at 1.2 V whatever the corner (mauldenbench.trim's conditions; design review E2)."""
+    body = "\n".join([f"set temp = {TESTER_TEMP:g}", "ac lin 1 1k 1k", "let tone_1k_db = db(v(out))", "print tone_1k_db",
                       "ac lin 1 78k 78k", "let tone_78k_db = db(v(out))", "print tone_78k_db"])
-    found = run("model_trim27", model_deck(osdi, params_file, body, band=3, t=0), folder)
+    found = run("model_trim27", model_deck(osdi, params_file, body, band=3, t=0, supply=(TESTER_VDD, TESTER_VDDD)),
+                folder)
     g1k, g78k = need(found, "tone_1k_db", "tone_78k_db")
     return trim_code(folder / "model_trim_tones.csv", g1k, g78k)
 
@@ -264,9 +306,9 @@ def measure():
     # 1. blocks
     found = run("opamp", block_deck("the op-amp", OPAMP))
     a0_db, a100k, ugf, zcl, zcl52, ro = need(found, "a0_db", "a_100k", "ugf_hz", "zcl_1meg", "zcl_52k", "ro_ol")
-    op = {"a0": 10 ** (a0_db / 20), "gbw": a100k * 100e3, "cc": CC, "ro": ro}
+    op = {"a0": 10 ** (a0_db / 20), "gbw": a100k * 100e3, "cc": miller_cc(), "ro": ro}
     op["gm6"] = fit_gm6(op, zcl, 1e6)
-    figures += [("opamp_a0_db", a0_db), ("opamp_gbw_hz", op["gbw"]), ("opamp_ugf_hz", ugf),
+    figures += [("opamp_a0_db", a0_db), ("opamp_gbw_hz", op["gbw"]), ("opamp_ugf_hz", ugf), ("opamp_cc_f", op["cc"]),
                 ("opamp_ro_ohm", ro), ("opamp_zcl_1meg_ohm", zcl), ("opamp_zcl_52k_ohm", zcl52),
                 ("opamp_gm6_s", op["gm6"]), ("model_zcl_52k_ohm", abs(zcl_model(op, 52e3)))]
 
@@ -289,8 +331,7 @@ def measure():
         figures += [(f"rppd_s{k + 1}_r0_ohm", r0), (f"rppd_s{k + 1}_ta", ta), (f"rppd_s{k + 1}_tb", tb),
                     (f"rppd_s{k + 1}_cbody_f", cbody)]
 
-    found = run("caps", block_deck("the stages' capacitances", caps_body(), includes=(
-        "cells/biquad_q052.spice", "cells/biquad_q071.spice")))
+    found = run("caps", block_deck("the stages' capacitances", caps_body(), includes=SCHEMATIC_STAGES))
     for k, st in enumerate(stages, 1):
         c = {(cfg, n): need(found, f"c_{cfg}_{k}_n{n}")[0] for cfg in CAP_CONFIGS for n in CAP_CODES}
         c1 = {n: c[("a", n)] - c[("ao", n)] for n in CAP_CODES}                       # a to the output
@@ -304,8 +345,7 @@ def measure():
                              f"ka {st['ka']:.3g} F: a driven node is not the stage's (xs{k}.a, xs{k}.b)")
         figures += [(f"model_s{k}_{key}_f", st[key]) for key in ("cu1", "c10", "ka", "ca0", "cu2", "cb")]
 
-    found = run("stages", block_deck("the stages", stages_body(), includes=(
-        "cells/biquad_q052.spice", "cells/biquad_q071.spice")))
+    found = run("stages", block_deck("the stages", stages_body(), includes=SCHEMATIC_STAGES))
     target = {}
     for k in range(1, 4):
         for n in CODES:

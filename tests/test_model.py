@@ -52,7 +52,7 @@ def test_capacitance_line_needs_two_counts():
 
 
 def test_gm6_fit_round_trip_and_its_sense():
-    op = {"a0": 30000.0, "gbw": 7e6, "cc": model.CC, "ro": 5e5}
+    op = {"a0": 30000.0, "gbw": 7e6, "cc": 3.19e-12, "ro": 5e5}
     for gm6 in (1e-4, 3.3e-4, 1e-3):
         z = abs(model.zcl_model({**op, "gm6": gm6}, 1e6))
         assert model.fit_gm6(op, z, 1e6) == pytest.approx(gm6, rel=1e-6)
@@ -63,7 +63,7 @@ def test_gm6_fit_round_trip_and_its_sense():
 
 
 def test_gm6_fit_refuses_an_impossible_impedance():
-    op = {"a0": 30000.0, "gbw": 7e6, "cc": model.CC, "ro": 5e5}
+    op = {"a0": 30000.0, "gbw": 7e6, "cc": 3.19e-12, "ro": 5e5}
     with pytest.raises(BenchError):
         model.fit_gm6(op, 1e12, 1e6)
     with pytest.raises(BenchError):
@@ -80,6 +80,18 @@ def test_code_pins_give_the_counts_compared():
 
 def test_capacitance_codes_are_the_bands_at_t0():
     assert model.CAP_CODES == (125, 156, 207, 304)
+
+
+def test_stages_follow_the_top_in_signal_order(tmp_path):
+    # Maulden architecture, "Block diagram" (revision 4): 0.518 -> 1.932 -> 0.707, read from the top
+    assert model.STAGES == ("biquad_q052", "biquad_q193", "biquad_q071")
+    core = "\n".join(model.filter_core([]))
+    assert "XS2 s1 s2 s2 " in core and core.index("biquad_q193") < core.index("biquad_q071")
+    # a top whose stages do not chain from in to out is refused
+    text = (ROOT / "cells" / "maulden.spice").read_text().replace("XS2 s1 s2 s2", "XS2 s9 s2 s2")
+    (tmp_path / "top.spice").write_text(text)
+    with pytest.raises(BenchError):
+        model.top_stages(tmp_path / "top.spice")
 
 
 def test_model_card_holds_every_parameter(monkeypatch):
