@@ -82,6 +82,10 @@ def test_capacitance_codes_are_the_bands_at_t0():
     assert model.CAP_CODES == (125, 156, 207, 304)
 
 
+def test_compared_codes_are_the_tables_ends_and_middle():
+    assert model.CODES == (96, 207, 392)
+
+
 def test_stages_follow_the_top_in_signal_order(tmp_path):
     # Maulden architecture, "Block diagram" (revision 4): 0.518 -> 1.932 -> 0.707, read from the top
     assert model.STAGES == ("biquad_q052", "biquad_q193", "biquad_q071")
