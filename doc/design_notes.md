@@ -306,3 +306,15 @@ are the project's benches).
 - Fix: the planted slip is the capacitor drawn with half its side (23 x 23 um, a quarter of the area):
   GBW about four times, phase margin 57.9 deg at tt and 51.4 deg at ff_hot (pm bench on a patched copy):
   row phase_margin fails (tests/faults/opamp_miller_quarter.patch).
+
+## Planted fault: the model bench on the quarter-area copy with the old drawing
+- Failed: on a copy of the tree with tests/faults/opamp_miller_quarter.patch applied and the layout
+  built before the patch, the model bench stopped at its stage gate: the model's Q = 1.932 stage (stage
+  2) 2.05% below the transistors' at N = 96 (signoff sim signoff/maulden.toml model --corner tt on the
+  copy), so it printed no figure for the goal on the op-amp's gain-bandwidth.
+- Cause: the layout script takes the Miller capacitor from cells/opamp.spice, so the drawn stage's
+  op-amp kept 46 x 46 um while the op-amp block, and with it the model's GBW of 28.2 MHz, had 23 x 23
+  um: the model's stage 2 ran an op-amp four times faster than the extracted stage it is compared with.
+- Fix: the fault entry that judges the model's figure remakes the layout (build = "make layout"), as
+  the slip would be drawn; then the bench passes its gate (0.85% in Q), prints opamp_gbw_hz = 28.2 MHz
+  against the goal's 5 to 8 MHz and model_fc = 0.39% (same run on the copy after make layout).
