@@ -120,6 +120,15 @@ def test_sweep_pin_bits_and_threshold():
         sweep.vth_of(".model m maulden_model a0=1")
 
 
+def test_sweep_corners_from_the_limits_file(tmp_path):
+    found = sweep.corners()
+    assert list(found) == ["tt", "ss_cold", "ff_hot"]
+    assert found["tt"] == (27.0, 3.3, 1.2) and found["ss_cold"] == (-40.0, 3.0, 1.08)
+    (tmp_path / "bad.toml").write_text('[[corner]]\nname = "tt"\ntemp = 27\nvdd = 3.3\n')   # no vddd
+    with pytest.raises(sweep.SweepError):
+        sweep.corners(tmp_path / "bad.toml")
+
+
 def test_sweep_refuses_a_missing_parameter_file(tmp_path):
     (tmp_path / "tt").mkdir()
     assert sweep.main([str(tmp_path), "--csv", str(tmp_path / "x.csv"), "--png", str(tmp_path / "x.png")]) == 1
