@@ -13,6 +13,9 @@ from cells/opamp.spice.  A re-fit of the ratio or a new switch rule redraws the 
 Floorplan (y up): C2 array and its group buses at the bottom right, the resistor chain and the Miller
 capacitor at the bottom left; the strip (C1 switches | op-amp | C2 switches, each in a substrate guard
 ring, PMOS row over a channel of tracks over the NMOS row); the C1 group buses; the C1 array on top.
+The always-selected units (gen_biquads FIXED: f1 in C1, up to 16, and f2 in C2, up to 8) sit in two
+fixed columns on either side of each array's centre column, with dummy units in their free slots; their
+plates reach a tenth bus beyond the group buses, which a hot line joins to a (C1) or b (C2) in the strip.
 Layers by use: Metal1/Metal2 device straps, Metal3 vertical drops, Metal4 horizontal tracks and buses,
 Metal5 the banks' bottom plates (com) and the strip's code, vbp and vdd tracks, TopMetal1 the top plates
 (groups), TopMetal2 the few longer group leads of the centre columns.  The hot nodes a and b are kept off
@@ -210,7 +213,59 @@ def hline(layer, x1, x2, y, w):
     rect(layer, min(x1, x2), y - w / 2, max(x1, x2), y + w / 2)
 
 
-MIM_AREA = {"C1 bank": 0.0, "C2 bank": 0.0, "Miller capacitor": 0.0, "C1 edge strips": 0.0, "C2 dummy units": 0.0}
+MIM_AREA = {"C1 bank": 0.0, "C2 bank": 0.0, "Miller capacitor": 0.0, "C1 edge strips": 0.0, "C2 dummy units": 0.0,
+            "C1 fixed units": 0.0, "C2 fixed units": 0.0, "C1 fixed-column dummies": 0.0, "C2 fixed-column dummies": 0.0}
+
+
+STRIP_W = 1.14       # C1's narrow edge strips: width (um)
+
+
+def strip_gap(toff):
+    """C1's edge strips' gap to the array (um): 1.6, or more where the unit's top plate (TopMetal1) comes
+    nearer its MIM's edge than 0.43 um (toff, which the kit's cmim sets by the unit's side): the
+    strips' TopMetal1 ring (1.64 um wide, on the strip's middle) keeps TopMetal1's least space (TM1.b,
+    1.64 um) from the outer units' plates."""
+    return max(1.6, math.ceil((1.64 + 0.82 - STRIP_W / 2 - toff) / 0.05 - 1e-9) * 0.05)
+
+
+def unit_pitch(side, top_width, step):
+    """The array pitch of units of this side (um): the MIM's least space (0.6 um) or the top plates'
+    (TopMetal1 1.64 um), whichever is larger, plus a margin, on a grid of step."""
+    return math.ceil((max(side + 0.6, top_width + 1.64) + step) / step) * step
+
+
+_SCRATCH = db.Layout()
+_SCRATCH.dbu = 0.001
+
+
+def top_plate(side, scratch=False):
+    """The kit cmim PCell's TopMetal1 for a unit of this side: (offset from the MIM's edge, width) um.
+    scratch: from a PCell made in a scratch layout (never written), for a stage not drawn here."""
+    if not scratch:
+        t = shapes_of(pcell("cmim", w=f"{side}u", l=f"{side}u"), "TopMetal1")[0]
+        return t.left, t.width()
+    cell = _SCRATCH.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+    if cell is None or cell.bbox().empty():
+        sys.exit(f"PCell cmim {side} um came out empty")
+    region = db.Region(cell.begin_shapes_rec(_SCRATCH.layer(*LAYERS["TopMetal1"]))).merged()
+    t = min(region.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)).bbox().to_dtype(_SCRATCH.dbu)
+    return t.left, t.width()
+
+
+def bank_mim(side, pitch, f, gap=None):
+    """MIM (um2) of one bank as this script draws it, by account: the 392 switched units, f fixed units,
+    the dummy units that fill the two fixed columns (none for f = 0), and the edge dummies: narrow
+    strips of STRIP_W along the four sides at gap (C1) or, with no gap, a ring of whole units at the
+    array's pitch (C2)."""
+    ncol = len(bank_plan(f))
+    lx, ly = (ncol - 1) * pitch + side, (NROW - 1) * pitch + side
+    unit = side * side
+    parts = {"bank": NROW * NCOL * unit, "fixed units": f * unit, "fixed-column dummies": ((ncol - NCOL) * NROW - f) * unit}
+    if gap is not None:
+        parts["edge strips"] = 2 * (lx * STRIP_W + STRIP_W * ly)
+    else:
+        parts["dummy units"] = (2 * (ncol + 2) + 2 * NROW) * unit
+    return parts
 
 
 def cmim(w, l, x, y, account):
@@ -708,16 +763,46 @@ def column_plan():
 
 
 PLAN = column_plan()
+HOT = 9              # the always-selected units' "group": their plates on hot, their bus the tenth
+FIXED_MAX = {"C1": 16, "C2": 8}   # the counts this floorplan draws (two fixed columns of NROW units)
 
 
-def centroids(pitch):
-    """Each group's centroid (um) from the array's centre, x and y."""
+def bank_plan(f):
+    """The columns of one bank with f always-selected units (Maulden architecture, "Fixed units"): none
+    added for f = 0; otherwise two columns, one on each side of the centre column, so that every
+    switched group keeps its centroid on the centre column.  A fixed column is a list, row by row, of
+    HOT (a fixed unit) or None (a dummy unit, its plate on com): floor(f/2) fixed units in the left
+    column and the rest in the right one, each run centred on the array's middle rows (the left run
+    rounds down and the right up, so two odd runs of equal length centre each other in y); the slots
+    left over hold dummy units, which keep the array whole (every unit the same neighbours).  The fixed
+    units' centroid is on the array's centre for even f and 1/f of a pitch beside it in x for odd f
+    (and within half a pitch in y where the runs differ), printed with the groups'."""
+    if f == 0:
+        return list(PLAN)
+    counts = (f // 2, f - f // 2)
+    cols = []
+    for c, lo in zip(counts, ((NROW - counts[0]) // 2, (NROW - counts[1] + 1) // 2)):
+        cols.append([HOT if lo <= r < lo + c else None for r in range(NROW)])
+    c = NCOL // 2
+    return PLAN[:c] + [cols[0], PLAN[c], cols[1]] + PLAN[c + 1:]
+
+
+def unit_group(p, r):
+    """The group of row r of a column: a switched group (0..8), HOT, or None (a dummy unit)."""
+    if p == "mix":
+        return int(MIXED[r][1:])
+    return p[r] if isinstance(p, list) else p
+
+
+def centroids(plan, pitch):
+    """Each group's centroid (um) from the array's centre, x and y (the fixed units as HOT)."""
     units = {}
-    for i, p in enumerate(PLAN):
+    for i, p in enumerate(plan):
         for r in range(NROW):
-            k = int(MIXED[r][1:]) if p == "mix" else p
-            units.setdefault(k, []).append((i * pitch, r * pitch))
-    cx, cy = (NCOL - 1) * pitch / 2, (NROW - 1) * pitch / 2
+            k = unit_group(p, r)
+            if k is not None:
+                units.setdefault(k, []).append((i * pitch, r * pitch))
+    cx, cy = (len(plan) - 1) * pitch / 2, (NROW - 1) * pitch / 2
     return {k: (sum(u[0] for u in v) / len(v) - cx, sum(u[1] for u in v) / len(v) - cy, len(v)) for k, v in units.items()}
 
 
@@ -731,20 +816,25 @@ def m4_vertical(x, y1, y2, what, via_at=()):
     M4_LINES.append((x, min(y1, y2), max(y1, y2), what))
 
 
-def bank(tag, side, pitch, x0, y0, toward, account, dummy_units):
-    """One bank's unit array.  toward = -1: the strip is below (C1; rows go up from y0), +1: above
-    (C2; rows go down from y0).  Returns {group: [x of its landing]}, y of the landings, plane box."""
+def bank(tag, side, pitch, x0, y0, toward, plan, dummy_units):
+    """One bank's unit array (plan: its columns, bank_plan).  toward = -1: the strip is below (C1; rows
+    go up from y0), +1: above (C2; rows go down from y0).  Returns {group: [x of its landing]} (the
+    fixed units' as HOT), y of the landings, plane box."""
     cell = pcell("cmim", w=f"{side}u", l=f"{side}u")
     t = shapes_of(cell, "TopMetal1")[0]
     toff, tw = t.left, t.width()
+    gap = strip_gap(toff)
     up = -toward                           # +1: rows go up
 
     def unit_y(r):                         # MIM lower edge of row r
         return y0 + r * pitch if up > 0 else y0 - r * pitch
 
-    for i, p in enumerate(PLAN):
+    ncol = len(plan)
+    for i, p in enumerate(plan):
         for r in range(NROW):
-            cmim(side, side, x0 + i * pitch, unit_y(r), account)
+            k = unit_group(p, r)
+            what = "bank" if k not in (HOT, None) else "fixed units" if k == HOT else "fixed-column dummies"
+            cmim(side, side, x0 + i * pitch, unit_y(r), f"{tag} {what}")
     # plates of one group joined along the column on TopMetal1
     def join(i, r1, r2):
         ya, yb = unit_y(min(r1, r2, key=lambda r: unit_y(r))), unit_y(max(r1, r2, key=lambda r: unit_y(r)))
@@ -752,7 +842,7 @@ def bank(tag, side, pitch, x0, y0, toward, account, dummy_units):
 
     land = {}
     edge = unit_y(0) + (0 if up > 0 else side)         # row 0's MIM edge toward the strip
-    ring = pitch if dummy_units else 1.6 + 1.14        # the dummies' depth beyond the array
+    ring = pitch if dummy_units else gap + STRIP_W     # the dummies' depth beyond the array
     y_land = edge - up * (ring + 0.6 + 1.0 + 2.0)      # TopMetal2 to TopMetal1 landing, beyond the plane
     y_m4 = y_land - up * 2.2                           # TopMetal1 down to Metal4 beside it
 
@@ -769,9 +859,19 @@ def bank(tag, side, pitch, x0, y0, toward, account, dummy_units):
         via(xt, y_m4, "Metal4", "TopMetal1")
         land.setdefault(k, []).append(xt)
 
-    for i, p in enumerate(PLAN):
+    fixed_columns = []
+    for i, p in enumerate(plan):
         xc = x0 + i * pitch + side / 2
-        if p != "mix":
+        if isinstance(p, list):
+            # a fixed column: its run of fixed units joined and led to the hot bus like a group's
+            # column; its dummy units (None) are joined after the edge dummies are drawn (below), in
+            # runs from the array's ends, each run tied to the edge dummies' ring on its side (com)
+            rows = [r for r in range(NROW) if p[r] == HOT]
+            if rows:
+                join(i, rows[0], rows[-1])
+                lead(xc, rows[0], HOT)
+            fixed_columns.append((i, rows))
+        elif p != "mix":
             join(i, 0, NROW - 1)
             lead(xc, 0, p)
         else:
@@ -783,21 +883,22 @@ def bank(tag, side, pitch, x0, y0, toward, account, dummy_units):
             lead(xc, 3, 2, xl - 4.2)
             lead(xc, 7, 8, xl - 8.4)
     # edge dummies
-    xa, xb = x0, x0 + (NCOL - 1) * pitch + side
+    xa, xb = x0, x0 + (ncol - 1) * pitch + side
     ya, yb = min(unit_y(0), unit_y(NROW - 1)), max(unit_y(0), unit_y(NROW - 1)) + side
     if dummy_units:
         # full units at the array's pitch all round, their plates joined into one ring on TopMetal1
         # and tied to the bottom plate (com) at the corners: shorted, they only keep the outer units'
         # surroundings like the inner ones'
-        spots = [(x0 + i * pitch, y) for i in range(-1, NCOL + 1) for y in (ya - pitch, yb - side + pitch)]
+        spots = [(x0 + i * pitch, y) for i in range(-1, ncol + 1) for y in (ya - pitch, yb - side + pitch)]
         spots += [(x, ya + r * pitch) for r in range(NROW) for x in (x0 - pitch, xb - side + pitch)]
         for (x, y) in spots:
-            cmim(side, side, x, y, "C2 dummy units")
+            cmim(side, side, x, y, f"{tag} dummy units")
         lo, hi = x0 - pitch + toff, xb + pitch - side + toff + tw
         for y in (ya - pitch + toff, yb + pitch - side + toff):
             rect("TopMetal1", lo, y, hi, y + tw)
         for x in (x0 - pitch + toff, xb + pitch - side + toff):
             rect("TopMetal1", x, ya - pitch + toff, x + tw, yb + pitch - side + toff + tw)
+        ring_y = (ya - pitch + toff + tw / 2, yb + pitch - side + toff + tw / 2)     # TopMetal1 ring, low and high side
         box = (x0 - pitch - 2.4, ya - pitch - 0.6, xb + pitch + 2.4, yb + pitch + 0.6)
         yl, yh = ya - pitch + toff + tw / 2, yb + pitch - side + toff + tw / 2
         tie_at = [(lo - 1.6, yl), (hi + 1.6, yh)]
@@ -806,12 +907,13 @@ def bank(tag, side, pitch, x0, y0, toward, account, dummy_units):
     else:
         # narrow MIM strips (the least MIM that gives the outer units a MIM neighbour: rule MIM.gR's
         # budget, design review D3), their top plates on one TopMetal1 ring tied to com at two corners
-        g, ws = 1.6, 1.14
-        cmim(xb - xa, ws, xa, ya - g - ws, "C1 edge strips")
-        cmim(xb - xa, ws, xa, yb + g, "C1 edge strips")
-        cmim(ws, yb - ya, xa - g - ws, ya, "C1 edge strips")
-        cmim(ws, yb - ya, xb + g, ya, "C1 edge strips")
+        g, ws = gap, STRIP_W
+        cmim(xb - xa, ws, xa, ya - g - ws, f"{tag} edge strips")
+        cmim(xb - xa, ws, xa, yb + g, f"{tag} edge strips")
+        cmim(ws, yb - ya, xa - g - ws, ya, f"{tag} edge strips")
+        cmim(ws, yb - ya, xb + g, ya, f"{tag} edge strips")
         c = ws / 2
+        ring_y = (ya - g - c, yb + g + c)
         lo, hi = xa - g - c - 0.82, xb + g + c + 0.82
         for y in (ya - g - c, yb + g + c):
             rect("TopMetal1", lo, y - 0.82, hi, y + 0.82)
@@ -821,42 +923,77 @@ def bank(tag, side, pitch, x0, y0, toward, account, dummy_units):
         tie_at = [(xa - g - c - 2.5, yb + g + c), (xb + g + c + 2.5, yb + g + c)]
         rect("TopMetal1", tie_at[0][0] - 0.82, yb + g + c - 0.82, lo + 1.0, yb + g + c + 0.82)
         rect("TopMetal1", hi - 1.0, yb + g + c - 0.82, tie_at[1][0] + 0.82, yb + g + c + 0.82)
+    # the fixed columns' dummy units: each run from an end row, its plates joined on TopMetal1 and
+    # carried over the gap onto the ring's TopMetal1 on that side (shorted, like the ring's dummies)
+    for i, rows in fixed_columns:
+        runs = [(0, rows[0] - 1), (rows[-1] + 1, NROW - 1)] if rows else [(0, NROW - 1)]
+        for (r1, r2) in runs:
+            if r1 > r2:
+                continue
+            join(i, r1, r2)
+            for r in {r1, r2} & {0, NROW - 1}:
+                yp = unit_y(r) + toff + tw / 2
+                yr = ring_y[0] if yp < (ya + yb) / 2 else ring_y[1]
+                rect("TopMetal1", x0 + i * pitch + toff, min(yp, yr), x0 + i * pitch + toff + tw, max(yp, yr))
     for (x, y) in tie_at:
         via(x, y, "Metal5", "TopMetal1")
     rect("Metal5", *box)
     return land, y_m4, box
 
 
-def bus_ys(y_near, away):
+def bus_ys(y_near, away, fixed=False):
     """Bus of each group: the 1-unit group's next to the strip, the 137 group's farthest (the groups
-    with most columns then cross the fewest switch lines)."""
-    return {k: y_near + away * 1.2 * k for k in range(9)}
+    with most columns then cross the fewest switch lines); the fixed units' bus (HOT), where there is
+    one, beyond the 137 group's: only the two fixed columns' landings reach it from the array, and
+    only the hot line from the strip."""
+    return {k: y_near + away * 1.2 * k for k in range(HOT + 1 if fixed else HOT)}
 
 
-def clear_x0(x0, pitch, side, ring, lines, ys):
+def landings(plan, x, pitch, side, ring):
+    """(x, group) of the array's landings when its first column is at x: a column's at its middle, the
+    mixed column's 1, 2 and 137 groups' beside the array, a fixed column's (if it holds any fixed
+    unit) on HOT."""
+    cols = []
+    for i, p in enumerate(plan):
+        if isinstance(p, list):
+            if HOT in p:
+                cols.append((x + i * pitch + side / 2, HOT))
+        elif p != "mix":
+            cols.append((x + i * pitch + side / 2, p))
+    return cols + [(x + side / 2, 0)] + [(x - ring - 3.0 - 4.2 * j, k) for j, k in enumerate((1, 2, 8))]
+
+
+def clear_x0(x0, pitch, side, ring, lines, ys, plan):
     """The array's first x from x0 whose landings' Metal4 verticals keep clear of the switch lines'
-    where their spans meet (a column's runs from the far side to its bus, a switch line's from the
-    strip to its own: they meet when the switch line's bus lies beyond the column's)."""
+    (and the hot line's) where their spans meet (a column's runs from the far side to its bus, a
+    switch line's from the strip to its own: they meet when the switch line's bus lies beyond the
+    column's)."""
     far = lambda k, kk: abs(ys[kk] - ys[0]) > abs(ys[k] - ys[0])
     for step in range(400):
         x = x0 + 0.05 * step
-        cols = [(x + i * pitch + side / 2, p) for i, p in enumerate(PLAN) if p != "mix"]
-        cols += [(x + side / 2, 0)] + [(x - ring - 3.0 - 4.2 * j, k) for j, k in enumerate((1, 2, 8))]
-        if all(abs(a - lines[kk]) >= 0.8 for a, k in cols for kk in range(9) if far(k, kk)):
+        if all(abs(a - lines[kk]) >= 0.8 for a, k in landings(plan, x, pitch, side, ring) for kk in lines if far(k, kk)):
             return x
     sys.exit("no place for the array clear of the switch lines")
 
 
 def bus_channel(lands, y_m4, lines, y_line_end, ys, what):
-    """Group buses (Metal3, one per group) between an array's landings and its switch lines; each
-    landing and switch line reaches its bus on a Metal4 vertical."""
-    for k in range(9):
+    """Group buses (Metal3, one per group, and the fixed units' on hot) between an array's landings and
+    its switch lines (and hot line); each landing and switch line reaches its bus on a Metal4
+    vertical."""
+    for k in sorted(lines):
         y = ys[k]
         xs = lands.get(k, []) + [lines[k]]
+        tag = "hot" if k == HOT else f"g{k}"
         hline("Metal3", min(xs) - 0.3, max(xs) + 0.3, y, 0.5)
         for x in lands.get(k, []):
-            m4_vertical(x, y_m4, y, f"{what} column:g{k}", via_at=(y,))
-        m4_vertical(lines[k], y_line_end, y, f"{what} switch:g{k}", via_at=(y_line_end, y))
+            near = 0 < abs(x - lines[k]) < 0.8
+            m4_vertical(x, y_m4, y, f"{what} column:{tag}", via_at=() if near else (y,))
+            if near:
+                # a landing beside its own group's switch line (one from each side of the bus): one
+                # Metal4 piece at the bus, so no notch under Metal4's least space (M4.b) between them,
+                # on the switch line's via alone (two would overlap or crowd: V3.a, V3.b)
+                rect("Metal4", min(x, lines[k]) - 0.2, y - 0.15, max(x, lines[k]) + 0.2, y + 0.15)
+        m4_vertical(lines[k], y_line_end, y, f"{what} switch:{tag}", via_at=(y_line_end, y))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -968,16 +1105,32 @@ def main():
     via(op_right[1], ccy + cc["l"] - 1.5, "Metal3", "Metal5")
     drop_to(op_tracks, op_right[1], ccy + cc["l"] - 1.5, "oa", "Metal3")
 
+    # the always-selected units (cells/gen_biquads.py, FIXED): two fixed columns in each bank that has
+    # any, their plates on the bank's hot bus, which a hot line joins to hot in the strip: a Metal3
+    # drop at the switch slice's left (clear of its edge lanes and first cell), from the a track up
+    # through the PMOS row (as a group line, with its Metal2 strip and Metal4 cover on out) for C1,
+    # from the b track down through the NMOS row for C2
+    f1, f2 = V["f1"], V["f2"]
+    if not (0 <= f1 <= FIXED_MAX["C1"] and 0 <= f2 <= FIXED_MAX["C2"]):
+        sys.exit(f"fixed units ({f1}, {f2}): this floorplan draws 0..{FIXED_MAX['C1']} in C1 and 0..{FIXED_MAX['C2']} in C2")
+    plan1, plan2 = bank_plan(f1), bank_plan(f2)
+    if f1:
+        c1_lines[HOT] = c1_x1 + 4.6
+        drop_to(gtracks, c1_lines[HOT], Y_RTOP + 0.6, "a", "Metal3")
+    if f2:
+        c2_lines[HOT] = c2_x1 + 4.6
+        drop_to(gtracks, c2_lines[HOT], YS - 0.6, "b", "Metal3")
+
     # C1 bank above the strip, its buses between
     y_bus1 = Y_RTOP + 2.0
-    p1 = max(S1 + 0.6, shapes_of(pcell("cmim", w=f"{S1}u", l=f"{S1}u"), "TopMetal1")[0].width() + 1.64) + 0.1
-    p1 = math.ceil(p1 / 0.1) * 0.1
+    toff1, tw1 = top_plate(S1)
+    p1, gap1 = unit_pitch(S1, tw1, 0.1), strip_gap(toff1)
     x_mid = (c1_x1 + c2_x2) / 2
-    ys1 = bus_ys(y_bus1, +1)
-    x0 = clear_x0(x_mid - (NCOL * p1) / 2, p1, S1, 1.6 + 1.14, c1_lines, ys1)
-    y_land_gap = 1.6 + 1.14 + 0.6 + 1.0 + 2.0 + 2.2
-    y0 = y_bus1 + 1.2 * 8 + 2.0 + y_land_gap
-    land1, y_m41, box1 = bank("C1", S1, p1, x0, y0, -1, "C1 bank", dummy_units=False)
+    ys1 = bus_ys(y_bus1, +1, fixed=bool(f1))
+    x0 = clear_x0(x_mid - (len(plan1) * p1) / 2, p1, S1, gap1 + STRIP_W, c1_lines, ys1, plan1)
+    y_land_gap = gap1 + STRIP_W + 0.6 + 1.0 + 2.0 + 2.2
+    y0 = y_bus1 + 1.2 * (len(ys1) - 1) + 2.0 + y_land_gap
+    land1, y_m41, box1 = bank("C1", S1, p1, x0, y0, -1, plan1, dummy_units=False)
     bus_channel(land1, y_m41, c1_lines, Y_RTOP + 0.6, ys1, "C1")
     # com of C1 (out): the plane down to the out track
     x_out = lanes["C1 switches"][2]
@@ -987,12 +1140,11 @@ def main():
 
     # C2 bank below the strip, right of the Miller capacitor
     y_bus2 = YS - 2.0
-    t2 = shapes_of(pcell("cmim", w=f"{S2}u", l=f"{S2}u"), "TopMetal1")[0].width()
-    p2 = math.ceil((max(S2 + 0.6, t2 + 1.64) + 0.05) / 0.05) * 0.05
-    ys2 = bus_ys(y_bus2, -1)
-    x0_2 = clear_x0(max(ccx + cc["w"] + 25.0, (c2_x1 + c2_x2) / 2 - NCOL * p2 / 2), p2, S2, p2, c2_lines, ys2)
-    y0_2 = y_bus2 - 1.2 * 8 - 2.0 - (p2 + 0.6 + 1.0 + 2.0 + 2.2) - S2
-    land2, y_m42, box2 = bank("C2", S2, p2, x0_2, y0_2, +1, "C2 bank", dummy_units=True)
+    p2 = unit_pitch(S2, top_plate(S2)[1], 0.05)
+    ys2 = bus_ys(y_bus2, -1, fixed=bool(f2))
+    x0_2 = clear_x0(max(ccx + cc["w"] + 25.0, (c2_x1 + c2_x2) / 2 - len(plan2) * p2 / 2), p2, S2, p2, c2_lines, ys2, plan2)
+    y0_2 = y_bus2 - 1.2 * (len(ys2) - 1) - 2.0 - (p2 + 0.6 + 1.0 + 2.0 + 2.2) - S2
+    land2, y_m42, box2 = bank("C2", S2, p2, x0_2, y0_2, +1, plan2, dummy_units=True)
     bus_channel(land2, y_m42, c2_lines, YS - 0.6, ys2, "C2")
     # com of C2 (vss): the plane up to the C2 slice's ring
     x_vss = lanes["C2 switches"][3]
@@ -1009,18 +1161,57 @@ def main():
         xs = USED[(net, None)]
         label(track_layer(net), min(xs), CH.y[net], net)
 
-    for name, (dx, dy, count) in sorted(centroids(p1).items()):
-        print(f"group {name:>3} ({count:3d} units): centroid {dx / p1:+.3f}, {dy / p1:+.3f} unit pitches from the centre")
+    # the switched groups' centroids (C1's; C2's too where its plan differs: the end columns' small
+    # groups sit a pitch farther out beside two fixed columns), then each bank's fixed units'
+    cents = {tag: centroids(plan, 1.0) for tag, plan in (("C1", plan1), ("C2", plan2))}
+    for tag in ("C1", "C2") if len(plan1) != len(plan2) else ("C1",):
+        for name, (dx, dy, count) in sorted(cents[tag].items()):
+            if name != HOT:
+                lead = "group" if tag == "C1" else "C2 group"
+                print(f"{lead} {name:>3} ({count:3d} units): centroid {dx:+.3f}, {dy:+.3f} unit pitches from the centre")
+    for tag in ("C1", "C2"):
+        if HOT in cents[tag]:
+            dx, dy, count = cents[tag][HOT]
+            print(f"fixed {tag} ({count:3d} units): centroid {dx:+.3f}, {dy:+.3f} unit pitches from the centre")
+        else:
+            print(f"fixed {tag} (  0 units)")
     total = sum(MIM_AREA.values())
     for k, v in MIM_AREA.items():
         print(f"MIM {k}: {v:.1f} um2")
     print(f"MIM block total: {total:.1f} um2")
-    # the IP's MIM with this block as drawn: the two schematic stages' banks (392 units each), their
-    # op-amps' Miller capacitors and the bias block's decoupling, from the same sources
-    others = sum(NROW * NCOL * (v["s1"] ** 2 + v["s2"] ** 2) for v in map(gen_biquads.values, ("biquad_q052", "biquad_q071")))
+    # the drawn banks by the rule that counts the schematic stages' below: it must give what was drawn
+    rule = {f"{tag} {k}": v for tag, (s, p, f, gap) in (("C1", (S1, p1, f1, gap1)), ("C2", (S2, p2, f2, None)))
+            for k, v in bank_mim(s, p, f, gap).items()}
+    if any(abs(rule[k] - MIM_AREA[k]) > 1e-6 * max(1.0, MIM_AREA[k]) for k in rule):
+        sys.exit(f"the MIM rule {rule} differs from the drawn banks' MIM {MIM_AREA}")
+    # The IP's MIM with this block as drawn (design review E4, D3).  Each term:
+    # - this block: every cap_cmim drawn here, as summed above (banks, fixed units and their columns'
+    #   dummy units, C1's edge strips, C2's dummy ring, its op-amp's Miller capacitor);
+    # - the Q = 0.518 and 0.707 stages (not drawn): counted by this block's own rule (bank_mim) at their
+    #   own unit sizes and fixed units (cells/gen_biquads.py, values()): each bank's 392 units, its
+    #   fixed units and the dummy units that fill its two fixed columns, the narrow MIM strips round each
+    #   C1 array and a ring of whole dummy units round each C2 array, at the pitch this script would
+    #   draw those units at;
+    # - their two op-amps' Miller capacitors: the same as this block's (cells/opamp.spice, read above);
+    # - the bias block's decoupling capacitor (cells/bias.spice, its cap_cmim's w and l).
+    # Not counted: no other block of the IP holds MIM (the level shifters and the code logic have none).
+    others = 0.0
+    for name in ("biquad_q052", "biquad_q071"):
+        v = gen_biquads.values(name)
+        parts = {}
+        for tag, side, step, f in (("C1", v["s1"], 0.1, v["f1"]), ("C2", v["s2"], 0.05, v["f2"])):
+            toff, tw = top_plate(side, scratch=True)
+            gap = strip_gap(toff) if tag == "C1" else None
+            for k, a in bank_mim(side, unit_pitch(side, tw, step), f, gap).items():
+                parts[f"{tag} {k}"] = a
+        others += sum(parts.values())
+        print(f"MIM {name} (not drawn, by this block's rule): " + ", ".join(f"{k} {a:.1f}" for k, a in parts.items())
+              + f"; total {sum(parts.values()):.1f} um2")
     others += 2 * cc["w"] * cc["l"]
     cd = params(next(line for line in spice_lines("cells/bias.spice", "bias") if "cap_cmim" in line))
-    others += ev(cd["w"], {}) * ev(cd["l"], {}) * 1e12
+    decoupling = ev(cd["w"], {}) * ev(cd["l"], {}) * 1e12
+    others += decoupling
+    print(f"MIM two more Miller capacitors: {2 * cc['w'] * cc['l']:.1f} um2; bias decoupling: {decoupling:.1f} um2")
     ip = total + others
     print(f"MIM of the IP with this block: {ip:.0f} um2 ({100 * ip / MIM_GR:.1f}% of MIM.gR, {MIM_GR:.0f} um2)")
     bbox = TOP.dbbox()
