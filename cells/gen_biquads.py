@@ -38,17 +38,19 @@ N_OFF = _table().N_OFF   # the stages' common offset in units: each capacitor is
 # (ss_cold, 125 C, 52 kHz code: 113.2 uV in all; R1 and R2 noise 1294, 5304 and 2569 uV^2 for the Q =
 # 0.518, 1.932 and 0.707 stages at 14, 52 and 14 pF; op-amps, banks and bias 3300 uV^2) and the areas of
 # the whole IP's MIM line (about 2210, 2100 and 2150 um^2 a pF with dummies), the weights come out 0.20,
-# 0.22 and 0.29: with the IP's MIM at most 80% of MIM.gR, about 0.71x, 0.71x and 0.89x of the old values.
+# 0.22 and 0.29, about 0.71x, 0.71x and 0.89x of the old values; then all a little lower (9.7, 35.5 and
+# 12.2 pF), since the layout script's MIM line read 81.7% of MIM.gR at 10, 37 and 12.5 pF with every
+# dummy, fixed unit and fixed-column dummy counted (E4), against the target of 80%.
 STAGES = [
-    ("biquad_q052", 0.5176, 1.0, 10.0,
-     "Equal R: the least total R, so the least thermal noise, for its C.  10 pF: its R1 and R2\n"
-     "*   make the least noise of the three stages (cells/gen_biquads.py, STAGES)."),
-    ("biquad_q193", 1.9319, 2.0, 37.0,
+    ("biquad_q052", 0.5176, 1.0, 9.7,
+     "Equal R: the least total R, so the least thermal noise, for its C.  Its R1 and R2\n"
+     "*   make the least noise of the three stages: 9.7 pF (cells/gen_biquads.py, STAGES)."),
+    ("biquad_q193", 1.9319, 2.0, 35.5,
      "m = 2 as planned; R2's noise reaches the output with a gain of about 2 Q^2 near f0, so this\n"
-     "*   stage gets the most capacitance, 37 pF (cells/gen_biquads.py, STAGES)."),
-    ("biquad_q071", 0.7071, 1.0, 12.5,
+     "*   stage gets the most capacitance, 35.5 pF (cells/gen_biquads.py, STAGES)."),
+    ("biquad_q071", 0.7071, 1.0, 12.2,
      "Equal R: the least total R, so the least thermal noise, for its C.  Last in the cascade, its\n"
-     "*   resistors' noise reaches the output unfiltered: 12.5 pF (cells/gen_biquads.py, STAGES)."),
+     "*   resistors' noise reaches the output unfiltered: 12.2 pF (cells/gen_biquads.py, STAGES)."),
 ]
 # QFIX: each stage's capacitor ratio n is raised by QFIX^2 over the ideal one, so that the stage's Q
 # comes out at its target with the parasitics in place: the top-plate leads and switch junctions on a
@@ -61,17 +63,31 @@ STAGES = [
 # (design review D7: the drawn stage is fitted on its extraction, since the stage the whole IP
 # simulates is that one), then 1.9452 once its a and b lanes were shielded from the code lines;
 # after the stage order 0.518 -> 1.932 -> 0.707, the capacitance traded down (STAGES) and the fixed
-# units (FIXED), Q = 0.51768 and 0.71293 on the schematic stages;
-# targets 0.5176, 0.7071, 1.9319.
-QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.52057) * (0.5176 / 0.51768),
-        "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582) * (0.7071 / 0.71332) * (0.7071 / 0.71293),
-        "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179) * (1.9319 / 1.9433) * (1.9319 / 1.9452)}
-# F0FIX: the drawn stage's R1 and R2 are scaled so that its f0 meets the two schematic stages' at
-# N = 128: the extracted wiring on a, b and the group plates (about 4% of f0 at N = 128) is not in
-# the ideal equations, and stages of one Butterworth response must share f0, or its shape bends at
-# every code (row shape_dev).  The factor is f0 of the drawn stage, extracted, over the mean of the
-# other two at N = 128 (stageq bench at tt, before this factor): 47341 Hz against 49260 and 49165 Hz.
-F0FIX = {"biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2)}
+# units (FIXED), Q = 0.51768 and 0.71293 on the schematic stages; with the fixed units in the drawn
+# stage too and the capacitance a little lower, Q = 0.51672, 1.9622 (drawn, extracted) and 0.70658;
+# then, with one more fixed unit in each C1 and each schematic stage's C2, 0.51781, 1.9475 and 0.70530;
+# targets 0.5176, 1.9319, 0.7071.
+QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.52057) * (0.5176 / 0.51768)
+        * (0.5176 / 0.51672) * (0.5176 / 0.51781),
+        "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582) * (0.7071 / 0.71332) * (0.7071 / 0.71293)
+        * (0.7071 / 0.70658) * (0.7071 / 0.70530),
+        "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179) * (1.9319 / 1.9433) * (1.9319 / 1.9452)
+        * (1.9319 / 1.9622) * (1.9319 / 1.9475)}
+# F0FIX: each stage's R1 and R2 are scaled so that the three stages' f0 meet at N = 128: the extracted
+# wiring of the drawn stage on a, b and the group plates (about 4% of f0 at N = 128), the estimates of
+# the schematic stages and each op-amp's shift are not in the ideal equations, and stages of one
+# Butterworth response must share f0, or its shape bends at every code (rows shape_dev and
+# stage_f0_spread).  Each factor is the product of measured / target f0 at N = 128 over runs of the
+# stageq bench at tt: first the drawn stage alone, 47341 Hz against the mean of the other two, 49260
+# and 49165 Hz; after the stage order, the trade (STAGES) and the fixed units (FIXED), and with the
+# fixed units and N_OFF as now (their shift of each stage's f0 computed from the offsets), 47063, 48155
+# and 47301 Hz for the Q = 0.518, 1.932 and 0.707 stages against the mean of the first and last, 47182 Hz;
+# then, against the Q = 0.518 stage at N = 96, 128 and 392, the drawn stage read +0.96, +0.20 and +0.84%
+# (its group straps make its capacitance no line in N) and the Q = 0.707 stage -0.33, -0.37 and -0.47%:
+# each is moved to the middle of its own spread, -0.58% and +0.40%.
+F0FIX = {"biquad_q052": 47063.0 / 47182.0,
+         "biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2) * (48155.0 / 47182.0) * 1.0058,
+         "biquad_q071": 47301.0 / 47182.0 * (1 / 1.0040)}
 # FIXED: always-selected units (no switch) in each stage's C1 and C2, as (f1, f2): whole units of the
 # stage's own unit size, wired straight from hot to com (Maulden architecture, "Fixed units"; design
 # review C4, F2).  What sits fixed on b (switch junctions, the op-amp's input, wiring), on a to ground
@@ -81,7 +97,7 @@ F0FIX = {"biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2)}
 # (rtl/gen_capcode_table.py): offsets before the fixed units, from the stageq bench at tt (f0 and Q at
 # N = 96 and 392, the drawn stage extracted): 3.5 and 4.4 units (Q = 0.518), 3.3 and 15.7 (Q = 1.932),
 # 1.9 and 4.7 (Q = 0.707).
-FIXED = {"biquad_q052": (12, 11), "biquad_q193": (12, 0), "biquad_q071": (14, 11)}
+FIXED = {"biquad_q052": (13, 12), "biquad_q193": (13, 0), "biquad_q071": (14, 12)}
 # estimated wire loads (schematic only; the drawn block's extraction replaces them)
 WIRE_AB_F = 15e-15   # a and b: about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends
 WIRE_OUT_F = 30e-15  # out: the bank's bottom-plate bus and the route to the next stage

@@ -40,7 +40,7 @@ import sys
 # each stage's effective offsets in C1 and C2, solved from its f0 and Q at N = 96 and 392, before the
 # fixed units: 3.5 and 4.4 (Q = 0.518), 3.3 and 15.7 (Q = 1.932: its 15 fF C2 unit against about 230 fF
 # fixed on b), 1.9 and 4.7 units (Q = 0.707); the largest sets the common offset.
-N_OFF = 15.6
+N_OFF = 16.5
 
 # Per-band correction of N in whole units, found in simulation of the whole filter (the op-amps' shift
 # and what the common offset leaves): the fc bench at tt, 27 C (signoff sim signoff/maulden.toml fc

@@ -250,3 +250,14 @@ def test_raw_reader_known_values_and_bad_files(tmp_path):
     text.write_text("Title: t\nValues:\n0 1\n")
     with pytest.raises(mauldenbench.BenchError):
         noise.read_raw(text)
+
+
+def test_capbank_bench_units_are_the_drawn_stage_units():
+    # benches/capbank.sp types the drawn Q = 1.932 stage's unit sides in: they must follow the generator
+    root = Path(__file__).resolve().parent.parent
+    sys.path.insert(0, str(root / "cells"))
+    import gen_biquads  # noqa: E402
+    v = gen_biquads.values("biquad_q193")
+    deck = (root / "benches" / "capbank.sp").read_text()
+    sides = {float(w) for w in __import__("re").findall(r"\bc?w=([0-9.]+)u", deck)}
+    assert sides == {v["s1"], v["s2"]}
