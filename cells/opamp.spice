@@ -7,7 +7,7 @@
 * takes current from its side, so inp up -> x down -> out up), NMOS mirror load.
 * Second stage: NMOS common source from x, PMOS current source; Miller Cc with nulling resistor Rz.
 * Scratch open-loop runs (follower, 4 pF load; tt 27 C 3.3 V / ss -40 C 3.0 V / ff 125 C 3.6 V):
-* A0 72.1 / 73.8 / 69.6 dB, GBW 6.6 / 7.3 / 5.8 MHz, PM 74 / 83 / 65 deg, 70 uA from VDD.
+* A0 72.1 / 73.8 / 69.6 dB, GBW 6.6 / 7.3 / 5.8 MHz, PM 74 / 83 / 65 deg. VDD: 60 uA (tail 20 + second stage 40).
 .subckt opamp inp inn out vbp vdd vss
 * tail: 2 units = 20 uA; L = 2 um for output resistance (CMRR, PSRR) and mirror matching
 XM5a tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
