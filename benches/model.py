@@ -349,8 +349,13 @@ def measure():
         (ft,) = need(found_t, f"fc_{k}")
         agree.append(100 * (fm / ft - 1))
         figures += [(f"model_fc_{k}k_hz", fm), (f"fc_{k}k_hz", ft), (f"agree_{k}k_pct", agree[-1])]
-    figures.append(("fc_agree_pct", max(abs(a) for a in agree)))
+    figures.append(("fc_agree_pct", worst_of_bands(agree)))
     return figures
+
+
+def worst_of_bands(agree):
+    """fc_agree_pct: the largest |agreement| of the signed per-band figures (%), whatever its sign."""
+    return max(abs(a) for a in agree)
 
 
 def line(values):

@@ -1,4 +1,5 @@
-"""Tests of the benches' own measurement code: benches/thd_post.py and benches/mauldenbench.py.
+"""Tests of the benches' own measurement code: benches/thd_post.py, benches/mauldenbench.py and the
+worst-of-bands pick of benches/fc.py.
 
 Known answers: a synthetic tone with set harmonics, tight enough to catch a factor of 2 (6 dB) or a
 lost harmonic; the worst of unequal values in both orders; two's complement codes of both signs; and
@@ -11,6 +12,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import fc  # noqa: E402
 import mauldenbench  # noqa: E402
 import thd_post  # noqa: E402
 
@@ -247,3 +249,18 @@ def test_raw_reader_known_values_and_bad_files(tmp_path):
     text.write_text("Title: t\nValues:\n0 1\n")
     with pytest.raises(mauldenbench.BenchError):
         noise.read_raw(text)
+
+
+@pytest.mark.parametrize("errors", [
+    [1.0, -2.5, 2.0, -0.3],      # a negative worst, a smaller positive after it
+    [-0.3, 2.0, -2.5, 1.0],      # the same, in the other order
+    [-1.0, 2.5, -2.0, 0.3],      # a positive worst, a smaller negative after it
+    [0.3, -2.0, 2.5, -1.0],      # the same, in the other order
+])
+def test_fc_err_pct_is_the_worst_band_of_either_sign(monkeypatch, errors):
+    # the four bands' -3 dB frequencies off by the given signed errors (%), in band order
+    found = {f"fc_{int(f / 1e3)}": f * (1 + e / 100) for f, e in zip(mauldenbench.BANDS_HZ.values(), errors)}
+    monkeypatch.setattr(fc, "run_trimmed", lambda name, body, band: (3, found))
+    figures = dict(fc.measure())
+    assert [figures[f"err_{int(f / 1e3)}k_pct"] for f in mauldenbench.BANDS_HZ.values()] == pytest.approx(errors)
+    assert figures["err_pct"] == pytest.approx(2.5)

@@ -146,3 +146,13 @@ print f0
     f0 = float(line[0].split("=")[1])
     expect = 1 / (2 * math.pi * math.sqrt(r * r * c1 * n * c2 * n))
     assert f0 == pytest.approx(expect, rel=2e-3)
+
+
+@pytest.mark.parametrize("agree,worst", [
+    ([0.4, -1.5, 1.2, -0.1], 1.5),   # a negative worst, a smaller positive after it
+    ([-0.1, 1.2, -1.5, 0.4], 1.5),   # the same, in the other order
+    ([-0.4, 1.5, -1.2, 0.1], 1.5),   # a positive worst, a smaller negative after it
+    ([0.1, -1.2, 1.5, -0.4], 1.5),   # the same, in the other order
+])
+def test_fc_agreement_is_the_worst_band_of_either_sign(agree, worst):
+    assert model.worst_of_bands(agree) == pytest.approx(worst)
