@@ -3,8 +3,8 @@
 *
 * Sequence (one transient):
 *   0..10 us     vdd ramps 0 -> {vdd}; vddd = 0 and i = 0 (vddd absent, R5)
-*   10..100 us   vddd still absent: o must stay below 0.3 V throughout and settle to 0
-*   100..110 us  vddd ramps 0 -> {vddd} with i = 0: o must stay 0
+*   10..100 us   vddd still absent: o must stay low throughout (row levelup_powerup, at most 100 mV)
+*   100..110 us  vddd ramps 0 -> {vddd} with i = 0: o must stay low (row levelup_vddd_on)
 *   120 us       i rises (0.2 ns edge): o follows; 130 us i falls
 * Figures:
 *   powerup_mv      highest o from 0 to 100 us (vddd absent), mV
