@@ -11,7 +11,7 @@
 // count of distinct bits of n that were X or Z at any sample (the OR of the unknown bits over the
 // samples), so a bit that is X at one time and another bit that is X at another count two.  At the last
 // sample (settled), n must equal the table's word of the reset state, 22 kHz, t = 0:
-// N = round(125 * 52 / 22) + 9 = 304, so n[8] = 1 and n[7:0] = 304 - 137 = 167, 9'b110100111;
+// N = round((116 + 16.5) * 52 / 22 - 16.5) + 0 = 297, so n[8] = 1 and n[7:0] = 297 - 137 = 160, 9'b110100000;
 // reset_wrong_bits counts the known bits of n that differ from it there (an unknown bit is counted in
 // unknown_bits only).
 // Each sample prints a SAMPLE line; the end prints `unknown_bits = K` and `reset_wrong_bits = K`.
@@ -26,7 +26,7 @@ module logic_reset_tb;
 
   capcode dut (.band(band), .trim(trim), .n(n));
 
-  localparam logic [8:0] RESET_WORD = 9'b110100111;   // 22 kHz, t = 0, N = 304 (see above)
+  localparam logic [8:0] RESET_WORD = 9'b110100000;   // 22 kHz, t = 0, N = 297 (see above)
 
   logic [8:0] ever_unknown = '0;   // bit k set once n[k] was X or Z at a sample
 

@@ -39,18 +39,24 @@ import sys
 # with the stageq bench (signoff sim signoff/maulden.toml stageq --corner tt, the drawn stage extracted):
 # each stage's effective offsets in C1 and C2, solved from its f0 and Q at N = 96 and 392, before the
 # fixed units: 3.5 and 4.4 (Q = 0.518), 3.3 and 15.7 (Q = 1.932: its 15 fF C2 unit against about 230 fF
-# fixed on b), 1.9 and 4.7 units (Q = 0.707); the largest sets the common offset.
+# fixed on b), 1.9 and 4.7 units (Q = 0.707); the largest sets the common offset.  With the fixed units
+# (cells/gen_biquads.py, FIXED) the same solve gives 16.8 and 16.3, 16.6 and 15.8, 16.1 and 16.6 units.
 N_OFF = 16.5
 
 # Per-band correction of N in whole units, found in simulation of the whole filter (the op-amps' shift
 # and what the common offset leaves): the fc bench at tt, 27 C (signoff sim signoff/maulden.toml fc
 # --corner tt --samples 0).  Earlier tables, with no fixed units and no offset in the rule, carried
 # +9, +4, +1, 0 units here (22, 32, 42, 52 kHz), which took an offset of about 6.6 units at t = 0 only.
+# With the common offset and no residue the same bench trimmed to t = -1 and gave -0.11%, +0.04%, -0.59%
+# and -0.86% (22, 32, 42, 52 kHz; the 52 kHz band's error is the trim's own): every band within a unit
+# (0.3-0.6% at these counts) of the others and each nearer 0 than the 52 kHz band, so no residue is
+# added; at 125 C the bands read -2.2% to -3.0% (rppd's temperature coefficient), which a residue
+# toward the 52 kHz band would only widen.
 ADJ = {0: 0, 1: 0, 2: 0, 3: 0}
 
 # Units selected at 52 kHz, t = 0.  With the common offset, the 22 kHz band at t = +24 asks for
-# 3.065 (N52 + N_OFF) - N_OFF units, which must fit the bank's 392: N52 = 116 gives 388 (the old 125 would
-# need 415).  The stages are designed for 52 kHz at N52 + N_OFF effective units (cells/gen_biquads.py
+# 3.065 (N52 + N_OFF) - N_OFF units, which must fit the bank's 392: N52 = 116 gives 390 (the old 125 would
+# need 417).  The stages are designed for 52 kHz at N52 + N_OFF effective units (cells/gen_biquads.py
 # reads both from here).
 N52 = 116
 
