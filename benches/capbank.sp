@@ -11,7 +11,8 @@ capbank bench: capacitance seen at hot against N*Cu, and series R*C of the selec
 * value for the unit, measured here on a lone cap_cmim of the same size (it follows the cap corner).
 * R*C at N = 392 is the capacitance-weighted mean time constant Re(Y)/(w Im(Y)) at 1 MHz
 * (w*R*C below 0.05, so the single-pole reading is exact to 0.3%), with hot at 1.0 V and again at
-* 1.55 V, the top of the signal range (_top), where the switches' NMOS has the least gate drive.
+* 1.65 V, the top of the signal range (_top; 0.35-1.65 V, Maulden architecture, capbank, revision 4),
+* where the switches' NMOS has the least gate drive.
 * Figures: <bank>_cu_ff (the unit), <bank>_c_n<N>_ff, <bank>_ratio_n<N> = C_hot/(N*Cu), <bank>_excess_n<N>_ff = C_hot - N*Cu,
 * <bank>_fixed_n99_pct = C_hot(N = 0)/(99*Cu) in %, the code-independent parasitic on hot as a share
 * of the N = 99 capacitance, and <bank>_rc_n392_ns.
@@ -84,9 +85,9 @@ foreach b 2 1
   let rcv = rc
   echo "b{$b}_rc_n392_ns = $&rcv"
 end
-* the same at the top of the signal range (hot at 1.55 V), where the NMOS has the least gate drive
-alter vh2_392 dc = 1.55
-alter vh1_392 dc = 1.55
+* the same at the top of the signal range (hot at 1.65 V), where the NMOS has the least gate drive
+alter vh2_392 dc = 1.65
+alter vh1_392 dc = 1.65
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
 foreach b 2 1
