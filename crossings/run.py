@@ -32,14 +32,22 @@ DOC = Path("doc/crossings.md")
 
 # (corner, benches, extra signoff sim arguments, what it crosses)
 SHORT = ["pm", "supply", "levelup", "capbank", "startup", "thd"]
+# the op-amp's range bench is one short deck: at every crossing at 3.0 V (its row runs at 3.0 V, so a
+# 3.6 V crossing would repeat the 3.0 V one)
+RANGE = ["opamp_range"]
+# the whole IP where the switches are worst and where the transistors are fast and hot (design review E5);
+# --samples 0: the fc_27c_mismatch row's samples are the sign-off run's
+WHOLE = ["fc", "stopband"]
 CORNERS = [
-    ("x_ss_m40_3v0", SHORT, [], "slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C"),
-    ("x_ff_125_3v0", SHORT, [], "fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C"),
-    ("x_ss_125_3v0", ["levelup", "capbank"], [],
+    ("x_ss_m40_3v0", SHORT + RANGE, [], "slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C"),
+    ("x_ff_125_3v0", SHORT + RANGE + WHOLE, ["--samples", "0"],
+     "fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, "
+     "-40 and 125 C"),
+    ("x_ss_125_3v0", ["levelup", "capbank"] + RANGE + WHOLE + ["headroom"], ["--samples", "0"],
      "slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, "
-     "vddd 1.08 V, typical R and C"),
+     "vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C"),
 ] + [
-    (f"x_{p}_{t}_{v}", ["levelup", "capbank"], [],
+    (f"x_{p}_{t}_{v}", ["levelup", "capbank"] + (RANGE if v == "3v0" else []), [],
      f"mos_{p}: {p}, {'-40' if t == 'm40' else t} C, {v[0]}.{v[2]} V, vddd {'1.08' if v == '3v0' else '1.32'} V, "
      "typical R and C")
     for p in ("sf", "fs") for t in ("m40", "125") for v in ("3v0", "3v6")
@@ -67,17 +75,19 @@ BUDGETS = [
     ("levelup", "static_na", "max", 556, "nA", f"{ARCH}, Budgets, Supply current: level shifters and leakage <= 5 uA, "
      "5 uA / 9 shifters"),
     ("levelup", "static_pu_na", "max", 556, "nA", f"{ARCH}, Budgets, Supply current: the same share, vddd absent"),
-    ("capbank", "b2_rc_n392_top_ns", "max", 10, "ns", f"{ARCH}, Blocks, capbank: each group's R*C <= 10 ns at its "
-     "worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), "
-     "hot at 1.55 V"),
-    ("capbank", "b1_rc_n392_top_ns", "max", 10, "ns", f"{ARCH}, Blocks, capbank: the same, C1-type bank, hot at 1.55 V"),
-    ("capbank", "b2_rc_n392_ns", "max", 10, "ns", f"{ARCH}, Blocks, capbank: the same, smallest bank, hot at 1.0 V"),
-    ("capbank", "b1_rc_n392_ns", "max", 10, "ns", f"{ARCH}, Blocks, capbank: the same, C1-type bank, hot at 1.0 V"),
-    ("capbank", "b2_rc_n392_top_ns", "max", 25, "ns", "cells/capbank.spice, its sizing note: each group's R*C at most "
-     "about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands)"),
-    ("capbank", "b1_rc_n392_top_ns", "max", 25, "ns", "cells/capbank.spice, its sizing note: the same, C1-type bank"),
+    ("capbank", "b2_rc_n392_top_ns", "max", 25, "ns", f"{ARCH}, Blocks, capbank (revision 4): each group's R*C <= 25 ns "
+     "at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 "
+     "stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V"),
+    ("capbank", "b1_rc_n392_top_ns", "max", 25, "ns", f"{ARCH}, Blocks, capbank (revision 4): the same, C1-type bank, "
+     "hot at 1.65 V"),
+    ("capbank", "b2_rc_n392_ns", "max", 25, "ns", f"{ARCH}, Blocks, capbank (revision 4): the same, smallest bank, hot at "
+     "1.0 V"),
+    ("capbank", "b1_rc_n392_ns", "max", 25, "ns", f"{ARCH}, Blocks, capbank (revision 4): the same, C1-type bank, hot at "
+     "1.0 V"),
     ("capbank", "b2_fixed_n99_pct", "max", 0.5, "%", f"{ARCH}, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at "
      "N = 99"),
+    ("opamp_range", "a0_1v00_db", "min", 70, "dB", f"{ARCH}, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the "
+     "worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V"),
 ]
 # Figures printed beside the judged ones: (label, [figure names]); a figure that a row holds is judged by
 # signoff in that row's line.
@@ -91,6 +101,17 @@ RECORD = {
                  ["b1_cu_ff", "b1_ratio_n99", "b1_ratio_n392", "b1_fixed_n99_pct"])],
     "startup": [("settle_us: VDD first, VDDD first, VDDD absent until 150 us", ["settle_us"])],
     "thd": [("thd_dbc, bands 22, 32, 42, 52 kHz", ["thd_dbc"])],
+    "opamp_range": [("a0_range_db (least of the two ends)", ["a0_range_db"]),
+                    ("a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range)", ["a0_0v35_db", "a0_1v65_db"]),
+                    ("err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error)",
+                     ["err_0v35_mv", "err_1v00_mv", "err_1v65_mv"])],
+    "stopband": [("atten_db", ["atten_db"]), ("trim_t", ["trim_t"])],
+    "headroom": [("thd_dbc (worst of the two cases, at the middle stage's output)", ["thd_dbc"]),
+                 ("thd_22k_dbc, thd_52k_dbc", ["thd_22k_dbc", "thd_52k_dbc"]),
+                 ("s2_lo_22k_v, s2_hi_22k_v, s2_lo_52k_v, s2_hi_52k_v (the node's swing)",
+                  ["s2_lo_22k_v", "s2_hi_22k_v", "s2_lo_52k_v", "s2_hi_52k_v"]),
+                 ("peak_22k, peak_52k (gain to the middle stage's output)", ["peak_22k", "peak_52k"]),
+                 ("fpk_22k_hz, fpk_52k_hz", ["fpk_22k_hz", "fpk_52k_hz"])],
     "fc": [("trim_t", ["trim_t"]),
            ("err_22k/32k/42k/52k_pct", ["err_22k_pct", "err_32k_pct", "err_42k_pct", "err_52k_pct"]),
            ("err_pct (largest absolute error)", ["err_pct"])],
@@ -98,9 +119,11 @@ RECORD = {
 # Rows of the specification (signoff's status) that each bench's figures meet.
 ROWS = {
     "pm": ["phase_margin"], "supply": ["supply_current"], "startup": ["startup"], "thd": ["thd"],
-    "fc": ["fc_27c_tt", "fc_27c", "fc_temp"],
+    "fc": ["fc_27c_tt", "fc_27c", "fc_temp"], "stopband": ["stopband"], "headroom": ["headroom_thd"],
+    "opamp_range": ["opamp_range_gain"],
 }
-ROW_FIGURES = {"pm_deg", "idd_ua", "settle_us", "thd_dbc", "err_pct"}   # the figures those rows hold
+ROW_FIGURES = {"pm_deg", "idd_ua", "settle_us", "thd_dbc", "err_pct", "atten_db", "a0_range_db"}   # the figures those rows hold
+PROJECT_ROWS = {"headroom_thd", "opamp_range_gain"}   # the project's own rows, in signoff/maulden.toml
 ROW_LIMITS = {  # the specification's words, for the report's limit column (values from the locked file)
     "phase_margin": "at least 55 deg (specification: every corner)",
     "supply_current": "at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here)",
@@ -109,6 +132,9 @@ ROW_LIMITS = {  # the specification's words, for the report's limit column (valu
     "fc_27c_tt": "at most 3% at 27 C (specification: typical corner alone; applied here by --corner)",
     "fc_27c": "at most 3% at 27 C (specification: every corner)",
     "fc_temp": "at most 8% at -40 C and 125 C (specification: every corner)",
+    "stopband": "at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner)",
+    "headroom_thd": "at most -60 dBc at 3.0 V (project row: the thd row's limit at the middle stage's output)",
+    "opamp_range_gain": "at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%)",
 }
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
@@ -180,14 +206,17 @@ def row_status(corner):
 
 
 def row_about():
-    """The locked rows' about text by name (signoff's table names rows by it)."""
-    text = read("signoff/maulden.limits.toml") or ""
-    about, name = {}, None
-    for line in text.splitlines():
-        if m := re.match(r'^name\s*=\s*"([^"]+)"', line):
-            name = m[1]
-        elif (m := re.match(r'^about\s*=\s*"([^"]+)"', line)) and name:
-            about[name] = m[1]
+    """The rows' about text by name (signoff's table names rows by it): the locked rows and the project's."""
+    about = {}
+    for path in ("signoff/maulden.limits.toml", "signoff/maulden.toml"):
+        name = None
+        for line in (read(path) or "").splitlines():
+            if line.strip().startswith("["):
+                name = None
+            elif m := re.match(r'^name\s*=\s*"([^"]+)"', line):
+                name = m[1]
+            elif (m := re.match(r'^about\s*=\s*"([^"]+)"', line)) and name:
+                about[name] = m[1]
     return about
 
 
@@ -238,9 +267,14 @@ def report(source):
         "a miss.",
         "",
         "x_ss_m40_3v0 differs from the sign-off corner ss_cold only in its passives (typical here, wcs there), and",
-        "x_ff_125_3v0 from ff_hot in its supply (3.0 V here) and passives (typical here, bcs there).  Not run here:",
-        "the benches that are not a block's shortest (gain, stopband, noise, offset, psrr, shape, stageq), fc at the",
-        "first two crossings, and mismatch samples (--samples 0 for fc).",
+        "x_ff_125_3v0 from ff_hot in its supply (3.0 V here) and passives (typical here, bcs there).  The whole IP's",
+        "fc and stopband benches run at x_ss_125_3v0, the switches' worst corner, and at x_ff_125_3v0, and the",
+        "headroom bench (row headroom_thd, THD at the middle stage's output) at x_ss_125_3v0 (design review E5).  The",
+        "capacitor switches' R*C is held to plan revision 4's 25 ns, with hot at 1.0 V and at 1.65 V, the top of the",
+        "signal range 0.35-1.65 V (Maulden architecture, Blocks, capbank); the op-amp range bench (row",
+        "opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset,",
+        "psrr, shape, stageq and model benches; fc at x_ss_m40_3v0 and at the mos_sf and mos_fs crossings; stopband",
+        "there and at the two crossings of passives against transistors; and mismatch samples (--samples 0 for fc).",
         "",
         "## Corners",
         "",
@@ -293,9 +327,11 @@ def report(source):
                     values = [v for name in names for v in found.get(name, [])]
                     held = ", ".join(ROWS.get(bench, []))
                     judged = f"rows {held}, below" if held and names[0] in ROW_FIGURES else "printed for the record"
-                    lines.append(f"| {bench} | {where} | {label_} | {fmt(values)} | | {judged} | |")
-                    if held and names[0] in ROW_FIGURES and not values:
-                        misses.append(f"{corner} {bench}{' ' + label if label else ''}: no {names[0]} printed")
+                    absent = [name for name in names if not found.get(name)]
+                    lines.append(f"| {bench} | {where} | {label_} | {fmt(values)} | | {judged} | "
+                                 f"{'miss (not printed: ' + ', '.join(absent) + ')' if absent else ''} |")
+                    if absent:
+                        misses.append(f"{corner} {bench}{' ' + label if label else ''}: no {', '.join(absent)} printed")
             for row in ROWS.get(bench, []):
                 key = about.get(row, row)
                 if not have_table:
@@ -304,7 +340,8 @@ def report(source):
                     status = rows.get(key, ("", "", "", "row not in the run's table"))
                 worst, unit, at, verdict = status
                 lines.append(f"| {bench} | row {row} | worst of the row | {worst} {unit} {('at ' + at) if at else ''} | "
-                             f"{ROW_LIMITS[row]} | Maulden specification, Limits (signoff's status) | {verdict} |")
+                             f"{ROW_LIMITS[row]} | {'signoff/maulden.toml, the project' + chr(39) + 's row' if row in PROJECT_ROWS else 'Maulden specification, Limits'} "
+                             f"(signoff's status) | {verdict} |")
                 if not verdict.startswith("met") and not verdict.startswith("pass"):
                     misses.append(f"{corner} row {row}: {worst} {unit} {at}: {verdict}")
         if failed:
