@@ -6,7 +6,7 @@
 #   make capcode    the code logic, from rtl/ to build/capcode/capcode.spice
 #   make capbank    the capacitor bank bench (capacitance at hot against N*Cu), typical corner
 #   make BENCH      one bench at the typical corner: fc gain stopband noise thd pm supply startup
-#                   offset psrr shape stageq levelup (make BENCH CORNER=ss_cold for another corner)
+#                   offset psrr shape stageq levelup opamp_range (make BENCH CORNER=ss_cold for another corner)
 #   make biquads    re-type cells/biquad_*.spice from cells/gen_biquads.py
 #   make layout     draw the Q = 1.932 biquad: build/layout/biquad_q193.gds (layout/biquad_q193.py)
 #   make drawn      its sign-off: DRC, LVS and phase_margin_q193 on the extracted block
@@ -26,7 +26,7 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/maulden.toml
 CORNER  ?= tt
-BENCHES := fc gain stopband noise thd pm supply startup offset psrr shape stageq levelup
+BENCHES := fc gain stopband noise thd pm supply startup offset psrr shape stageq levelup opamp_range
 
 include mk/capcode.mk
 
