@@ -318,3 +318,20 @@ are the project's benches).
 - Fix: the fault entry that judges the model's figure remakes the layout (build = "make layout"), as
   the slip would be drawn; then the bench passes its gate (0.85% in Q), prints opamp_gbw_hz = 28.2 MHz
   against the goal's 5 to 8 MHz and model_fc = 0.39% (same run on the copy after make layout).
+
+## Crossings, revision 4: the range's ends (0.35-1.65 V) at 3.0 V
+Runs: `python3 crossings/run.py --corner x_ss_125_3v0 -j 2` (445 s) and `signoff sim
+crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing, on this tree's commit
+with the drawn stage extracted; the op-amp and the banks are unchanged here.
+- Failed: row opamp_range_gain, 55.0 dB at 0.35 V at x_sf_125_3v0 (sf, 125 C) against 60 dB; 63.9 dB at
+  x_ss_125_3v0, 64.0 at x_ff_125_3v0, 69.2 at x_fs_125_3v0, 77.8 to 79.5 cold; at 1.65 V 83.9 dB or more.
+  Cause (operating point of that run): the input pair leaves saturation at the bottom of the range:
+  tail at 0.92 V, its drains at the mirror's gate voltage, 0.76 V, so |Vds| = 0.16 V (0.30 V at
+  x_ss_m40_3v0); hot and fast PMOS shrink Vsg, slow NMOS keeps the mirror's Vgs.  Fix: open (a lower
+  mirror Vgs, or a first-stage load that sets the pair's drains lower).
+- Failed: row headroom_thd, -55.8 dBc at x_ss_125_3v0 (52 kHz band, t = 0; the 22 kHz case -63.2 dBc);
+  the middle stage's output swung 0.43-1.57 V (peak gain 1.14x).  Cause not run apart; the op-amp's
+  gain at the bottom of the range (above) is one candidate.  Fix: open.
+- Failed: the capacitor switches' R*C of the C1-type bank at N = 392, hot at 1.65 V: 25.8 ns at
+  x_ss_125_3v0 against revision 4's 25 ns (smallest bank 24.3 ns; at 1.0 V 11.2 and 11.4 ns).
+  Cause: the selecting NMOS's gate drive at the new top of the range (1.35 V at VDD = 3.0 V).  Fix: open.
