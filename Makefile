@@ -69,7 +69,7 @@ layout:
 drawn: layout
 	signoff run signoff/biquad_q193.toml
 
-# not part of test: run once before the corners count as closed (about 20 minutes on 3 cores);
+# not part of test: run once before the corners count as closed (about 30 minutes on 3 cores, estimated);
 # CROSSINGS_ARGS passes more options to crossings/run.py (for example --corner NAME, or --source outside git)
 crossings: capcode layout
 	python3 crossings/run.py -j 3 $(CROSSINGS_ARGS)

@@ -321,8 +321,8 @@ are the project's benches).
 
 ## Crossings, revision 4: the range's ends (0.35-1.65 V) at 3.0 V
 Runs: `python3 crossings/run.py --corner x_ss_125_3v0 -j 2` (445 s) and `signoff sim
-crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing, on this tree's commit
-with the drawn stage extracted; the op-amp and the banks are unchanged here.
+crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing, on the tree of commit
+3976bc1 with the drawn stage extracted; the op-amp and the banks are as they were.
 - Failed: row opamp_range_gain, 55.0 dB at 0.35 V at x_sf_125_3v0 (sf, 125 C) against 60 dB; 63.9 dB at
   x_ss_125_3v0, 64.0 at x_ff_125_3v0, 69.2 at x_fs_125_3v0, 77.8 to 79.5 cold; at 1.65 V 83.9 dB or more.
   Cause (operating point of that run): the input pair leaves saturation at the bottom of the range:
