@@ -108,14 +108,19 @@ XMp_p top c com vdd sg13_hv_pmos w={wpark} l={lsw} ng=1
 * their gate-to-channel capacitance on a and b was the second path of VDD into the filter (47 dB at
 * 10 kHz, design notes "psrr"); a third of the width is a third of that capacitance, and of the
 * fixed junction on hot. The series R lowers each stage's Q by about 2%, nearly the same at every
-* code, and it is absorbed in the capacitor ratios (QFIX).
+* code, and it is absorbed in the capacitor ratios (QFIX).  kw = 0.40 um per pF (revision 4 of the plan:
+* R*C at most 25 ns at 1.65 V, the top of the middle stage's swing in the order 0.518 -> 1.932 -> 0.707):
+* at 0.33 the C1-type bank read 25.8 ns at ss, 125 C, 3.0 V with hot at 1.65 V (crossings); 0.40 puts
+* it near 21 ns, and the extra gate area costs about 1 dB of supply rejection (psrr 52.8 dB at 0.33,
+* 51.0 dB at 0.45, tt, schematic run of the whole IP) while it lifts the THD at the middle stage's
+* output (row headroom_thd) by about 1 dB at ss, 125 C (design notes, "headroom").
 * Groups below that width keep the minimum gate (wmin, R*C smaller still): the R*C is NOT equal
 * across groups, on purpose. Every selecting gate's hot-side junction and overlap hang on hot (and,
 * through C1, on the op-amp output) at every code; keeping the small groups minimum keeps that fixed
 * parasitic, and the stage's Q, nearly the same at every code. Widths come from the unit
 * capacitance cu, so every bank is the same circuit scaled by its unit; widths rounded up to 10 nm.
 .subckt capbank hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
-+ cw=16u cl=16u kw=0.33e6 wmin=0.3u lsw=0.45u wpark=0.3u
++ cw=16u cl=16u kw=0.40e6 wmin=0.3u lsw=0.45u wpark=0.3u
 * nominal unit capacitance (1.5 fF/um2 of area and 40 aF/um of edge, the kit's cap_cmim typical):
 * sizes the switches only, so it does not follow the cap corner
 .param cu = {1.5e-3*cw*cl + 8e-11*(cw+cl)}

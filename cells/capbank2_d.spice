@@ -44,7 +44,7 @@ XMp_p bot c hot vdd sg13_hv_pmos w={wpark} l={lsw} ng=1
 
 * The bank: units with their top plates on hot and each group's bottom plates on its own node k0..k8.
 .subckt capbank2_d hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
-+ cw=16u cl=16u kw=0.33e6 wmin=0.3u lsw=0.45u wpark=0.3u
++ cw=16u cl=16u kw=0.40e6 wmin=0.3u lsw=0.45u wpark=0.3u
 * nominal unit capacitance (1.5 fF/um2 of area and 40 aF/um of edge, the kit's cap_cmim typical):
 * sizes the switches only, so it does not follow the cap corner
 .param cu = {1.5e-3*cw*cl + 8e-11*(cw+cl)}
