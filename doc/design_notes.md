@@ -335,3 +335,49 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
 - Failed: the capacitor switches' R*C of the C1-type bank at N = 392, hot at 1.65 V: 25.8 ns at
   x_ss_125_3v0 against revision 4's 25 ns (smallest bank 24.3 ns; at 1.0 V 11.2 and 11.4 ns).
   Cause: the selecting NMOS's gate drive at the new top of the range (1.35 V at VDD = 3.0 V).  Fix: open.
+
+## Stage order 0.518 -> 1.932 -> 0.707: THD at the middle stage's output (row headroom_thd)
+- Failed: the first run of the headroom bench (signoff sim ... headroom --corner tt: the whole IP at 3.0 V,
+  the drawn stage extracted, before the capacitance trade) read -59.9 dBc at the 52 kHz band (a 1.0 Vpp
+  tone at the middle stage's peak, 41.5 kHz; the second harmonic) and -66.6 dBc at 22 kHz, t = +24; the
+  crossing x_ss_125_3v0 read -55.8 dBc after the trade (see "Crossings, revision 4").
+- Cause, split by scratch runs of the filter core outside the project (N = 116, tt, 3.0 V, 41.5 kHz,
+  THD of the middle stage's output; the drawn stage's schematic, capacitance traded): as built -59.4 dBc;
+  an ideal op-amp in every stage -58.9; ideal resistors -59.0; the first stage's banks with no switches
+  -59.6; the middle stage's C1 bank with no switches -64.1, its C2 bank with no switches -66.4; the code
+  lines at 3.3 V with VDD at 3.0 V -62.5; every switch 3x wider -60.8; the middle stage's C2 selecting
+  NMOS 3x -62.5 and 6x -64.4, its whole transmission gate 3x -57.7, its selecting PMOS left out -59.7, its
+  parking gates left out -59.4.  The selecting NMOS of the C2 bank, with its channel at b, runs out of gate
+  drive at the top of b's swing (about 1.6 V at VDD = 3.0 V): its on-resistance, changing with the signal
+  in series with C2, makes the second harmonic; a wider PMOS only adds junction to the VDD well on b.
+- Tried, not kept: the C2 banks' selecting NMOS at least 1.8 um: -64.4 dBc at tt and -60.9 at ss, 125 C
+  (scratch), but psrr fell from 52.2 to 45.9 dB at tt (signoff sim ... psrr, drawn stage extracted): the
+  wide NMOS's gate, at VDD, with its channel on b.
+- Tried, not kept: C2 switched at its bottom plates with the idle bottom plates parked at the op-amp's
+  output: -65.9 and -62.0 dBc (tt; ss, 125 C), but the stage's Q rose 10% from N = 392 to N = 96 (the idle
+  units between b and the follower's output load b with a negative conductance as the op-amp's loop gain
+  falls), and with fixed C2 units a non-monotonic 1.7% was left, too much for the response's shape.
+- Fix: the drawn stage's C2 bank switched at its bottom plates, idle bottom plates parked at b
+  (cells/capbank2_d.spice): -62.4 dBc at tt and -60.7 at ss, 125 C (scratch); with the bank rule's kw at
+  0.40 um per pF (the C1 bank's NMOS 1.36x) -61.8 dBc at ss, 125 C (scratch).  The idle bottom plates'
+  own capacitance then hangs on b, linear in the idle count: a fixed offset, taken up by the fixed units.
+
+## headroom bench: the peak's frequency not found
+- Failed: `meas ac fpk when h=peak` at the maximum of |v(s2)/v(in)| found no crossing at the 52 kHz band
+  (out of interval): the maximum is a sample, and the curve touches it without crossing.
+- Fix: the frequency where the slope (deriv) first falls through zero.
+
+## stageq bench: the f0 spread lost between AC runs
+- Failed: the largest spread over the three codes, kept in one vector across the deck's three AC runs,
+  was not there at the end ("vector f0_spread_pct is not available").
+- Cause: each AC run makes a new plot, and a vector made in the last plot is not seen from the next.
+- Fix: the spread is printed at each code and each figure is judged (row stage_f0_spread).
+
+## Fixed units: the drawn stage's smaller units and its fixed columns
+- Failed (while drawing the fixed units at 36-40 pF): TM1.b in 103 places, where the kit's cmim puts the
+  top plate 0.07 um from the MIM edge at 14 um units (0.43 um at 16 um), so the C1 edge strips' TopMetal1
+  ring came within 1.42 um of the outer plates.  Fix: the strips' gap follows the plate offset.
+- Failed: at 40 pF a landing fell 0.15-0.55 um from its own group's switch line: an M4.b notch, then V3.a
+  from two overlapping vias.  Fix: one Metal4 piece and one via where they are nearer than 0.8 um.
+- Cost noted: the fixed units sit in two columns beside the centre column, and their free slots hold
+  dummy units (726 um2 of MIM in the drawn C1 bank at 13 fixed units), counted in the MIM line.
