@@ -19,6 +19,7 @@ Maulden phase margin of the drawn Q = 1.932 stage's op-amp under its real load, 
 .param av2=0 ai2=0
 .include $ROOT/cells/opamp.spice
 .include $ROOT/cells/capbank.spice
+.include $ROOT/cells/capbank2.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/biquad_q052.spice
 .include $ROOT/cells/biquad_q071.spice

@@ -102,6 +102,14 @@ F0FIX = {"biquad_q052": 47063.0 / 47182.0,
 # N = 96 and 392, the drawn stage extracted): 3.5 and 4.4 units (Q = 0.518), 3.3 and 15.7 (Q = 1.932),
 # 1.9 and 4.7 (Q = 0.707).
 FIXED = {"biquad_q052": (13, 12), "biquad_q193": (13, 0), "biquad_q071": (14, 12)}
+# C1_KWN: the drawn stage's C1 bank's selecting NMOS, m of width per F of group (cells/capbank.spice,
+# kwn; the bank rule's kw is 0.40 um per pF).  Its node a, in the middle of the cascade, swings about
+# 0.39-1.61 V; at ff, 125 C, 3.0 V the THD at that stage's output was -59.0 dBc with the bank rule alone,
+# -61.8 dBc with 0.8 um per pF and -64.1 dBc with 1.3 (scratch runs of the filter core at N = 116, a
+# 1.0 Vpp tone at the stage's peak; 4 times both devices gave -55.9: the PMOS's junction to its VDD well is
+# on a).  The NMOS's gate at VDD couples the supply onto a: psrr 52.9, 51.2 and 49.6 dB at 0.4, 0.8 and 1.3
+# um per pF (tt, whole IP, schematic run), so only this bank takes it, and 0.8 (design notes, "headroom").
+C1_KWN = {"biquad_q193": 0.8e6}
 # estimated wire loads (schematic only; the drawn block's extraction replaces them)
 WIRE_AB_F = 15e-15   # a and b: about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends
 WIRE_OUT_F = 30e-15  # out: the bank's bottom-plate bus and the route to the next stage
@@ -139,8 +147,9 @@ XR1 in a vss rppd w=0.5u l={L1:.2f}u
 XR2 a b vss rppd w=0.5u l={L2:.2f}u
 * C1 bank, {C1:.3f} pF at N = {N0}: bottom plates on out (low impedance), top plates switched onto a
 XC1 a out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank cw={s1}u cl={s1}u
-* C2 bank, {C2:.3f} pF at N = {N0}: bottom plates on vss, top plates switched onto b
-XC2 b vss c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank cw={s2}u cl={s2}u
+* C2 bank, {C2:.3f} pF at N = {N0}: top plates on b, bottom plates switched to vss (cells/capbank2.spice:
+* no selecting gate's channel, at VDD, on b)
+XC2 b vss c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank2 cw={s2}u cl={s2}u
 {fixed}* unity-gain follower: inp = b, inn = out, output on oa (tied to out by the parent)
 XOA b out oa vbp vdd vss opamp
 * estimated wire loads (schematic only; extraction of the drawn block replaces them):
@@ -186,7 +195,7 @@ DRAWN = """\
 * R1 = {R1:.2f} kohm in {n1} segments (in to a), then R2 = {R2:.2f} kohm in {n2} segments (a to b)
 {resistors}
 * C1 bank, {C1:.3f} pF at N = {N0}: bottom plates on out (low impedance), top plates switched onto a
-XC1 a out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank_d cw={s1}u cl={s1}u
+XC1 a out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank_d cw={s1}u cl={s1}u{kwn}
 * C2 bank, {C2:.3f} pF at N = {N0}: top plates on b, bottom plates switched to vss (cells/capbank2_d.spice:
 * b, the middle stage's node with the inner peak, carries no switch channel)
 XC2 b vss c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank2_d cw={s2}u cl={s2}u
@@ -267,7 +276,8 @@ def drawn(stage_no, name):
                         c1u=plate_ff(v["s1"]), c2u=plate_ff(v["s2"]), rat=plate_ff(v["s1"]) / plate_ff(v["s2"]),
                         qfix2=QFIX[name] ** 2, N52=N52, neff=N52 + N_OFF, n1=v["n1"], n2=v["n2"], Lseg=v["Lseg"],
                         Rseg=(507.81 * v["Lseg"] + 140.0) / 1e3, resistors="\n".join(lines),
-                        fixed=fixed_lines(v, "capbank_d_unit"))
+                        fixed=fixed_lines(v, "capbank_d_unit"),
+                        kwn=f" kwn={C1_KWN[name] / 1e6:g}e6" if name in C1_KWN else "")
 
 
 def main():

@@ -2,17 +2,20 @@
 
 Maulden is a trimmed, band-selectable sixth-order Butterworth anti-aliasing low-pass filter for IHP
 SG13G2, for the ADC of an industrial vibration and condition-monitoring chip. Two band pins select
-22, 32, 42 or 52 kHz; six static trim pins set the frequency after one trim at 27 C. Three
-unity-gain Sallen-Key biquads (Q = 0.518, 0.707, 1.932) are built around two-stage Miller op-amps in
-sg13_hv MOS, with rppd resistors and cap_cmim capacitor banks. One code word scales all six capacitors
-alike, so every stage keeps its Q, and the response its shape, at every band and trim code.
+22, 32, 42 or 52 kHz; six static trim pins set the frequency after one trim at 27 C (on the tester, at
+3.3 V). Three unity-gain Sallen-Key biquads, in the order Q = 0.518, 1.932, 0.707, are built around
+two-stage Miller op-amps in sg13_hv MOS, with rppd resistors and cap_cmim capacitor banks. The peaking
+Q = 1.932 stage sits in the middle, so that the last stage filters its resistor noise, the largest of
+the filter's. One code word scales all six capacitors alike, and always-selected units in every bank
+give each stage's capacitors one common offset, Cu (N + N_OFF), so every stage keeps its Q and its f0
+sits with the others', and the response keeps its shape, at every band and trim code.
 
 ```
             VDDD (1.08-1.32 V)               VDD 3.0-3.6 V
  band[1:0] -+  +---------+ n[8:0]  +-----------+ c[8:0] (VDD levels, to all six banks; each bank makes its own cb)
  trim[5:0] -+->| capcode |-------->| levelup x9|--------------+--------------+--------------+
                +---------+         +-----------+              v              v              v
-  in -(1 kohm src)-------------> [biquad_q052] --> [biquad_q071] --> [biquad_q193] --> out (1 pF)
+  in -(1 kohm src)-------------> [biquad_q052] --> [biquad_q193] --> [biquad_q071] --> out (1 pF)
                                      ^ vbp             ^ vbp             ^ vbp
   ibias (10 uA in) --> [bias] -------+-----------------+-----------------+
 ```
