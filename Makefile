@@ -43,7 +43,7 @@ pytest:
 
 # the committed biquad files equal what their generator writes now
 biquads-check:
-	@tmp=$$(mktemp -d) && cp cells/gen_biquads.py $$tmp/ && python3 $$tmp/gen_biquads.py && \
+	@tmp=$$(mktemp -d) && python3 cells/gen_biquads.py $$tmp && \
 	for f in biquad_q052 biquad_q071 biquad_q193; do cmp -s $$tmp/$$f.spice cells/$$f.spice || \
 	  { echo "cells/$$f.spice differs from cells/gen_biquads.py's output"; exit 1; }; done; rm -rf $$tmp
 

@@ -76,8 +76,8 @@ Xc top bot vss capbank_unit cw={cw} cl={cl}
 * VDD = 3.0 V), while the PMOS, with at most 1.55 V of gate drive, is nearly off in the slow corners;
 * it is kept for the top of the range and for the fast corners, small so that its junction adds
 * little to hot. ng keeps fingers at or below 4 um for the wide gates.
-* wr: the group's width by the bank's kw rule; wn, its selecting NMOS, is by kwn (kw unless the stage
-* gives more).  The PMOS is half of wr, so a wider NMOS adds no PMOS junction to hot.
+* wr: the group's width by the bank's kw rule; wn, its selecting NMOS, is xn times that (the bank's xn).
+* The PMOS is half of wr, so a wider NMOS adds no PMOS junction to hot.
 .subckt capbank_sw hot top com c vdd vss wn=0.3u wr=0.3u wmin=0.3u lsw=0.45u wpark=0.3u
 .param wp = {max(wmin, 1e-8*ceil(wr/2/1e-8 - 1e-3))}
 .param ngn = {max(1, ceil(wn/4u - 1e-3))}
@@ -121,12 +121,14 @@ XMp_p top c com vdd sg13_hv_pmos w={wpark} l={lsw} ng=1
 * through C1, on the op-amp output) at every code; keeping the small groups minimum keeps that fixed
 * parasitic, and the stage's Q, nearly the same at every code. Widths come from the unit
 * capacitance cu, so every bank is the same circuit scaled by its unit; widths rounded up to 10 nm.
-* kwn: the selecting NMOS's width per farad of group (m/F), kw unless the stage gives more: the drawn
-* Q = 1.932 stage's C1 bank has 0.8 um per pF (cells/gen_biquads.py, C1_KWN), since its node a swings
-* about 0.39-1.61 V (the middle of the cascade) and the NMOS's on-resistance at the top of that swing set
-* the THD at that stage's output at ff, 125 C, 3.0 V (design notes, "headroom").
+* xn: the selecting NMOS as a whole multiple of its width by the kw rule (1 unless the stage gives
+* more).  The drawn Q = 1.932 stage, the middle of the cascade, has xn = 2 in its C1 bank and 3 in its C2
+* bank (cells/gen_biquads.py, XN): its nodes a and b swing about 0.39-1.61 V, and the NMOS's
+* on-resistance at the top of that swing, changing with the signal, set the THD at that stage's output
+* (row headroom_thd; design notes, "headroom").  The PMOS stays at half the kw rule's width (wr): a wider
+* PMOS made that THD worse (its junction to the VDD well is on hot).
 .subckt capbank hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
-+ cw=16u cl=16u kw=0.40e6 wmin=0.3u lsw=0.45u wpark=0.3u kwn=0.40e6
++ cw=16u cl=16u kw=0.40e6 wmin=0.3u lsw=0.45u wpark=0.3u xn=1
 * nominal unit capacitance (1.5 fF/um2 of area and 40 aF/um of edge, the kit's cap_cmim typical):
 * sizes the switches only, so it does not follow the cap corner
 .param cu = {1.5e-3*cw*cl + 8e-11*(cw+cl)}
@@ -139,13 +141,13 @@ Xg5 t5 com vss capbank_g32 cw={cw} cl={cl}
 Xg6 t6 com vss capbank_g64 cw={cw} cl={cl}
 Xg7 t7 com vss capbank_g128 cw={cw} cl={cl}
 Xg8 t8 com vss capbank_g137 cw={cw} cl={cl}
-Xs0 hot t0 com c0 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*1*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*1*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs1 hot t1 com c1 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*2*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*2*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs2 hot t2 com c2 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*4*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*4*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs3 hot t3 com c3 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*8*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*8*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs4 hot t4 com c4 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*16*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*16*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs5 hot t5 com c5 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*32*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*32*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs6 hot t6 com c6 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*64*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*64*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs7 hot t7 com c7 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*128*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*128*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs8 hot t8 com c8 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*137*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*137*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs0 hot t0 com c0 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*1*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*1*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs1 hot t1 com c1 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*2*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*2*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs2 hot t2 com c2 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*4*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*4*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs3 hot t3 com c3 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*8*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*8*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs4 hot t4 com c4 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*16*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*16*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs5 hot t5 com c5 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*32*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*32*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs6 hot t6 com c6 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*64*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*64*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs7 hot t7 com c7 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*128*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*128*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs8 hot t8 com c8 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*137*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*137*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
 .ends capbank

@@ -1,15 +1,19 @@
 * capbank2: switched binary capacitor bank switched at its bottom plates, for the C2 banks (com = vss) of
-* the two schematic stages; the drawn stage's C2 bank is the same circuit as drawn (cells/capbank2_d.spice,
-* whose header gives the reasons).  392 cap_cmim units in nine groups of 1, 2, 4 ... 128 and 137 units,
-* each with its estimated plate capacitors (capbank2_unit, as capbank's unit).
+* the two schematic stages.  392 cap_cmim units in nine groups of 1, 2, 4 ... 128 and 137 units, each with
+* its estimated plate capacitors (capbank2_unit, as capbank's unit).
 * Ports: hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss, as capbank: hot = b, com = vss.
 * The units' top plates (PLUS) sit on hot always; a selected group's bottom plates (MINUS) go to com
-* through an NMOS with its source at ground (the whole VDD of gate drive, its gate's coupling landing on a
-* node the switch holds at ground, not on b); an idle group's bottom plates go to hot through a minimum
-* transmission gate, so the unit holds no charge and its bottom plate never floats.  The idle bottom
-* plates' own capacitance to substrate then hangs on b, linear in the idle count: a fixed offset, taken up
-* by the stage's fixed units and the code table's N_OFF.  Moving the two schematic stages' C2 banks off
-* top-plate switching takes their selecting gates' VDD coupling off b, the op-amp's input (psrr).
+* through an NMOS whose source is at ground (the whole VDD of gate drive, whatever the signal, and its
+* gate's coupling lands on a node that the switch itself holds at ground, not on b, the op-amp's input);
+* an idle group's bottom plates go to hot through a minimum transmission gate, so the unit holds no charge
+* and its bottom plate never floats (Maulden specification, Circuit).  The idle bottom plates' own
+* capacitance to substrate then hangs on b, linear in the idle count: the same as a slightly smaller unit
+* and a fixed offset on b, taken up by the stage's fixed units and the code table's N_OFF.
+* Why: the top-switched bank's selecting gates, at VDD with their channels on b, were a path of VDD into
+* the filter (design notes, "psrr"): psrr 52.9 dB with these two C2 banks against about 51.9 dB with
+* capbank there (tt, whole IP, schematic runs, design notes "headroom").  The drawn stage keeps the
+* top-switched bank: switched at its bottom plates as drawn, the coupling between neighbouring groups'
+* plates moved its Q with the code (design notes, "headroom").
 * Parameters: cw, cl (one unit's cap_cmim); kw, wmin, lsw, wpark: the switch sizing (capbank's rule).
 
 * One unit, with the estimated plate capacitors of capbank's unit (cells/capbank.spice gives the

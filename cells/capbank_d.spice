@@ -6,7 +6,7 @@
 * own names (capbank_d, capbank_d_unit, capbank_d_g*) keep it apart from the estimated capbank of the
 * two schematic stages, so the flat extracted netlist and the schematic stages never clash.
 * Ports: hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss, as capbank.
-* Parameters: as capbank (cw, cl: one unit's cap_cmim; kw, wmin, lsw, wpark, kwn: the switch sizing).
+* Parameters: as capbank (cw, cl: one unit's cap_cmim; kw, wmin, lsw, wpark, xn: the switch sizing).
 
 * One unit: the kit's MIM capacitor, top plate (PLUS) the switched plate, bottom plate (MINUS) on com.
 .subckt capbank_d_unit top bot cw=16u cl=16u
@@ -53,7 +53,7 @@ Xc top bot capbank_d_unit cw={cw} cl={cl}
 * kw, wmin, lsw and wpark are capbank's comments).  The parameter line and the Xs lines below are the
 * rule: layout/biquad_q193.py reads them and refuses to draw when they differ from capbank's.
 .subckt capbank_d hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
-+ cw=16u cl=16u kw=0.40e6 wmin=0.3u lsw=0.45u wpark=0.3u kwn=0.40e6
++ cw=16u cl=16u kw=0.40e6 wmin=0.3u lsw=0.45u wpark=0.3u xn=1
 * nominal unit capacitance (1.5 fF/um2 of area and 40 aF/um of edge, the kit's cap_cmim typical):
 * sizes the switches only, so it does not follow the cap corner
 .param cu = {1.5e-3*cw*cl + 8e-11*(cw+cl)}
@@ -66,13 +66,13 @@ Xg5 t5 com capbank_d_g32 cw={cw} cl={cl}
 Xg6 t6 com capbank_d_g64 cw={cw} cl={cl}
 Xg7 t7 com capbank_d_g128 cw={cw} cl={cl}
 Xg8 t8 com capbank_d_g137 cw={cw} cl={cl}
-Xs0 hot t0 com c0 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*1*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*1*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs1 hot t1 com c1 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*2*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*2*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs2 hot t2 com c2 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*4*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*4*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs3 hot t3 com c3 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*8*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*8*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs4 hot t4 com c4 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*16*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*16*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs5 hot t5 com c5 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*32*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*32*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs6 hot t6 com c6 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*64*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*64*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs7 hot t7 com c7 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*128*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*128*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
-Xs8 hot t8 com c8 vdd vss capbank_sw wn={max(wmin, 1e-8*ceil(kwn*137*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*137*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs0 hot t0 com c0 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*1*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*1*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs1 hot t1 com c1 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*2*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*2*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs2 hot t2 com c2 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*4*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*4*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs3 hot t3 com c3 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*8*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*8*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs4 hot t4 com c4 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*16*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*16*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs5 hot t5 com c5 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*32*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*32*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs6 hot t6 com c6 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*64*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*64*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs7 hot t7 com c7 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*128*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*128*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
+Xs8 hot t8 com c8 vdd vss capbank_sw wn={xn*max(wmin, 1e-8*ceil(kw*137*cu/1e-8))} wr={max(wmin, 1e-8*ceil(kw*137*cu/1e-8))} wmin={wmin} lsw={lsw} wpark={wpark}
 .ends capbank_d

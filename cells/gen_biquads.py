@@ -12,6 +12,7 @@ run of the kit's typical model, 100 um and 1000 um long).
 """
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 def _table():
@@ -40,17 +41,19 @@ N_OFF = _table().N_OFF   # the stages' common offset in units: each capacitor is
 # the whole IP's MIM line (about 2210, 2100 and 2150 um^2 a pF with dummies), the weights come out 0.20,
 # 0.22 and 0.29, about 0.71x, 0.71x and 0.89x of the old values; then all a little lower (9.7, 35.5 and
 # 12.2 pF), since the layout script's MIM line read 81.7% of MIM.gR at 10, 37 and 12.5 pF with every
-# dummy, fixed unit and fixed-column dummy counted (E4), against the target of 80%.
+# dummy, fixed unit and fixed-column dummy counted (E4), against the target of 80%; and 2% lower again
+# (9.5, 34.7 and 12.0 pF) when the common offset of 22 units took the drawn C1 bank to four fixed columns
+# (81.5% at 9.7, 35.5 and 12.2 pF).
 STAGES = [
-    ("biquad_q052", 0.5176, 1.0, 9.7,
+    ("biquad_q052", 0.5176, 1.0, 9.5,
      "Equal R: the least total R, so the least thermal noise, for its C.  Its R1 and R2\n"
-     "*   make the least noise of the three stages: 9.7 pF (cells/gen_biquads.py, STAGES)."),
-    ("biquad_q193", 1.9319, 2.0, 35.5,
+     "*   make the least noise of the three stages: 9.5 pF (cells/gen_biquads.py, STAGES)."),
+    ("biquad_q193", 1.9319, 2.0, 34.7,
      "m = 2 as planned; R2's noise reaches the output with a gain of about 2 Q^2 near f0, so this\n"
-     "*   stage gets the most capacitance, 35.5 pF (cells/gen_biquads.py, STAGES)."),
-    ("biquad_q071", 0.7071, 1.0, 12.2,
+     "*   stage gets the most capacitance, 34.7 pF (cells/gen_biquads.py, STAGES)."),
+    ("biquad_q071", 0.7071, 1.0, 12.0,
      "Equal R: the least total R, so the least thermal noise, for its C.  Last in the cascade, its\n"
-     "*   resistors' noise reaches the output unfiltered: 12.2 pF (cells/gen_biquads.py, STAGES)."),
+     "*   resistors' noise reaches the output unfiltered: 12.0 pF (cells/gen_biquads.py, STAGES)."),
 ]
 # QFIX: each stage's capacitor ratio n is raised by QFIX^2 over the ideal one, so that the stage's Q
 # comes out at its target with the parasitics in place: the top-plate leads and switch junctions on a
@@ -66,13 +69,15 @@ STAGES = [
 # units (FIXED), Q = 0.51768 and 0.71293 on the schematic stages; with the fixed units in the drawn
 # stage too and the capacitance a little lower, Q = 0.51672, 1.9622 (drawn, extracted) and 0.70658;
 # then, with one more fixed unit in each C1 and each schematic stage's C2, 0.51781, 1.9475 and 0.70530;
+# with the schematic stages' C2 banks switched at their bottom plates and every stage's offsets brought
+# to 22 units, expected (from the offsets' solve) 0.5277, 1.9255 and 0.7226;
 # targets 0.5176, 1.9319, 0.7071.
 QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.52057) * (0.5176 / 0.51768)
-        * (0.5176 / 0.51672) * (0.5176 / 0.51781),
+        * (0.5176 / 0.51672) * (0.5176 / 0.51781) * (0.5176 / 0.5277),
         "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582) * (0.7071 / 0.71332) * (0.7071 / 0.71293)
-        * (0.7071 / 0.70658) * (0.7071 / 0.70530),
+        * (0.7071 / 0.70658) * (0.7071 / 0.70530) * (0.7071 / 0.7226),
         "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179) * (1.9319 / 1.9433) * (1.9319 / 1.9452)
-        * (1.9319 / 1.9622) * (1.9319 / 1.9475)}
+        * (1.9319 / 1.9622) * (1.9319 / 1.9475) * (1.9319 / 1.9255)}
 # F0FIX: each stage's R1 and R2 are scaled so that the three stages' f0 meet at N = 128: the extracted
 # wiring of the drawn stage on a, b and the group plates (about 4% of f0 at N = 128), the estimates of
 # the schematic stages and each op-amp's shift are not in the ideal equations, and stages of one
@@ -88,10 +93,13 @@ QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.520
 # NMOS (a trial, not kept: design notes, "headroom") the drawn stage read +0.19, -0.57 and -0.02% and the
 # Q = 0.707 stage +0.18, +0.12 and +0.02%: moved by +0.19% and -0.10%, which leaves about 0.4% of spread,
 # the drawn stage's own swing between N = 128 (its group 7 alone) and the other two codes (design notes,
-# "stage f0 spread").
+# "stage f0 spread"); with the offsets at 22 units (FIXED) the drawn stage expected 46133 Hz against
+# 47402 Hz (the mean of the other two): 0.97323; then, against the Q = 0.518 stage at N = 96, 128 and
+# 392, the drawn stage (with two fewer fixed C2 units) expected +0.63, +0.06 and +0.94% and the Q = 0.707
+# stage read -0.29, -0.23 and -0.08%: moved by -0.5% and +0.2%.
 F0FIX = {"biquad_q052": 47063.0 / 47182.0,
-         "biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2) * (48155.0 / 47182.0) * 1.0058 / 1.0019,
-         "biquad_q071": 47301.0 / 47182.0 * (1 / 1.0040) * 1.0010}
+         "biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2) * (48155.0 / 47182.0) * 1.0058 / 1.0019 * 0.97323 * 1.005,
+         "biquad_q071": 47301.0 / 47182.0 * (1 / 1.0040) * 1.0010 / 1.002}
 # FIXED: always-selected units (no switch) in each stage's C1 and C2, as (f1, f2): whole units of the
 # stage's own unit size, wired straight from hot to com (Maulden architecture, "Fixed units"; design
 # review C4, F2).  What sits fixed on b (switch junctions, the op-amp's input, wiring), on a to ground
@@ -101,15 +109,21 @@ F0FIX = {"biquad_q052": 47063.0 / 47182.0,
 # (rtl/gen_capcode_table.py): offsets before the fixed units, from the stageq bench at tt (f0 and Q at
 # N = 96 and 392, the drawn stage extracted): 3.5 and 4.4 units (Q = 0.518), 3.3 and 15.7 (Q = 1.932),
 # 1.9 and 4.7 (Q = 0.707).
-FIXED = {"biquad_q052": (13, 12), "biquad_q193": (13, 0), "biquad_q071": (14, 12)}
-# C1_KWN: the drawn stage's C1 bank's selecting NMOS, m of width per F of group (cells/capbank.spice,
-# kwn; the bank rule's kw is 0.40 um per pF).  Its node a, in the middle of the cascade, swings about
-# 0.39-1.61 V; at ff, 125 C, 3.0 V the THD at that stage's output was -59.0 dBc with the bank rule alone,
-# -61.8 dBc with 0.8 um per pF and -64.1 dBc with 1.3 (scratch runs of the filter core at N = 116, a
-# 1.0 Vpp tone at the stage's peak; 4 times both devices gave -55.9: the PMOS's junction to its VDD well is
-# on a).  The NMOS's gate at VDD couples the supply onto a: psrr 52.9, 51.2 and 49.6 dB at 0.4, 0.8 and 1.3
-# um per pF (tt, whole IP, schematic run), so only this bank takes it, and 0.8 (design notes, "headroom").
-C1_KWN = {"biquad_q193": 0.8e6}
+# With the schematic stages' C2 banks switched at their bottom plates (cells/capbank2.spice: the idle
+# bottom plates' capacitance on b) the same solve gave 4.3 and 19.7 (Q = 0.518), 4.1 and 15.6 (Q = 1.932,
+# its C2 switches' NMOS 3 times: XN) and 2.5 and 21.3 units (Q = 0.707), without fixed units: the common
+# offset is now 22 units.
+FIXED = {"biquad_q052": (18, 2), "biquad_q193": (18, 4), "biquad_q071": (20, 1)}
+# XN: the selecting NMOS of the drawn stage's C1 and C2 banks as a multiple of the bank rule's width
+# (cells/capbank.spice, xn).  Its nodes a and b, in the middle of the cascade, swing about 0.39-1.61 V,
+# and at the top of that swing the NMOS, with VDD = 3.0 V, has little gate drive left: its
+# on-resistance, changing with the signal in series with the banks, set the THD at that stage's output.
+# Scratch runs of the filter core at N = 116, a 1.0 Vpp tone at the stage's peak (41.5 kHz), THD at its
+# output, at 3.0 V (tt / ff, 125 C / ss, 125 C): the bank rule alone -59.4 / -59.0 / -55.9 dBc; C2's NMOS
+# 3 times and C1's 2.4 times -65.5 / -62.1 / -62.7 dBc.  Wider PMOS made it worse (its junction to the
+# VDD well is on a and b); the NMOS's gate at VDD couples the supply onto a and b, so only this stage
+# takes it (design notes, "headroom").
+XN = {"biquad_q193": (1, 3)}
 # estimated wire loads (schematic only; the drawn block's extraction replaces them)
 WIRE_AB_F = 15e-15   # a and b: about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends
 WIRE_OUT_F = 30e-15  # out: the bank's bottom-plate bus and the route to the next stage
@@ -166,8 +180,7 @@ DRAWN = """\
 * Generated by cells/gen_biquads.py from the equations below: edit the script, not this file.
 * The drawn block's schematic (layout/biquad_q193.py draws it; LVS compares against it): no estimated
 *   wire loads and no estimated plate capacitors, since its extraction brings the real ones; its banks
-*   are capbank_d (C1, cells/capbank_d.spice) and capbank2_d (C2, cells/capbank2_d.spice), its resistors
-*   rppd segments as drawn.
+*   are capbank_d (cells/capbank_d.spice), its resistors rppd segments as drawn.
 * Ports: in out oa c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd vss.  c[8:0]: the shared capacitor code (VDD
 *   levels).  oa is the op-amp's output pin: the parent ties it to out.  Both feedback paths (out to
 *   the inverting input, and out through C1 to a and b) start at out, so a phase-margin bench breaks
@@ -195,10 +208,9 @@ DRAWN = """\
 * R1 = {R1:.2f} kohm in {n1} segments (in to a), then R2 = {R2:.2f} kohm in {n2} segments (a to b)
 {resistors}
 * C1 bank, {C1:.3f} pF at N = {N0}: bottom plates on out (low impedance), top plates switched onto a
-XC1 a out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank_d cw={s1}u cl={s1}u{kwn}
-* C2 bank, {C2:.3f} pF at N = {N0}: top plates on b, bottom plates switched to vss (cells/capbank2_d.spice:
-* b, the middle stage's node with the inner peak, carries no switch channel)
-XC2 b vss c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank2_d cw={s2}u cl={s2}u
+XC1 a out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank_d cw={s1}u cl={s1}u xn={xn1}
+* C2 bank, {C2:.3f} pF at N = {N0}: bottom plates on vss, top plates switched onto b
+XC2 b vss c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank_d cw={s2}u cl={s2}u xn={xn2}
 {fixed}* unity-gain follower: inp = b, inn = out, output on oa (tied to out by the parent)
 XOA b out oa vbp vdd vss opamp
 .ends {name}
@@ -277,11 +289,13 @@ def drawn(stage_no, name):
                         qfix2=QFIX[name] ** 2, N52=N52, neff=N52 + N_OFF, n1=v["n1"], n2=v["n2"], Lseg=v["Lseg"],
                         Rseg=(507.81 * v["Lseg"] + 140.0) / 1e3, resistors="\n".join(lines),
                         fixed=fixed_lines(v, "capbank_d_unit"),
-                        kwn=f" kwn={C1_KWN[name] / 1e6:g}e6" if name in C1_KWN else "")
+                        xn1=XN[name][0], xn2=XN[name][1])
 
 
-def main():
-    here = Path(__file__).resolve().parent
+def main(argv=None):
+    """Write the three stages' files into cells/ (or into the folder given as the one argument)."""
+    argv = sys.argv[1:] if argv is None else argv
+    here = Path(argv[0]) if argv else Path(__file__).resolve().parent
     for k, spec in enumerate(STAGES, 1):
         text = drawn(k, spec[0]) if spec[0] in DRAWN_STAGES else stage(k, *spec)
         (here / f"{spec[0]}.spice").write_text(text)

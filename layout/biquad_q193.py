@@ -80,8 +80,16 @@ def ev(expr, scope):
     return eval(expr, {"max": max, "min": min, "ceil": math.ceil}, dict(scope))
 
 
-def switch_widths(cw):
-    """Selecting NMOS width (m) of each group: the Xs lines of capbank_d, which must equal capbank's."""
+def bank_overrides(inst):
+    """The sizing that the drawn stage's schematic gives its bank instance inst (XC1 or XC2 of
+    cells/biquad_q193.spice) beyond the unit's side (for example the C1 bank's kwn), evaluated."""
+    line = next(l for l in spice_lines(f"cells/{NAME}.spice", NAME) if l.split()[0] == inst)
+    return {k: ev(v, {}) for k, v in params(line).items() if k not in ("cw", "cl")}
+
+
+def switch_widths(cw, over=None):
+    """Selecting NMOS width (m) of each group, and its width by the kw rule (wr, which sizes the PMOS):
+    the Xs lines of capbank_d, which must equal capbank's, with the bank instance's own sizing (over)."""
     drawn = [line for line in spice_lines("cells/capbank_d.spice", "capbank_d") if line.startswith("Xs")]
     schem = [line for line in spice_lines("cells/capbank.spice", "capbank") if line.startswith("Xs")]
     head = spice_lines("cells/capbank_d.spice", "capbank_d")[0]
@@ -89,20 +97,22 @@ def switch_widths(cw):
             params(head) != params(spice_lines("cells/capbank.spice", "capbank")[0]):
         sys.exit("capbank_d's switch rule (cells/capbank_d.spice, Xs lines) differs from capbank's: not drawn")
     scope = {k: ev(v, {}) for k, v in params(head).items()}
+    scope.update(over or {})
     scope.update(cw=cw * 1e-6, cl=cw * 1e-6)
     cu_line = next(line for line in spice_lines("cells/capbank_d.spice", "capbank_d") if line.startswith(".param cu"))
     scope["cu"] = ev(cu_line.split("=", 1)[1].strip(), scope)
-    widths = [ev(params(line)["wn"], scope) for line in drawn]
+    widths = [(ev(params(line)["wn"], scope), ev(params(line)["wr"], scope)) for line in drawn]
     return widths, scope
 
 
-def switch_cell_devices(wn, scope):
+def switch_cell_devices(wn, scope, wr=None):
     """capbank_sw's devices as (name, d, g, s, kind, w um, l um, ng, body), its .param lines
     evaluated, and its ports."""
     lines = spice_lines("cells/capbank.spice", "capbank_sw")
     local = dict(scope)
     local.update({k: ev(v, scope) for k, v in params(lines[0].split()[1:]).items()})
     local["wn"] = wn
+    local["wr"] = wn if wr is None else wr
     devices = []
     for line in lines[1:]:
         if line.startswith(".param"):
@@ -582,11 +592,11 @@ def ties(name, x, channel_tracks, vdd=True):
 # ------------------------------------------------------------------------------------------------
 # Switch cells (capbank_sw) for one bank: returns {group: (x of its line to the bus)}
 def switch_cells(bank, x, cw, com, hot, upward):
-    widths, scope = switch_widths(cw)
+    widths, scope = switch_widths(cw, bank_overrides("X" + bank.rstrip("_")))
     lines = {}
     fw_p = 0.0
-    for k, wn in enumerate(widths):
-        found, ports = switch_cell_devices(wn, scope)
+    for k, (wn, wr) in enumerate(widths):
+        found, ports = switch_cell_devices(wn, scope, wr)
         # capbank_sw as it stands: its NMOS in the lower row, its PMOS over them, in its own order; the
         # net of the group's plates (top) on loc2, its inner nets (cb, ...) on loc1 and loc3
         inner = sorted({n for dev in found for n in dev[1:4]} - set(ports))
@@ -764,7 +774,7 @@ def column_plan():
 
 PLAN = column_plan()
 HOT = 9              # the always-selected units' "group": their plates on hot, their bus the tenth
-FIXED_MAX = {"C1": 16, "C2": 8}   # the counts this floorplan draws (two fixed columns of NROW units)
+FIXED_MAX = {"C1": 32, "C2": 8}   # the counts this floorplan draws (two or four fixed columns of NROW units)
 
 
 def bank_plan(f):
@@ -779,12 +789,15 @@ def bank_plan(f):
     (and within half a pitch in y where the runs differ), printed with the groups'."""
     if f == 0:
         return list(PLAN)
-    counts = (f // 2, f - f // 2)
+    pairs = -(-f // (2 * NROW))            # fixed columns on each side: one, or two past 2 NROW units
+    counts = [f // (2 * pairs) + (1 if k < f % (2 * pairs) else 0) for k in range(2 * pairs)]
     cols = []
-    for c, lo in zip(counts, ((NROW - counts[0]) // 2, (NROW - counts[1] + 1) // 2)):
+    for k, c in enumerate(counts):
+        lo = (NROW - c) // 2 if k % 2 == 0 else (NROW - c + 1) // 2
         cols.append([HOT if lo <= r < lo + c else None for r in range(NROW)])
     c = NCOL // 2
-    return PLAN[:c] + [cols[0], PLAN[c], cols[1]] + PLAN[c + 1:]
+    left, right = cols[0::2], cols[1::2]   # left columns outward from the centre, right ones likewise
+    return PLAN[:c] + left[::-1] + [PLAN[c]] + right + PLAN[c + 1:]
 
 
 def unit_group(p, r):
@@ -963,15 +976,17 @@ def landings(plan, x, pitch, side, ring):
     return cols + [(x + side / 2, 0)] + [(x - ring - 3.0 - 4.2 * j, k) for j, k in enumerate((1, 2, 8))]
 
 
-def clear_x0(x0, pitch, side, ring, lines, ys, plan):
+def clear_x0(x0, pitch, side, ring, lines, ys, plan, across=()):
     """The array's first x from x0 whose landings' Metal4 verticals keep clear of the switch lines'
     (and the hot line's) where their spans meet (a column's runs from the far side to its bus, a
     switch line's from the strip to its own: they meet when the switch line's bus lies beyond the
-    column's)."""
+    column's), and of the verticals in across, which run past every bus (the C1 plane's drop to out)."""
     far = lambda k, kk: abs(ys[kk] - ys[0]) > abs(ys[k] - ys[0])
     for step in range(400):
         x = x0 + 0.05 * step
-        if all(abs(a - lines[kk]) >= 0.8 for a, k in landings(plan, x, pitch, side, ring) for kk in lines if far(k, kk)):
+        lands = landings(plan, x, pitch, side, ring)
+        if all(abs(a - lines[kk]) >= 0.8 for a, k in lands for kk in lines if far(k, kk)) and \
+                all(abs(a - e) >= 0.8 for a, _ in lands for e in across):
             return x
     sys.exit("no place for the array clear of the switch lines")
 
@@ -1127,7 +1142,8 @@ def main():
     p1, gap1 = unit_pitch(S1, tw1, 0.1), strip_gap(toff1)
     x_mid = (c1_x1 + c2_x2) / 2
     ys1 = bus_ys(y_bus1, +1, fixed=bool(f1))
-    x0 = clear_x0(x_mid - (len(plan1) * p1) / 2, p1, S1, gap1 + STRIP_W, c1_lines, ys1, plan1)
+    x0 = clear_x0(x_mid - (len(plan1) * p1) / 2, p1, S1, gap1 + STRIP_W, c1_lines, ys1, plan1,
+                  across=(lanes["C1 switches"][2],))
     y_land_gap = gap1 + STRIP_W + 0.6 + 1.0 + 2.0 + 2.2
     y0 = y_bus1 + 1.2 * (len(ys1) - 1) + 2.0 + y_land_gap
     land1, y_m41, box1 = bank("C1", S1, p1, x0, y0, -1, plan1, dummy_units=False)
