@@ -11,7 +11,7 @@
 // count of distinct bits of n that were X or Z at any sample (the OR of the unknown bits over the
 // samples), so a bit that is X at one time and another bit that is X at another count two.  At the last
 // sample (settled), n must equal the table's word of the reset state, 22 kHz, t = 0:
-// N = round((113 + 22) * 52 / 22 - 22) + 0 = 297, so n[8] = 1 and n[7:0] = 297 - 137 = 160, 9'b110100000;
+// N = round((116 + 17) * 52 / 22 - 17) + 0 = 297, so n[8] = 1 and n[7:0] = 297 - 137 = 160, 9'b110100000;
 // reset_wrong_bits counts the known bits of n that differ from it there (an unknown bit is counted in
 // unknown_bits only).
 // Each sample prints a SAMPLE line; the end prints `unknown_bits = K` and `reset_wrong_bits = K`.

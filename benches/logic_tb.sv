@@ -3,9 +3,9 @@
 // The reference model below is written here from the rule of Maulden architecture, "The code" and "Logic
 // (third step): capcode", with the per-band residues of the table's generator (see adj below); it reads
 // neither rtl/capcode_table.svh nor the generator's code:
-//   N  = round(Nb * 2^(ts/64) - 22.0) + adj(band)   round half up, real arithmetic
-//   Nb = (113 + 22.0) * 52 / fband              fband = 22, 32, 42, 52 kHz for band = 00, 01, 10, 11
-//                                               (113 units at 52 kHz, t = 0; 22 units the stages' common
+//   N  = round(Nb * 2^(ts/64) - 17.0) + adj(band)   round half up, real arithmetic
+//   Nb = (116 + 17.0) * 52 / fband              fband = 22, 32, 42, 52 kHz for band = 00, 01, 10, 11
+//                                               (116 units at 52 kHz, t = 0; 17 units the stages' common
 //                                               offset, always-selected units and fixed parasitics)
 //   ts = t saturated to -24..+24                t = trim[5:0] as two's complement, -32..31
 //   N <= 255: n = N;  N >= 256: n[8] = 1, n[7:0] = N - 137   (groups 1, 2, 4 .. 128 and 137 units)
@@ -56,9 +56,9 @@ module logic_tb;
     return t;
   endfunction
 
-  // The unrounded count x = Nb * 2^(ts/64) - 22.0.
+  // The unrounded count x = Nb * 2^(ts/64) - 17.0.
   function automatic real unrounded(input int b, input int t);
-    return ((113.0 + 22.0) * 52.0 / band_khz(b)) * $pow(2.0, saturate(t) / 64.0) - 22.0;
+    return ((116.0 + 17.0) * 52.0 / band_khz(b)) * $pow(2.0, saturate(t) / 64.0) - 17.0;
   endfunction
 
   // N: x rounded half up, plus the band's residue.

@@ -10,10 +10,10 @@ Maulden phase margin: each op-amp in its biquad with its real load, least and gr
 *   where iy = -i(Vp) flows from the op-amp into the break and ix = iy + 1 into the stage's load;
 *   T = (Tv Ti - 1) / (Tv + Ti + 2),  pm = 180 + phase(T) where |T| = 1, less the whole turns that
 *   the unwrapped phase holds at 1 Hz (ph0, printed: near 0 for a negative-feedback loop).
-* Codes: the least and the greatest of the table (rtl/gen_capcode_table.py): N = 82 (52 kHz, t = -24;
-* c = 0 0101 0010) and N = 392 (c8 and c[7:0] = 255 = 1111 1111: every unit, the table's greatest, at
-* 22 kHz, t = +24), the capacitor code lines driven at VDD levels as the level shifters do.
-.param pc8=0 pc7=0 pc6=1 pc5=0 pc4=1 pc3=0 pc2=0 pc1=1 pc0=0
+* Codes: the least and the greatest of the table (rtl/gen_capcode_table.py): N = 86 (52 kHz, t = -24;
+* c = 0 0101 0110) and N = 392 (c8 and c[7:0] = 255 = 1111 1111: every unit, above the table's greatest,
+* 391 at 22 kHz, t = +24), the capacitor code lines driven at VDD levels as the level shifters do.
+.param pc8=0 pc7=0 pc6=1 pc5=0 pc4=1 pc3=0 pc2=1 pc1=1 pc0=0
 .param av1=0 ai1=0 av2=0 ai2=0 av3=0 ai3=0
 .include $ROOT/cells/biquad_q052.spice
 .include $ROOT/cells/biquad_q071.spice

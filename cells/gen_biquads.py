@@ -69,15 +69,15 @@ STAGES = [
 # units (FIXED), Q = 0.51768 and 0.71293 on the schematic stages; with the fixed units in the drawn
 # stage too and the capacitance a little lower, Q = 0.51672, 1.9622 (drawn, extracted) and 0.70658;
 # then, with one more fixed unit in each C1 and each schematic stage's C2, 0.51781, 1.9475 and 0.70530;
-# with the schematic stages' C2 banks switched at their bottom plates and every stage's offsets brought
-# to 22 units, expected (from the offsets' solve) 0.5277, 1.9255 and 0.7226;
+# with the drawn stage's C2 NMOS 3 times (XN) and its offsets brought together, expected (from the
+# offsets' solve) 1.9255 on the drawn stage, then 1.9417 with no fixed C2 unit (stageq, tt);
 # targets 0.5176, 1.9319, 0.7071.
 QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.52057) * (0.5176 / 0.51768)
-        * (0.5176 / 0.51672) * (0.5176 / 0.51781) * (0.5176 / 0.5277),
+        * (0.5176 / 0.51672) * (0.5176 / 0.51781),
         "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582) * (0.7071 / 0.71332) * (0.7071 / 0.71293)
-        * (0.7071 / 0.70658) * (0.7071 / 0.70530) * (0.7071 / 0.7226),
+        * (0.7071 / 0.70658) * (0.7071 / 0.70530),
         "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179) * (1.9319 / 1.9433) * (1.9319 / 1.9452)
-        * (1.9319 / 1.9622) * (1.9319 / 1.9475) * (1.9319 / 1.9255)}
+        * (1.9319 / 1.9622) * (1.9319 / 1.9475) * (1.9319 / 1.9255) * (1.9319 / 1.9417)}
 # F0FIX: each stage's R1 and R2 are scaled so that the three stages' f0 meet at N = 128: the extracted
 # wiring of the drawn stage on a, b and the group plates (about 4% of f0 at N = 128), the estimates of
 # the schematic stages and each op-amp's shift are not in the ideal equations, and stages of one
@@ -93,13 +93,11 @@ QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.520
 # NMOS (a trial, not kept: design notes, "headroom") the drawn stage read +0.19, -0.57 and -0.02% and the
 # Q = 0.707 stage +0.18, +0.12 and +0.02%: moved by +0.19% and -0.10%, which leaves about 0.4% of spread,
 # the drawn stage's own swing between N = 128 (its group 7 alone) and the other two codes (design notes,
-# "stage f0 spread"); with the offsets at 22 units (FIXED) the drawn stage expected 46133 Hz against
-# 47402 Hz (the mean of the other two): 0.97323; then, against the Q = 0.518 stage at N = 96, 128 and
-# 392, the drawn stage (with two fewer fixed C2 units) expected +0.63, +0.06 and +0.94% and the Q = 0.707
-# stage read -0.29, -0.23 and -0.08%: moved by -0.5% and +0.2%.
+# "stage f0 spread"); with the drawn stage's C2 NMOS 3 times (XN) and its fixed units as now it read
+# +0.65, -0.06 and +0.63% against the Q = 0.518 stage with a factor of 1/1.003 more, which is left out.
 F0FIX = {"biquad_q052": 47063.0 / 47182.0,
-         "biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2) * (48155.0 / 47182.0) * 1.0058 / 1.0019 * 0.97323 * 1.005,
-         "biquad_q071": 47301.0 / 47182.0 * (1 / 1.0040) * 1.0010 / 1.002}
+         "biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2) * (48155.0 / 47182.0) * 1.0058 / 1.0019,
+         "biquad_q071": 47301.0 / 47182.0 * (1 / 1.0040) * 1.0010}
 # FIXED: always-selected units (no switch) in each stage's C1 and C2, as (f1, f2): whole units of the
 # stage's own unit size, wired straight from hot to com (Maulden architecture, "Fixed units"; design
 # review C4, F2).  What sits fixed on b (switch junctions, the op-amp's input, wiring), on a to ground
@@ -109,11 +107,10 @@ F0FIX = {"biquad_q052": 47063.0 / 47182.0,
 # (rtl/gen_capcode_table.py): offsets before the fixed units, from the stageq bench at tt (f0 and Q at
 # N = 96 and 392, the drawn stage extracted): 3.5 and 4.4 units (Q = 0.518), 3.3 and 15.7 (Q = 1.932),
 # 1.9 and 4.7 (Q = 0.707).
-# With the schematic stages' C2 banks switched at their bottom plates (cells/capbank2.spice: the idle
-# bottom plates' capacitance on b) the same solve gave 4.3 and 19.7 (Q = 0.518), 4.1 and 15.6 (Q = 1.932,
-# its C2 switches' NMOS 3 times: XN) and 2.5 and 21.3 units (Q = 0.707), without fixed units: the common
-# offset is now 22 units.
-FIXED = {"biquad_q052": (18, 2), "biquad_q193": (18, 4), "biquad_q071": (20, 1)}
+# With the drawn stage's C2 switches' NMOS 3 times (XN) its offsets were 4.1 and 15.6 units before fixed
+# units, and the common offset 17 units.  (With the schematic stages' C2 banks switched at their bottom
+# plates, a trial not kept, their C2 offsets rose to 19.7 and 21.3 units: design notes, "headroom".)
+FIXED = {"biquad_q052": (13, 12), "biquad_q193": (13, 0), "biquad_q071": (14, 12)}
 # XN: the selecting NMOS of the drawn stage's C1 and C2 banks as a multiple of the bank rule's width
 # (cells/capbank.spice, xn).  Its nodes a and b, in the middle of the cascade, swing about 0.39-1.61 V,
 # and at the top of that swing the NMOS, with VDD = 3.0 V, has little gate drive left: its
@@ -161,9 +158,8 @@ XR1 in a vss rppd w=0.5u l={L1:.2f}u
 XR2 a b vss rppd w=0.5u l={L2:.2f}u
 * C1 bank, {C1:.3f} pF at N = {N0}: bottom plates on out (low impedance), top plates switched onto a
 XC1 a out c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank cw={s1}u cl={s1}u
-* C2 bank, {C2:.3f} pF at N = {N0}: top plates on b, bottom plates switched to vss (cells/capbank2.spice:
-* no selecting gate's channel, at VDD, on b)
-XC2 b vss c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank2 cw={s2}u cl={s2}u
+* C2 bank, {C2:.3f} pF at N = {N0}: bottom plates on vss, top plates switched onto b
+XC2 b vss c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss capbank cw={s2}u cl={s2}u
 {fixed}* unity-gain follower: inp = b, inn = out, output on oa (tied to out by the parent)
 XOA b out oa vbp vdd vss opamp
 * estimated wire loads (schematic only; extraction of the drawn block replaces them):

@@ -209,3 +209,112 @@ yet" names an item of signoff/pending.
        the model's at 52 kHz at 25.7 ohm against the transistors' 25.8 (model bench, tt).
      - The model's stopband beside the transistors' in doc/datasheet.md (58.2 dB model, tt, 27 C,
        make model-sweep).
+
+Review of the whole specification as built (E1-E7) and of plan revision 4's rebalance (F1, F2)
+-----------------------------------------------------------------------------------------------
+
+The rows of Maulden design review, "Review of the whole specification as built" and "Review of plan
+revision 4" (F1 and F2; F3-F5 belong to the modes, not built yet), with what covers each now, and the
+findings of the work that followed (G1-G4).  Figures name their runs; "pending" names an item of
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The start-up row timed settling to whatever the output read at the end: a level shifter that
+       failed to flip, or an op-amp stuck, would still settle.
+     - serious
+     - At the end of each case the start-up bench compares c[8:0] with the logic's own word n[8:0]
+       and the output with the input; the level shifter's bench gets rows.
+     - Rows startup_code (0 wrong bits), startup_dc (|out - in| at most 15 mV), levelup_powerup,
+       levelup_vddd_on (at most 100 mV) and levelup_delay (at most 100 ns), every corner.
+   * - E2
+     - The 27 C trim ran at the corner's supply, not at the tester's 3.3 V.
+     - moderate
+     - Every trimmed bench trims at 27 C, 3.3 V and 1.2 V (benches/mauldenbench.py, trim and header);
+       the band sweeps run at the row's supply and temperature; the model's own trim likewise.
+     - Rows fc_*, stopband, noise, model_fc; the response bench.
+   * - E3
+     - The model bench typed the Miller capacitor in; CI saw the model's figure move by hand only.
+     - moderate
+     - Cc read from cells/opamp.spice (cells/cap_cmim.py, with its tests); a goal on the model bench's
+       op-amp gain-bandwidth, 5 to 8 MHz (the budget's 5 MHz; 8 MHz the top of the range the trim's
+       estimate was computed for); a second fault entry on the quarter-area patch names that goal.
+     - Goal model.opamp_gbw_hz; fault opamp_miller_quarter_gbw (28.2 MHz on the patched copy, model
+       bench at tt).
+   * - E4
+     - The MIM line counted the two schematic stages as bare plates.
+     - moderate
+     - The layout script counts them by the drawn stage's rule: units, fixed units, fixed-column dummies,
+       strips round C1, a ring of dummy units round C2; then the capacitance came down (E7).
+     - The layout script's MIM line (make layout): 79.9% of MIM.gR with every dummy counted.
+   * - E5
+     - The crossings ran on an older tree and skipped fc where the switches are worst.
+     - moderate
+     - crossings/run.py runs fc and stopband at ss and ff, 125 C, 3.0 V, the headroom bench at ss,
+       125 C, 3.0 V, the op-amp range bench at every 3.0 V crossing, and holds the switches' R*C to
+       revision 4's 25 ns at 1.65 V; the bank rule's kw is 0.40 um per pF for that budget.
+     - doc/crossings.md (make crossings on the final tree).
+   * - E6
+     - Generated headers, the capbank bench's unit, the op-amp's current, untested worst-of-bands picks.
+     - minor
+     - Each mended: gen_biquads' stage number and QFIX note, the capbank bench at the drawn stage's
+       units (a test holds them equal), 60 uA in opamp.spice's header, tests of both picks with a
+       negative and a positive worst in both orders.
+     - tests/test_benches.py, tests/test_model.py; make biquads-check.
+   * - E7
+     - Noise 152.3 uV of 160 with the MIM at the chip's recommended maximum; the peaking stage last.
+     - serious (performance)
+     - Order 0.518 -> 1.932 -> 0.707; capacitance traded down by each stage's noise share and area
+       (cells/gen_biquads.py, STAGES: 9.5, 34.7 and 12.0 pF).
+     - Row noise (126.4 uV at ss_cold, 125 C, after the trade and before the last re-fit, noise bench;
+       the final figure in the README); the MIM line; row headroom_thd for the inner peak.
+   * - F1
+     - The new order's inner peak beyond the op-amp's range and the switches' budget point.
+     - serious
+     - Range and budget point 0.35-1.65 V; the headroom row; the op-amp range bench; the switches'
+       R*C at 1.65 V (G1).
+     - Rows headroom_thd and opamp_range_gain, every corner; crossings (G3).
+   * - F2
+     - A fixed C1 part alone cannot hold Q and align f0: each stage has its own n0.
+     - serious
+     - Always-selected units in C1 and C2 of every stage, sized by a solve of each stage's offsets from
+       stageq; the code table takes one common offset, N = round((N52 + N_OFF) 52/fband 2^(t/64) -
+       N_OFF) + adj (N52 = 113, N_OFF = 22).
+     - Rows shape_dev and stage_f0_spread (tt); stageq bench (G2).
+   * - G1
+     - With the peaking stage in the middle, a 1.0 Vpp tone at its peak read -59.9 dBc at its output
+       (tt, 52 kHz band) and -55.8 dBc at ss, 125 C, 3.0 V: the selecting NMOS of its banks, with its
+       channel at a or b, runs out of gate drive at the top of the swing.
+     - serious
+     - The drawn stage's selecting NMOS three times the bank rule's width in C2 (xn); the bank rule's kw
+       0.40 um per pF; the schematic stages' C2 banks switched at their bottom plates (capbank2), which
+       takes their gates' VDD coupling off b for supply rejection.  Tried and not kept: a 1.8 um NMOS
+       in every C2 (psrr 46 dB), the drawn C2 switched at its bottom plates (its groups' plate coupling
+       moved Q with the code), a wider C1 NMOS in the drawn stage (DRC in the switch strip; psrr).
+     - Row headroom_thd; row psrr (stretch); design notes, "Stage order ...: THD at the middle stage's
+       output".
+   * - G2
+     - The drawn stage's f0 at N = 128 (group 7 alone) sits about 0.5% below its f0 at N = 96 and 392
+       relative to the other stages: its banks' group straps are not in proportion to the groups.
+     - moderate
+     - Not mended: F0FIX centres it; the shape holds (row shape_dev).
+     - Row stage_f0_spread (pending, with its figure).
+   * - G3
+     - At sf, 125 C, 3.0 V the op-amp's input pair leaves saturation at 0.35 V (55.0 dB of gain).
+     - moderate
+     - Not mended: a lower mirror Vgs or another first-stage load would be the fix.
+     - Crossings; pending (opamp_range at x_sf_125_3v0).
+   * - G4
+     - An idle unit's bottom plate on b (bottom-plate switching) adds (392 - N) plates' capacitance to
+       b: not a code error, a fixed offset and a smaller unit.
+     - minor
+     - Taken up by the common offset N_OFF and the fixed units.
+     - stageq bench (each stage's offsets); rows shape_dev and fc_*.

@@ -41,10 +41,9 @@ import sys
 # fixed units: 3.5 and 4.4 (Q = 0.518), 3.3 and 15.7 (Q = 1.932: its 15 fF C2 unit against about 230 fF
 # fixed on b), 1.9 and 4.7 units (Q = 0.707); the largest sets the common offset.  With the fixed units
 # (cells/gen_biquads.py, FIXED) the same solve gave 16.8 and 16.3, 16.6 and 15.8, 16.1 and 16.6 units;
-# with the schematic stages' C2 banks switched at their bottom plates (cells/capbank2.spice), whose idle
-# bottom plates' capacitance hangs on b, their C2 offsets rose to 19.7 and 21.3 units before fixed units,
-# and the common offset to 22 (cells/gen_biquads.py, FIXED).
-N_OFF = 22.0
+# with the drawn stage's C2 switches' NMOS 3 times (cells/gen_biquads.py, XN) its C2 offset was 15.6 units
+# before fixed units, and the common offset is 17 (cells/gen_biquads.py, FIXED).
+N_OFF = 17.0
 
 # Per-band correction of N in whole units, found in simulation of the whole filter (the op-amps' shift
 # and what the common offset leaves): the fc bench at tt, 27 C (signoff sim signoff/maulden.toml fc
@@ -58,10 +57,10 @@ N_OFF = 22.0
 ADJ = {0: 0, 1: 0, 2: 0, 3: 0}
 
 # Units selected at 52 kHz, t = 0.  With the common offset, the 22 kHz band at t = +24 asks for
-# 3.065 (N52 + N_OFF) - N_OFF units, which must fit the bank's 392: N52 = 113 gives 392 (the old 125 would
-# need 430).  The stages are designed for 52 kHz at N52 + N_OFF effective units (cells/gen_biquads.py
+# 3.065 (N52 + N_OFF) - N_OFF units, which must fit the bank's 392: N52 = 116 gives 391 (the old 125 would
+# need 418).  The stages are designed for 52 kHz at N52 + N_OFF effective units (cells/gen_biquads.py
 # reads both from here).
-N52 = 113
+N52 = 116
 
 BAND_KHZ = {0: 22, 1: 32, 2: 42, 3: 52}   # band[1:0] -> fc in kHz
 T_SAT = 24                                # the table covers t = -24..+24; codes beyond saturate

@@ -29,16 +29,16 @@ def test_selected_sum_equals_n_at_every_code():
         assert ((word >> 8) & 1) == (1 if n >= 256 else 0)
 
 
-# Expected N at t = 0: round((113 + 22) * 52 / fband - 22) plus the per-band adjustment of the table.
-@pytest.mark.parametrize("band,base", [(0, 297), (1, 197), (2, 145), (3, 113)])
+# Expected N at t = 0: round((116 + 17) * 52 / fband - 17) plus the per-band adjustment of the table.
+@pytest.mark.parametrize("band,base", [(0, 297), (1, 199), (2, 148), (3, 116)])
 def test_n_at_zero_trim(band, base):
-    assert (gen.N52, gen.N_OFF) == (113, 22.0)
+    assert (gen.N52, gen.N_OFF) == (116, 17.0)
     assert gen.count(band, 0) == base + gen.ADJ[band]
 
 
 def test_ends_of_the_range():
-    assert gen.count(3, -24) == 82 + gen.ADJ[3]      # 135 * 2^(-24/64) - 22 = 82.1
-    assert gen.count(0, 24) == 392 + gen.ADJ[0]      # 135 * 52/22 * 2^(24/64) - 22 = 391.8
+    assert gen.count(3, -24) == 86 + gen.ADJ[3]      # 133 * 2^(-24/64) - 17 = 85.6
+    assert gen.count(0, 24) == 391 + gen.ADJ[0]      # 133 * 52/22 * 2^(24/64) - 17 = 390.7
 
 
 def test_the_offset_scales_the_effective_count():

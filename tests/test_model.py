@@ -79,11 +79,11 @@ def test_code_pins_give_the_counts_compared():
 
 
 def test_capacitance_codes_are_the_bands_at_t0():
-    assert model.CAP_CODES == (113, 145, 197, 297)
+    assert model.CAP_CODES == (116, 148, 199, 297)
 
 
 def test_compared_codes_are_the_tables_ends_and_middle():
-    assert model.CODES == (82, 197, 392)
+    assert model.CODES == (86, 199, 391)
 
 
 def test_stages_follow_the_top_in_signal_order(tmp_path):
@@ -142,7 +142,7 @@ def test_model_compiles_and_one_pole_pair_matches_its_equations(tmp_path):
     done = subprocess.run(["openvaf", str(ROOT / "models" / "maulden.va"), "-o", str(osdi)],
                           capture_output=True, text=True)
     assert done.returncode == 0 and osdi.exists(), done.stderr
-    n = 113   # 52 kHz band, t = 0
+    n = 116   # 52 kHz band, t = 0
     r, c1, c2 = 100e3, 60e-15, 40e-15
     fast = "r1_{k}=1e3 r2_{k}=1e3 cu1_{k}=1e-18 cu2_{k}=1e-18"
     params = (f"a0=1e6 gbw=1e9 cc=1e-12 gm6=1e-2 ro=1e5 vth=0.6 r1_1={r} r2_1={r} cu1_1={c1} cu2_1={c2} "

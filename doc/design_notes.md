@@ -357,10 +357,21 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   output: -65.9 and -62.0 dBc (tt; ss, 125 C), but the stage's Q rose 10% from N = 392 to N = 96 (the idle
   units between b and the follower's output load b with a negative conductance as the op-amp's loop gain
   falls), and with fixed C2 units a non-monotonic 1.7% was left, too much for the response's shape.
-- Fix: the drawn stage's C2 bank switched at its bottom plates, idle bottom plates parked at b
-  (cells/capbank2_d.spice): -62.4 dBc at tt and -60.7 at ss, 125 C (scratch); with the bank rule's kw at
-  0.40 um per pF (the C1 bank's NMOS 1.36x) -61.8 dBc at ss, 125 C (scratch).  The idle bottom plates'
-  own capacitance then hangs on b, linear in the idle count: a fixed offset, taken up by the fixed units.
+- Tried, not kept: the drawn stage's C2 bank switched at its bottom plates with the idle plates parked at
+  b (drawn and signed off, DRC and LVS clean): -62.4 dBc at tt and -60.7 at ss, 125 C (scratch), but as
+  drawn the idle plates' capacitance and the coupling between neighbouring groups' bottom plates (68 fF
+  between the two largest groups at 0.6 um spacing) put a C2 offset of 37 units on b and moved its Q from
+  1.836 (N = 96) to 1.945 (N = 392) (stageq at tt on that layout), a code-dependent part of about 0.7%
+  that no fixed unit follows.
+- Tried, not kept: the drawn C1 bank's NMOS twice the rule's width: -61.8 dBc at ff, 125 C, 3.0 V
+  (scratch; C1 set the THD there: with no C1 switches -66.1), but psrr fell by about 1.6 dB (51.2 dB at
+  tt, schematic run) and the wider switch cells broke M4.b and V3.b in the strip.
+- Fix: the drawn stage's C2 selecting NMOS three times the bank rule's width (cells/gen_biquads.py, XN;
+  cells/capbank.spice, xn), the bank rule's kw 0.40 um per pF (R*C at most 25 ns at 1.65 V, revision 4),
+  and the two schematic stages' C2 banks switched at their bottom plates (cells/capbank2.spice; psrr 52.9
+  against 51.9 dB with capbank there, tt, schematic runs), which took their C2 offsets to about 20 units
+  and the common offset to 22 (rtl/gen_capcode_table.py, N_OFF).  Scratch figures with C2's NMOS 3x:
+  -62.5 dBc at tt; the headroom bench's figures at every corner are in the README.
 
 ## headroom bench: the peak's frequency not found
 - Failed: `meas ac fpk when h=peak` at the maximum of |v(s2)/v(in)| found no crossing at the 52 kHz band
@@ -379,5 +390,20 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   ring came within 1.42 um of the outer plates.  Fix: the strips' gap follows the plate offset.
 - Failed: at 40 pF a landing fell 0.15-0.55 um from its own group's switch line: an M4.b notch, then V3.a
   from two overlapping vias.  Fix: one Metal4 piece and one via where they are nearer than 0.8 um.
-- Cost noted: the fixed units sit in two columns beside the centre column, and their free slots hold
-  dummy units (726 um2 of MIM in the drawn C1 bank at 13 fixed units), counted in the MIM line.
+- Cost noted: the fixed units sit in two columns beside the centre column (four past 16 units: the drawn
+  C1 bank holds 18), and their free slots hold dummy units (14 of 32 slots in the drawn C1 bank), counted
+  in the MIM line; the capacitance came down 2% more to keep the IP at 79.9% of MIM.gR.
+
+## stage_f0_spread: the drawn stage's f0 at N = 128
+- Failed: the three stages' f0 spread 0.52% at N = 128 against the row's 0.3% (0.22% at N = 96, 0.36% at
+  N = 392; stageq at tt, commit e82ad6b's tree).  Before the fixed units the spread was 2.9%; with them and
+  the common offset 1.3%; with F0FIX on every stage 0.53%; re-centred, 0.4-0.6% (three recorded
+  attempts, cells/gen_biquads.py, F0FIX's note).
+- Cause: the drawn stage alone dips at N = 128, where its group 7 is the only group selected: against
+  the Q = 0.518 stage it reads about +0.1%, -0.5% and +0.4% at N = 96, 128 and 392, while its Q is flat
+  (1.935, 1.932, 1.935).  Its banks' group straps are not in proportion to their groups (extracted: the
+  C2 groups' straps 6 fF to ground for one unit, 76 fF for 128 units), so the drawn banks' capacitance
+  is no line in N at one code.
+- Fix: open; the next attempt is in the layout (straps in proportion to their groups).  The response's
+  shape holds (row shape_dev).
+
