@@ -254,7 +254,7 @@ signoff/pending.
      - moderate
      - The layout script counts them by the drawn stage's rule: units, fixed units, fixed-column dummies,
        strips round C1, a ring of dummy units round C2; then the capacitance came down (E7).
-     - The layout script's MIM line (make layout): 79.9% of MIM.gR with every dummy counted.
+     - The layout script's MIM line (make layout): 77.6% of MIM.gR with every dummy counted.
    * - E5
      - The crossings ran on an older tree and skipped fc where the switches are worst.
      - moderate
@@ -287,7 +287,7 @@ signoff/pending.
      - serious
      - Always-selected units in C1 and C2 of every stage, sized by a solve of each stage's offsets from
        stageq; the code table takes one common offset, N = round((N52 + N_OFF) 52/fband 2^(t/64) -
-       N_OFF) + adj (N52 = 113, N_OFF = 22).
+       N_OFF) + adj (N52 = 116, N_OFF = 17).
      - Rows shape_dev and stage_f0_spread (tt); stageq bench (G2).
    * - G1
      - With the peaking stage in the middle, a 1.0 Vpp tone at its peak read -59.9 dBc at its output
@@ -295,10 +295,10 @@ signoff/pending.
        channel at a or b, runs out of gate drive at the top of the swing.
      - serious
      - The drawn stage's selecting NMOS three times the bank rule's width in C2 (xn); the bank rule's kw
-       0.40 um per pF; the schematic stages' C2 banks switched at their bottom plates (capbank2), which
-       takes their gates' VDD coupling off b for supply rejection.  Tried and not kept: a 1.8 um NMOS
-       in every C2 (psrr 46 dB), the drawn C2 switched at its bottom plates (its groups' plate coupling
-       moved Q with the code), a wider C1 NMOS in the drawn stage (DRC in the switch strip; psrr).
+       0.40 um per pF.  Tried and not kept: a 1.8 um NMOS in every C2 (psrr 46 dB), the drawn C2
+       switched at its bottom plates (its groups' plate coupling moved Q with the code), a wider C1
+       NMOS in the drawn stage (DRC in the switch strip; psrr), the schematic stages' C2 banks switched
+       at their bottom plates (0.9 dB of psrr, but the start-up transient four times slower).
      - Row headroom_thd; row psrr (stretch); design notes, "Stage order ...: THD at the middle stage's
        output".
    * - G2
@@ -313,8 +313,10 @@ signoff/pending.
      - Not mended: a lower mirror Vgs or another first-stage load would be the fix.
      - Crossings; pending (opamp_range at x_sf_125_3v0).
    * - G4
-     - An idle unit's bottom plate on b (bottom-plate switching) adds (392 - N) plates' capacitance to
-       b: not a code error, a fixed offset and a smaller unit.
+     - A bank switched at its bottom plates puts the idle units' bottom plates on b: (392 - N) plates'
+       capacitance, a fixed offset and a smaller unit, but also the coupling between neighbouring
+       groups' plates, which depends on the code (the drawn C2 as tried: Q 1.836 at N = 96, 1.945 at
+       392).
      - minor
-     - Taken up by the common offset N_OFF and the fixed units.
-     - stageq bench (each stage's offsets); rows shape_dev and fc_*.
+     - Not used: every bank keeps its top plates switched and its bottom plates on com.
+     - stageq bench; design notes, "Stage order ...: THD at the middle stage's output".

@@ -366,12 +366,17 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
 - Tried, not kept: the drawn C1 bank's NMOS twice the rule's width: -61.8 dBc at ff, 125 C, 3.0 V
   (scratch; C1 set the THD there: with no C1 switches -66.1), but psrr fell by about 1.6 dB (51.2 dB at
   tt, schematic run) and the wider switch cells broke M4.b and V3.b in the strip.
+- Tried, not kept: the two schematic stages' C2 banks switched at their bottom plates (a bank of their
+  own, idle bottom plates parked at b), for supply rejection: psrr 51.4, 50.7 and 52.0 dB at tt, ss_cold
+  and ff_hot (whole sign-off run, drawn stage extracted) against about 0.9 dB less without; but their C2
+  offsets rose to about 20 units (the idle bottom plates on b), the common offset to 22, and the start-up
+  bench ran past its 30 minutes: a start-up transient of the whole IP to 120 us took 63 s with capbank in
+  those two banks and over 4 minutes with the bottom-switched bank (scratch copies of the bench's deck,
+  tt), so it was taken out again.
 - Fix: the drawn stage's C2 selecting NMOS three times the bank rule's width (cells/gen_biquads.py, XN;
-  cells/capbank.spice, xn), the bank rule's kw 0.40 um per pF (R*C at most 25 ns at 1.65 V, revision 4),
-  and the two schematic stages' C2 banks switched at their bottom plates (cells/capbank2.spice; psrr 52.9
-  against 51.9 dB with capbank there, tt, schematic runs), which took their C2 offsets to about 20 units
-  and the common offset to 22 (rtl/gen_capcode_table.py, N_OFF).  Scratch figures with C2's NMOS 3x:
-  -62.5 dBc at tt; the headroom bench's figures at every corner are in the README.
+  cells/capbank.spice, xn) and the bank rule's kw 0.40 um per pF (R*C at most 25 ns at 1.65 V, revision
+  4).  Scratch figure with C2's NMOS 3x: -62.5 dBc at tt; the headroom bench's figures at every corner
+  are in the README (whole sign-off run).
 
 ## headroom bench: the peak's frequency not found
 - Failed: `meas ac fpk when h=peak` at the maximum of |v(s2)/v(in)| found no crossing at the 52 kHz band
@@ -391,17 +396,17 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
 - Failed: at 40 pF a landing fell 0.15-0.55 um from its own group's switch line: an M4.b notch, then V3.a
   from two overlapping vias.  Fix: one Metal4 piece and one via where they are nearer than 0.8 um.
 - Cost noted: the fixed units sit in two columns beside the centre column (four past 16 units: the drawn
-  C1 bank holds 18), and their free slots hold dummy units (14 of 32 slots in the drawn C1 bank), counted
-  in the MIM line; the capacitance came down 2% more to keep the IP at 79.9% of MIM.gR.
+  C1 bank held 18 while the common offset was 22 units, 13 now), and their free slots hold dummy units,
+  counted in the MIM line (77.6% of MIM.gR as built).
 
 ## stage_f0_spread: the drawn stage's f0 at N = 128
-- Failed: the three stages' f0 spread 0.52% at N = 128 against the row's 0.3% (0.22% at N = 96, 0.36% at
-  N = 392; stageq at tt, commit e82ad6b's tree).  Before the fixed units the spread was 2.9%; with them and
+- Failed: the three stages' f0 spread 0.47% at N = 128 against the row's 0.3% (0.26% at N = 96, 0.32% at
+  N = 392; stageq at tt, commit c8dfa77's tree).  Before the fixed units the spread was 2.9%; with them and
   the common offset 1.3%; with F0FIX on every stage 0.53%; re-centred, 0.4-0.6% (three recorded
   attempts, cells/gen_biquads.py, F0FIX's note).
 - Cause: the drawn stage alone dips at N = 128, where its group 7 is the only group selected: against
-  the Q = 0.518 stage it reads about +0.1%, -0.5% and +0.4% at N = 96, 128 and 392, while its Q is flat
-  (1.935, 1.932, 1.935).  Its banks' group straps are not in proportion to their groups (extracted: the
+  the Q = 0.518 stage it reads +0.26%, -0.47% and +0.14% at N = 96, 128 and 392, while its Q is flat
+  (1.931, 1.927, 1.924).  Its banks' group straps are not in proportion to their groups (extracted: the
   C2 groups' straps 6 fF to ground for one unit, 76 fF for 128 units), so the drawn banks' capacitance
   is no line in N at one code.
 - Fix: open; the next attempt is in the layout (straps in proportion to their groups).  The response's
