@@ -22,64 +22,78 @@ sits with the others', and the response keeps its shape, at every band and trim 
 
 ## Results
 
-Figures from one whole sign-off run of both configurations, `make signoff` on this machine on
-2026-12-25 (04:46 to 05:07 UTC, 8 cores), on the working tree of commit 6663e62 before its last edits.
-The whole CI run on that commit (`bash .ci/run` in a fresh clone with an empty HOME, 05:14 to 05:35 UTC)
-exited 0 and gave values.csv files equal, figure for figure, to that run's for both configurations.
-`signoff run signoff/maulden.toml` ended SIGNOFF OPEN (every
-locked row met; only the project's own row shape_dev missed, listed in signoff/pending) and `signoff run
-signoff/biquad_q193.toml` ended SIGNOFF PASS (KLayout DRC clean, netgen LVS matched, phase_margin_q193
-met).  Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high R and C), ff_hot (125 C, 3.6 V, low R and
-C).  Source, for every whole-IP row: the Q = 1.932 stage drawn (layout/biquad_q193.py) and extracted by
-Magic (capacitance), the rest transistor-level schematics of cells/ (signoff labels such a mixed netlist
-"schematic"), the code logic as synthesised kit cells.  doc/datasheet.md (made by `make datasheet` from
-this run) gives min, typ and max of every row.
+Figures from the whole CI run, `bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it,
+on commit 787a58c (2026-12-25, 10:08 to 10:36 UTC, 8 cores): it exited 0, with `signoff run
+signoff/maulden.toml` ending SIGNOFF OPEN (every locked row met but the stretch row psrr at ss_cold; the
+one binding row missed is the project's own stage_f0_spread, listed in signoff/pending with the psrr miss)
+and `signoff run signoff/biquad_q193.toml` ending SIGNOFF PASS (KLayout DRC clean, netgen LVS matched,
+phase_margin_q193 met); the fault check passed 4 of 4 and 1 of 1.  A local `make signoff` on commit
+c8dfa77 (the same circuit; the window row model_gbw was added after it) gave the same whole-IP figures,
+value for value, and the drawn block's phase margins within 0.3 deg.
+Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high R and C), ff_hot (125 C, 3.6 V, low R and C);
+every trimmed bench trims at the tester's 27 C and 3.3 V first.  Source, for every whole-IP row: the
+Q = 1.932 stage drawn (layout/biquad_q193.py) and extracted by Magic (capacitance), the rest
+transistor-level schematics of cells/ (signoff labels such a mixed netlist "schematic"), the code logic
+as synthesised kit cells; the level shifter and op-amp rows are the block alone, schematic; the logic
+and flow rows the RTL and the routed logic.  doc/datasheet.md (made by `make datasheet` from this run)
+gives min, typ and max of every row.
 
-| Row | Limit | Figure at tt | Worst over what was run | Corners run | Source |
-|---|---|---|---|---|---|
-| fc_27c_tt: -3 dB frequency error after the 27 C trim, every band | at most 3% | 0.79% | 0.79% | tt | stage 3 extracted, rest schematic |
-| fc_27c: the same at every corner | at most 3% | 0.79% | 1.98% (ss_cold) | tt, ss_cold, ff_hot | stage 3 extracted, rest schematic |
-| fc_temp: the same at -40 C and 125 C | at most 8% | 0.49% (-40 C), 2.91% (125 C) | 4.12% (ss_cold, 125 C) | all three, each at -40 and 125 C | stage 3 extracted, rest schematic |
-| fc_27c_mismatch: the same over 8 mismatch samples | at most 3% | 0.77..0.87% | 0.87% | tt, 8 samples | stage 3 extracted, rest schematic |
-| gain_1k: passband gain at 1 kHz, every band | 0 +- 0.1 dB | -0.0013..-0.0007 dB | -0.0072 dB (ff_hot) | all three | stage 3 extracted, rest schematic |
-| stopband: 156 kHz-2 MHz, 52 kHz code, trimmed, with the extracted Q = 1.932 stage in place | at least 50 dB | 58.2 dB | 58.2 dB (ss_cold) | all three | stage 3 extracted, rest schematic |
-| noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uVrms | 146.3 uV | 152.3 uV (ss_cold) | all three at 125 C | stage 3 extracted, rest schematic |
-| thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -78.6 dBc | -78.1 dBc (ff_hot) | all three at 3.0 V | stage 3 extracted, rest schematic |
-| phase_margin: each op-amp in its stage, least and greatest code (N = 96, 392) | at least 55 deg | 82.3 deg | 73.3 deg (ff_hot) | all three | stage 3 extracted, rest schematic |
-| phase_margin_q193: the drawn stage alone, fed by a schematic Q = 0.707 stage, into 1 pF, N = 96 and 392 | at least 55 deg | 82.3 deg | 73.3 deg (ff_hot) | all three | extracted (signoff/biquad_q193.toml) |
-| supply_current: VDD, 3.3 V, 27 C, from a transient | at most 400 uA | 211.6 uA | 211.6 uA | tt | stage 3 extracted, rest schematic |
-| startup: settling after power-up, either supply first, VDDD late | at most 200 us | 137.4 us | 163.2 us (ss_cold) | all three | stage 3 extracted, rest schematic |
-| offset (stretch): mean +- 3 sigma, 30 samples | within +-15 mV | -10.0..+9.9 mV | 10.0 mV | tt, 30 samples | stage 3 extracted, rest schematic |
-| psrr (stretch): VDD at 10 kHz | at least 50 dB | 51.2 dB | 50.6 dB (ss_cold) | all three | stage 3 extracted, rest schematic |
-| model_fc: the Verilog-A model's -3 dB frequency against the transistors', every band, after the model's own trim | at most 2% | 0.39% | 0.55% (ff_hot) | all three | model against stage 3 extracted, rest schematic |
-| logic_bench: the self-checking Icarus bench, 256 codes against its own reference | 0 mismatches | 0 | 0 | no corner (Icarus) | RTL |
-| logic_reset: the reset state from time zero, unknown output bits | 0 | 0 | 0 | no corner (Icarus) | RTL |
-| flow_setup: setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 ns | 5.73 ns (slow) | 5.73 ns | the flow's slow and fast | routed logic (OpenROAD) |
-| flow_hold: hold slack, the same | at least 0 ns | 0.23 ns (fast) | 0.23 ns | the flow's slow and fast | routed logic (OpenROAD) |
-| flow_violations: routing DRC, antenna, slew, capacitance and fanout violations | 0 | 0 | 0 | the flow's platform | routed logic (OpenROAD) |
-| shape_dev (the project's own row): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.176 dB (missed; pending) | 0.176 dB | tt | stage 3 extracted, rest schematic |
+| Row | Limit | Figure at tt | Worst over what was run | Corners run |
+|---|---|---|---|---|
+| fc_27c_tt: -3 dB frequency error after the 27 C trim (at 3.3 V), every band | at most 3% | 1.03 % | 1.03 % (tt temp=27) | tt |
+| fc_27c: the same at every corner | at most 3% | 1.03 % | 1.08 % (ff_hot temp=27) | tt, ss_cold, ff_hot |
+| fc_temp: the same at -40 C and 125 C | at most 8% | 0.455 %..3.13 % | 3.13 % (tt temp=125) | tt, ss_cold, ff_hot |
+| fc_27c_mismatch: the same over 8 mismatch samples | at most 3% | 0.996 %..1.1 % | 1.1 % (tt temp=27 sample 4) | tt |
+| gain_1k: passband gain at 1 kHz, every band | 0 +- 0.1 dB | -0.000761 dB..-0.000638 dB | -0.00905 dB (ff_hot) | tt, ss_cold, ff_hot |
+| stopband: 156 kHz-2 MHz, 52 kHz code, trimmed | at least 50 dB | 58.3 dB | 57.2 dB (ss_cold) | tt, ss_cold, ff_hot |
+| noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uVrms | 120.9 uV | 127.3 uV (ss_cold temp=125) | tt, ss_cold, ff_hot |
+| thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -84.9 dBc..-80.3 dBc | -79.8 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
+| phase_margin: each op-amp in its stage, least and greatest code (N = 86, 392) | at least 55 deg | 89.0 deg..97.8 deg | 79.8 deg (ff_hot) | tt, ss_cold, ff_hot |
+| phase_margin_q193: the drawn stage in its place (after a schematic Q = 0.518 stage, into the Q = 0.707 stage), N = 86 and 392 | at least 55 deg | 90.5 deg..91.8 deg | 81.2 deg (ff_hot) | tt, ss_cold, ff_hot |
+| supply_current: VDD, 3.3 V, 27 C, from a transient | at most 400 uA | 211.6 uA | 211.6 uA (tt) | tt |
+| startup: settling after power-up, either supply first, VDDD late | at most 200 us | 108.5 us..115.4 us | 137.0 us (ss_cold) | tt, ss_cold, ff_hot |
+| offset (stretch): mean +- 3 sigma, 30 samples | within +-15 mV | -10.1 mV..8.53 mV | -10.1 mV (tt, 3sigma of 30 samples) | tt |
+| psrr (stretch): VDD at 10 kHz | at least 50 dB | 50.3 dB | 49.6 dB (ss_cold) | tt, ss_cold, ff_hot |
+| model_fc: the model's -3 dB frequency against the transistors', every band | at most 2% | 0.546 % | 0.908 % (ff_hot) | tt, ss_cold, ff_hot |
+| logic_bench: 256 codes against the bench's own reference | 0 mismatches | 0 | 0 (tt) | tt |
+| logic_reset: unknown output bits from time zero | 0 | 0 | 0 (tt) | tt |
+| flow_setup: setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.66 ns | 5.66 ns (tt) | tt |
+| flow_hold: hold slack, the same | at least 0 ns | 0.206 ns | 0.206 ns (tt) | tt |
+| flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | 0 (tt) | tt |
+| shape_dev (own): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.0105 dB..0.0588 dB | 0.0588 dB (tt) | tt |
+| stage_f0_spread (own): the three stages' f0 spread at N = 96, 128, 392 | at most 0.3% | 0.26 %..0.472 % | 0.472 % (tt) | tt |
+| headroom_thd (own): THD at the middle stage's output, tone at its peak, 3.0 V, 22 kHz t = +24 and 52 kHz | at most -60 dBc | -64.4 dBc | -62.5 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
+| startup_code (own): c[8:0] against the logic's word after power-up | 0 wrong bits | 0 | 0 (tt) | tt, ss_cold, ff_hot |
+| startup_dc (own): abs(out - in) after power-up | at most 15 mV | 0.0111 mV | 1.17 mV (ff_hot) | tt, ss_cold, ff_hot |
+| levelup_powerup (own): shifter output, VDDD absent | at most 100 mV | 3.09 mV | 7.2 mV (ff_hot) | tt, ss_cold, ff_hot |
+| levelup_vddd_on (own): shifter output as VDDD arrives, input 0 | at most 100 mV | 7.5e-07 mV | 0.000449 mV (ff_hot) | tt, ss_cold, ff_hot |
+| levelup_delay (own): shifter switching delay into 0.5 pF | at most 100 ns | 3.94 ns | 4.31 ns (ff_hot) | tt, ss_cold, ff_hot |
+| opamp_range_gain (own): op-amp gain at 0.35 and 1.65 V, 3.0 V | at least 60 dB | 75.7 dB | 64.0 dB (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
+| model_gbw (own): the model bench's op-amp gain-bandwidth | 5 to 8 MHz | 7.18 MHz | 7.50 MHz (ss_cold) | tt, ss_cold, ff_hot |
 
-Where the noise comes from (the noise bench's shares, ss_cold, 125 C, 152.3 uVrms, in the previous
-whole CI run; the circuit has not changed since): stage 3 R2 111.7 uV, stage 3 op-amp 54.8, stage 2 R2
-48.3, stage 2 R1 33.0, stage 2 op-amp 30.9, stage 1 R2 27.4, stage 3 R1 26.0, stage 1 op-amp 24.2,
-stage 1 R1 23.3, stage 3 banks 11.1, the rest under 5 uV.
+Where the noise comes from (the noise bench's shares, ss_cold, 125 C, 127.3 uVrms, `make signoff` on
+the tree of commit c8dfa77, the same circuit): the Q = 1.932 stage's R2 84.2 uV, the Q = 0.707 stage's R2
+46.3 and op-amp 37.2, the Q = 1.932 stage's op-amp 35.3, the Q = 0.518 stage's R2 32.6, R1 27.7 and
+op-amp 24.3, the Q = 0.707 stage's R1 27.0, the Q = 1.932 stage's R1 24.8, the Q = 0.707 stage's banks
+7.4, the rest under 4 uV.  In the order 0.518 -> 1.932 -> 0.707 the Q = 1.932 stage's R2 is filtered by
+the last stage; the capacitance was then traded down to 9.5, 34.7 and 12.0 pF (cells/gen_biquads.py,
+STAGES) for MIM, and the worst corner's noise stays under the 130 uV that the plan set for the trade.
 
 The model (models/maulden.va, OpenVAF) takes every parameter from the model bench's block simulations
-at the corner (benches/model.py): the op-amp's A0, GBW and closed-loop output impedance, each stage's
-rppd R(T) and body capacitance, and each stage's C1, a's own capacitance and C2 with a, b and the
-output driven apart, on the netlist the whole IP uses.  It carries the long sweeps (`make model-sweep`,
-doc/model_sweep.csv, doc/model_fc_temp.png): after the model's own 27 C trim, the worst fc error from
--40 to 125 C over the four bands is 2.53% with the tt parameters, 3.58% with ss_cold's and 2.60% with
-ff_hot's (run 2026-12-25 05:08 UTC).
+at the corner (benches/model.py): the op-amp's A0, GBW (with Cc read from cells/opamp.spice) and
+closed-loop output impedance, each stage's rppd R(T) and body capacitance, and each stage's C1, a's own
+capacitance and C2 with a, b and the output driven apart, on the netlist the whole IP uses, in the
+top's stage order.  It carries the long sweeps (`make model-sweep`, doc/model_sweep.csv,
+doc/model_fc_temp.png), run on the same commit as the datasheet (doc/datasheet.md names it).
 
-Planted faults, each run by the same sign-off runs and each seen to fail its item: the op-amp's
-nulling resistor left out (tests/faults/opamp_no_nulling_resistor.patch, phase_margin); the op-amp's
-Miller capacitor with half its side, which moves the GBW the model bench prints from 7.18 to 28.2 MHz
-(tests/faults/opamp_miller_quarter.patch, phase_margin); the code logic's ninth group read as 128
-(tests/faults/capcode_group137_as_128.patch, logic_bench); Metal4 left out of the via stacks'
-least-area pads (tests/faults/layout_via_pads.patch, DRC).  The corner crossings (doc/crossings.md)
-were run once, outside CI, by `make crossings`, before the last layout changes (shielding of a and b,
-the stage's f0 alignment); they are not run again here.
+Planted faults, each run by the sign-off runs and each seen to fail its item: the op-amp's nulling
+resistor left out (tests/faults/opamp_no_nulling_resistor.patch, phase_margin); the op-amp's Miller
+capacitor with half its side (tests/faults/opamp_miller_quarter.patch), twice: phase_margin, and the
+model bench's op-amp gain-bandwidth leaving its window (row model_gbw, 28.2 MHz at tt on a patched copy);
+the code logic's ninth group read as 128 (tests/faults/capcode_group137_as_128.patch, logic_bench);
+Metal4 left out of the via stacks' least-area pads (tests/faults/layout_via_pads.patch, DRC).  The
+corner crossings (doc/crossings.md) are run once, outside CI, by `make crossings`, on the tree that
+doc/crossings.md names.
 
 ## Area and MIM
 

@@ -5,7 +5,7 @@ outside CI at the crossings that the specification's ranges allow (Maulden speci
 cold; fast and hot at low supply; passives against transistors), by `signoff sim` on the configuration
 crossings/maulden_crossings.toml, which includes signoff/maulden.toml and adds these corners.  Netlists: those of the sign-off
 configuration (each corner's section quotes what signoff sim reported: the blocks simulated as schematics;
-a listed block with a layout is simulated extracted).  Simulated: an export of commit 4be4e94 (git archive HEAD into build/crossings-head/) with crossings/ added and the crossings target depending on layout.  Run folders are under build/crossings-runs/ of that tree.
+a listed block with a layout is simulated extracted).  Simulated: commit 787a58c with local changes in cells/, benches/, signoff/, rtl/ or synth/ (git status).  Run folders are under build/crossings-runs/ of that tree.
 
 A figure that a row of the specification holds is shown with signoff's status of that row at that corner
 (the run's spec/table.md).  A figure that no row holds is held to the limit named beside it (Maulden
@@ -13,59 +13,64 @@ architecture, Blocks and Budgets, or the bench's own criterion).  A run that fai
 a miss.
 
 x_ss_m40_3v0 differs from the sign-off corner ss_cold only in its passives (typical here, wcs there), and
-x_ff_125_3v0 from ff_hot in its supply (3.0 V here) and passives (typical here, bcs there).  Not run here:
-the benches that are not a block's shortest (gain, stopband, noise, offset, psrr, shape, stageq), fc at the
-first two crossings, and mismatch samples (--samples 0 for fc).
+x_ff_125_3v0 from ff_hot in its supply (3.0 V here) and passives (typical here, bcs there).  The whole IP's
+fc and stopband benches run at x_ss_125_3v0, the switches' worst corner, and at x_ff_125_3v0, and the
+headroom bench (row headroom_thd, THD at the middle stage's output) at x_ss_125_3v0 (design review E5).  The
+capacitor switches' R*C is held to plan revision 4's 25 ns, with hot at 1.0 V and at 1.65 V, the top of the
+signal range 0.35-1.65 V (Maulden architecture, Blocks, capbank); the op-amp range bench (row
+opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset,
+psrr, shape, stageq and model benches; fc at x_ss_m40_3v0 and at the mos_sf and mos_fs crossings; stopband
+there and at the two crossings of passives against transistors; and mismatch samples (--samples 0 for fc).
 
 ## Corners
 
 | Corner | Crossing | Benches | Command | Exit | Run time |
 |---|---|---|---|---|---|
-| x_ss_m40_3v0 | slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C | pm, supply, levelup, capbank, startup, thd | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd --corner x_ss_m40_3v0 -j 3 --out build/crossings-runs/x_ss_m40_3v0` | 0 | 409 s |
-| x_ff_125_3v0 | fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C | pm, supply, levelup, capbank, startup, thd | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd --corner x_ff_125_3v0 -j 3 --out build/crossings-runs/x_ff_125_3v0` | 0 | 401 s |
-| x_ss_125_3v0 | slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_ss_125_3v0 -j 3 --out build/crossings-runs/x_ss_125_3v0` | 0 | 5 s |
-| x_sf_m40_3v0 | mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_m40_3v0 -j 3 --out build/crossings-runs/x_sf_m40_3v0` | 0 | 6 s |
-| x_sf_m40_3v6 | mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_m40_3v6 -j 3 --out build/crossings-runs/x_sf_m40_3v6` | 0 | 5 s |
-| x_sf_125_3v0 | mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_125_3v0 -j 3 --out build/crossings-runs/x_sf_125_3v0` | 0 | 6 s |
-| x_sf_125_3v6 | mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_125_3v6 -j 3 --out build/crossings-runs/x_sf_125_3v6` | 0 | 6 s |
-| x_fs_m40_3v0 | mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_m40_3v0 -j 3 --out build/crossings-runs/x_fs_m40_3v0` | 0 | 8 s |
-| x_fs_m40_3v6 | mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_m40_3v6 -j 3 --out build/crossings-runs/x_fs_m40_3v6` | 0 | 8 s |
-| x_fs_125_3v0 | mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_125_3v0 -j 3 --out build/crossings-runs/x_fs_125_3v0` | 0 | 6 s |
-| x_fs_125_3v6 | mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_125_3v6 -j 3 --out build/crossings-runs/x_fs_125_3v6` | 0 | 5 s |
-| x_ff_125_3v6_rcwcs | passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v6_rcwcs` | 0 | 102 s |
-| x_ss_m40_3v0_rcbcs | passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0_rcbcs` | 0 | 94 s |
+| x_ss_m40_3v0 | slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C | pm, supply, levelup, capbank, startup, thd, opamp_range | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range --corner x_ss_m40_3v0 -j 2 --out build/crossings-runs/x_ss_m40_3v0` | 0 | 869 s |
+| x_ff_125_3v0 | fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | pm, supply, levelup, capbank, startup, thd, opamp_range, fc, stopband | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband --corner x_ff_125_3v0 --samples 0 -j 2 --out build/crossings-runs/x_ff_125_3v0` | 0 | 864 s |
+| x_ss_125_3v0 | slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | levelup, capbank, opamp_range, fc, stopband, headroom | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom --corner x_ss_125_3v0 --samples 0 -j 2 --out build/crossings-runs/x_ss_125_3v0` | 0 | 655 s |
+| x_sf_m40_3v0 | mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_sf_m40_3v0 -j 2 --out build/crossings-runs/x_sf_m40_3v0` | 0 | 6 s |
+| x_sf_m40_3v6 | mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_m40_3v6 -j 2 --out build/crossings-runs/x_sf_m40_3v6` | 0 | 5 s |
+| x_sf_125_3v0 | mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_sf_125_3v0 -j 2 --out build/crossings-runs/x_sf_125_3v0` | 1 | 7 s |
+| x_sf_125_3v6 | mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_125_3v6 -j 2 --out build/crossings-runs/x_sf_125_3v6` | 0 | 5 s |
+| x_fs_m40_3v0 | mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_fs_m40_3v0 -j 2 --out build/crossings-runs/x_fs_m40_3v0` | 0 | 9 s |
+| x_fs_m40_3v6 | mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_m40_3v6 -j 2 --out build/crossings-runs/x_fs_m40_3v6` | 0 | 7 s |
+| x_fs_125_3v0 | mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_fs_125_3v0 -j 2 --out build/crossings-runs/x_fs_125_3v0` | 0 | 6 s |
+| x_fs_125_3v6 | mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_125_3v6 -j 2 --out build/crossings-runs/x_fs_125_3v6` | 0 | 5 s |
+| x_ff_125_3v6_rcwcs | passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 2 --out build/crossings-runs/x_ff_125_3v6_rcwcs` | 0 | 198 s |
+| x_ss_m40_3v0_rcbcs | passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 2 --out build/crossings-runs/x_ss_m40_3v0_rcbcs` | 0 | 216 s |
 
 ## Summary
 
 | Corner | Result |
 |---|---|
-| x_ss_m40_3v0 | 2 listed under Misses and failures |
-| x_ff_125_3v0 | 2 listed under Misses and failures |
-| x_ss_125_3v0 | 4 listed under Misses and failures |
+| x_ss_m40_3v0 | every figure within its limit |
+| x_ff_125_3v0 | every figure within its limit |
+| x_ss_125_3v0 | every figure within its limit |
 | x_sf_m40_3v0 | every figure within its limit |
 | x_sf_m40_3v6 | every figure within its limit |
-| x_sf_125_3v0 | 4 listed under Misses and failures |
-| x_sf_125_3v6 | 2 listed under Misses and failures |
+| x_sf_125_3v0 | 1 listed under Misses and failures |
+| x_sf_125_3v6 | every figure within its limit |
 | x_fs_m40_3v0 | every figure within its limit |
 | x_fs_m40_3v6 | every figure within its limit |
-| x_fs_125_3v0 | 2 listed under Misses and failures |
+| x_fs_125_3v0 | every figure within its limit |
 | x_fs_125_3v6 | every figure within its limit |
 | x_ff_125_3v6_rcwcs | every figure within its limit |
 | x_ss_m40_3v0_rcbcs | every figure within its limit |
 
 ## x_ss_m40_3v0
 
-slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd --corner x_ss_m40_3v0 -j 3 --out build/crossings-runs/x_ss_m40_3v0`.
+slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range --corner x_ss_m40_3v0 -j 2 --out build/crossings-runs/x_ss_m40_3v0`.
 
 signoff sim: Not a sign-off. Schematic of bias, capbank, opamp, capcode, levelup.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | pm_deg | 100.4, 99.77, 87.54, 100.3, 99.69, 86.38 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
-| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | ph0 (near 0: negative feedback) | -0.2794, -0.2799, -0.2802, -0.2867, -0.2883, -0.3067 | | printed for the record | |
-| pm | row phase_margin | worst of the row | 86.376 deg at x_ss_m40_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | pm_deg | 101.2, 94.12, 91.97, 101.1, 93.1, 91.56 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
+| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | ph0 (near 0: negative feedback) | -0.2791, -0.2165, -0.2795, -0.2844, -0.2129, -0.2863 | | printed for the record |  |
+| pm | row phase_margin | worst of the row | 91.56 deg at x_ss_m40_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | idd_ua | 209 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
-| supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | iddd_ua (vddd, reported apart) | 0.00146 | | printed for the record | |
+| supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | iddd_ua (vddd, reported apart) | 0.001485 | | printed for the record |  |
 | supply | row supply_current | worst of the row | 208.96 uA at x_ss_m40_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | powerup_mv | 4.05 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | powerup_end_mv | 1.298e-09 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
@@ -74,35 +79,38 @@ signoff sim: Not a sign-off. Schematic of bias, capbank, opamp, capcode, levelup
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | delay_ns | 4.047 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_na | 1.376e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_pu_na | 9.738e-06 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.7, 4.047 | | printed for the record | |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_vddd_na | 0.002304 | | printed for the record | |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_top_ns | 10.78 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | miss |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_top_ns | 11.21 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | miss |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_ns | 5.653 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_ns | 5.726 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_top_ns | 10.78 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_top_ns | 11.21 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_fixed_n99_pct | 0.1946 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.84, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.5, 1.004, 1.003, 0.08442 | | printed for the record | |
-| startup | corner (x_ss_m40_3v0/spec/startup/x_ss_m40_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 142.7, 115.1, 142.7 | | rows startup, below | |
-| startup | row startup | worst of the row | 142.66 us at x_ss_m40_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| thd | vdd 3.0 (x_ss_m40_3v0/spec/thd/x_ss_m40_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -80.88, -83.05, -86.25, -85.89 | | rows thd, below | |
-| thd | row thd | worst of the row | -80.883 dBc at x_ss_m40_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.7, 4.047 | | printed for the record |  |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_vddd_na | 0.002304 | | printed for the record |  |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_top_ns | 10.92 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_top_ns | 11.89 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_ns | 4.648 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_ns | 4.734 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_fixed_n99_pct | 0.2773 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.25, 1.028, 1.024 | | printed for the record |  |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.102 | | printed for the record |  |
+| startup | corner (x_ss_m40_3v0/spec/startup/x_ss_m40_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 115.3, 110.3, 115.3 | | rows startup, below |  |
+| startup | row startup | worst of the row | 115.28 us at x_ss_m40_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| thd | vdd 3.0 (x_ss_m40_3v0/spec/thd/x_ss_m40_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -82.72, -82.95, -86.57, -87.4 | | rows thd, below |  |
+| thd | row thd | worst of the row | -82.717 dBc at x_ss_m40_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_1v00_db | 86.19 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 79.04 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 79.04, 87.35 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.01723, -0.02395, -0.0495 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 79.042 dB at x_ss_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_ff_125_3v0
 
-fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd --corner x_ff_125_3v0 -j 3 --out build/crossings-runs/x_ff_125_3v0`.
+fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband --corner x_ff_125_3v0 --samples 0 -j 2 --out build/crossings-runs/x_ff_125_3v0`.
 
 signoff sim: Not a sign-off. Schematic of bias, capbank, opamp, capcode, levelup.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | pm_deg | 91.62, 91.33, 81.67, 91.32, 90.91, 79.97 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
-| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | ph0 (near 0: negative feedback) | -0.3102, -0.3105, -0.3137, -0.3189, -0.3205, -0.3462 | | printed for the record | |
-| pm | row phase_margin | worst of the row | 79.969 deg at x_ff_125_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | pm_deg | 92.32, 87.42, 84.8, 91.97, 85.67, 84.07 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
+| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | ph0 (near 0: negative feedback) | -0.3096, -0.2616, -0.31, -0.3159, -0.2677, -0.318 | | printed for the record |  |
+| pm | row phase_margin | worst of the row | 84.073 deg at x_ff_125_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | idd_ua | 209.9 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
-| supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | iddd_ua (vddd, reported apart) | 2.727 | | printed for the record | |
+| supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | iddd_ua (vddd, reported apart) | 3.106 | | printed for the record |  |
 | supply | row supply_current | worst of the row | 209.91 uA at x_ff_125_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | powerup_mv | 7.655 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | powerup_end_mv | 0.0004349 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
@@ -111,27 +119,45 @@ signoff sim: Not a sign-off. Schematic of bias, capbank, opamp, capcode, levelup
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | delay_ns | 5.266 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_na | 1.273 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_pu_na | 1.273 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | delay_rise_ns, delay_fall_ns | 1.529, 5.266 | | printed for the record | |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_vddd_na | 12.77 | | printed for the record | |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_top_ns | 14.39 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | miss |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_top_ns | 15.21 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | miss |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_ns | 9.191 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_ns | 9.425 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_top_ns | 14.39 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_top_ns | 15.21 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_fixed_n99_pct | 0.1862 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.86, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.7, 1.004, 1.003, 0.08239 | | printed for the record | |
-| startup | corner (x_ff_125_3v0/spec/startup/x_ff_125_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 146.7, 117.4, 146.7 | | rows startup, below | |
-| startup | row startup | worst of the row | 146.7 us at x_ff_125_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| thd | vdd 3.0 (x_ff_125_3v0/spec/thd/x_ff_125_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -76.89, -78.96, -82.29, -81.76 | | rows thd, below | |
-| thd | row thd | worst of the row | -76.893 dBc at x_ff_125_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | delay_rise_ns, delay_fall_ns | 1.529, 5.266 | | printed for the record |  |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_vddd_na | 12.77 | | printed for the record |  |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_top_ns | 13.05 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_top_ns | 14.34 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_ns | 7.484 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_ns | 7.759 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_fixed_n99_pct | 0.2649 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.26, 1.028, 1.025 | | printed for the record |  |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.09987 | | printed for the record |  |
+| startup | corner (x_ff_125_3v0/spec/startup/x_ff_125_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 117.7, 110.1, 117.7 | | rows startup, below |  |
+| startup | row startup | worst of the row | 117.71 us at x_ff_125_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| thd | vdd 3.0 (x_ff_125_3v0/spec/thd/x_ff_125_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -78.74, -78.81, -82.62, -83.29 | | rows thd, below |  |
+| thd | row thd | worst of the row | -78.741 dBc at x_ff_125_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_1v00_db | 82.86 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 64.03 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 64.03, 83.92 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.00589, -0.05439, -0.09106 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 64.035 dB at x_ff_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | trim_t | -1 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 0.4427, 0.3837, 0.3716, -0.0006731 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_pct (largest absolute error) | 0.4427 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | trim_t | -1 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -2.684, -2.744, -2.82, -3.198 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_pct (largest absolute error) | 3.198 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | trim_t | -1 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | -0.5921, -0.6343, -0.6905, -1.055 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_pct (largest absolute error) | 1.055 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.0549 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.0549 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 3.1975 % at x_ff_125_3v0 temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | atten_db | 59.48 | | rows stopband, below |  |
+| stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | trim_t | -1 | | printed for the record |  |
+| stopband | row stopband | worst of the row | 59.482 dB at x_ff_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 
 ## x_ss_125_3v0
 
-slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_ss_125_3v0 -j 3 --out build/crossings-runs/x_ss_125_3v0`.
+slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom --corner x_ss_125_3v0 --samples 0 -j 2 --out build/crossings-runs/x_ss_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp, capcode.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -142,23 +168,47 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | delay_ns | 6.225 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_na | 0.1412 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_pu_na | 0.1412 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | delay_rise_ns, delay_fall_ns | 2.292, 6.225 | | printed for the record | |
-| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_vddd_na | 0.3898 | | printed for the record | |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_top_ns | 20.52 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | miss |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_top_ns | 21.48 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | miss |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_ns | 11.17 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | miss |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_ns | 11.41 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | miss |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_top_ns | 20.52 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_top_ns | 21.48 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_fixed_n99_pct | 0.1977 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.86, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.7, 1.004, 1.003, 0.08551 | | printed for the record | |
+| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | delay_rise_ns, delay_fall_ns | 2.292, 6.225 | | printed for the record |  |
+| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_vddd_na | 0.3898 | | printed for the record |  |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_top_ns | 19.61 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_top_ns | 21.34 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_ns | 9.109 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_ns | 9.399 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_fixed_n99_pct | 0.2816 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.26, 1.028, 1.024 | | printed for the record |  |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1032 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_1v00_db | 83.23 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 63.88 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 63.88, 84.35 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.02125, -0.04876, -0.08316 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 63.881 dB at x_ss_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | trim_t | -1 | | printed for the record |  |
+| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 0.4431, 0.375, 0.356, -0.02388 | | printed for the record |  |
+| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_pct (largest absolute error) | 0.4431 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | trim_t | -1 | | printed for the record |  |
+| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -2.679, -2.757, -2.848, -3.229 | | printed for the record |  |
+| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_pct (largest absolute error) | 3.229 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | trim_t | -1 | | printed for the record |  |
+| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | -0.5981, -0.6538, -0.7196, -1.094 | | printed for the record |  |
+| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_pct (largest absolute error) | 1.094 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.0944 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.0944 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 3.2291 % at x_ss_125_3v0 temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | atten_db | 59.52 | | rows stopband, below |  |
+| stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | trim_t | -1 | | printed for the record |  |
+| stopband | row stopband | worst of the row | 59.517 dB at x_ss_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_dbc (worst of the two cases, at the middle stage's output) | -60.76 | | rows headroom_thd, below |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_22k_dbc, thd_52k_dbc | -68.31, -60.76 | | printed for the record |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | s2_lo_22k_v, s2_hi_22k_v, s2_lo_52k_v, s2_hi_52k_v (the node's swing) | 0.4263, 1.574, 0.425, 1.575 | | printed for the record |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | peak_22k, peak_52k (gain to the middle stage's output) | 1.149, 1.152 | | printed for the record |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | fpk_22k_hz, fpk_52k_hz | 1.384e+04, 4.192e+04 | | printed for the record |  |
+| headroom | row headroom_thd | worst of the row | -60.758 dBc at x_ss_125_3v0 vdd=3.0 | at most -60 dBc at 3.0 V (project row: the thd row's limit at the middle stage's output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_sf_m40_3v0
 
-mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_m40_3v0 -j 3 --out build/crossings-runs/x_sf_m40_3v0`.
+mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_sf_m40_3v0 -j 2 --out build/crossings-runs/x_sf_m40_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -169,21 +219,24 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | delay_ns | 3.651 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_na | 0.0004484 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_pu_na | 0.0004484 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.405, 3.651 | | printed for the record | |
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_vddd_na | 0.01296 | | printed for the record | |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_top_ns | 9.465 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_top_ns | 9.97 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_ns | 5.411 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_ns | 5.485 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_top_ns | 9.465 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_top_ns | 9.97 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_fixed_n99_pct | 0.1896 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.84, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.5, 1.004, 1.003, 0.08321 | | printed for the record | |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.405, 3.651 | | printed for the record |  |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_vddd_na | 0.01296 | | printed for the record |  |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_top_ns | 9.254 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_top_ns | 10.23 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_ns | 4.457 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_ns | 4.533 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_fixed_n99_pct | 0.2673 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.1007 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_1v00_db | 86.24 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 77.84 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 77.84, 87.44 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.01877, -0.02451, -0.05002 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 77.841 dB at x_sf_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_sf_m40_3v6
 
-mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_m40_3v6 -j 3 --out build/crossings-runs/x_sf_m40_3v6`.
+mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_m40_3v6 -j 2 --out build/crossings-runs/x_sf_m40_3v6`.
 
 signoff sim: Not a sign-off. Schematic of levelup, capbank.
 
@@ -196,23 +249,21 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | delay_ns | 2.989 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_na | 0.002249 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_pu_na | 0.002249 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | delay_rise_ns, delay_fall_ns | 0.9697, 2.989 | | printed for the record | |
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_vddd_na | 0.02602 | | printed for the record | |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_top_ns | 5.373 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_top_ns | 5.517 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_ns | 4.181 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_ns | 4.273 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_top_ns | 5.373 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_top_ns | 5.517 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_fixed_n99_pct | 0.1874 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.84, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.5, 1.004, 1.003, 0.08251 | | printed for the record | |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | delay_rise_ns, delay_fall_ns | 0.9697, 2.989 | | printed for the record |  |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_vddd_na | 0.02602 | | printed for the record |  |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_top_ns | 4.666 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_top_ns | 4.867 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_ns | 3.429 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_ns | 3.523 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_fixed_n99_pct | 0.264 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.09986 | | printed for the record |  |
 
 ## x_sf_125_3v0
 
-mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_125_3v0 -j 3 --out build/crossings-runs/x_sf_125_3v0`.
+mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_sf_125_3v0 -j 2 --out build/crossings-runs/x_sf_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -223,21 +274,24 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | delay_ns | 5.71 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_na | 0.478 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_pu_na | 0.478 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | delay_rise_ns, delay_fall_ns | 1.944, 5.71 | | printed for the record | |
-| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_vddd_na | 5.576 | | printed for the record | |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_top_ns | 18.08 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | miss |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_top_ns | 19.12 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | miss |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_ns | 10.64 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | miss |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_ns | 10.88 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | miss |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_top_ns | 18.08 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_top_ns | 19.12 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_fixed_n99_pct | 0.1924 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.86, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.7, 1.004, 1.003, 0.0842 | | printed for the record | |
+| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | delay_rise_ns, delay_fall_ns | 1.944, 5.71 | | printed for the record |  |
+| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_vddd_na | 5.576 | | printed for the record |  |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_top_ns | 16.9 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_top_ns | 18.58 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_ns | 8.692 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_ns | 8.959 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_fixed_n99_pct | 0.2713 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1018 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_1v00_db | 83.22 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 55.04 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 55.04, 84.38 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.04835, -0.04974, -0.08403 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 55.041 dB at x_sf_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | missed on the schematic |
 
 ## x_sf_125_3v6
 
-mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_125_3v6 -j 3 --out build/crossings-runs/x_sf_125_3v6`.
+mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_125_3v6 -j 2 --out build/crossings-runs/x_sf_125_3v6`.
 
 signoff sim: Not a sign-off. Schematic of levelup, capbank.
 
@@ -250,23 +304,21 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | delay_ns | 4.63 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_na | 0.562 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_pu_na | 0.562 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | delay_rise_ns, delay_fall_ns | 1.347, 4.63 | | printed for the record | |
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_vddd_na | 6.613 | | printed for the record | |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_top_ns | 10.38 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | miss |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_top_ns | 10.76 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | miss |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_ns | 7.83 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_ns | 8.045 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_top_ns | 10.38 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_top_ns | 10.76 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_fixed_n99_pct | 0.1899 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.86, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.7, 1.004, 1.003, 0.08341 | | printed for the record | |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | delay_rise_ns, delay_fall_ns | 1.347, 4.63 | | printed for the record |  |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_vddd_na | 6.613 | | printed for the record |  |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_top_ns | 8.979 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_top_ns | 9.475 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_ns | 6.388 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_ns | 6.62 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_fixed_n99_pct | 0.2675 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1009 | | printed for the record |  |
 
 ## x_fs_m40_3v0
 
-mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_m40_3v0 -j 3 --out build/crossings-runs/x_fs_m40_3v0`.
+mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_fs_m40_3v0 -j 2 --out build/crossings-runs/x_fs_m40_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -277,21 +329,24 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | delay_ns | 3.638 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_na | 2.119e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_pu_na | 1.674e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.299, 3.638 | | printed for the record | |
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_vddd_na | 0.004968 | | printed for the record | |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_top_ns | 8.295 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_top_ns | 8.626 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_ns | 4.963 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_ns | 5.039 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_top_ns | 8.295 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_top_ns | 8.626 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_fixed_n99_pct | 0.1886 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.84, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.5, 1.004, 1.003, 0.0827 | | printed for the record | |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.299, 3.638 | | printed for the record |  |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_vddd_na | 0.004968 | | printed for the record |  |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_top_ns | 7.936 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_top_ns | 8.561 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_ns | 4.084 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_ns | 4.162 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_fixed_n99_pct | 0.266 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.1002 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_1v00_db | 85.91 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 79.54 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 79.54, 87.04 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.01407, -0.02668, -0.0534 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 79.535 dB at x_fs_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_fs_m40_3v6
 
-mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_m40_3v6 -j 3 --out build/crossings-runs/x_fs_m40_3v6`.
+mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_m40_3v6 -j 2 --out build/crossings-runs/x_fs_m40_3v6`.
 
 signoff sim: Not a sign-off. Schematic of levelup, capbank.
 
@@ -304,23 +359,21 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | delay_ns | 2.981 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_na | 4.942e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_pu_na | 4.945e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | delay_rise_ns, delay_fall_ns | 0.9883, 2.981 | | printed for the record | |
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_vddd_na | 0.00971 | | printed for the record | |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_top_ns | 4.981 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_top_ns | 5.092 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_ns | 3.895 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_ns | 3.985 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_top_ns | 4.981 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_top_ns | 5.092 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_fixed_n99_pct | 0.1862 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.84, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.5, 1.004, 1.003, 0.08195 | | printed for the record | |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | delay_rise_ns, delay_fall_ns | 0.9883, 2.981 | | printed for the record |  |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_vddd_na | 0.00971 | | printed for the record |  |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_top_ns | 4.315 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_top_ns | 4.466 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_ns | 3.193 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_ns | 3.285 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_fixed_n99_pct | 0.2624 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.09931 | | printed for the record |  |
 
 ## x_fs_125_3v0
 
-mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_125_3v0 -j 3 --out build/crossings-runs/x_fs_125_3v0`.
+mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_fs_125_3v0 -j 2 --out build/crossings-runs/x_fs_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -331,21 +384,24 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | delay_ns | 5.693 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_na | 0.4956 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_pu_na | 0.4423 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | delay_rise_ns, delay_fall_ns | 1.791, 5.693 | | printed for the record | |
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_vddd_na | 1.375 | | printed for the record | |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_top_ns | 16.07 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | miss |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_top_ns | 16.84 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | miss |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_ns | 9.658 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_ns | 9.893 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_top_ns | 16.07 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_top_ns | 16.84 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_fixed_n99_pct | 0.1913 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.86, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.7, 1.004, 1.003, 0.08364 | | printed for the record | |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | delay_rise_ns, delay_fall_ns | 1.791, 5.693 | | printed for the record |  |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_vddd_na | 1.375 | | printed for the record |  |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_top_ns | 14.91 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_top_ns | 16.12 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_ns | 7.889 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_ns | 8.144 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_fixed_n99_pct | 0.2699 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1013 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_1v00_db | 82.9 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 69.18 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 69.18, 83.93 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.005752, -0.05306, -0.08965 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 69.181 dB at x_fs_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_fs_125_3v6
 
-mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_125_3v6 -j 3 --out build/crossings-runs/x_fs_125_3v6`.
+mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_125_3v6 -j 2 --out build/crossings-runs/x_fs_125_3v6`.
 
 signoff sim: Not a sign-off. Schematic of levelup, capbank.
 
@@ -358,75 +414,58 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | delay_ns | 4.631 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
 | levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_na | 0.635 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
 | levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_pu_na | 0.5431 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | delay_rise_ns, delay_fall_ns | 1.351, 4.631 | | printed for the record | |
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_vddd_na | 1.572 | | printed for the record | |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_top_ns | 9.574 | <= 10 ns | Maulden architecture, Blocks, capbank: each group's R*C <= 10 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.55 V | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_top_ns | 9.886 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.55 V | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_ns | 7.226 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_ns | 7.432 | <= 10 ns | Maulden architecture, Blocks, capbank: the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_top_ns | 9.574 | <= 25 ns | cells/capbank.spice, its sizing note: each group's R*C at most about 25 ns (kw = 0.33 um per pF, for supply rejection; the architecture's 10 ns still stands) | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_top_ns | 9.886 | <= 25 ns | cells/capbank.spice, its sizing note: the same, C1-type bank | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_fixed_n99_pct | 0.1886 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 22.86, 1.019, 1.017 | | printed for the record | |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 386.7, 1.004, 1.003, 0.0828 | | printed for the record | |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | delay_rise_ns, delay_fall_ns | 1.351, 4.631 | | printed for the record |  |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_vddd_na | 1.572 | | printed for the record |  |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_top_ns | 8.272 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_top_ns | 8.675 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_ns | 5.894 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_ns | 6.116 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_fixed_n99_pct | 0.2658 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1003 | | printed for the record |  |
 
 ## x_ff_125_3v6_rcwcs
 
-passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v6_rcwcs`.
+passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 2 --out build/crossings-runs/x_ff_125_3v6_rcwcs`.
 
 signoff sim: Not a sign-off. Schematic of opamp, bias, capbank, levelup, capcode.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | trim_t | -22 | | printed for the record | |
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_22k/32k/42k/52k_pct | -0.2901, -0.08266, -0.05995, 0.9198 | | printed for the record | |
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_pct (largest absolute error) | 0.9198 | | rows fc_27c_tt, fc_27c, fc_temp, below | |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | trim_t | -22 | | printed for the record | |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_22k/32k/42k/52k_pct | -3.382, -3.242, -3.241, -2.32 | | printed for the record | |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_pct (largest absolute error) | 3.382 | | rows fc_27c_tt, fc_27c, fc_temp, below | |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | trim_t | -22 | | printed for the record | |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_22k/32k/42k/52k_pct | -1.303, -1.137, -1.115, -0.1347 | | printed for the record | |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_pct (largest absolute error) | 1.303 | | rows fc_27c_tt, fc_27c, fc_temp, below | |
-| fc | row fc_27c_tt | worst of the row | 1.3034 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.3034 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 3.3817 % at x_ff_125_3v6_rcwcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | trim_t | -18 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_22k/32k/42k/52k_pct | 0.5203, 0.6019, 0.1404, 1.411 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_pct (largest absolute error) | 1.411 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | trim_t | -18 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_22k/32k/42k/52k_pct | -2.574, -2.475, -2.986, -1.752 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_pct (largest absolute error) | 2.986 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | trim_t | -18 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_22k/32k/42k/52k_pct | -0.5045, -0.3931, -0.8978, 0.378 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_pct (largest absolute error) | 0.8978 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 0.89776 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 0.89776 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 2.9864 % at x_ff_125_3v6_rcwcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 
 ## x_ss_m40_3v0_rcbcs
 
-passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0_rcbcs`.
+passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 2 --out build/crossings-runs/x_ss_m40_3v0_rcbcs`.
 
 signoff sim: Not a sign-off. Schematic of opamp, bias, capbank, levelup, capcode.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | trim_t | 13 | | printed for the record | |
-| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_22k/32k/42k/52k_pct | 3.266, 2.431, 2.673, 2.573 | | printed for the record | |
-| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_pct (largest absolute error) | 3.266 | | rows fc_27c_tt, fc_27c, fc_temp, below | |
-| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | trim_t | 13 | | printed for the record | |
-| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_22k/32k/42k/52k_pct | 0.04286, -0.8454, -0.6871, -0.8292 | | printed for the record | |
-| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_pct (largest absolute error) | 0.8454 | | rows fc_27c_tt, fc_27c, fc_temp, below | |
-| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | trim_t | 13 | | printed for the record | |
-| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_22k/32k/42k/52k_pct | 2.207, 1.339, 1.541, 1.439 | | printed for the record | |
-| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_pct (largest absolute error) | 2.207 | | rows fc_27c_tt, fc_27c, fc_temp, below | |
-| fc | row fc_27c_tt | worst of the row | 2.2069 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 2.2069 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 3.2661 % at x_ss_m40_3v0_rcbcs temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | trim_t | 17 | | printed for the record |  |
+| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_22k/32k/42k/52k_pct | 2.089, 1.006, 0.634, 0.2769 | | printed for the record |  |
+| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_pct (largest absolute error) | 2.089 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | trim_t | 17 | | printed for the record |  |
+| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_22k/32k/42k/52k_pct | -1.064, -2.125, -2.541, -2.901 | | printed for the record |  |
+| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_pct (largest absolute error) | 2.901 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | trim_t | 17 | | printed for the record |  |
+| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_22k/32k/42k/52k_pct | 1.054, -0.004844, -0.4204, -0.771 | | printed for the record |  |
+| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_pct (largest absolute error) | 1.054 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.0538 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.0538 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 2.9009 % at x_ss_m40_3v0_rcbcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 
 ## Misses and failures
 
-- x_ss_m40_3v0 capbank: b2_rc_n392_top_ns = 10.78 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_ss_m40_3v0 capbank: b1_rc_n392_top_ns = 11.21 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_ff_125_3v0 capbank: b2_rc_n392_top_ns = 14.39 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_ff_125_3v0 capbank: b1_rc_n392_top_ns = 15.21 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_ss_125_3v0 capbank: b2_rc_n392_top_ns = 20.52 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_ss_125_3v0 capbank: b1_rc_n392_top_ns = 21.48 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_ss_125_3v0 capbank: b2_rc_n392_ns = 11.17 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_ss_125_3v0 capbank: b1_rc_n392_ns = 11.41 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_sf_125_3v0 capbank: b2_rc_n392_top_ns = 18.08 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_sf_125_3v0 capbank: b1_rc_n392_top_ns = 19.12 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_sf_125_3v0 capbank: b2_rc_n392_ns = 10.64 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_sf_125_3v0 capbank: b1_rc_n392_ns = 10.88 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_sf_125_3v6 capbank: b2_rc_n392_top_ns = 10.38 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_sf_125_3v6 capbank: b1_rc_n392_top_ns = 10.76 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_fs_125_3v0 capbank: b2_rc_n392_top_ns = 16.07 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
-- x_fs_125_3v0 capbank: b1_rc_n392_top_ns = 16.84 ns against <= 10 ns (Maulden architecture, Blocks, capbank)
+- x_sf_125_3v0 row opamp_range_gain: 55.041 dB x_sf_125_3v0 vdd=3.0: missed on the schematic

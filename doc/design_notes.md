@@ -118,6 +118,12 @@ are the project's benches).
   at ss_cold, 27 C from 2.02% to 2.51% against fc_27c's 3% (fc bench, signoff sim).  The row stays
   pending; the next step is at the cause: less fixed capacitance on a and b (smaller selecting
   switches on the C1 bank, shorter rppd), or a Q = 1.932 stage with a larger C2.
+- Fourth attempt, at the cause (design review C4, F2; Maulden architecture, "Fixed units"): always-
+  selected units in C1 and C2 of every stage, sized by a solve of each stage's offsets in C1 and C2
+  from its f0 and Q at N = 96 and 392 (stageq bench), and the code table with one common offset,
+  N + N_OFF (rtl/gen_capcode_table.py).  The drawn stage's Q now reads 1.931, 1.927 and 1.924 at
+  N = 96, 128 and 392 (stageq, tt), and the row is met: 0.059 dB at tt (shape bench, make signoff on
+  the tree of commit c8dfa77), out of signoff/pending.
 
 ## psrr: where VDD reached the output (design review C3)
 - Failed: supply rejection 35.6 dB at 10 kHz at tt against the stretch row's 50 (psrr bench, whole
@@ -330,11 +336,13 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   x_ss_m40_3v0); hot and fast PMOS shrink Vsg, slow NMOS keeps the mirror's Vgs.  Fix: open (a lower
   mirror Vgs, or a first-stage load that sets the pair's drains lower).
 - Failed: row headroom_thd, -55.8 dBc at x_ss_125_3v0 (52 kHz band, t = 0; the 22 kHz case -63.2 dBc);
-  the middle stage's output swung 0.43-1.57 V (peak gain 1.14x).  Cause not run apart; the op-amp's
-  gain at the bottom of the range (above) is one candidate.  Fix: open.
+  the middle stage's output swung 0.43-1.57 V (peak gain 1.14x).  Cause: the banks' switches, not the
+  op-amp (see "Stage order ...: THD at the middle stage's output").  Fix: the drawn stage's C2 NMOS 3x
+  and kw 0.40 um per pF: -60.8 dBc there (make crossings on the tree of commit 787a58c).
 - Failed: the capacitor switches' R*C of the C1-type bank at N = 392, hot at 1.65 V: 25.8 ns at
   x_ss_125_3v0 against revision 4's 25 ns (smallest bank 24.3 ns; at 1.0 V 11.2 and 11.4 ns).
-  Cause: the selecting NMOS's gate drive at the new top of the range (1.35 V at VDD = 3.0 V).  Fix: open.
+  Cause: the selecting NMOS's gate drive at the new top of the range (1.35 V at VDD = 3.0 V).  Fix: the
+  bank rule's kw from 0.33 to 0.40 um per pF: 21.3 and 19.6 ns at 1.65 V there (the same crossing run).
 
 ## Stage order 0.518 -> 1.932 -> 0.707: THD at the middle stage's output (row headroom_thd)
 - Failed: the first run of the headroom bench (signoff sim ... headroom --corner tt: the whole IP at 3.0 V,
