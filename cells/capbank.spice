@@ -122,10 +122,10 @@ XMp_p top c com vdd sg13_hv_pmos w={wpark} l={lsw} ng=1
 * parasitic, and the stage's Q, nearly the same at every code. Widths come from the unit
 * capacitance cu, so every bank is the same circuit scaled by its unit; widths rounded up to 10 nm.
 * xn: the selecting NMOS as a whole multiple of its width by the kw rule (1 unless the stage gives
-* more).  The drawn Q = 1.932 stage, the middle of the cascade, has xn = 2 in its C1 bank and 3 in its C2
-* bank (cells/gen_biquads.py, XN): its nodes a and b swing about 0.39-1.61 V, and the NMOS's
-* on-resistance at the top of that swing, changing with the signal, set the THD at that stage's output
-* (row headroom_thd; design notes, "headroom").  The PMOS stays at half the kw rule's width (wr): a wider
+* more).  The drawn Q = 1.932 stage, the middle of the cascade, has xn = 3 in its C2 bank and 1 in its C1
+* bank (cells/gen_biquads.py, XN): its node b swings about 0.39-1.61 V, and the NMOS's on-resistance at
+* the top of that swing, changing with the signal, set the THD at that stage's output (row
+* headroom_thd; design notes, "headroom").  The PMOS stays at half the kw rule's width (wr): a wider
 * PMOS made that THD worse (its junction to the VDD well is on hot).
 .subckt capbank hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
 + cw=16u cl=16u kw=0.40e6 wmin=0.3u lsw=0.45u wpark=0.3u xn=1

@@ -117,9 +117,11 @@ FIXED = {"biquad_q052": (13, 12), "biquad_q193": (13, 0), "biquad_q071": (14, 12
 # on-resistance, changing with the signal in series with the banks, set the THD at that stage's output.
 # Scratch runs of the filter core at N = 116, a 1.0 Vpp tone at the stage's peak (41.5 kHz), THD at its
 # output, at 3.0 V (tt / ff, 125 C / ss, 125 C): the bank rule alone -59.4 / -59.0 / -55.9 dBc; C2's NMOS
-# 3 times and C1's 2.4 times -65.5 / -62.1 / -62.7 dBc.  Wider PMOS made it worse (its junction to the
-# VDD well is on a and b); the NMOS's gate at VDD couples the supply onto a and b, so only this stage
-# takes it (design notes, "headroom").
+# 3 times -62.5 dBc at tt; C2's 3 times and C1's 2.4 times -65.5 / -62.1 / -62.7 dBc, but the wider C1
+# switch cells broke M4.b in the drawn strip and cost supply rejection, so C1 keeps 1.  The headroom
+# bench with (1, 3), whole IP, drawn stage extracted: -64.4 (tt), -62.5 (ff_hot), -60.8 dBc (ss, 125 C,
+# crossings).  Wider PMOS made it worse (its junction to the VDD well is on a and b); the NMOS's gate at
+# VDD couples the supply onto b, so only this stage takes it (design notes, "headroom").
 XN = {"biquad_q193": (1, 3)}
 # estimated wire loads (schematic only; the drawn block's extraction replaces them)
 WIRE_AB_F = 15e-15   # a and b: about 150 um of Metal2 at 0.1 fF/um to the resistor and bank ends

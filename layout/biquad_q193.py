@@ -82,7 +82,7 @@ def ev(expr, scope):
 
 def bank_overrides(inst):
     """The sizing that the drawn stage's schematic gives its bank instance inst (XC1 or XC2 of
-    cells/biquad_q193.spice) beyond the unit's side (for example the C1 bank's kwn), evaluated."""
+    cells/biquad_q193.spice) beyond the unit's side (for example the C2 bank's xn), evaluated."""
     line = next(l for l in spice_lines(f"cells/{NAME}.spice", NAME) if l.split()[0] == inst)
     return {k: ev(v, {}) for k, v in params(line).items() if k not in ("cw", "cl")}
 
