@@ -63,7 +63,7 @@ def top_stages(path=ROOT / "cells" / "maulden.spice"):
 
 STAGES = top_stages()           # ("biquad_q052", "biquad_q193", "biquad_q071"): Maulden architecture, "Block diagram"
 SCHEMATIC_STAGES = tuple(f"cells/{name}.spice" for name in STAGES if name not in gen_biquads.DRAWN_STAGES)
-# stages compared at the table's ends and middle (52 kHz t = -24, 32 kHz t = 0, 22 kHz t = +24: now 96, 207, 392)
+# stages compared at the table's ends and middle (52 kHz t = -24, 32 kHz t = 0, 22 kHz t = +24), from the table
 CODES = tuple(gen_capcode_table.count(band, t) for band, t in
               ((3, -gen_capcode_table.T_SAT), (1, 0), (0, gen_capcode_table.T_SAT)))
 # the capacitances are measured at the four bands' counts at t = 0 (rtl/gen_capcode_table.py) and a
