@@ -51,6 +51,17 @@ def pin_levels(band, t):
     return dict(zip(PINS, [(band >> 1) & 1, band & 1] + trim_bits(t)))
 
 
+MODE_PINS = ["ppd", "po5", "po4", "po3", "po2", "po1", "po0"]   # pd, ofs[5:0] in benches/fixture_ip.spice
+
+
+def mode_levels(pd=0, ofs=0):
+    """The fixture's mode pin parameters (0 or 1): pd (1 = power-down) and the offset code ofs (-32..31,
+    two's complement, the same range and encoding as the trim pins)."""
+    if pd not in (0, 1):
+        raise BenchError(f"pd {pd!r} is not 0 or 1")
+    return dict(zip(MODE_PINS, [pd] + trim_bits(ofs)))
+
+
 TESTER_VDD, TESTER_VDDD, TESTER_TEMP = 3.3, 1.2, 27.0   # the production trim's conditions (Maulden
                                                         # architecture, "Trim procedure"; design review E2)
 _SUPPLY = re.compile(r"^\s*\.param\s+(vdd|vddd)\s*=\s*\S+\s*$", re.I)
@@ -85,16 +96,18 @@ def alter_pins(band, t, vddd=None):
     return "\n".join(f"alter {name} dc = {vddd * bit:g}" for name, bit in zip(names, pin_levels(band, t).values()))
 
 
-def deck(body, band, t, temp=None, source="dc 1.0 ac 1", supply=None, folder=None):
-    """The whole IP in benches/fixture_ip.spice, with the input source and the pins set; supply =
-    (vdd, vddd) runs it at those supplies instead of the corner's (see header)."""
+def deck(body, band, t, temp=None, source="dc 1.0 ac 1", supply=None, folder=None, pd=0, ofs=0):
+    """The whole IP in benches/fixture_ip.spice, with the input source and the pins set (the modes at
+    pd and ofs, 0 unless given); supply = (vdd, vddd) runs it at those supplies instead of the corner's
+    (see header)."""
     lines = [f"* Maulden whole-IP bench at {env('SIGNOFF_CORNER')}" +
              (f", supplies {supply[0]:g} V and {supply[1]:g} V" if supply else ""),
              f".include {header(supply, folder)}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")   # the last .temp holds: this run's own temperature
     lines += [f".include {env('SIGNOFF_NETLIST')}",
-              ".param vdd_ac=0 " + " ".join(f"{name}={bit}" for name, bit in pin_levels(band, t).items()),
+              ".param vdd_ac=0 " + " ".join(f"{name}={bit}" for name, bit in
+                                            {**pin_levels(band, t), **mode_levels(pd, ofs)}.items()),
               f".include {ROOT / 'benches' / 'fixture_ip.spice'}",
               f"Vin src 0 {source}",
               body, ".end", ""]

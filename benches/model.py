@@ -89,11 +89,12 @@ def block_deck(title, body, includes=()):
 
 
 OPAMP = """Vdd vdd 0 dc {vdd}
-Ib vdd ibias dc 10u
-XB ibias vbp vdd 0 bias
+Ib 0 ibias dc 10u
+Vpd pd 0 dc 0
+XB ibias vbp vbn pd vdd 0 bias
 * open loop: DC feedback through 1 MH, inn held at AC ground by 1 F (loop corner near 0.2 mHz)
 Vp inp 0 dc 1.0 ac 1
-XO inp inn out vbp vdd 0 opamp
+XO inp inn out vbp pd vdd 0 opamp
 Lf out inn 1meg
 Cf inn 0 1
 Iz 0 out dc 0 ac 0
@@ -101,7 +102,7 @@ Iz 0 out dc 0 ac 0
 Cl out 0 2p
 * follower, 1 A of AC into its output: the closed-loop output impedance
 Vp2 inp2 0 dc 1.0 ac 0
-XF inp2 outf outf vbp vdd 0 opamp
+XF inp2 outf outf vbp pd vdd 0 opamp
 Izf 0 outf dc 0 ac 1
 Clf outf 0 2p
 .control
@@ -154,11 +155,15 @@ STAGE_NODES = ("in", "s1", "s2", "out")   # stage k runs from STAGE_NODES[k - 1]
 def filter_core(source):
     """The filter core: bias, the nine select sources (at 0 until code_lines moves them), the three
     stages in the top's order (STAGES; the last into 1 pF), fed by the source lines given."""
-    return (["Vdd vdd 0 dc {vdd}", "Ib vdd ibias dc 10u", "XB ibias vbp vdd 0 bias"] + source
-            + [f"Vc{bit} c{bit} 0 dc 0" for bit in range(8, -1, -1)]
-            + [f"XS{k} {STAGE_NODES[k - 1]} {STAGE_NODES[k]} {STAGE_NODES[k]} c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 {name}"
-               for k, name in enumerate(STAGES, 1)]
-            + ["Cload out 0 1p"])
+    lines = ["Vdd vdd 0 dc {vdd}", "Ib 0 ibias dc 10u", "Vpd pd 0 dc 0", "XB ibias vbp vbn pd vdd 0 bias"] + source
+    lines += [f"Vc{bit} c{bit} 0 dc 0" for bit in range(8, -1, -1)]
+    for k, name in enumerate(STAGES, 1):
+        # the stage with the offset trim's resistor takes the offset DAC on its port inn, at ofs = 0
+        inn = f" inn{k}" if name in gen_biquads.OFFSET else ""
+        lines.append(f"XS{k} {STAGE_NODES[k - 1]} {STAGE_NODES[k]} {STAGE_NODES[k]}{inn} c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 {name}")
+        if inn:
+            lines.append(f"XD{k}{inn} 0 0 0 0 0 0 vbp vbn vdd 0 ofsdac")
+    return lines + ["Cload out 0 1p"]
 
 
 CAP_CONFIGS = ("a", "ao", "bo")    # which of a, b and the stage output carry 1 V of AC (the rest 0)

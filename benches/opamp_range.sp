@@ -17,10 +17,11 @@ Maulden op-amp input and output range: the follower's open-loop DC gain and DC e
 *   err_<level>_mv  the follower's DC error v(out) - v(inp), in mV (systematic offset and 1/A);
 *   a0_range_db     the least of a0_0v35_db and a0_1v65_db, the range's ends (row opamp_range_gain).
 Vdd vdd 0 dc {vdd}
-Ib vdd ibias dc 10u
-XB ibias vbp vdd 0 bias
+Ib 0 ibias dc 10u
+Vpd pd 0 dc 0
+XB ibias vbp vbn pd vdd 0 bias
 Vin inp 0 dc 1.0
-XA inp inn out vbp vdd 0 opamp
+XA inp inn out vbp pd vdd 0 opamp
 Lf out inn 1e9
 Cf inn t 1
 Vt t 0 dc 0 ac 1

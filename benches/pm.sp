@@ -18,8 +18,9 @@ Maulden phase margin: each op-amp in its biquad with its real load, least and gr
 .include $ROOT/cells/biquad_q052.spice
 .include $ROOT/cells/biquad_q071.spice
 Vdd vdd 0 dc {vdd}
-Ib vdd ibias dc 10u
-XB ibias vbp vdd 0 bias
+Ib 0 ibias dc 10u
+Vpd pd 0 dc 0
+XB ibias vbp vbn pd vdd 0 bias
 Vin src 0 dc 1.0
 Rs src in 1k
 Vc8 c8 0 dc {pc8*vdd}
@@ -31,13 +32,15 @@ Vc3 c3 0 dc {pc3*vdd}
 Vc2 c2 0 dc {pc2*vdd}
 Vc1 c1 0 dc {pc1*vdd}
 Vc0 c0 0 dc {pc0*vdd}
-XS1 in s1 o1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052
+XS1 in s1 o1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q052
 Vp1 s1 o1 dc 0 ac {av1}
 Ip1 0 s1 dc 0 ac {ai1}
-XS2 s1 s2 o2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193
+XS2 s1 s2 o2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q193
 Vp2 s2 o2 dc 0 ac {av2}
 Ip2 0 s2 dc 0 ac {ai2}
-XS3 s2 out o3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071
+XS3 s2 out o3 inn3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071
+* the offset DAC on the last stage's inverting input at ofs = 0 (its lines at 0), as in the filter
+XD inn3 0 0 0 0 0 0 vbp vbn vdd 0 ofsdac
 Vp3 out o3 dc 0 ac {av3}
 Ip3 0 out dc 0 ac {ai3}
 Cload out 0 1p

@@ -20,11 +20,13 @@ Maulden phase margin of the drawn Q = 1.932 stage's op-amp under its real load, 
 .include $ROOT/cells/opamp.spice
 .include $ROOT/cells/capbank.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/ofsdac.spice
 .include $ROOT/cells/biquad_q052.spice
 .include $ROOT/cells/biquad_q071.spice
 Vdd vdd 0 dc {vdd}
-Ib vdd ibias dc 10u
-XB ibias vbp vdd 0 bias
+Ib 0 ibias dc 10u
+Vpd pd 0 dc 0
+XB ibias vbp vbn pd vdd 0 bias
 Vin src 0 dc 1.0
 Rs src in 1k
 Vc8 c8 0 dc {pc8*vdd}
@@ -36,11 +38,13 @@ Vc3 c3 0 dc {pc3*vdd}
 Vc2 c2 0 dc {pc2*vdd}
 Vc1 c1 0 dc {pc1*vdd}
 Vc0 c0 0 dc {pc0*vdd}
-XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q052
-XS2 s1 s2 o2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q193
+XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q052
+XS2 s1 s2 o2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q193
 Vp2 s2 o2 dc 0 ac {av2}
 Ip2 0 s2 dc 0 ac {ai2}
-XS3 s2 out out c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp vdd 0 biquad_q071
+XS3 s2 out out inn3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071
+* the offset DAC on the last stage's inverting input at ofs = 0 (its lines at 0), as in the filter
+XD inn3 0 0 0 0 0 0 vbp vbn vdd 0 ofsdac
 Cload out 0 1p
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ Maulden response shape: deviation from the ideal sixth-order Butterworth up to f
 * the code shows.  For each: g(f) = gain relative to 1 kHz, fc where g = -3 dB, and
 *   dev_db = max over 1 kHz <= f <= fc of | g(f) + 10 log10(1 + (f/fc)^12) |,
 * the ideal Butterworth magnitude taken at the measured fc.  Printed once per code (each judged).
-.param vdd_ac=0 pb1=0 pb0=0 pt5=1 pt4=0 pt3=1 pt2=0 pt1=0 pt0=0
+.param vdd_ac=0 pb1=0 pb0=0 pt5=1 pt4=0 pt3=1 pt2=0 pt1=0 pt0=0 ppd=0 po5=0 po4=0 po3=0 po2=0 po1=0 po0=0
 .include $ROOT/benches/fixture_ip.spice
 Vin src 0 dc 1.0 ac 1
 .control

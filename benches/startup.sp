@@ -14,7 +14,7 @@ Maulden start-up: the whole IP powered up in three orders (row startup, design-r
 * |dc_err_mv| of the three.
 * Each transient's step is held at or below 0.1 us: with the integrator free to grow it, case 3 at
 * ss_cold stopped with "timestep too small" at 153.9 us, 3.9 us into the VDDD ramp (design notes).
-.param vdd_ac=0 pb1=0 pb0=0 pt5=0 pt4=0 pt3=0 pt2=0 pt1=0 pt0=0
+.param vdd_ac=0 pb1=0 pb0=0 pt5=0 pt4=0 pt3=0 pt2=0 pt1=0 pt0=0 ppd=0 po5=0 po4=0 po3=0 po2=0 po1=0 po0=0
 .include $ROOT/benches/fixture_ip.spice
 Vin src 0 dc 1.0
 .control

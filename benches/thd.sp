@@ -4,7 +4,7 @@ Maulden THD: a 2 kHz, 1.0 Vpp tone through the whole IP at each band code (row t
 * by 0.5 ms the start has died away by e^-18; the 2 periods from 0.5 ms to 1.5 ms are written on a
 * uniform 1 us grid (500 points a period) to thd_b<band>.txt, and benches/thd_post.py takes their
 * spectrum (bins at exact harmonics of 2 kHz).  Band codes 0..3, t = 0.
-.param vdd_ac=0 pb1=0 pb0=0 pt5=0 pt4=0 pt3=0 pt2=0 pt1=0 pt0=0
+.param vdd_ac=0 pb1=0 pb0=0 pt5=0 pt4=0 pt3=0 pt2=0 pt1=0 pt0=0 ppd=0 po5=0 po4=0 po3=0 po2=0 po1=0 po0=0
 .include $ROOT/benches/fixture_ip.spice
 Vin src 0 dc 1.0 sin(1.0 0.5 2k)
 .control

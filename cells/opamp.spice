@@ -1,6 +1,11 @@
 * opamp: two-stage Miller operational amplifier, sg13_hv (3.3 V) MOS.
-* Ports: inp inn out vbp vdd vss.  vbp is the gate of the bias block's PMOS diode, whose unit
+* Ports: inp inn out vbp pd vdd vss.  vbp is the gate of the bias block's PMOS diode, whose unit
 * (W = 10 um, L = 2 um, 2 fingers) carries 10 uA; every PMOS source here is a whole number of such units.
+* pd (VDD levels, 1 = power-down; Maulden architecture, "Modes"): the bias block then pulls vbp to VDD, so
+* M5 and M7 carry no current, and four NMOS here take the inner nodes tail, d1 and x and the output to
+* vss, so that no gate floats and the output is held low (the datasheet says so).  All four sit on vss
+* with their gates at pd: tail, the pair's own well, goes to vss with the pair's drains, so no junction
+* of the pair is forward biased and the pair stays off whatever its inputs (gate at or above source).
 * Budget (architecture.md, opamp): <= 80 uA, GBW >= 5 MHz, DC gain >= 70 dB, PM >= 60 deg in its
 * biquad, input and output 0.45-1.55 V at 3.0 V, -40 C, ss.
 * First stage: PMOS pair (inn on the diode side, inp on the output side x: a PMOS gate that rises
@@ -8,7 +13,7 @@
 * Second stage: NMOS common source from x, PMOS current source; Miller Cc with nulling resistor Rz.
 * Scratch open-loop runs (follower, 4 pF load; tt 27 C 3.3 V / ss -40 C 3.0 V / ff 125 C 3.6 V):
 * A0 72.1 / 73.8 / 69.6 dB, GBW 6.6 / 7.3 / 5.8 MHz, PM 74 / 83 / 65 deg. VDD: 60 uA (tail 20 + second stage 40).
-.subckt opamp inp inn out vbp vdd vss
+.subckt opamp inp inn out vbp pd vdd vss
 * tail: 2 units = 20 uA; L = 2 um for output resistance (CMRR, PSRR) and mirror matching
 XM5a tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 XM5b tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
@@ -36,4 +41,10 @@ XCc xc out cap_cmim w=46u l=46u
 * nulling resistor: 20 squares of rppd, about 5.2 kohm = (1 + CL/Cc) / gm6, puts the zero in the left
 * half plane near the output pole (12 squares gave 54 deg at ff 125 C with 4 pF, 20 give 65 deg)
 XRz x xc vss rppd w=0.5u l=10u
+* power-down pulls (gate pd): minimum hv NMOS; they carry only the leakage of the devices they turn
+* off, and off (pd = 0) they add under 1 fF of drain junction to each node and pA of leakage
+XMPt tail pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMPd d1 pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMPx x pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMPo out pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 .ends opamp
