@@ -3,16 +3,18 @@
 Compiles benches/logic_tb.sv and benches/logic_reset_tb.sv with rtl/capcode.sv (iverilog -g2012, the
 table rtl/capcode_table.svh found through -I rtl), runs each with the vvp beside that iverilog in the
 bench's folder and prints:
-    mismatches = K         codes of the 256 that failed the self-checking bench (row logic_bench)
-    unknown_bits = K       bits of n that were X or Z at any sample of the reset test (row logic_reset)
-    reset_wrong_bits = K   known bits of n that differ from the reset state's word once settled
+    mismatches = K         samples of the self-checking bench's 384 (the 256 {band, trim} codes and the
+                           128 {pd, ofs} codes) where n, p or d failed a check (row logic_bench)
+    unknown_bits = K       bits of n, p and d that were X or Z at any sample of the reset test (row
+                           logic_reset)
+    reset_wrong_bits = K   known bits of n, p and d that differ from the reset state's word once settled
 No corner bears on it (Icarus has no process, supply or temperature).
 
 The folder is $SIGNOFF_DIR under signoff, or --dir FOLDER when run by hand; it is never the source tree.
 Every line that vvp prints must be one the benches write (MISMATCH, SAMPLE, the figures) or Icarus's
 own `$finish called` line; anything else, a compile message, a missing or repeated figure, a count of
-MISMATCH lines that disagrees with `mismatches`, or `codes` other than 256 stops the bench with exit 1
-and the reason on stderr.  Standard library only.
+MISMATCH lines that disagrees with `mismatches`, `codes` other than 256 or `mode_codes` other than 128
+stops the bench with exit 1 and the reason on stderr.  Standard library only.
 """
 import argparse
 import os
@@ -27,12 +29,15 @@ RTL = ROOT / "rtl"
 DUT = RTL / "capcode.sv"
 BENCH_TB = ROOT / "benches" / "logic_tb.sv"
 RESET_TB = ROOT / "benches" / "logic_reset_tb.sv"
-CODES = 256   # every {band[1:0], trim[5:0]}
+CODES = 256        # every {band[1:0], trim[5:0]}
+MODE_CODES = 128   # every {pd, ofs[5:0]}
+SAMPLES = CODES + MODE_CODES   # the self-checking bench's samples, each checking n, p and d
+OUTPUT_BITS = 16   # n[8:0], p, d[5:0]
 
 _FIGURE = re.compile(r"^([a-z_]+) = (\d+)$")
 _FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
-_MISMATCH = re.compile(r"^MISMATCH band [01]{2} \(\d+ kHz\) t -?\d+: .*$")
-_SAMPLE = re.compile(r"^SAMPLE time \d+ ns n [01xzXZ]{9}$")
+_MISMATCH = re.compile(r"^MISMATCH band [01]{2} \(\d+ kHz\) t -?\d+ pd [01] ofs -?\d+: .*$")
+_SAMPLE = re.compile(r"^SAMPLE time \d+ ns n [01xzXZ]{9} p [01xzXZ] d [01xzXZ]{6}$")
 
 
 class BenchError(RuntimeError):
@@ -61,27 +66,31 @@ def figures(text, names, allowed):
 
 
 def parse_bench(text):
-    """mismatches from the self-checking bench's log; codes must be 256 and each failed code must have
-    printed its MISMATCH line."""
-    found, passed = figures(text, ("mismatches", "codes"), (_MISMATCH,))
+    """mismatches from the self-checking bench's log; codes must be 256, mode_codes 128, and each failed
+    sample must have printed its MISMATCH line."""
+    found, passed = figures(text, ("mismatches", "codes", "mode_codes"), (_MISMATCH,))
     if found["codes"] != CODES:
-        raise BenchError(f"codes = {found['codes']}: the bench must check all {CODES} input codes")
+        raise BenchError(f"codes = {found['codes']}: the bench must check all {CODES} band and trim codes")
+    if found["mode_codes"] != MODE_CODES:
+        raise BenchError(f"mode_codes = {found['mode_codes']}: the bench must check all {MODE_CODES} pd and "
+                         "ofs codes")
     lines = sum(1 for line in passed if line.startswith("MISMATCH"))
     if lines != found["mismatches"]:
         raise BenchError(f"mismatches = {found['mismatches']} but {lines} MISMATCH lines in the log")
-    if found["mismatches"] > CODES:
-        raise BenchError(f"mismatches = {found['mismatches']} exceeds the {CODES} codes")
+    if found["mismatches"] > SAMPLES:
+        raise BenchError(f"mismatches = {found['mismatches']} exceeds the {SAMPLES} samples")
     return found["mismatches"]
 
 
 def parse_reset(text):
-    """(unknown_bits, reset_wrong_bits) from the reset test's log; n has 9 bits and at least one sample."""
+    """(unknown_bits, reset_wrong_bits) from the reset test's log; n, p and d have 16 bits together, and
+    the log holds at least one sample."""
     found, passed = figures(text, ("unknown_bits", "reset_wrong_bits"), (_SAMPLE,))
     if not any(line.startswith("SAMPLE") for line in passed):
         raise BenchError("the reset test printed no SAMPLE line")
     for name in ("unknown_bits", "reset_wrong_bits"):
-        if found[name] > 9:
-            raise BenchError(f"{name} = {found[name]} exceeds the 9 bits of n")
+        if found[name] > OUTPUT_BITS:
+            raise BenchError(f"{name} = {found[name]} exceeds the {OUTPUT_BITS} bits of n, p and d")
     return found["unknown_bits"], found["reset_wrong_bits"]
 
 

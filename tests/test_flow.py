@@ -22,8 +22,9 @@ _spec.loader.exec_module(flow_run)
 FlowError, figures = flow_run.FlowError, flow_run.figures
 parse_route_drc, parse_sta = flow_run.parse_route_drc, flow_run.parse_sta
 
-INPUTS = ["band[0]", "band[1]", "trim[0]"]
-OUTPUTS = ["n[0]", "n[1]"]
+# a few of capcode's pins as OpenSTA names them: bus bits and the one-bit pins pd and p
+INPUTS = ["band[0]", "band[1]", "trim[0]", "pd", "ofs[5]"]
+OUTPUTS = ["n[0]", "n[1]", "p", "d[5]"]
 
 
 def session(slack, corners=("slow", "fast"), counts=None, check_setup="1", drop=(), replace=None,
@@ -51,8 +52,11 @@ def session(slack, corners=("slow", "fast"), counts=None, check_setup="1", drop=
 
 
 # setup is worst at slow on n[1]; hold is worst at fast on n[0]; worst_slack agrees with the ends
-GOOD = {("setup", "slow"): (5.2053, [5.3, 5.2053]), ("hold", "slow"): (0.5959, [0.5959, 0.7]),
-        ("setup", "fast"): (6.8997, [6.8997, 7.1]), ("hold", "fast"): (0.2398, [0.2398, 0.31])}
+# (one slack for each of OUTPUTS, in its order)
+GOOD = {("setup", "slow"): (5.2053, [5.3, 5.2053, 7.4, 7.35]),
+        ("hold", "slow"): (0.5959, [0.5959, 0.7, 0.8, 0.82]),
+        ("setup", "fast"): (6.8997, [6.8997, 7.1, 8.2, 8.25]),
+        ("hold", "fast"): (0.2398, [0.2398, 0.31, 0.35, 0.36])}
 
 
 def test_known_answer():
@@ -66,7 +70,7 @@ def test_known_answer():
 
 def test_negative_slack_keeps_its_sign():
     bad = dict(GOOD)
-    bad[("setup", "slow")] = (-0.75, [-0.75, 1.0])
+    bad[("setup", "slow")] = (-0.75, [-0.75, 1.0, 2.0, 2.0])
     assert figures(parse_sta(session(bad)), 0)[0] == "setup_slack_ns = -0.7500"
 
 
@@ -74,16 +78,21 @@ def test_negative_slack_keeps_its_sign():
 @pytest.mark.parametrize("worse", ["slow", "fast"])
 def test_worst_corner_in_both_orders(order, worse):
     other = "fast" if worse == "slow" else "slow"
-    s = {("setup", worse): (1.25, [1.25, 3.0]), ("setup", other): (2.5, [2.5, 4.0]),
-         ("hold", worse): (0.125, [0.5, 0.125]), ("hold", other): (0.375, [0.375, 0.9])}
+    s = {("setup", worse): (1.25, [1.25, 3.0, 3.5, 3.5]), ("setup", other): (2.5, [2.5, 4.0, 4.5, 4.5]),
+         ("hold", worse): (0.125, [0.5, 0.125, 0.6, 0.6]), ("hold", other): (0.375, [0.375, 0.9, 1.0, 1.0])}
     lines = figures(parse_sta(session(s, corners=order)), 0)
     assert lines[:2] == ["setup_slack_ns = 1.2500", "hold_slack_ns = 0.1250"]
 
 
 def test_an_endpoint_worse_than_worst_slack_is_taken():
     s = dict(GOOD)
-    s[("hold", "fast")] = (0.2398, [0.2398, 0.05])
+    s[("hold", "fast")] = (0.2398, [0.2398, 0.05, 0.35, 0.36])
     assert figures(parse_sta(session(s)), 0)[1] == "hold_slack_ns = 0.0500"
+    # the same on a one-bit output (p) and a pass-through bus bit (d[5])
+    s[("hold", "fast")] = (0.2398, [0.2398, 0.31, 0.04, 0.36])
+    assert figures(parse_sta(session(s)), 0)[1] == "hold_slack_ns = 0.0400"
+    s[("setup", "slow")] = (5.2053, [5.3, 5.2053, 7.4, 3.5])
+    assert figures(parse_sta(session(s)), 0)[0] == "setup_slack_ns = 3.5000"
 
 
 @pytest.mark.parametrize("case", [
@@ -92,9 +101,13 @@ def test_an_endpoint_worse_than_worst_slack_is_taken():
     dict(corners=("fast",)),                                              # slow corner not timed
     dict(check_setup="0"),                                                # unconstrained endpoints
     dict(drop=["end hold fast n[1]"]),                                    # an output's line missing
+    dict(drop=["end setup slow p "]),                                     # the one-bit output's line
+    dict(drop=["end hold slow d[5]"]),
     dict(drop=["worst setup slow"]),                                      # a corner's worst missing
     dict(drop=["antenna"]),                                               # a count missing
     dict(drop=["from setup fast band[1]"]),                               # an input with no path
+    dict(drop=["from hold fast pd "]),                                    # the one-bit input with no path
+    dict(drop=["from setup slow ofs[5]"]),
     dict(extra=["garbage here"]),                                         # unparsed line
     dict(extra=["max_cap 0"]),                                            # a count given twice
 ])
@@ -113,6 +126,9 @@ def test_incomplete_session_fails(case):
     ("antenna 0", "antenna -1"),
     ("final_drc 0", "final_drc none"),                                   # the checker left no DRC category
     ("from hold slow trim[0] 1", "from hold slow trim[0] 0"),
+    ("from setup fast pd 1", "from setup fast pd 0"),
+    ("end hold fast p 0.35", "end hold fast p none"),
+    ("end setup slow d[5] 7.35", "end setup slow d[5] inf"),
 ])
 def test_garbled_or_unconstrained_value_fails(old, new):
     t = flow_run.TAG

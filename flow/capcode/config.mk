@@ -1,6 +1,8 @@
 # capcode (rtl/capcode.sv) through the kit's stock OpenROAD flow on ihp-sg13g2 (Maulden architecture,
-# "Logic (third step): capcode", Flow).  Run by flow/run.py, which sets WORK_HOME so that every output
-# lands under build/flow/ (or $SIGNOFF_DIR), never in the flow's tree or in the sources.
+# "Logic (third step): capcode", Flow, and "Modes": inputs band, trim, pd and ofs; outputs n, p and d,
+# each into a level shifter; pins and loads in constraint.sdc).  Run by flow/run.py, which sets
+# WORK_HOME so that every output lands under build/flow/ (or $SIGNOFF_DIR), never in the flow's tree or
+# in the sources.
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/capcode/config.mk WORK_HOME=...
 CAPCODE_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 MAULDEN_ROOT := $(abspath $(CAPCODE_FLOW)/../..)
@@ -23,7 +25,9 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # area mapping: the pins are static and the budget is 8 ns, so the flow's synthesis maps for area
 # (321 cells, 2,750 um2, against 362 cells, 3,510 um2, with its default speed script; both closed
-# with more than 5 ns of setup slack in scratch runs of this flow)
+# with more than 5 ns of setup slack in scratch runs of this flow, on the logic before the mode pins).
+# With pd and ofs: 350 cells, 2,990 um2 after synthesis, p and d each through a kit buffer there
+# (signoff sim signoff/maulden.toml flow; its synth_stat.txt and 1_2_yosys.v)
 export ABC_AREA = 1
 
 # a small square core at moderate utilisation.  The placer packs the cells in the middle of the core
@@ -35,7 +39,9 @@ export PLACE_DENSITY    = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# repair hold past zero, so the fast corner keeps a margin after routing
+# repair hold past zero, so the fast corner keeps a margin after routing.  The pass-through paths
+# (pd to p, ofs to d) are the shortest: in the same run the repair put a kit delay cell
+# (sg13g2_dlygate4sd3_1) in place of each of their buffers, and hold slack ended at 0.25 ns (fast)
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 

@@ -58,6 +58,16 @@ are the project's benches).
 - Cause: yosys did not know the kit cells' pin directions.
 - Fix: `read_liberty -lib` of the typical Liberty before synthesis (synth/capcode.tcl).
 
+## capcode: netlist2spice refused every plain assign
+- Failed: a test netlist for the mode pins' port order, with `assign d[3] = _07_;` (an internal net to an
+  output bit), stopped synth/netlist2spice.py with "assign not understood (constant or concatenation?)"
+  (tests/test_netlist2spice.py, first run).
+- Cause: the assign pattern was matched against the statement with a trailing space added, and only an
+  escaped name took that space; a plain name on the right never matched.  The netlist that `make
+  capcode` writes holds no assign (build/capcode/capcode_syn.v with the mode pins), so it had not shown.
+- Fix: the pattern ends in optional white space; the test keeps a known answer for an internal-net
+  assign and the refusal of a port-to-port one ("joined by an assign").
+
 ## trim procedure: rounding
 - Failed: the first test set did not notice round-half-to-even in place of half away from zero.
 - Cause: synthetic gains never gave an exact .5.
