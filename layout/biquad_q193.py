@@ -13,17 +13,21 @@ from cells/opamp.spice.  A re-fit of the ratio or a new switch rule redraws the 
 Floorplan (y up): C2 array and its group buses at the bottom right, the resistor chain and the Miller
 capacitor at the bottom left; the strip (C1 switches | op-amp | C2 switches, each in a substrate guard
 ring, PMOS row over a channel of tracks over the NMOS row); the C1 group buses; the C1 array on top.
+The op-amp's slice: in the PMOS row its input pair (A B B A, dummy fingers at the ends, in a well of
+its own) and M5 and M7; in the NMOS row its mirror (M3 M4 M3 M4, dummies at the ends), M6 and the
+four power-down pulls MPt, MPd, MPx, MPo (gates on pd, the block's port: Maulden architecture,
+"Modes"), whose drains reach tail, d1, x and oa.
 The always-selected units (gen_biquads FIXED: f1 in C1, up to 16, and f2 in C2, up to 8) sit in two
 fixed columns on either side of each array's centre column, with dummy units in their free slots; their
 plates reach a tenth bus beyond the group buses, which a hot line joins to a (C1) or b (C2) in the strip.
 Layers by use: Metal1/Metal2 device straps, Metal3 vertical drops, Metal4 horizontal tracks and buses,
-Metal5 the banks' bottom plates (com) and the strip's code, vbp and vdd tracks, TopMetal1 the top plates
-(groups), TopMetal2 the few longer group leads of the centre columns.  The hot nodes a and b are kept off
-the code lines, cb, vbp and vdd (each selected group's gates sit at VDD: the stage's supply rejection)
-by shields on out, the op-amp's output (for b it follows b; for a it adds to C1): a Metal2 plane under
-the a and b tracks, out tracks (Metal4 and Metal5) between them and the Metal5 band, Metal4 covers
-over the drops from the PMOS row, Metal2 strips under them, and Metal5 bridges of a and b over
-the few code and cb drops that must cross them.
+Metal5 the banks' bottom plates (com) and the strip's code, pd, vbp and vdd tracks, TopMetal1 the top
+plates (groups), TopMetal2 the few longer group leads of the centre columns.  The hot nodes a and b are
+kept off the code lines, pd, cb, vbp and vdd (each selected group's gates sit at VDD: the stage's supply
+rejection) by shields on out, the op-amp's output (for b it follows b; for a it adds to C1): a Metal2
+plane under the a and b tracks, out tracks (Metal4 and Metal5) between them and the Metal5 band, Metal4
+covers over the drops from the PMOS row, Metal2 strips under them, and Metal5 bridges of a and b over
+the few code, pd and cb drops that must cross them.
 """
 import math
 import os
@@ -310,13 +314,15 @@ def guard_ring(x1, y1, x2, y2, w=0.8):
 # Channel tracks of the strip, bottom to top; loc1..loc3 are each cell's own nets
 # a and b (the hot nodes) get an empty track on each side and the narrowest line: their capacitance is
 # fixed capacitance on the stage's a and b, which moves Q with the code (design review C4).  oa below
-# and out above them are shields (both run the length of a and b); the codes, vbp (which follows VDD)
-# and vdd lie above out on Metal5 (UPPER), so that a Metal4 cover on out can pass between them and a
-# drop of a or b from the PMOS row
-TRACKS = ["vss", "loc1", "loc2", "loc3", "", "oa", "", "a", "", "b", "", "out", ""] + [f"c{k}" for k in range(9)] + ["vbp", "vdd"]
-UPPER = {f"c{k}" for k in range(9)} | {"vbp", "vdd"}
-HOT_W = 0.2          # a, b and the code tracks: Metal4 and Metal5 least width
-QUIET_W = 0.2        # drops of a, b and the codes: Metal3 least width
+# and out above them are shields (both run the length of a and b); the codes, pd (the op-amp's
+# power-down, a static VDD-level line like the codes: Maulden architecture, "Modes"), vbp (which follows
+# VDD) and vdd lie above out on Metal5 (UPPER), so that a Metal4 cover on out can pass between them and
+# a drop of a or b from the PMOS row
+TRACKS = ["vss", "loc1", "loc2", "loc3", "", "oa", "", "a", "", "b", "", "out", ""] + [f"c{k}" for k in range(9)] + ["pd", "vbp", "vdd"]
+UPPER = {f"c{k}" for k in range(9)} | {"pd", "vbp", "vdd"}
+STATIC = r"c\d|pd"   # the static VDD-level lines: the codes and pd
+HOT_W = 0.2          # a, b and the static lines' tracks: Metal4 and Metal5 least width
+QUIET_W = 0.2        # drops of a, b and the static lines: Metal3 least width
 PITCH_T = 0.9
 USED = {}            # (track, owner) -> x of its drops
 
@@ -353,7 +359,7 @@ def drop_to(tracks, x, y, net, start):
     """A drop from (x, y) to the track of net, recorded for its track's extent."""
     yt = tracks[net]
     key = tracks.local.get(net, net)
-    drop(x, y, yt, start, end=track_layer(key), w=QUIET_W if net in ("a", "b") or re.fullmatch(r"c\d", net) else W3)
+    drop(x, y, yt, start, end=track_layer(key), w=QUIET_W if net in ("a", "b") or re.fullmatch(STATIC, net) else W3)
     if net in ("a", "b", "top") and y > yt:
         # its Metal2 strip (see draw_tracks) stops 0.25 um short of the drop's strap, or for a group
         # plate's drop from a PMOS device, below the device (clear of its drain bar)
@@ -364,10 +370,10 @@ def drop_to(tracks, x, y, net, start):
 
 
 def crossings(channel):
-    """x of every drop of a code, cb, vbp or vdd line that crosses the a or b track."""
+    """x of every drop of a code, pd, cb, vbp or vdd line that crosses the a or b track."""
     found = set()
     for (x, y1, y2, who) in M3_LINES:
-        if re.fullmatch(r"c\d|cb|vbp|vdd", who.split(":")[-1]):
+        if re.fullmatch(STATIC + r"|cb|vbp|vdd", who.split(":")[-1]):
             for track in ("a", "b"):
                 xs = USED[(track, None)]
                 if y1 < channel.y[track] < y2 and min(xs) - 0.3 <= x <= max(xs) + 0.3:
@@ -397,7 +403,7 @@ def draw_tracks(channel):
             xs = xs + [min(hot), max(hot)]
         x1, x2, y = min(xs) - 0.3, max(xs) + 0.3, channel.y[track]
         if track in ("a", "b"):
-            # a and b pass each crossing of a code, cb, vbp or vdd drop on a Metal5 bridge, over a
+            # a and b pass each crossing of a code, pd, cb, vbp or vdd drop on a Metal5 bridge, over a
             # Metal4 cover on out that lies between the bridge and that drop
             for g in gaps:
                 if x1 < g[0] - 0.75 and g[-1] + 0.75 < x2:
@@ -407,10 +413,15 @@ def draw_tracks(channel):
                     hline("Metal5", g[0] - 0.75 - 0.1, g[-1] + 0.75 + 0.1, y, HOT_W)
                     x1 = g[-1] + 0.55
                 elif x1 <= g[-1] + 0.75 and g[0] - 0.75 <= x2:
-                    sys.exit(f"a code, cb, vbp or vdd drop at x {g[0]:.2f} crosses the end of track {track}")
+                    sys.exit(f"a code, pd, cb, vbp or vdd drop at x {g[0]:.2f} crosses the end of track {track}")
             hline("Metal4", x1, x2, y, HOT_W)
         else:
-            hline(track_layer(track), x1, x2, y, HOT_W if re.fullmatch(r"c\d", track) else W4)
+            w = HOT_W if re.fullmatch(STATIC, track) else W4
+            if (x2 - x1) * w < 0.16:
+                # a narrow track of one drop (pd's, which only the op-amp's pulls use): the least area
+                # of Metal4 and Metal5 (M4.d, M5.d: 0.144 um2)
+                x1, x2 = (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4
+            hline(track_layer(track), x1, x2, y, w)
     for g in gaps:
         for x in g:
             rect("Metal4", x - 0.3, channel.y["oa"] + 0.45, x + 0.3, channel.y["out"])
@@ -441,7 +452,7 @@ def draw_tracks(channel):
         via(x, y, "Metal2", "Metal4")
         via(x, y, "Metal4", "Metal5")
     # a Metal4 cover on out over each a, b or group plate drop from the PMOS row, from the out track
-    # through the Metal5 band (codes, vbp, vdd) to the channel's top: the drop crosses none of those
+    # through the Metal5 band (codes, pd, vbp, vdd) to the channel's top: the drop crosses none of those
     # lines (a selected group's plate is on hot)
     for (x, y) in COVERS:
         rect("Metal4", x - 0.3, channel.y["out"] - 0.2, x + 0.3, channel.top + 0.5)
@@ -700,7 +711,8 @@ def opamp(x):
                                            for name, dev in devs.items() if name not in ("1", "2")):
         sys.exit("the op-amp's bodies differ from the drawn wells (pair: one well of its own; other PMOS: vdd)")
     tracks = CH.at("opamp", {"tail": "loc1", "d1": "loc2", "x": "loc3"})
-    net = {"inn": "out", "inp": "b", "out": "oa", "tail": "tail", "d1": "d1", "x": "x", "vbp": "vbp", "vdd": "vdd", "vss": "vss"}
+    net = {"inn": "out", "inp": "b", "out": "oa", "tail": "tail", "d1": "d1", "x": "x", "vbp": "vbp", "pd": "pd",
+           "vdd": "vdd", "vss": "vss"}
 
     def merged(*names):
         """Parallel devices of the schematic drawn as one (LVS adds parallel widths)."""
@@ -724,12 +736,25 @@ def opamp(x):
             ("dummy", finger("1")), ("spacer", None), ("M5", merged("5a", "5b")), ("M7", merged("7a", "7b", "7c", "7d"))]
     pair_body = devs["1"][7]
     # NMOS row.  Mirror interdigitated M3 M4 M3 M4 (halves of one finger each), dummies at the ends,
-    # so both mirror halves see the same surroundings and the same mean position; then M6.
+    # so both mirror halves see the same surroundings and the same mean position; then M6; then the
+    # power-down pulls (gate pd, source vss: MPt, MPd, MPx, MPo, drains on tail, d1, x and the output
+    # oa), in the NMOS row's free length under M5 and M7 (the PMOS row sets the slice's width), tail's
+    # first and oa's last: the tail and d1 tracks, which would end at the mirror, grow the least.  Their
+    # gates are joined on Metal1 and taken up to the pd track (Metal5, with the codes) by one drop,
+    # which b passes on a bridge like a code drop.
+    pulls = {dev[0]: name for name, dev in devs.items() if dev[1] == "pd"}
+    if sorted(pulls) != sorted(["tail", "d1", "x", "out"]) or any(devs[n][2] != "vss" for n in pulls.values()):
+        sys.exit(f"the op-amp's power-down devices {pulls} are not four pulls from tail, d1, x and out to vss")
     nrow = [("dummy", finger("3")), ("M3", half("3")), ("M4", half("4")), ("M3", half("3")), ("M4", half("4")),
-            ("dummy", finger("3")), ("M6", devs["6"])]
+            ("dummy", finger("3")), ("M6", devs["6"])] + [("M" + pulls[d], devs[pulls[d]]) for d in ("tail", "d1", "x", "out")]
+    # every device of the schematic drawn: the pair and the mirror in halves, M5 and M7 merged
+    drawn = {"1", "2", "3", "4", "5a", "5b", "6", "7a", "7b", "7c", "7d"} | set(pulls.values())
+    if drawn != set(devs):
+        sys.exit(f"the op-amp's devices {sorted(set(devs) - drawn)} (cells/opamp.spice) are not drawn here")
     ends, spacer = [], None
     for row, yref, toward in ((prow, Y_PBOT, -1), (nrow, Y_NTOP, +1)):
         xx = x
+        gate_pd = None               # the last power-down pull drawn: the next one's gate joins its strap
         for name, dev in row:
             if name == "spacer":
                 spacer = (xx, xx + 4.8)              # wide enough for NBL.c between the two wells' ties
@@ -739,8 +764,13 @@ def opamp(x):
             m = Mos(kind, w, l, ng, xx, yref, toward)
             if name == "dummy":
                 m.dummy(tracks, net[pair_body] if kind == "p" else "vss")
+            elif g == "pd" and gate_pd is not None:
+                m.wire(tracks, net[d], net[g], net[s], skip="g")
+                rect("Metal1", gate_pd.gx - 0.2, m.gy - 0.13, m.gx + 0.2, m.gy + 0.13)
             else:
                 m.wire(tracks, net[d], net[g], net[s])
+            if g == "pd":
+                gate_pd = m
             xx += slot_width(kind, w, l, ng)
         ends.append(xx)
     return max(ends), cc, rz, tracks, spacer, net[pair_body]
@@ -1172,8 +1202,8 @@ def main():
     check_lines(M3_LINES, "Metal3", 0.59)
     check_lines(M4_LINES, "Metal4", 0.75)
     draw_tracks(CH)
-    # ports on the tracks, at the strip's left
-    for net in ["out", "oa", "vbp", "vdd", "vss"] + [f"c{k}" for k in range(9)]:
+    # ports on the tracks, at each track's left end (the strip's left; vbp's and pd's in the op-amp's slice)
+    for net in ["out", "oa", "pd", "vbp", "vdd", "vss"] + [f"c{k}" for k in range(9)]:
         xs = USED[(net, None)]
         label(track_layer(net), min(xs), CH.y[net], net)
 

@@ -430,3 +430,16 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
 - Fix: open; the next attempt is in the layout (straps in proportion to their groups).  The response's
   shape holds (row shape_dev).
 
+## Drawn Q = 1.932 stage: the op-amp's power-down pulls (Maulden architecture, "Modes")
+- Failed: with the four pulls MPt, MPd, MPx, MPo drawn beside M6 in the op-amp's NMOS row, their gates
+  joined and taken by one drop to a new pd track among the codes (Metal5), KLayout's DRC found one M5.d
+  (Metal5 under 0.144 um2) on that track (signoff run signoff/biquad_q193.toml).
+- Cause: a track reaches 0.3 um past its outermost drops; pd's has one drop, so its narrow line (0.2 um,
+  as the codes') was 0.6 x 0.2 um = 0.12 um2.
+- Fix: a narrow track of one drop is drawn 0.8 um long.  Then `make layout && signoff run
+  signoff/biquad_q193.toml`: DRC zero, LVS 934 devices and 16 ports match, phase_margin_q193 80.9 to
+  99.5 deg over tt, ss_cold, ff_hot, the planted fault layout_via_pads caught (M4.d), SIGNOFF PASS;
+  `make rules` 0 violations.  Cost: the strip is one
+  track (0.9 um) taller, the block 754.2 x 254.2 um = 191,728 um2 (was 754.2 x 253.3 um); in the
+  extraction pd couples 10 aF to b and none to a (b crosses the pd drop on a Metal5 bridge, as it
+  crosses a code drop).
