@@ -162,7 +162,7 @@ def filter_core(source):
         inn = f" inn{k}" if name in gen_biquads.OFFSET else ""
         lines.append(f"XS{k} {STAGE_NODES[k - 1]} {STAGE_NODES[k]} {STAGE_NODES[k]}{inn} c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 {name}")
         if inn:
-            lines.append(f"XD{k}{inn} 0 0 0 0 0 0 vbp vbn vdd 0 ofsdac")
+            lines.append(f"XD{k}{inn} 0 0 0 0 0 0 vbn vdd 0 ofsdac")
     return lines + ["Cload out 0 1p"]
 
 

@@ -44,7 +44,7 @@ Vp2 s2 o2 dc 0 ac {av2}
 Ip2 0 s2 dc 0 ac {ai2}
 XS3 s2 out out inn3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071
 * the offset DAC on the last stage's inverting input at ofs = 0 (its lines at 0), as in the filter
-XD inn3 0 0 0 0 0 0 vbp vbn vdd 0 ofsdac
+XD inn3 0 0 0 0 0 0 vbn vdd 0 ofsdac
 Cload out 0 1p
 .control
 set num_threads=1
