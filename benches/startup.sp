@@ -7,8 +7,9 @@ Maulden start-up: the whole IP powered up in three orders (row startup, design-r
 * At the end of each case (design review E1), so that a level shifter that failed to flip or a stuck
 * op-amp cannot pass as "settled":
 *   code word: c[8:0] (the level shifters' outputs, v(xdut.c8) ...) against the logic's n[8:0]
-*     (v(xdut.n8) ...); a bit is 1 above half its supply (VDD for c, VDDD for n) at the end of the run;
-*     printed per case as c_word, n_word (binary read as an integer) and wrong_bits.
+*     (v(xdut.n8) ...), and the mode lines pdv and e5..e0 against p and d5..d0 (pd = 0 and ofs = 0 here);
+*     a bit is 1 above half its supply (VDD for c, VDDD for n) at the end of the run; printed per case as
+*     c_word, n_word (c[8:0] and n[8:0], binary read as an integer) and wrong_bits (all sixteen lines).
 *   dc: v(out) - v(in) in mV (in is the IP's input pin behind the 1 kohm), printed per case as dc_err_mv.
 * After the third case: code_wrong_bits, the most wrong bits of any case, and dc_mv, the largest
 * |dc_err_mv| of the three.
@@ -49,6 +50,15 @@ foreach k 8 7 6 5 4 3 2 1 0
   let c_word = 2*c_word + c_one
   let n_word = 2*n_word + n_one
 end
+* the mode lines: the offset DAC's e5..e0 against d5..d0, and pdv against p
+foreach k 5 4 3 2 1 0
+  meas tran c_bit find v(xdut.e$k) at=400u
+  meas tran n_bit find v(xdut.d$k) at=400u
+  let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
+end
+meas tran c_bit find v(xdut.pdv) at=400u
+meas tran n_bit find v(xdut.p) at=400u
+let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
 print c_word
 print n_word
 print wrong_bits
@@ -84,6 +94,15 @@ foreach k 8 7 6 5 4 3 2 1 0
   let c_word = 2*c_word + c_one
   let n_word = 2*n_word + n_one
 end
+* the mode lines: the offset DAC's e5..e0 against d5..d0, and pdv against p
+foreach k 5 4 3 2 1 0
+  meas tran c_bit find v(xdut.e$k) at=400u
+  meas tran n_bit find v(xdut.d$k) at=400u
+  let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
+end
+meas tran c_bit find v(xdut.pdv) at=400u
+meas tran n_bit find v(xdut.p) at=400u
+let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
 print c_word
 print n_word
 print wrong_bits
@@ -119,6 +138,15 @@ foreach k 8 7 6 5 4 3 2 1 0
   let c_word = 2*c_word + c_one
   let n_word = 2*n_word + n_one
 end
+* the mode lines: the offset DAC's e5..e0 against d5..d0, and pdv against p
+foreach k 5 4 3 2 1 0
+  meas tran c_bit find v(xdut.e$k) at=500u
+  meas tran n_bit find v(xdut.d$k) at=500u
+  let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
+end
+meas tran c_bit find v(xdut.pdv) at=500u
+meas tran n_bit find v(xdut.p) at=500u
+let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
 print c_word
 print n_word
 print wrong_bits
