@@ -8,13 +8,15 @@ Beside it, where the noise comes from (design review C2): a second .noise of the
 points a decade, writes each device's output noise density (V/sqrt(Hz)) to noise_parts.raw; each
 device's square is integrated over 10 Hz-1 MHz and summed per block, and each block's share is printed
 in uVrms (share_<stage>_r1_uv, _r2_uv, _opamp_uv, _banks_uv for each stage, named by its subcircuit:
-q052, q193, q071 in the cascade's order; share_bias_uv, share_rest_uv),
+q052, q193, q071 in the cascade's order, and share_q071_ro_uv, the offset trim's resistor; share_bias_uv,
+share_ofsdac_uv, the offset DAC, and share_rest_uv),
 with share_sum_uv, the root of their sum of squares, which should come near out_uvrms (the coarser
 grid).  Devices are sorted into blocks by their stage's netlist, not by device name (review D6: the
 extracted stage renumbers its devices and splits its resistors):
 - a device inside the stage's op-amp instance, or one with a net of the op-amp (a net named xoa_*, as
   extraction names the op-amp's inner nets, or vbp), is the op-amp's;
-- an rppd on the chain from the stage's input to node a is R1, from a to b is R2;
+- an rppd on the chain from the stage's input to node a is R1, from a to b is R2, one from the stage's
+  out (to the op-amp's inverting input) the offset trim's Ro;
 - the rest of the stage (its banks' switches, wiring) is banks.
 (The kit's devices print their share under ngspice's own per-device names; the integrated per-device
 figures that ngspice puts in its noise2 plot were found wrong for the kit's OSDI devices, so the
@@ -116,7 +118,8 @@ def chain(elements, start, stop):
 
 
 def stage_blocks(ports, elements):
-    """Each element of a stage's subcircuit (ports in out oa ...) -> r1, r2, opamp or banks."""
+    """Each element of a stage's subcircuit (ports in out oa ...) -> r1, r2, opamp, ro (the offset trim's
+    resistor from out to the op-amp's inverting input, in the stage that has one) or banks."""
     pin, a, b = ports[0], "a", "b"
     r1, r2 = chain(elements, pin, a), chain(elements, b, a)
     blocks = {}
@@ -127,6 +130,8 @@ def stage_blocks(ports, elements):
             blocks[name] = "r1"
         elif kind == "rppd" and set(nets[:2]) <= r2 and set(nets[:2]) & (r2 - {a}):
             blocks[name] = "r2"
+        elif kind == "rppd" and ports[1] in nets[:2]:
+            blocks[name] = "ro"                   # the offset trim's resistor, from the stage's out
         else:
             blocks[name] = "banks"
     return blocks
@@ -159,6 +164,8 @@ def shares(names, columns, subcircuits, top="maulden"):
             key = f"{label[path[1]]}_{blocks[path[1]][element]}"
         elif len(path) > 1 and path[0] == "xdut" and path[1] == "xb":
             key = "bias"
+        elif len(path) > 1 and path[0] == "xdut" and path[1] == "xd":
+            key = "ofsdac"                          # the offset DAC (cells/ofsdac.spice)
         else:
             key = "rest"
         sums[key] = sums.get(key, 0.0) + integrate_square(freq, columns[names.index(name)])

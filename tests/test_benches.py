@@ -183,6 +183,27 @@ def test_stage_blocks_by_nets_not_names():
     assert noise.stage_blocks(*subs["biquad_q052"][0]) == {"xr1": "r1", "xr2": "r2", "xc1": "banks", "xoa": "opamp"}
 
 
+def test_stage_blocks_offset_resistor():
+    """The last stage's offset trim resistor (out to the op-amp's inverting input inn) is ro, not banks
+    and not R1 or R2; the op-amp closed through it stays the op-amp's."""
+    text = (".subckt biquad_q071 in out oa inn vdd vss\nXR1 in a vss rppd\nXR2 a b vss rppd\n"
+            "XC1 a out vdd vss capbank\nXRo out inn vss rppd\nXOA b inn oa vbp pd vdd vss opamp\n.ends\n")
+    blocks = noise.stage_blocks(*mauldenbench.subckts(text)["biquad_q071"][0])
+    assert blocks == {"xr1": "r1", "xr2": "r2", "xc1": "banks", "xro": "ro", "xoa": "opamp"}
+
+
+def test_shares_offset_dac_apart():
+    subs = {n: d[0] for n, d in mauldenbench.subckts(TOP + SCHEMATIC + DRAWN).items()}
+    freq = [10 * 10 ** (k / 10) for k in range(51)]
+    names = ["frequency", "onoise_spectrum", "onoise_n.xdut.xd.xmr.nsg13_hv_nmos", "onoise_n.xdut.xb.xmn1.nsg13_hv_nmos"]
+    columns = [freq, [1e-7] * 51, [3e-9] * 51, [4e-9] * 51]
+    parts = noise.shares(names, columns, subs)
+    band = math.sqrt(1e6 - 10)
+    assert parts["ofsdac"] == pytest.approx(1e6 * 3e-9 * band, rel=1e-3)
+    assert parts["bias"] == pytest.approx(1e6 * 4e-9 * band, rel=1e-3)
+    assert set(parts) == {"ofsdac", "bias"}
+
+
 def test_integral_of_a_known_density():
     freq = [10 * 10 ** (k / 10) for k in range(51)]                    # 10 Hz .. 1 MHz, 10 a decade
     flat = [1e-7] * len(freq)                                          # 100 nV/sqrt(Hz), white
