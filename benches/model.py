@@ -12,7 +12,12 @@ here: stage k of the model is stage k of the top, xs1 = Q 0.518, xs2 = Q 1.932, 
        extracted), with a, b and the stage's output driven apart (sources on xs<k>.a and xs<k>.b) at the
        four bands' counts at t = 0: C1 = cu1 N + c10, a's own Ca = ka N + ca0 (design review D1) and
        C2 = cu2 N + cb, each a least-squares line in N;
-     - each stage's f0 and Q in the filter core at N = 96, 207 and 392 (as the stageq bench measures them).
+     - each stage's f0 and Q in the filter core at N = 96, 207 and 392 (as the stageq bench measures them);
+     - the offset trim's step (Maulden architecture, "Modes"): the bias block, the offset DAC and the last
+       stage with its Ro and op-amp (as benches/ofsdac.sp), operating points at ofs = -32 and +31,
+       ofs_step = the difference / 63 (printed as ofs_step_mv); and rpd, the on-resistance of the
+       op-amp's output pull (cells/opamp.spice, XMPo: its device read from there, gate at VDD, drain
+       at 10 mV), which holds the output low in power-down.
   2. the op-amp's gm6 from its closed-loop output impedance (design review D8); gm1 from gbw and the
      Miller capacitor, whose size is read from cells/opamp.spice (its XCc line, by the kit's cap_cmim:
      cells/cap_cmim.py; design review E3); nothing else is fitted: every other parameter is a measured
@@ -20,7 +25,11 @@ here: stage k of the model is stage k of the top, xs1 = Q 0.518, xs2 = Q 1.932, 
   3. the model: the parameters written to model_params.spice in this folder, models/maulden.va compiled
      by OpenVAF, its stage f0 and Q printed beside the transistors' (all three codes); the bench fails if
      they differ by more than Q_TOL or F0_TOL at any code, since model_fc would not then count.
-  4. the trim procedure (python/maulden_trim) on the model's own two tones at the tester's 27 C and
+  4. the model's modes at the row's temperature, input 1.0 V: operating points at ofs = -32 and +31,
+     its step printed beside the transistors' (model_ofs_step_mv), and with pd high, its output
+     (model_pd_out_mv, held low: near 0); the bench fails if its step differs from ofs_step by more
+     than OFS_TOL or its held output is more than PD_OUT_MV from vss (the model would not carry its pins).
+  5. the trim procedure (python/maulden_trim) on the model's own two tones at the tester's 27 C and
      3.3 V (the pins at its 1.2 V; design review E2), then each band at the row's temperature and the
      corner's supplies on the model and on the transistors (the whole IP) at the same codes.
 Prints fc_agree_pct, the worst |fc_model / fc_transistors - 1| over the four bands, and each band's
@@ -32,7 +41,7 @@ import sys
 from pathlib import Path
 
 from mauldenbench import (BANDS_HZ, ROOT, TESTER_TEMP, TESTER_VDD, TESTER_VDDD, BenchError, alter_pins, deck, env,
-                          main, need, pin_levels, run, subckts, trim_code)
+                          joined_lines, main, mode_levels, need, pin_levels, run, subckts, trim_code)
 
 sys.path.insert(0, str(ROOT / "cells"))
 sys.path.insert(0, str(ROOT / "rtl"))
@@ -74,6 +83,11 @@ CAP_CODES = tuple(gen_capcode_table.count(band, 0) for band in (3, 2, 1, 0))
 TEMPS = (-40.0, 27.0, 125.0)    # rppd: the specification's range and the trim's temperature
 Q_TOL = 2.0                     # % the model stage Q may differ from the transistors' at any code (the row's own 2%)
 F0_TOL = 2.0                    # % for f0 (the drawn stage's group straps bend f0 * N by about 1%: design notes)
+OFS_TOL = 1.0                   # % the model's offset step may differ from the ofs_step it is given (its last
+                                # follower keeps a0 / (1 + a0) of it, under 0.01% off: a larger gap is a pin
+                                # the model does not carry)
+PD_OUT_MV = 1.0                 # mV from vss the model's output may sit in power-down (held through rpd)
+OFS_ENDS = (-32, 31)            # the offset codes measured (two's complement ends; step = difference / 63)
 VA = ROOT / "models" / "maulden.va"
 
 
@@ -123,6 +137,62 @@ let zo = mag(v(out))
 meas ac ro_ol find zo at=1
 print ro_ol
 .endc"""
+
+
+def offset_stage():
+    """The stage that carries the offset trim's resistor (cells/gen_biquads.py OFFSET), and the cell
+    file to include for it if it is not drawn (a drawn stage is in the netlist already)."""
+    if len(gen_biquads.OFFSET) != 1:
+        raise BenchError(f"expected one stage with the offset trim's resistor, found {sorted(gen_biquads.OFFSET)}")
+    (name,) = gen_biquads.OFFSET
+    if name != STAGES[-1]:
+        raise BenchError(f"the offset trim's stage {name} is not the top's last stage {STAGES[-1]}")
+    return name, (() if name in gen_biquads.DRAWN_STAGES else (f"cells/{name}.spice",))
+
+
+def pull_device(path=ROOT / "cells" / "opamp.spice"):
+    """The op-amp's output pull XMPo (out to vss, gate pd) as its model and sizes, read from the cell,
+    e.g. "sg13_hv_nmos w=0.5u l=0.45u ng=1"."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    found = [line.split() for line in joined_lines(text) if line.split()[0].lower() == "xmpo"]
+    if len(found) != 1 or [w.lower() for w in found[0][1:5]] != ["out", "pd", "vss", "vss"] or len(found[0]) < 6:
+        raise BenchError(f"{path}: no single output pull 'XMPo out pd vss vss <model> <sizes>'")
+    return " ".join(found[0][5:])
+
+
+def ofs_bits(ofs):
+    """ofs5..ofs0 (0 or 1) of the offset code ofs (-32..31, two's complement)."""
+    return list(mode_levels(0, ofs).values())[1:]
+
+
+def ofs_tag(ofs):
+    """A figure's name for the offset code ofs: m32 for -32, p31 for +31."""
+    return f"{'m' if ofs < 0 else 'p'}{abs(ofs)}"
+
+
+def ofs_body(stage):
+    """The offset trim's step on the transistors, as benches/ofsdac.sp: the bias block, the offset DAC
+    and the last stage (stage) with its Ro and op-amp, fed at 1.0 V, the code lines at N = 128 (c7), the
+    DAC's lines at VDD levels; v(out) - v(in) at each code of OFS_ENDS.  Beside it, XMPo's device with its
+    gate at VDD and its drain at 10 mV: rpd."""
+    lines = ["Vdd vdd 0 dc {vdd}", "Ib 0 ibias dc 10u", "Vpd pd 0 dc 0", "XB ibias vbp vbn pd vdd 0 bias",
+             "Vin in 0 dc 1.0"]
+    lines += [f"Vc{bit} c{bit} 0 dc {'{vdd}' if bit == 7 else 0}" for bit in range(8, -1, -1)]
+    lines += [f"Vd{5 - k} d{5 - k} 0 dc {'{vdd}' if b else 0}" for k, b in enumerate(ofs_bits(OFS_ENDS[0]))]
+    lines += [f"XS3 in out out inn c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 {stage}",
+              "XD inn d5 d4 d3 d2 d1 d0 vbn vdd 0 ofsdac", "Cload out 0 1p",
+              "Vpg pg 0 dc {vdd}", "Vpo po 0 dc 0.01", f"XPO po pg 0 0 {pull_device()}",
+              ".control", "let vhigh = @vdd[dc]"]
+    for j, ofs in enumerate(OFS_ENDS):
+        if j:
+            lines += [f"alter vd{5 - k} dc = {'$&vhigh' if b else 0}" for k, b in enumerate(ofs_bits(ofs))]
+        tag = ofs_tag(ofs)
+        lines += ["op", f"let out_{tag}_mv = 1e3 * (v(out) - v(in))", f"print out_{tag}_mv"]
+    lines += ["let rpd_ohm = 0.01 / (-i(vpo))", "print rpd_ohm"]
+    return "\n".join(lines + [".endc"])
 
 
 def rppd_body(lengths):
@@ -234,9 +304,11 @@ def opamp_derived(op):
 # ---------------------------------------------------------------------------------------------------
 # the model's runs
 
-def model_card(name, op, stages):
+def model_card(name, op, stages, modes):
+    """The model's .model line: the op-amp's op, each stage's stages[k - 1], the modes' ofs_step (V per
+    code) and rpd (ohm) from modes, and the pins' threshold at half the corner's VDDD."""
     params = {"a0": op["a0"], "gbw": op["gbw"], "cc": op["cc"], "gm6": op["gm6"], "ro": op["ro"],
-              "vth": float(env("SIGNOFF_VDDD")) / 2}
+              "vth": float(env("SIGNOFF_VDDD")) / 2, "ofs_step": modes["ofs_step"], "rpd": modes["rpd"]}
     for k, st in enumerate(stages, 1):
         for key in ("r1", "r2", "ta", "tb", "cr1", "cr2", "cu1", "c10", "cu2", "cb", "ka", "ca0"):
             params[f"{key}_{k}"] = st[key]
@@ -244,10 +316,21 @@ def model_card(name, op, stages):
     return f".model {name} maulden_model {text}\n"
 
 
-def model_deck(osdi, params_file, body, band, t, supply=None):
-    """The model in the whole IP's bench conditions: 1 kohm source, 1 pF load, the pins at VDDD levels;
-    supply = (vdd, vddd) in place of the corner's (the model's transfer has no supply in it: only its
-    pins' levels and its vdd pin take them)."""
+MODEL_MODE_PINS = ["pd", "ofs5", "ofs4", "ofs3", "ofs2", "ofs1", "ofs0"]   # the model's pd and ofs[5:0]
+
+
+def alter_modes(pd, ofs, vddd=None):
+    """Control lines that move the model deck's mode sources (vpd, vofs5..vofs0) to pd and the offset code
+    ofs, at the pins' high level vddd (the corner's unless given)."""
+    vddd = float(env("SIGNOFF_VDDD")) if vddd is None else vddd
+    return "\n".join(f"alter v{pin} dc = {vddd * bit:g}" for pin, bit in
+                     zip(MODEL_MODE_PINS, mode_levels(pd, ofs).values()))
+
+
+def model_deck(osdi, params_file, body, band, t, supply=None, pd=0, ofs=0):
+    """The model in the whole IP's bench conditions: 1 kohm source, 1 pF load, the pins at VDDD levels,
+    the modes at pd and ofs (0 unless given); supply = (vdd, vddd) in place of the corner's (the model's
+    transfer has no supply in it: only its pins' levels and its vdd pin take them)."""
     vdd, vddd = supply or (float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDD")))
     levels = pin_levels(band, t)
     pins = ["band1", "band0", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
@@ -256,6 +339,9 @@ def model_deck(osdi, params_file, body, band, t, supply=None):
     names = ["vband1", "vband0", "vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
     for name, pin, bit in zip(names, pins, levels.values()):
         lines.append(f"{name} {pin} 0 dc {vddd * bit:g}")
+    for pin, bit in zip(MODEL_MODE_PINS, mode_levels(pd, ofs).values()):
+        lines.append(f"v{pin} {pin} 0 dc {vddd * bit:g}")
+    pins += MODEL_MODE_PINS
     lines += ["NIP in out " + " ".join(pins) + " vdd 0 maulden_ip", ".control", f"pre_osdi {osdi}", body, ".endc",
               ".end", ""]
     return "\n".join(lines)
@@ -270,6 +356,18 @@ def model_trim(folder, osdi, params_file):
                 folder)
     g1k, g78k = need(found, "tone_1k_db", "tone_78k_db")
     return trim_code(folder / "model_trim_tones.csv", g1k, g78k)
+
+
+def model_modes_body(temp):
+    """The model's offset at each code of OFS_ENDS (the deck starts at the first) and its output with pd
+    high (ofs = 0): operating points at temp, input 1.0 V."""
+    lines = [f"set temp = {temp:g}"]
+    for j, ofs in enumerate(OFS_ENDS):
+        if j:
+            lines.append(alter_modes(0, ofs))
+        lines += ["op", f"let model_out_{ofs_tag(ofs)}_mv = 1e3 * (v(out) - v(in))", f"print model_out_{ofs_tag(ofs)}_mv"]
+    lines += [alter_modes(1, 0), "op", "let model_pd_out_mv = 1e3 * v(out)", "print model_pd_out_mv"]
+    return "\n".join(lines)
 
 
 def band_sweeps(t):
@@ -358,10 +456,21 @@ def measure():
         for n in CODES:
             target[(k, n)] = tuple(need(found, f"f0_s{k}_n{n}", f"q_s{k}_n{n}"))
 
+    stage, includes = offset_stage()
+    found = run("ofs", block_deck("the offset trim's step", ofs_body(stage), includes=includes))
+    ends = need(found, *[f"out_{ofs_tag(ofs)}_mv" for ofs in OFS_ENDS])
+    step_mv = (ends[1] - ends[0]) / (OFS_ENDS[1] - OFS_ENDS[0])
+    (rpd,) = need(found, "rpd_ohm")
+    if not rpd > 0:
+        raise BenchError(f"the output pull's on-resistance is {rpd:.4g} ohm")
+    modes = {"ofs_step": step_mv * 1e-3, "rpd": rpd}
+    figures += [(f"ofs_{ofs_tag(ofs)}_mv", v) for ofs, v in zip(OFS_ENDS, ends)]
+    figures += [("ofs_step_mv", step_mv), ("opamp_rpd_ohm", rpd)]
+
     # 3. the model: parameters, compile, its stages beside the transistors'
     params_file = folder / "model_params.spice"
     params_file.write_text(f"* Maulden model parameters at {env('SIGNOFF_CORNER')} (benches/model.py)\n"
-                           + model_card("maulden_ip", op, stages))
+                           + model_card("maulden_ip", op, stages, modes))
     osdi = folder / "maulden.osdi"
     done = subprocess.run(["openvaf", str(VA), "-o", str(osdi)], capture_output=True, text=True)
     if done.returncode != 0 or not osdi.exists():
@@ -383,7 +492,22 @@ def measure():
         raise BenchError(f"the model's stages differ from the transistors' by {worst_q:.3g}% in Q and "
                          f"{worst_f0:.3g}% in f0 (at most {Q_TOL}% and {F0_TOL}%): model_fc would not count")
 
-    # 4. trim on the model, then each band on the model and on the transistors at the same codes
+    # 4. the model's modes: its offset step beside the transistors', its output in power-down
+    found = run("model_modes", model_deck(osdi, params_file, model_modes_body(temp), band=0, t=0, ofs=OFS_ENDS[0]),
+                folder)
+    mends = need(found, *[f"model_out_{ofs_tag(ofs)}_mv" for ofs in OFS_ENDS])
+    (pd_out,) = need(found, "model_pd_out_mv")
+    model_step = (mends[1] - mends[0]) / (OFS_ENDS[1] - OFS_ENDS[0])
+    figures += [(f"model_ofs_{ofs_tag(ofs)}_mv", v) for ofs, v in zip(OFS_ENDS, mends)]
+    figures += [("model_ofs_step_mv", model_step), ("model_pd_out_mv", pd_out)]
+    if abs(model_step - step_mv) > OFS_TOL / 100 * abs(step_mv) or abs(pd_out) > PD_OUT_MV:
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+        raise BenchError(f"the model's offset step {model_step:.4g} mV against its ofs_step {step_mv:.4g} mV (at "
+                         f"most {OFS_TOL}% apart), its output in power-down {pd_out:.4g} mV (at most {PD_OUT_MV} mV "
+                         f"from vss): the model does not carry its mode pins")
+
+    # 5. trim on the model, then each band on the model and on the transistors at the same codes
     t = model_trim(folder, osdi, params_file)
     found_m = run("model_bands", model_deck(osdi, params_file, "\n".join([f"set temp = {temp:g}"] + band_sweeps(t)),
                                             band=0, t=t), folder)

@@ -1,9 +1,11 @@
 // maulden_model: behavioural model of the Maulden IP, the trimmed band-selectable sixth-order Butterworth
 // low-pass (Maulden architecture, "Model").  Verilog-A for OpenVAF, continuous time only.
 //
-// Pins as the IP's: in, out, band1 band0 (band code), trim5..trim0 (trim code, two's complement), all
+// Pins as the IP's: in, out, band1 band0 (band code), trim5..trim0 (trim code, two's complement), pd
+// (1 = power-down) and ofs5..ofs0 (offset code, two's complement; Maulden architecture, "Modes"), all
 // logic pins as voltages against vss with threshold vth; vdd and vss.  The model carries no supply
-// current and no noise: it is the filter's small-signal transfer, for the long temperature sweeps.
+// current and no noise: it is the filter's small-signal transfer and its DC offset trim, for the long
+// temperature sweeps.  The pins are static: a code or mode changes between analyses, not within one.
 //
 // Three unity-gain Sallen-Key stages k = 1, 2, 3 in the top's order (cells/maulden.spice: Q = 0.518, 1.932,
 // 0.707; Maulden architecture, "Block diagram"; design review E7), stage k's parameters fitted on the
@@ -19,17 +21,28 @@
 //   gain-bandwidth gbw, first stage gm1 = 2 pi gbw cc into x (resistance r1o), Miller cc from x to the
 //   output, second stage gm6 with output resistance ro, so that a0 = gm1 r1o gm6 ro and the closed-loop
 //   output impedance is the Miller op-amp's, about 1/gm6 near gbw (design review D8).
+// Offset trim: ofs = -32 ofs5 + 16 ofs4 + 8 ofs3 + 4 ofs2 + 2 ofs1 + ofs0 moves the output by ofs x ofs_step:
+//   stage 3's follower closes at b3 + ofs ofs_step (its first stage takes gm1 (V(b3, out) + ofs ofs_step)),
+//   as the transistors' offset DAC sinks Iu ofs through Ro from out to the op-amp's inverting input
+//   (cells/ofsdac.spice, cells/biquad_q071.spice): out = v(b) + Iu Ro ofs.
+// Power-down (pd high): every stage's op-amp off (gm1 = gm6 = 0, no ro) and its output held to vss
+//   through rpd, the op-amp's output pull (cells/opamp.spice, XMPo), so out is held low; the offset
+//   goes with the first stage's gm1, as the DAC's currents go with the bias (cells/bias.spice).
 // N, the count of units every bank selects, comes from {band, trim} by the code logic's table
 // (models/capcode_table.vams, from rtl/gen_capcode_table.py like rtl/capcode_table.svh).
 // Every parameter is set by the model bench (benches/model.py): from block simulations at the corner,
-// and cc from the op-amp's netlist (its XCc size, the kit's cap_cmim).
+// and cc from the op-amp's netlist (its XCc size, the kit's cap_cmim); ofs_step from the bias block, the
+// offset DAC and the last stage at codes -32 and +31, and rpd from XMPo's device at the corner.
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, trim0, vdd, vss);
-  inout in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, trim0, vdd, vss;
-  electrical in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, trim0, vdd, vss;
+module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, trim0,
+                     pd, ofs5, ofs4, ofs3, ofs2, ofs1, ofs0, vdd, vss);
+  inout in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, trim0, pd, ofs5, ofs4, ofs3, ofs2, ofs1, ofs0,
+        vdd, vss;
+  electrical in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, trim0, pd, ofs5, ofs4, ofs3, ofs2, ofs1,
+             ofs0, vdd, vss;
   electrical a1, b1, x1, s1;    // stage 1: a, b, op-amp inner node, output
   electrical a2, b2, x2, s2;    // stage 2
   electrical a3, b3, x3;        // stage 3 (its output is out)
@@ -42,6 +55,13 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
   parameter real cc = 3.18e-12 from (0:inf);      // Miller capacitor (F; the bench reads it from cells/opamp.spice)
   parameter real gm6 = 3e-4 from (0:inf);         // second-stage transconductance (S)
   parameter real ro = 2e5 from (0:inf);           // open-loop output resistance (ohm)
+  // the modes
+  // defaults: the figures at tt, 27 C, 3.3 V of `signoff sim signoff/maulden.toml model --corner tt`
+  parameter real ofs_step = 0.7026e-3;            // output step per offset code (V): Iu Ro, the transistors'
+                                                  // (out at +31 - out at -32) / 63 (ofs_step_mv 0.70255)
+  parameter real rpd = 3.01e3 from (0:inf);       // the held output's resistance to vss in power-down (ohm):
+                                                  // XMPo, minimum hv NMOS, gate at VDD, drain at 10 mV
+                                                  // (opamp_rpd_ohm 3009.8)
 
   // stage 1 (Q = 0.518; defaults are rough design values, every one is set by the model bench)
   parameter real r1_1 = 150e3 from (0:inf);       // R1 at 27 C (ohm)
@@ -92,8 +112,8 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
     rtemp = r0 * (1.0 + ta * dt + tb * dt * dt);
   endfunction
 
-  integer code, n;
-  real dt, gm1, r1o;
+  integer code, n, ofs;
+  real dt, gm1, r1o, on;
 
   analog begin
     // the code: {band, trim} -> N (static pins)
@@ -102,6 +122,11 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
          + ((V(trim3, vss) > vth) ? 8 : 0) + ((V(trim2, vss) > vth) ? 4 : 0)
          + ((V(trim1, vss) > vth) ? 2 : 0) + ((V(trim0, vss) > vth) ? 1 : 0);
     n = capcode_n(code);
+    // the modes: on = 0 in power-down; ofs in two's complement (-32..+31)
+    on = (V(pd, vss) > vth) ? 0.0 : 1.0;
+    ofs = ((V(ofs5, vss) > vth) ? -32 : 0) + ((V(ofs4, vss) > vth) ? 16 : 0)
+        + ((V(ofs3, vss) > vth) ? 8 : 0) + ((V(ofs2, vss) > vth) ? 4 : 0)
+        + ((V(ofs1, vss) > vth) ? 2 : 0) + ((V(ofs0, vss) > vth) ? 1 : 0);
     dt = $temperature - `P_CELSIUS0 - 27.0;
     gm1 = 2.0 * `M_PI * gbw * cc;
     r1o = a0 / (gm1 * gm6 * ro);
@@ -113,9 +138,9 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
     I(a1, vss) <+ (0.5 * cr1_1 + 0.5 * cr2_1 + ka_1 * n + ca0_1) * ddt(V(a1, vss));
     I(a1, s1) <+ (cu1_1 * n + c10_1) * ddt(V(a1, s1));
     I(b1, vss) <+ (0.5 * cr2_1 + cu2_1 * n + cb_1) * ddt(V(b1, vss));
-    I(x1, vss) <+ gm1 * V(b1, s1) + V(x1, vss) / r1o;
+    I(x1, vss) <+ on * gm1 * V(b1, s1) + V(x1, vss) / r1o;
     I(x1, s1) <+ cc * ddt(V(x1, s1));
-    I(s1, vss) <+ gm6 * V(x1, vss) + V(s1, vss) / ro;
+    I(s1, vss) <+ on * (gm6 * V(x1, vss) + V(s1, vss) / ro) + (1.0 - on) * V(s1, vss) / rpd;
 
     // stage 2 (Q = 1.932): s1 -> s2
     I(s1, a2) <+ V(s1, a2) / rtemp(r1_2, ta_2, tb_2, dt);
@@ -124,19 +149,19 @@ module maulden_model(in, out, band1, band0, trim5, trim4, trim3, trim2, trim1, t
     I(a2, vss) <+ (0.5 * cr1_2 + 0.5 * cr2_2 + ka_2 * n + ca0_2) * ddt(V(a2, vss));
     I(a2, s2) <+ (cu1_2 * n + c10_2) * ddt(V(a2, s2));
     I(b2, vss) <+ (0.5 * cr2_2 + cu2_2 * n + cb_2) * ddt(V(b2, vss));
-    I(x2, vss) <+ gm1 * V(b2, s2) + V(x2, vss) / r1o;
+    I(x2, vss) <+ on * gm1 * V(b2, s2) + V(x2, vss) / r1o;
     I(x2, s2) <+ cc * ddt(V(x2, s2));
-    I(s2, vss) <+ gm6 * V(x2, vss) + V(s2, vss) / ro;
+    I(s2, vss) <+ on * (gm6 * V(x2, vss) + V(s2, vss) / ro) + (1.0 - on) * V(s2, vss) / rpd;
 
-    // stage 3 (Q = 0.707): s2 -> out
+    // stage 3 (Q = 0.707): s2 -> out, its follower closed at b3 + ofs ofs_step
     I(s2, a3) <+ V(s2, a3) / rtemp(r1_3, ta_3, tb_3, dt);
     I(a3, b3) <+ V(a3, b3) / rtemp(r2_3, ta_3, tb_3, dt);
     I(s2, vss) <+ 0.5 * cr1_3 * ddt(V(s2, vss));
     I(a3, vss) <+ (0.5 * cr1_3 + 0.5 * cr2_3 + ka_3 * n + ca0_3) * ddt(V(a3, vss));
     I(a3, out) <+ (cu1_3 * n + c10_3) * ddt(V(a3, out));
     I(b3, vss) <+ (0.5 * cr2_3 + cu2_3 * n + cb_3) * ddt(V(b3, vss));
-    I(x3, vss) <+ gm1 * V(b3, out) + V(x3, vss) / r1o;
+    I(x3, vss) <+ on * gm1 * (V(b3, out) + ofs * ofs_step) + V(x3, vss) / r1o;
     I(x3, out) <+ cc * ddt(V(x3, out));
-    I(out, vss) <+ gm6 * V(x3, vss) + V(out, vss) / ro;
+    I(out, vss) <+ on * (gm6 * V(x3, vss) + V(out, vss) / ro) + (1.0 - on) * V(out, vss) / rpd;
   end
 endmodule

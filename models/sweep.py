@@ -9,7 +9,8 @@ RUNS holds one model-bench run folder a corner (make model-sweep runs `signoff s
 --out RUNS/C`); each corner's model_params.spice is found under it.  For each corner the model is
 trimmed once on the tester, at 27 C and 3.3 V with the pins at 1.2 V (design review E2), by the trim
 procedure on its own two tones (python/maulden_trim), then each band is swept at every temperature at
-the corner's supplies (signoff/maulden.limits.toml); the -3 dB frequency's error against the band's nominal is written to the
+the corner's supplies (signoff/maulden.limits.toml), pd and ofs at 0 (the filter on, no offset code);
+the -3 dB frequency's error against the band's nominal is written to the
 CSV (corner,band_khz,temp_c,trim_t,fc_hz,err_pct) and drawn in the PNG.  Beside it, the model's stopband
 at the 52 kHz code at each corner's own temperature and supplies (doc/model_stopband.csv), to set beside the
 transistors' stopband row in the datasheet (design review D8).  Figures come from the model.
@@ -31,6 +32,7 @@ LIMITS = ROOT / "signoff" / "maulden.limits.toml"
 BANDS_KHZ = {0: 22, 1: 32, 2: 42, 3: 52}
 TEMPS = list(range(-40, 126, 5))
 PINS = ["band1", "band0", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+MODE_PINS = ["pd", "ofs5", "ofs4", "ofs3", "ofs2", "ofs1", "ofs0"]   # held at 0: filter on, offset code 0
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -62,9 +64,9 @@ def corners(path=LIMITS):
 def deck(osdi, params, vdd, body):
     lines = ["* Maulden model: temperature sweep", f".include {params}", "Vin src 0 dc 1.0 ac 1", "Rs src in 1k",
              "Cload out 0 1p", f"Vdd vdd 0 dc {vdd:g}"]
-    lines += [f"v{pin} {pin} 0 dc 0" for pin in PINS]
-    lines += ["NIP in out " + " ".join(PINS) + " vdd 0 maulden_ip", ".control", f"pre_osdi {osdi}", body, ".endc",
-              ".end", ""]
+    lines += [f"v{pin} {pin} 0 dc 0" for pin in PINS + MODE_PINS]
+    lines += ["NIP in out " + " ".join(PINS + MODE_PINS) + " vdd 0 maulden_ip", ".control", f"pre_osdi {osdi}", body,
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -102,13 +102,79 @@ def test_model_card_holds_every_parameter(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     op = {"a0": 3e4, "gbw": 7e6, "cc": 3e-12, "gm6": 3e-4, "ro": 5e5}
     st = {key: 1.0 for key in ("r1", "r2", "ta", "tb", "cr1", "cr2", "cu1", "c10", "cu2", "cb", "ka", "ca0")}
-    card = model.model_card("m", op, [st, st, st])
+    card = model.model_card("m", op, [st, st, st], {"ofs_step": 0.7e-3, "rpd": 3e3})
     text = (ROOT / "models" / "maulden.va").read_text()
     names = [word.split("=")[0] for word in card.split()[3:]]
-    assert len(names) == 5 + 1 + 3 * 12
+    assert len(names) == 5 + 1 + 2 + 3 * 12
     for name in names:
         assert f"parameter real {name} " in text, name
-    assert "vth=0.6" in card
+    assert "vth=0.6" in card and "ofs_step=0.0007" in card and "rpd=3000" in card
+
+
+def test_model_deck_instance_follows_the_models_pins(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_VDDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    text = model.model_deck(tmp_path / "m.osdi", tmp_path / "p.spice", "op", band=2, t=-3, pd=1, ofs=-27)
+    inst = [line.split() for line in text.splitlines() if line.startswith("NIP ")]
+    assert len(inst) == 1
+    va = (ROOT / "models" / "maulden.va").read_text()
+    ports = va[va.index("module maulden_model(") + len("module maulden_model("):].split(")")[0]
+    assert inst[0][1:-1] == [p.strip() for p in ports.replace("vss", "0").split(",")]
+    levels = {line.split()[0]: float(line.split()[4]) for line in text.splitlines()
+              if line.startswith(("vpd ", "vofs", "vtrim", "vband"))}
+    # band 2 = 10, t = -3 = 111101, pd high, ofs = -27 = 100101
+    assert [levels[f"vband{k}"] for k in (1, 0)] == [1.2, 0]
+    assert [levels[f"vtrim{k}"] for k in range(5, -1, -1)] == [1.2, 1.2, 1.2, 1.2, 0, 1.2]
+    assert levels["vpd"] == 1.2
+    assert [levels[f"vofs{k}"] for k in range(5, -1, -1)] == [1.2, 0, 0, 1.2, 0, 1.2]
+    # the control lines that move the modes name the same sources
+    lines = model.alter_modes(0, 5).splitlines()
+    assert lines == ["alter vpd dc = 0", "alter vofs5 dc = 0", "alter vofs4 dc = 0", "alter vofs3 dc = 0",
+                     "alter vofs2 dc = 1.2", "alter vofs1 dc = 0", "alter vofs0 dc = 1.2"]
+    with pytest.raises(BenchError):
+        model.alter_modes(0, 32)
+
+
+def test_offset_block_deck_is_the_dacs_and_the_last_stage(tmp_path):
+    stage, includes = model.offset_stage()
+    assert stage == "biquad_q071" == model.STAGES[-1] and includes == ("cells/biquad_q071.spice",)
+    body = model.ofs_body(stage)
+    assert "XD inn d5 d4 d3 d2 d1 d0 vbn vdd 0 ofsdac" in body
+    assert " inn c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071" in body
+    # the deck starts at -32 (100000) and moves to +31 (011111) before its second operating point
+    assert [l for l in body.splitlines() if l.startswith("Vd") and l[2].isdigit()] == [
+        "Vd5 d5 0 dc {vdd}", "Vd4 d4 0 dc 0", "Vd3 d3 0 dc 0", "Vd2 d2 0 dc 0", "Vd1 d1 0 dc 0", "Vd0 d0 0 dc 0"]
+    second = body.split("print out_m32_mv")[1]
+    assert "alter vd5 dc = 0" in second and "alter vd0 dc = $&vhigh" in second and "out_p31_mv" in second
+    # the output pull's device as the op-amp's netlist gives it
+    assert model.pull_device() == "sg13_hv_nmos w=0.5u l=0.45u ng=1"
+    assert "XPO po pg 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1" in body
+    (tmp_path / "no_pull.spice").write_text("* no pull\n.subckt opamp out pd vss\nXMPx x pd vss vss n w=1u\n.ends\n")
+    with pytest.raises(BenchError):
+        model.pull_device(tmp_path / "no_pull.spice")
+    (tmp_path / "moved.spice").write_text("* moved\n.subckt opamp out pd vss\nXMPo x pd vss vss n w=1u\n.ends\n")
+    with pytest.raises(BenchError):
+        model.pull_device(tmp_path / "moved.spice")
+
+
+def test_offset_code_bits_and_names():
+    assert model.ofs_bits(-32) == [1, 0, 0, 0, 0, 0]
+    assert model.ofs_bits(31) == [0, 1, 1, 1, 1, 1]
+    assert model.ofs_bits(-1) == [1, 1, 1, 1, 1, 1]
+    assert model.ofs_bits(6) == [0, 0, 0, 1, 1, 0]
+    assert (model.ofs_tag(-32), model.ofs_tag(31)) == ("m32", "p31")
+    assert model.OFS_ENDS == (-32, 31)
+
+
+def test_sweep_deck_follows_the_models_pins():
+    text = sweep.deck("m.osdi", "p.spice", 3.3, "op")
+    inst = [line.split() for line in text.splitlines() if line.startswith("NIP ")]
+    va = (ROOT / "models" / "maulden.va").read_text()
+    ports = va[va.index("module maulden_model(") + len("module maulden_model("):].split(")")[0]
+    assert inst[0][1:-1] == [p.strip() for p in ports.replace("vss", "0").split(",")]
+    # the modes held off: pd low (the filter on) and ofs = 0
+    for pin in ("pd", "ofs5", "ofs4", "ofs3", "ofs2", "ofs1", "ofs0"):
+        assert f"v{pin} {pin} 0 dc 0" in text.splitlines()
 
 
 def test_sweep_pin_bits_and_threshold():
@@ -153,7 +219,7 @@ Vb1 b1 0 1.2
 Vb0 b0 0 1.2
 Vz z 0 0
 Vdd vdd 0 3.3
-N1 in out b1 b0 z z z z z z vdd 0 mm
+N1 in out b1 b0 z z z z z z z z z z z z z vdd 0 mm
 .model mm maulden_model {params}
 .control
 pre_osdi {osdi}
@@ -171,6 +237,49 @@ print f0
     f0 = float(line[0].split("=")[1])
     expect = 1 / (2 * math.pi * math.sqrt(r * r * c1 * n * c2 * n))
     assert f0 == pytest.approx(expect, rel=2e-3)
+
+
+def compile_model(tmp_path):
+    osdi = tmp_path / "m.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "models" / "maulden.va"), "-o", str(osdi)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and osdi.exists(), done.stderr
+    return osdi
+
+
+def test_model_offset_and_power_down_at_their_equations(tmp_path):
+    """At DC, input 1 V, the output sits at k^3 + k ofs ofs_step, k = a0 / (1 + a0) (each of the three
+    followers keeps k of its input; the last closes at b3 + ofs ofs_step): codes of both signs and every bit; with pd high every stage's output is held at vss whatever ofs,
+    through rpd (1 uA pushed into out then raises it by 1 uA x rpd)."""
+    osdi = compile_model(tmp_path)
+    step, a0 = 0.7e-3, 1e4
+    k = a0 / (1 + a0)
+    codes = (-32, -27, -1, 0, 1, 6, 21, 31)
+    lines = ["* model modes check", "Vin in 0 dc 1", "Vdd vdd 0 3.3", "Vz z 0 0", "Vb1 b1 0 0", "Vb0 b0 0 0",
+             "Vpd pd 0 0", "Ih 0 out dc 0"] + [f"Vo{k} o{k} 0 0" for k in range(5, -1, -1)]
+    lines += ["N1 in out b1 b0 z z z z z z pd o5 o4 o3 o2 o1 o0 vdd 0 mm",
+              f".model mm maulden_model a0={a0:g} vth=0.6 ofs_step={step} rpd=3e3", ".control", f"pre_osdi {osdi}"]
+    for j, code in enumerate(codes):
+        bits = [(code & 0x3F) >> k & 1 for k in range(5, -1, -1)]
+        lines += [f"alter vo{5 - k} dc = {1.2 * b:g}" for k, b in enumerate(bits)]
+        lines += ["op", f"let d{j} = v(out) - v(in)", f"print d{j}"]
+    lines += ["alter vpd dc = 1.2", "alter vo0 dc = 1.2", "op", "let held = v(out)", "let s1 = v(n1#s1)",
+              "let s2 = v(n1#s2)", "print held s1 s2", "alter ih dc = 1u", "op", "let pushed = v(out)", "print pushed",
+              ".endc", ".end", ""]
+    (tmp_path / "m.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "m.sp"], capture_output=True, text=True, cwd=tmp_path)
+    found = {name: value for name, value in model_values(done.stdout)}
+    for j, code in enumerate(codes):
+        assert f"d{j}" in found, done.stdout + done.stderr
+        assert found[f"d{j}"] == pytest.approx(k ** 3 - 1 + k * code * step, rel=0, abs=1e-7), code
+    assert {"held", "s1", "s2", "pushed"} <= set(found), done.stdout + done.stderr
+    assert abs(found["held"]) < 1e-6 and abs(found["s1"]) < 1e-6 and abs(found["s2"]) < 1e-6
+    assert found["pushed"] == pytest.approx(1e-6 * 3e3, rel=1e-3)
+
+
+def model_values(text):
+    import mauldenbench
+    return mauldenbench.values(text)
 
 
 @pytest.mark.parametrize("agree,worst", [

@@ -443,3 +443,14 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   track (0.9 um) taller, the block 754.2 x 254.2 um = 191,728 um2 (was 754.2 x 253.3 um); in the
   extraction pd couples 10 aF to b and none to a (b crosses the pd drop on a Metal5 bridge, as it
   crosses a code drop).
+
+## The model's mode pins (pd, ofs[5:0]; Maulden architecture, "Modes")
+- Failed: the model's first mode test (tests/test_model.py, ideal-ish op-amp at a0 = 1e6) expected out - in
+  = ofs x ofs_step at input 1 V and read -22.403 mV at ofs = -32 against -22.400 mV.
+- Cause: each of the three followers keeps a0 / (1 + a0) of its input, so out - in holds -3/a0 of the 1 V
+  input besides the offset; in the model bench at tt (a0 91.3 dB) that is -0.08 mV at every code.
+- Fix: the test expects k^3 - 1 + k ofs ofs_step, k = a0 / (1 + a0), at a0 = 1e4 where the term shows.
+  The model's step then reads as the transistors' to 0.003% (model_ofs_step_mv 0.702531 against
+  ofs_step_mv 0.70255, `signoff sim signoff/maulden.toml model --corner tt`).  Not carried: the
+  transistors' own offset at code 0 (about -0.45 mV at tt, read off the same run's two ends, not run at
+  code 0); the model's output at code 0 has only its -3/a0.
