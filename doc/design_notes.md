@@ -444,6 +444,42 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   extraction pd couples 10 aF to b and none to a (b crosses the pd drop on a Metal5 bridge, as it
   crosses a code drop).
 
+## Offset DAC: the standing half taken from the op-amps' vbp drifted (Maulden architecture, "Modes")
+- Failed: the DAC's standing 32-unit PMOS source, taken from the op-amps' vbp (32 fingers of 1 x 6 um
+  against the bias block's PMOS diode of 10 x 2 um), missed its 32-unit NMOS sink (from vbn, 1 x 6 um
+  fingers against the NMOS diode of 10 x 2 um) by about 4%: at ofs = 0 the last stage's output sat
+  0.91 mV below its input at 27 C (tt, ss and ff alike), and the imbalance moved with temperature:
+  -2.42, -0.91 and +0.52 mV at -40, 27 and 125 C at tt (-2.44, -0.85, +0.74 mV at ss; -2.33, -0.92,
+  +0.04 mV at ff; scratch operating points of the bias block, the DAC and the Q = 0.707 stage, each
+  corner's models).  A trimmed part would have drifted by up to 3 mV, the ofs_resid_temp row's whole
+  bound, from the DAC alone.
+- Cause: the two halves were copies of two different mirrors, PMOS and NMOS, each with its units at
+  L = 6 um against a diode at L = 2 um: their ratios differ, and their threshold and mobility move
+  differently with temperature.
+- Fix: the standing half is a copy of the sinks' own 32-unit device: a third 32-unit NMOS on vbn feeds a
+  PMOS diode, mirrored 1:1 (one geometry, 8 x 4 um) into io, so both halves carry the same NMOS current
+  at every temperature and corner.  Then at ofs = 0: -0.47, -0.44, -0.46 mV at -40, 27, 125 C at tt;
+  -0.36, -0.33, -0.29 mV at ss; -0.56, -0.52, -0.91 mV at ff (the same scratch runs).  The DAC no longer
+  takes vbp (its port list lost it); it costs one more 10.7 uA branch from VDD.
+
+## Power-down: where the op-amp's inner nodes go (caught on paper, before simulation)
+- Failed (in the first sketch, not built): holding the output low by taking x to VDD (M6 on) while tail
+  and d1 went to vss.  The input pair's own well is tail (its bodies, for supply rejection): with tail at
+  vss and x at VDD, M2's drain junction to its well is forward biased by VDD, and M2 itself conducts from
+  x into tail.
+- Fix: all four inner nodes that a pull touches go to vss, together with the pair's well: tail, d1, x
+  and the output, each by a minimum hv NMOS with its gate on pd (cells/opamp.spice).  The pair then has
+  every junction at or below zero bias and its gates at or above its source; M6 is off, M5 and M7 off with
+  vbp at VDD, and the output is held low by its own pull.
+
+## ofs and ofsdac benches: figures lost between operating points
+- Failed: the ofs bench's first run printed no step ("RHS ... invalid"): ofs_0_mv, made after the first
+  `op`, was not there after the second (signoff sim ... ofs --corner tt).
+- Cause: each operating point makes a plot of its own, and a vector made in one is not seen from the next
+  (the stageq bench met the same between AC runs).
+- Fix: every figure is made before the first analysis, in the constant plot, where later `let` lines
+  update it (benches/ofs.sp, benches/ofsdac.sp).
+
 ## The model's mode pins (pd, ofs[5:0]; Maulden architecture, "Modes")
 - Failed: the model's first mode test (tests/test_model.py, ideal-ish op-amp at a0 = 1e6) expected out - in
   = ofs x ofs_step at input 1 V and read -22.403 mV at ofs = -32 against -22.400 mV.
