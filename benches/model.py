@@ -105,7 +105,7 @@ def block_deck(title, body, includes=()):
 OPAMP = """Vdd vdd 0 dc {vdd}
 Ib 0 ibias dc 10u
 Vpd pd 0 dc 0
-XB ibias vbp vbn pd vdd 0 bias
+XB ibias vbp pd vdd 0 bias
 * open loop: DC feedback through 1 MH, inn held at AC ground by 1 F (loop corner near 0.2 mHz)
 Vp inp 0 dc 1.0 ac 1
 XO inp inn out vbp pd vdd 0 opamp
@@ -178,12 +178,12 @@ def ofs_body(stage):
     and the last stage (stage) with its Ro and op-amp, fed at 1.0 V, the code lines at N = 128 (c7), the
     DAC's lines at VDD levels; v(out) - v(in) at each code of OFS_ENDS.  Beside it, XMPo's device with its
     gate at VDD and its drain at 10 mV: rpd."""
-    lines = ["Vdd vdd 0 dc {vdd}", "Ib 0 ibias dc 10u", "Vpd pd 0 dc 0", "XB ibias vbp vbn pd vdd 0 bias",
+    lines = ["Vdd vdd 0 dc {vdd}", "Ib 0 ibias dc 10u", "Vpd pd 0 dc 0", "XB ibias vbp pd vdd 0 bias",
              "Vin in 0 dc 1.0"]
     lines += [f"Vc{bit} c{bit} 0 dc {'{vdd}' if bit == 7 else 0}" for bit in range(8, -1, -1)]
     lines += [f"Vd{5 - k} d{5 - k} 0 dc {'{vdd}' if b else 0}" for k, b in enumerate(ofs_bits(OFS_ENDS[0]))]
     lines += [f"XS3 in out out inn c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 {stage}",
-              "XD inn d5 d4 d3 d2 d1 d0 vbn vdd 0 ofsdac", "Cload out 0 1p",
+              "XD inn d5 d4 d3 d2 d1 d0 vbp pd vdd 0 ofsdac", "Cload out 0 1p",
               "Vpg pg 0 dc {vdd}", "Vpo po 0 dc 0.01", f"XPO po pg 0 0 {pull_device()}",
               ".control", "let vhigh = @vdd[dc]"]
     for j, ofs in enumerate(OFS_ENDS):
@@ -225,14 +225,14 @@ STAGE_NODES = ("in", "s1", "s2", "out")   # stage k runs from STAGE_NODES[k - 1]
 def filter_core(source):
     """The filter core: bias, the nine select sources (at 0 until code_lines moves them), the three
     stages in the top's order (STAGES; the last into 1 pF), fed by the source lines given."""
-    lines = ["Vdd vdd 0 dc {vdd}", "Ib 0 ibias dc 10u", "Vpd pd 0 dc 0", "XB ibias vbp vbn pd vdd 0 bias"] + source
+    lines = ["Vdd vdd 0 dc {vdd}", "Ib 0 ibias dc 10u", "Vpd pd 0 dc 0", "XB ibias vbp pd vdd 0 bias"] + source
     lines += [f"Vc{bit} c{bit} 0 dc 0" for bit in range(8, -1, -1)]
     for k, name in enumerate(STAGES, 1):
         # the stage with the offset trim's resistor takes the offset DAC on its port inn, at ofs = 0
         inn = f" inn{k}" if name in gen_biquads.OFFSET else ""
         lines.append(f"XS{k} {STAGE_NODES[k - 1]} {STAGE_NODES[k]} {STAGE_NODES[k]}{inn} c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 {name}")
         if inn:
-            lines.append(f"XD{k}{inn} 0 0 0 0 0 0 vbn vdd 0 ofsdac")
+            lines.append(f"XD{k}{inn} 0 0 0 0 0 0 vbp pd vdd 0 ofsdac")
     return lines + ["Cload out 0 1p"]
 
 

@@ -12,7 +12,7 @@ Maulden offset DAC: every code's output in the last stage, monotonic (row ofs_mo
 Vdd vdd 0 dc {vdd}
 Ib 0 ibias dc 10u
 Vpd pd 0 dc 0
-XB ibias vbp vbn pd vdd 0 bias
+XB ibias vbp pd vdd 0 bias
 Vin in 0 dc 1.0
 Vc8 c8 0 dc 0
 Vc7 c7 0 dc {vdd}
@@ -30,7 +30,7 @@ Vd2 d2 0 dc 0
 Vd1 d1 0 dc 0
 Vd0 d0 0 dc 0
 XS3 in out out inn c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071
-XD inn d5 d4 d3 d2 d1 d0 vbn vdd 0 ofsdac
+XD inn d5 d4 d3 d2 d1 d0 vbp pd vdd 0 ofsdac
 Cload out 0 1p
 .control
 let vh = @vdd[dc]

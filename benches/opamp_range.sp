@@ -19,7 +19,7 @@ Maulden op-amp input and output range: the follower's open-loop DC gain and DC e
 Vdd vdd 0 dc {vdd}
 Ib 0 ibias dc 10u
 Vpd pd 0 dc 0
-XB ibias vbp vbn pd vdd 0 bias
+XB ibias vbp pd vdd 0 bias
 Vin inp 0 dc 1.0
 XA inp inn out vbp pd vdd 0 opamp
 Lf out inn 1e9

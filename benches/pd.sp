@@ -3,7 +3,7 @@ Maulden power-down: current at the vdd pin in power-down, and wake-up (rows pd_c
 * the input at 1.0 V (through 1 kohm); pd rises at 20 us and falls at 100 us (10 ns edges, at VDDD
 * levels), the bench's 10 uA forced into ibias throughout from its own source (Vhost, design review H5).
 *   pd_ua:    the current into the IP's vdd pin, the mean over 80-100 us (60 us after pd rose: the
-*             op-amps' nodes, vbp and vbn have long settled), in uA (row pd_current);
+*             op-amps' nodes and the mirror lines have long settled), in uA (row pd_current);
 *   host_ua:  the host's current into ibias over the same window (printed: it must stay at 10 uA, F5);
 *   vddd_ua:  the current from VDDD over the same window (printed; the code logic's leakage);
 *   out_pd_mv: v(out) at 100 us, in mV (printed: the output held low in power-down);

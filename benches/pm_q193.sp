@@ -26,7 +26,7 @@ Maulden phase margin of the drawn Q = 1.932 stage's op-amp under its real load, 
 Vdd vdd 0 dc {vdd}
 Ib 0 ibias dc 10u
 Vpd pd 0 dc 0
-XB ibias vbp vbn pd vdd 0 bias
+XB ibias vbp pd vdd 0 bias
 Vin src 0 dc 1.0
 Rs src in 1k
 Vc8 c8 0 dc {pc8*vdd}
@@ -44,7 +44,7 @@ Vp2 s2 o2 dc 0 ac {av2}
 Ip2 0 s2 dc 0 ac {ai2}
 XS3 s2 out out inn3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071
 * the offset DAC on the last stage's inverting input at ofs = 0 (its lines at 0), as in the filter
-XD inn3 0 0 0 0 0 0 vbn vdd 0 ofsdac
+XD inn3 0 0 0 0 0 0 vbp pd vdd 0 ofsdac
 Cload out 0 1p
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ Maulden stage Q: f0 and Q of each biquad in the filter core at N = 96, 128 and 3
 Vdd vdd 0 dc {vdd}
 Ib 0 ibias dc 10u
 Vpd pd 0 dc 0
-XB ibias vbp vbn pd vdd 0 bias
+XB ibias vbp pd vdd 0 bias
 Vin src 0 dc 1.0 ac 1
 Rs src in 1k
 Vc8 c8 0 dc {pc8*vdd}
@@ -33,7 +33,7 @@ XS1 in s1 s1 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q052
 XS2 s1 s2 s2 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q193
 XS3 s2 out out inn3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071
 * the offset DAC on the last stage's inverting input at ofs = 0 (its lines at 0), as in the filter
-XD inn3 0 0 0 0 0 0 vbn vdd 0 ofsdac
+XD inn3 0 0 0 0 0 0 vbp pd vdd 0 ofsdac
 Cload out 0 1p
 .control
 let vhigh = @vdd[dc]

@@ -127,13 +127,15 @@ XN = {"biquad_q193": (1, 3)}
 # design review F4, H4): the last stage, rppd from the stage's out to its op-amp's inverting input, whose
 # net (the port inn) holds only the op-amp, this resistor and the offset DAC's output
 # (cells/ofsdac.spice).  The DAC's current I through it moves the output by I R, which drifts only with
-# the bias current and rppd's 170 ppm/K, not as a pair's I/gm.  R = 2.1 kohm with the DAC's unit of
-# 0.333 uA (10 uA / 30) gives a step of 0.70 mV, the middle of the 0.5-0.9 mV window, so rppd's +-10%
-# and the mirrors' spread keep it inside; its thermal noise, 6.8 nV/rtHz at 125 C, adds 0.2 uV to the
-# 127 uV of the noise row (in quadrature), and with the inverting input's 0.3 pF it makes a pole near
-# 250 MHz, far above the op-amp's 7 MHz.  Hung from out, the far side of the phase-margin bench's break
+# the bias current and rppd's 170 ppm/K, not as a pair's I/gm.  R = 2.0 kohm with the DAC's unit of
+# about 0.35 uA (10 uA / 30, and about 5% more from its reference copy's drain at 2.5 V) gives a step of
+# 0.70 mV, the middle of the 0.5-0.9 mV window, so rppd's +-10% and the mirrors' spread keep it inside
+# (scratch operating points of the bias block, the DAC and this stage: 0.742 mV at tt with 2.1 kohm,
+# 0.798 at ss, 0.685 at ff, so 2.1 kohm x 0.70 / 0.742); its thermal noise, 6.6 nV/rtHz at 125 C, adds
+# 0.2 uV to the 127 uV of the noise row (in quadrature), and with the inverting input's 0.3 pF it makes
+# a pole near 250 MHz, far above the op-amp's 7 MHz.  Hung from out, the far side of the phase-margin bench's break
 # at oa: on oa it would keep the follower's loop closed while the bench breaks it (H4).
-OFFSET = {"biquad_q071": 2100.0}     # ohm
+OFFSET = {"biquad_q071": 2000.0}     # ohm
 
 
 def follower(name):

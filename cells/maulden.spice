@@ -34,10 +34,10 @@ XLd3 d3 e3 vddd vdd vss levelup
 XLd2 d2 e2 vddd vdd vss levelup
 XLd1 d1 e1 vddd vdd vss levelup
 XLd0 d0 e0 vddd vdd vss levelup
-* bias tree: vbp for the three op-amps, vbn for the offset DAC; both cut in power-down
-XB ibias vbp vbn pdv vdd vss bias
+* bias tree: vbp for the three op-amps and the offset DAC; cut in power-down
+XB ibias vbp pdv vdd vss bias
 * offset DAC into the last stage's inverting input (port inn of biquad_q071)
-XD inn e5 e4 e3 e2 e1 e0 vbn vdd vss ofsdac
+XD inn e5 e4 e3 e2 e1 e0 vbp pdv vdd vss ofsdac
 * the three stages in the order 0.518 -> 1.932 -> 0.707 (Maulden architecture, "Block diagram", revision
 * 4; design review E7): the Q = 1.932 stage's R2, the largest noise source, peaks near fc and is then
 * taken down by the Q = 0.707 stage behind it, instead of reaching the output straight (108.9 against

@@ -339,7 +339,7 @@ def main(argv=None):
         "  value, 22 kHz band, from the held-low output), with the level-shifted lines and |out - in| checked",
         "  after wake-up (pd_wake_code, pd_wake_dc).",
         "- Offset trim (ofs[5:0]): a current DAC (cells/ofsdac.spice) into the Q = 0.707 stage's inverting",
-        "  input, closed through 2.1 kohm of rppd from the stage's output, so the correction is a current times",
+        "  input, closed through 2.0 kohm of rppd from the stage's output, so the correction is a current times",
         "  a resistor and drifts with the bias current and rppd's 170 ppm/K only.  The trim procedure's DC step",
         "  (python/maulden_trim, `--dc`) reads out - in at codes 0 and -32 at 27 C and 3.3 V and gives the code",
         "  ofs = round(-r0 / step).  Rows ofs_step, ofs_range, ofs_monotonic and the residual after the trim",

@@ -139,7 +139,7 @@ def test_offset_block_deck_is_the_dacs_and_the_last_stage(tmp_path):
     stage, includes = model.offset_stage()
     assert stage == "biquad_q071" == model.STAGES[-1] and includes == ("cells/biquad_q071.spice",)
     body = model.ofs_body(stage)
-    assert "XD inn d5 d4 d3 d2 d1 d0 vbn vdd 0 ofsdac" in body
+    assert "XD inn d5 d4 d3 d2 d1 d0 vbp pd vdd 0 ofsdac" in body
     assert " inn c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071" in body
     # the deck starts at -32 (100000) and moves to +31 (011111) before its second operating point
     assert [l for l in body.splitlines() if l.startswith("Vd") and l[2].isdigit()] == [

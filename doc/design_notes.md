@@ -460,7 +460,29 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   PMOS diode, mirrored 1:1 (one geometry, 8 x 4 um) into io, so both halves carry the same NMOS current
   at every temperature and corner.  Then at ofs = 0: -0.47, -0.44, -0.46 mV at -40, 27, 125 C at tt;
   -0.36, -0.33, -0.29 mV at ss; -0.56, -0.52, -0.91 mV at ff (the same scratch runs).  The DAC no longer
-  takes vbp (its port list lost it); it costs one more 10.7 uA branch from VDD.
+  no longer takes vbp for its standing half; it costs one more 10.7 uA branch from VDD.
+- Failed next: the step itself drifted: 0.669, 0.703 and 0.742 mV at -40, 27 and 125 C (ofs bench at
+  tt, `signoff sim signoff/maulden.toml ofs --corner tt --at temp=-40,125`, and at 27 C), -4.8% and +5.6%,
+  where rppd alone moves Ro by -0.96% and +2.05%.
+- Cause: the unit sinks (1 x 6 um) were mirrored from the bias block's NMOS diode (10 x 2 um): a ratio of
+  two lengths, whose threshold and mobility terms move apart with temperature (about -3.9% and +3.5%).
+- Fix: the DAC takes its 10 uA from a copy of the bias block's PMOS diode (one geometry, 10 x 2 um) into a
+  diode of its own made of 30 unit fingers (1 x 6 um), so every sink is a count of one device: the unit
+  current is 10 uA / 30 by construction.  Its power-down line pulls that diode's gate to vss.  The unit
+  current came out about 5% higher (the copy's drain at 2.5 V against the diode's 1 V), so Ro went from
+  2.1 to 2.0 kohm (cells/gen_biquads.py, OFFSET).  Scratch operating points of the bias block, the DAC and
+  the Q = 0.707 stage with 2.0 kohm: the step 0.7066, 0.7062 and 0.7100 mV at -40, 27 and 125 C at tt
+  (0.758, 0.759, 0.766 at ss; 0.654, 0.652, 0.653 at ff), within 0.6% over the range.
+
+## Offset trim: the correction's drift law
+- The correction is ofs x step with step = Iu Ro: Iu = Ibias / 30 (the host's current through two
+  mirrors of one geometry each, so Iu moves only with Ibias and the PMOS copy's output conductance), and
+  Ro = R0 (1 + 170e-6 dT + 0.4e-6 dT^2) (rppd: -0.96% at -40 C, +2.05% at 125 C).  On the bench Ibias is
+  fixed (10 uA, no temperature coefficient), so the law predicts -0.96% and +2.05%; measured (the scratch
+  runs above, tt) +0.07% and +0.54%: the copy's current falls about 1.5% at 125 C and rises about 1% at
+  -40 C against its 27 C value, partly cancelling rppd's rise.  A host whose 10 uA moves with temperature
+  moves the step with it, one for one.  For a correction of 15 mV (the offset row's bound) the step's
+  drift at tt is 0.08 mV at 125 C; the residual rows are judged on the whole IP (ofs_resid_temp).
 
 ## Power-down: where the op-amp's inner nodes go (caught on paper, before simulation)
 - Failed (in the first sketch, not built): holding the output low by taking x to VDD (M6 on) while tail
