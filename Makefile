@@ -6,7 +6,8 @@
 #   make capcode    the code logic, from rtl/ to build/capcode/capcode.spice
 #   make capbank    the capacitor bank bench (capacitance at hot against N*Cu), typical corner
 #   make BENCH      one bench at the typical corner: fc gain stopband noise thd pm supply startup
-#                   offset psrr shape stageq levelup opamp_range (make BENCH CORNER=ss_cold for another corner)
+#                   offset psrr shape stageq levelup opamp_range pd ofs ofsdac ofs_trim (make BENCH
+#                   CORNER=ss_cold for another corner)
 #   make biquads    re-type cells/biquad_*.spice from cells/gen_biquads.py
 #   make layout     draw the Q = 1.932 biquad: build/layout/biquad_q193.gds (layout/biquad_q193.py)
 #   make drawn      its sign-off: DRC, LVS and phase_margin_q193 on the extracted block
@@ -26,7 +27,8 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/maulden.toml
 CORNER  ?= tt
-BENCHES := fc gain stopband noise thd pm supply startup offset psrr shape stageq levelup opamp_range
+BENCHES := fc gain stopband noise thd pm supply startup offset psrr shape stageq levelup opamp_range \
+           pd ofs ofsdac ofs_trim
 
 include mk/capcode.mk
 

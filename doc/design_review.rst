@@ -214,7 +214,7 @@ Review of the whole specification as built (E1-E7) and of plan revision 4's reba
 -----------------------------------------------------------------------------------------------
 
 The rows of Maulden design review, "Review of the whole specification as built" and "Review of plan
-revision 4" (F1 and F2; F3-F5 belong to the modes, not built yet), with what covers each now, and the
+revision 4" (F1 and F2; F3-F5, the modes, in the next table), with what covers each now, and the
 findings of the work that followed (G1-G4).  Figures name their runs; "pending" names an item of
 signoff/pending.
 
@@ -320,3 +320,86 @@ signoff/pending.
      - minor
      - Not used: every bank keeps its top plates switched and its bottom plates on com.
      - stageq bench; design notes, "Stage order ...: THD at the middle stage's output".
+
+The modes: power-down and offset trim
+-------------------------------------
+
+The rows of Maulden design review, "Review of plan revision 4" that belong to the modes (F3-F5), the two
+rows of "Review of the rebalance as built, and of plan revision 5" that touch them (H4, H5), and the
+findings of building them (I1-I3).  H1-H3, H6 and H7 belong to the drawing of the Q = 0.518 and 0.707
+stages, the next work, and are not covered here yet.  Figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F3
+     - Five offset bits with a step of at most 1 mV and a range of 15 mV need exactly 1.000 mV at every
+       corner.
+     - serious
+     - Six bits, two's complement (-32..+31); a current DAC whose unit is 10 uA / 30 by device count,
+       through 2.0 kohm of rppd: 0.70 mV at tt, 0.5-0.9 mV asked at every process corner; range at
+       least 15 mV each way; monotonic (binary sinks of one unit device).
+     - Rows ofs_step and ofs_range at 27 C, every corner (benches/ofs.sp, through the pins);
+       ofs_monotonic, every corner and over 30 mismatch samples (benches/ofsdac.sp).
+   * - F4
+     - A correction current against the input pair's gm drifts as I/gm (about T^0.8): 2.5-3.3 mV of a
+       10 mV correction by 125 C.
+     - serious
+     - The correction is a current times a resistor: the DAC sinks ofs x Iu from the last stage's
+       inverting input, closed through Ro from the stage's out, so the output moves by I Ro, which
+       drifts with the host's bias current and rppd's 170 ppm/K only (design notes, "Offset trim: the
+       correction's drift law": the step within 0.6% from -40 to 125 C at tt, scratch runs).
+     - Rows ofs_resid_27c (trimmed by the trim procedure's DC step on each of 30 samples) and
+       ofs_resid_temp (the same parts at -40 and 125 C).
+   * - F5
+     - Power-down by pulling vbp to VDD leaves the NMOS mirror sinking the host's 10 uA from VDD through
+       the pull-up.
+     - serious
+     - The bias block's input diode keeps absorbing the host's 10 uA; the NMOS mirror's gate (vbn) is cut
+       from it by a pass switch and pulled to vss; vbp to VDD; the offset DAC's own diode line pulled to
+       vss; every op-amp's tail, d1, x and output to vss (cells/bias.spice, cells/opamp.spice,
+       cells/ofsdac.spice).
+     - Row pd_current (the current at the IP's vdd pin with the 10 uA forced from a source of its own,
+       every corner); the pd bench prints the host's current beside it (10 uA).
+   * - H4
+     - The offset trim's resistor on the op-amp's pin oa would keep the follower's loop closed while the
+       phase-margin bench breaks it there.
+     - serious
+     - Ro hangs from the stage's out (the far side of the break) to the op-amp's inverting input, the
+       stage's port inn, which holds only the op-amp, Ro and the DAC's output (cells/gen_biquads.py,
+       OFFSET).
+     - Row phase_margin: benches/pm.sp (and pm_q193.sp) run the Q = 0.707 stage with the offset DAC on
+       inn at ofs = 0.  The stage's LVS comes with its drawing (next work).
+   * - H5
+     - The bench's 10 uA was fed from the VDD source whose current the supply bench reads: supply_current
+       held the host's 10 uA, and pd_current would read 10 uA whatever the circuit.
+     - serious
+     - The fixture feeds the 10 uA from a source of its own (Vhost, benches/fixture_ip.spice), so i(vdd)
+       is the IP's own current at its pin; block benches feed it from ground.
+     - Rows supply_current and pd_current.
+   * - I1
+     - The DAC's standing 32-unit half, first taken from the op-amps' vbp, missed its NMOS half by 4%
+       (0.91 mV at ofs = 0) and drifted -2.4 to +0.5 mV from -40 to 125 C: up to the whole 3 mV of
+       ofs_resid_temp from the DAC alone.
+     - serious
+     - The standing half is a copy of the sinks' own 32-unit device, through a 1:1 PMOS mirror.
+     - Row ofs_resid_temp; design notes, "Offset DAC ...".
+   * - I2
+     - The step drifted -4.8% and +5.6% from -40 to 125 C with unit sinks (1 x 6 um) mirrored from the
+       bias block's 10 x 2 um diode: a ratio of two lengths.
+     - moderate
+     - A reference of the DAC's own: a copy of the PMOS diode into a diode of 30 unit fingers.
+     - Row ofs_resid_temp; design notes, "Offset DAC ...".
+   * - I3
+     - Holding the output low by taking x to VDD in power-down forward-biases the input pair's well
+       (tail, pulled to vss) at M2's drain.
+     - serious (caught on paper)
+     - Tail, d1, x and the output all to vss.
+     - Row pd_current; design notes, "Power-down: where the op-amp's inner nodes go".
+

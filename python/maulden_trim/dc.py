@@ -35,7 +35,7 @@ import math
 import re
 from typing import NamedTuple
 
-from .trim import TrimError, _parse_number, round_half_away
+from .trim import TrimError, _parse_number, csv_rows, round_half_away
 
 OFS_MIN = -32  # ofs[5:0], two's complement
 OFS_MAX = 31
@@ -43,7 +43,7 @@ OFS_ENDS = (OFS_MIN, OFS_MAX)  # the second reading is at one of these, never bo
 STEP_MIN_MV = 0.5  # the step's window (row ofs_step): 0.5 to 0.9 mV per code at 27 C
 STEP_MAX_MV = 0.9
 
-_HEADER = "ofs_code,out_minus_in_mv"
+_HEADER = "ofs_code,out_minus_in_mV"
 _INTEGER = re.compile(r"[+-]?\d+")
 
 
@@ -70,27 +70,8 @@ def _parse_code(field: str, lineno: int, line: str) -> int:
 
 def read_dc(path) -> DcReadings:
     """Read an `ofs_code,out_minus_in_mV` CSV and return its two readings. Raises OffsetTrimError on any fault."""
-    try:
-        with open(path, "r", encoding="utf-8-sig", newline=None) as f:
-            text = f.read()
-    except (OSError, UnicodeDecodeError) as e:
-        raise OffsetTrimError(f"cannot read the DC file: {e}") from None
-
     rows: dict[int, tuple[float, int]] = {}
-    header_allowed = True
-    for lineno, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped:
-            continue
-        if header_allowed and stripped.replace(" ", "").lower() == _HEADER:
-            header_allowed = False
-            continue
-        header_allowed = False
-        fields = stripped.split(",")
-        if len(fields) != 2:
-            raise OffsetTrimError(
-                f"cannot parse line {lineno}: {line.rstrip()!r} (expected two fields, ofs_code,out_minus_in_mV)"
-            )
+    for lineno, line, fields in csv_rows(path, _HEADER, "DC file", OffsetTrimError):
         code = _parse_code(fields[0], lineno, line)
         try:
             reading = _parse_number(fields[1], lineno, line)

@@ -40,7 +40,6 @@ STEPS_PER_OCTAVE = 64  # T = 2^(t/64): one code step is 1.09% of RC
 T_MIN = -24  # the code table covers t = -24..+24
 T_MAX = 24
 
-_HEADER = "frequency,gain_db"
 # A plain decimal number (optional sign, digits, point, exponent); nan/inf words are parsed so that they can be
 # rejected as non-finite with their own message. Anything else (underscores, hex, units, text) is garbled.
 _NUMBER = re.compile(r"[+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?")
@@ -153,30 +152,39 @@ def _tone_of(freq: float) -> float | None:
     return None
 
 
-def read_gains(path) -> Gains:
-    """Read a `frequency,gain_dB` CSV and return the 1 kHz and 78 kHz rows. Raises TrimError on any fault."""
+def csv_rows(path, header: str, what: str, error=None):
+    """The data lines of a two-column tester CSV: (lineno, line, fields) for each non-blank line, the
+    header `header` (one line, any case, as the first non-blank line) left out.  A file that can't be
+    read, or a line that is not two comma-separated fields, raises error (TrimError unless given), its
+    message naming `what` (the kind of file) and the header's columns."""
+    error = error or TrimError
     try:
         with open(path, "r", encoding="utf-8-sig", newline=None) as f:
             text = f.read()
     except (OSError, UnicodeDecodeError) as e:
-        raise TrimError(f"cannot read the measurement file: {e}") from None
-
-    rows: dict[float, tuple[float, float, int]] = {}
-    seen_data = False
+        raise error(f"cannot read the {what}: {e}") from None
+    found = []
     header_allowed = True
     for lineno, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
         if not stripped:
             continue
-        if header_allowed and stripped.replace(" ", "").lower() == _HEADER:
+        if header_allowed and stripped.replace(" ", "").lower() == header.lower():
             header_allowed = False
             continue
         header_allowed = False
         fields = stripped.split(",")
         if len(fields) != 2:
-            raise TrimError(
-                f"cannot parse line {lineno}: {line.rstrip()!r} (expected two fields, frequency,gain_dB)"
-            )
+            raise error(f"cannot parse line {lineno}: {line.rstrip()!r} (expected two fields, {header})")
+        found.append((lineno, line, fields))
+    return found
+
+
+def read_gains(path) -> Gains:
+    """Read a `frequency,gain_dB` CSV and return the 1 kHz and 78 kHz rows. Raises TrimError on any fault."""
+    rows: dict[float, tuple[float, float, int]] = {}
+    seen_data = False
+    for lineno, line, fields in csv_rows(path, "frequency,gain_dB", "measurement file"):
         freq = _parse_number(fields[0], lineno, line)
         gain = _parse_number(fields[1], lineno, line)
         seen_data = True

@@ -9,16 +9,57 @@ Q = 1.932 stage sits in the middle, so that the last stage filters its resistor 
 the filter's. One code word scales all six capacitors alike, and always-selected units in every bank
 give each stage's capacitors one common offset, Cu (N + N_OFF), so every stage keeps its Q and its f0
 sits with the others', and the response keeps its shape, at every band and trim code.
+Two modes: power-down (pin pd) and an offset trim (pins ofs[5:0]), a current DAC into the last stage's
+inverting input, closed through a resistor from the stage's output, so the correction is a current
+times a resistor.
 
 ```
             VDDD (1.08-1.32 V)               VDD 3.0-3.6 V
  band[1:0] -+  +---------+ n[8:0]  +-----------+ c[8:0] (VDD levels, to all six banks; each bank makes its own cb)
  trim[5:0] -+->| capcode |-------->| levelup x9|--------------+--------------+--------------+
-               +---------+         +-----------+              v              v              v
+ pd -------+-->|         | p, d[5:0] levelup x7 -> pdv (bias, op-amps, DAC), e[5:0] (DAC)   |
+ ofs[5:0] -+   +---------+                                    v              v              v
   in -(1 kohm src)-------------> [biquad_q052] --> [biquad_q193] --> [biquad_q071] --> out (1 pF)
-                                     ^ vbp             ^ vbp             ^ vbp
-  ibias (10 uA in) --> [bias] -------+-----------------+-----------------+
+                                     ^ vbp             ^ vbp             ^ vbp  ^ inn
+  ibias (10 uA in) --> [bias] -------+-----------------+-----------------+------[ofsdac] <- e[5:0]
 ```
+
+## Pins
+
+| Pin | Kind | Function |
+|---|---|---|
+| in | analog input | about 1.0 V common mode, from a 1 kohm source |
+| out | analog output | into the ADC's sampling load (1 pF on the bench); held low in power-down |
+| ibias | analog input | 10 uA from the host, into an NMOS diode (about 0.8 V), also in power-down |
+| band1, band0 | VDDD logic | 00 = 22 kHz (reset state), 01 = 32, 10 = 42, 11 = 52 kHz |
+| trim5..trim0 | VDDD logic | frequency trim t, two's complement, -32..31 (the table holds -24..+24 and saturates beyond) |
+| pd | VDDD logic | power-down, 1 = off; 0 (running) when VDDD is absent or late |
+| ofs5..ofs0 | VDDD logic | offset trim, two's complement, -32..+31, about 0.7 mV a code (a positive code raises out); 0 when VDDD is absent or late |
+| vdd | supply | 3.0-3.6 V: analog and the level shifters' high side |
+| vddd | supply | 1.08-1.32 V: the code logic only |
+| vss | supply | ground |
+
+## Modes
+
+MODES_TABLE
+
+## Trim procedure
+
+python/maulden_trim, product code, run on the tester at 27 C and 3.3 V:
+- Frequency: at band 52 kHz and t = 0, the gains at 1 kHz and 78 kHz (a CSV of `frequency,gain_dB`)
+  give fc = f2 (10^(-dB/10) - 1)^(-1/12) and t = round(64 log2(fc / 52 kHz)).
+- Offset (the DC step): with the input at 1.0 V the tester reads out - in (mV) at two offset codes, 0 and
+  one end of the range (-32 or +31); it reads the difference, not the output alone, so that its own DC
+  error cancels.  The step is (r_end - r_0) / end, in mV a code, and the offset code ofs =
+  round(-r_0 / step), halves away from zero, so the trimmed offset is within half a step.  A DC file
+  (`ofs_code,out_minus_in_mV` rows, matched by code, never by order) is rejected, and no code at all is
+  written (neither t nor ofs), when it can't be read or parsed or has no rows; a reading is missing,
+  doubled or not finite; a row is at a code other than 0, -32 or +31, or it holds both ends or none; the
+  step is zero, negative or outside 0.5-0.9 mV a code (a broken DAC); or the rounded code lies outside
+  -32..+31.
+- Command line: `python3 -m maulden_trim TONES.csv [--dc DC.csv] [--verbose]` prints `t = N` and, with
+  `--dc`, a second line `ofs = M`; if either file is rejected it prints the reason on stderr, nothing on
+  stdout, and exits 2.
 
 ## Results
 
@@ -91,7 +132,8 @@ resistor left out (tests/faults/opamp_no_nulling_resistor.patch, phase_margin); 
 capacitor with half its side (tests/faults/opamp_miller_quarter.patch), twice: phase_margin, and the
 model bench's op-amp gain-bandwidth leaving its window (row model_gbw, 28.2 MHz at tt on a patched copy);
 the code logic's ninth group read as 128 (tests/faults/capcode_group137_as_128.patch, logic_bench);
-Metal4 left out of the via stacks' least-area pads (tests/faults/layout_via_pads.patch, DRC).  The
+the offset trim's lines taking ofs's bits in reversed order (tests/faults/capcode_ofs_bits_reversed.patch,
+logic_bench: 336 of its 384 samples wrong on a patched copy); Metal4 left out of the via stacks' least-area pads (tests/faults/layout_via_pads.patch, DRC).  The
 corner crossings (doc/crossings.md) are run once, outside CI, by `make crossings`, on the tree that
 doc/crossings.md names.
 
@@ -139,7 +181,7 @@ datasheet` (doc/datasheet.md and its plots, after `make signoff` and `make model
 
 | folder | what |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: opamp, bias, capbank (with estimated plate parasitics; its selecting NMOS a multiple xn of the rule's width where a stage asks), capbank_d (the drawn banks, cap_cmim only), levelup; cap_cmim.py (reads a cap_cmim line's size, for the model bench and the layout); biquad_q052/q071 (schematic, with estimates) and biquad_q193 (the drawn stage's schematic, no estimates, R1 and R2 in equal segments) typed out by cells/gen_biquads.py from the Sallen-Key equations; maulden (the top, included by the benches) |
+| cells/ | one hand-written SPICE subcircuit a block: opamp (with its power-down pulls), bias (with power-down), ofsdac (the offset DAC), capbank (with estimated plate parasitics; its selecting NMOS a multiple xn of the rule's width where a stage asks), capbank_d (the drawn banks, cap_cmim only), levelup; cap_cmim.py (reads a cap_cmim line's size, for the model bench and the layout); biquad_q052/q071 (schematic, with estimates) and biquad_q193 (the drawn stage's schematic, no estimates, R1 and R2 in equal segments) typed out by cells/gen_biquads.py from the Sallen-Key equations; maulden (the top, included by the benches) |
 | layout/ | biquad_q193.py, the klayout.db script that draws the Q = 1.932 stage; plot_layout.py (doc/biquad_q193_layout.png); rules.py, the project's own measure of LU.b and the wide-line spacings (doc/rules.md) |
 | crossings/ | maulden_crossings.toml (the crossing corners, outside signoff/ so CI does not run it) and run.py, which writes doc/crossings.md |
 | rtl/ | capcode.sv (combinational code logic), its table capcode_table.svh generated by gen_capcode_table.py |
@@ -148,7 +190,7 @@ datasheet` (doc/datasheet.md and its plots, after `make signoff` and `make model
 | flow/ | the kit's stock OpenROAD flow for capcode: capcode/config.mk and constraint.sdc, and run.py, the flow bench |
 | mk/ | make rules for the code logic |
 | benches/ | plain ngspice decks and command benches (Python) for every row; fixture_ip.spice is the whole-IP fixture |
-| python/maulden_trim/ | the trim procedure (product code): two tones in a CSV -> trim code |
+| python/maulden_trim/ | the trim procedure (product code): two tones in a CSV -> trim code t; with --dc, two DC readings -> offset code ofs |
 | tests/ | pytest tests of the trim procedure, the code table, the benches' measurement code (model, logic and flow benches too) and the rule script; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches, each a deliberate test bug) |
 | signoff/ | maulden.toml (benches, cells, own rows, faults) and biquad_q193.toml (the drawn stage, kind analog), each including its equal copy of the lock (maulden.limits.toml, biquad_q193.limits.toml); pending |
 | doc/ | datasheet.md with its generator datasheet.py and plots (response_tt.png, noise_125c.png, model_fc_temp.png, biquad_q193_layout.png); model_sweep.csv and model_stopband.csv (from make model-sweep); design_review.rst (findings and what covers them), design_notes.md (design failures, causes, fixes), crossings.md (generated), rules.md |
