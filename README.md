@@ -124,7 +124,11 @@ The model (models/maulden.va, OpenVAF) takes every parameter from the model benc
 at the corner (benches/model.py): the op-amp's A0, GBW (with Cc read from cells/opamp.spice) and
 closed-loop output impedance, each stage's rppd R(T) and body capacitance, and each stage's C1, a's own
 capacitance and C2 with a, b and the output driven apart, on the netlist the whole IP uses, in the
-top's stage order.  It carries the long sweeps (`make model-sweep`, doc/model_sweep.csv,
+top's stage order.  It carries the mode pins: pd turns every stage's op-amp off and holds the output at
+vss through the op-amp's output pull (rpd, the model bench's opamp_rpd_ohm), and ofs[5:0] adds ofs x
+ofs_step at the output, where ofs_step is the step the model bench measures on the bias block, the
+offset DAC and the last stage (figures ofs_step_mv and, the model's own, model_ofs_step_mv; the bench
+fails if they differ by more than 1%).  It carries the long sweeps (`make model-sweep`, doc/model_sweep.csv,
 doc/model_fc_temp.png), run on the same commit as the datasheet (doc/datasheet.md names it).
 
 Planted faults, each run by the sign-off runs and each seen to fail its item: the op-amp's nulling
