@@ -11,7 +11,7 @@
 .subckt bias ibias vbp pd vdd vss
 * input diode: W/L = 5 as the op-amps' NMOS mirror, L = 2 um for matching to MN2; on in power-down too
 XMN1 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2
-* pdb = NOT pd, a VDD inverter (minimum hv devices: it drives three small gates)
+* pdb = NOT pd, a VDD inverter (minimum hv devices: it drives two small gates)
 XMPI pdb pd vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 XMNI pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 * pass switch from the diode to the mirror gate: carries no DC current; with its gate at VDD and its

@@ -512,3 +512,22 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   ofs_step_mv 0.70255, `signoff sim signoff/maulden.toml model --corner tt`).  Not carried: the
   transistors' own offset at code 0 (about -0.45 mV at tt, read off the same run's two ends, not run at
   code 0); the model's output at code 0 has only its -3/a0.
+
+## Offset DAC: its sinks' output conductance in the THD row (whole CI run)
+- Failed: the thd row (2 kHz, 1.0 Vpp, 3.0 V) read -77.9 to -81.6 dBc at tt and -77.6 dBc at worst
+  (ff_hot) in the whole CI run of commit deac8e4 (.ci/run in a fresh clone), against -80.3 to -84.9 and
+  -79.8 dBc before the modes: the DAC moved a row it was to leave where it was.  Still 17 dB inside the
+  limit (-60 dBc).
+- Cause: io, the last op-amp's inverting input, swings with the output, and the DAC's standing current
+  (10.7 uA sunk by the 32-unit half at ofs = 0, 10.7 uA sourced by the PMOS half) moves with io through
+  the devices' output conductance g; that current through Ro moves the output by g Ro of the swing, and g
+  itself moves with the voltage.  For a given step (Iu Ro) g Ro does not depend on the current, only on
+  the devices' channel-length modulation.  Scratch runs of the Q = 0.707 stage alone (2 kHz, 1.0 Vpp,
+  tt, 3.0 V, fourier of the second period on): -97.7 dBc without the DAC, -83.8 dBc with it (sinks 1 x 6
+  um); the PMOS half at 12 um instead of 4 um: -83.6 dBc (no change); both standing halves taken off io:
+  -97.7 dBc.  The sinks set it.
+- Fix: sinks, the standing half's reference and the DAC's diode at 3 x 18 um a unit (W/L 1/6 kept, so the
+  step is the same: 0.7047, 0.7041, 0.7076 mV at -40, 27, 125 C at tt, scratch): -93.5 dBc in the same
+  stage run.  Cost: about 6,750 um2 of NMOS gate (about 30 pF on vbd, 0.3 us with the diode's gm); the
+  units' mismatch falls by 3x in area.  A cascode would go further but needs about 0.3 V more at io,
+  whose range reaches 0.35 V.
