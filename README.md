@@ -41,7 +41,23 @@ times a resistor.
 
 ## Modes
 
-MODES_TABLE
+Both modes are the project's own rows (signoff/maulden.toml), judged in the whole CI run named under
+Results (commit 4bbbc1f): whole IP, transistors, the Q = 1.932 stage extracted, the rest schematic, at
+tt, ss_cold and ff_hot unless the row says otherwise.
+
+| Mode | What it does | Row: figure at tt (worst, corner) | Limit |
+|---|---|---|---|
+| power-down, pd = 1 | the bias block keeps absorbing the host's 10 uA in its input diode (ibias does not move), cuts the NMOS mirror's gate from it and pulls it to vss, pulls vbp to VDD; the offset DAC's own mirror line goes to vss; every op-amp's tail, d1, x and output go to vss, so out is held low (-0.013 mV at tt) | pd_current: 0.18 nA (41 nA, ff_hot) at the IP's vdd pin | at most 1 uA |
+| wake-up, pd falling | the bias and op-amps return; the filter settles from the held-low output (22 kHz band, the slowest) | pd_wake: 140.3 us (167.2 us, ss_cold); pd_wake_code 0 wrong bits; pd_wake_dc 0.19 mV (1.34 mV, ff_hot) | 200 us; 0; 15 mV |
+| offset trim, ofs[5:0] | a current DAC (cells/ofsdac.spice) sinks ofs x Iu (Iu = 10 uA / 30) from the last stage's inverting input, closed through 2.0 kohm of rppd (Ro) from the stage's out: out moves by ofs x Iu Ro | ofs_step: 0.704 mV (0.652 ff_hot to 0.758 ss_cold, 27 C); ofs_range: 21.8 mV each way (20.1 mV, ff_hot); ofs_monotonic: least step 0.702 mV (0.648 mV, ff_hot; 0.636 mV over 30 mismatch samples) | 0.5 to 0.9 mV; at least 15 mV; at least 0.25 mV |
+| offset trim, after the trim procedure's DC step | each of 30 fixed-seed mismatch samples trimmed at 27 C and 3.3 V by python/maulden_trim (readings at ofs = 0 and -32) | ofs_resid_27c: -0.64..+0.52 mV (mean +- 3 sigma); ofs_resid_temp: -0.85..+0.65 mV at -40 and 125 C | within 1 mV; within 3 mV |
+
+Untrimmed (ofs = 0) the output offset is -6.4..+6.6 mV (row offset, mean +- 3 sigma of 30 samples, the
+same run).  What the modes cost the other rows (the CI run of commit 787a58c before them against this
+one): supply current 235.1 uA at the IP's pin (211.6 uA before, which held the host's 10 uA; the offset
+DAC draws about 31 uA), phase margin at worst 78.9 deg (79.8), THD at 2 kHz at worst -79.3 dBc (-79.8),
+noise at worst 127.6 uV (127.3; Ro 7.9 and the DAC 5.5 uV of it), supply rejection 49.9 dB at ss_cold
+(49.6).
 
 ## Trim procedure
 
@@ -64,13 +80,12 @@ python/maulden_trim, product code, run on the tester at 27 C and 3.3 V:
 ## Results
 
 Figures from the whole CI run, `bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it,
-on commit 787a58c (2026-12-25, 10:08 to 10:36 UTC, 8 cores): it exited 0, with `signoff run
-signoff/maulden.toml` ending SIGNOFF OPEN (every locked row met but the stretch row psrr at ss_cold; the
-one binding row missed is the project's own stage_f0_spread, listed in signoff/pending with the psrr miss)
-and `signoff run signoff/biquad_q193.toml` ending SIGNOFF PASS (KLayout DRC clean, netgen LVS matched,
-phase_margin_q193 met); the fault check passed 4 of 4 and 1 of 1.  A local `make signoff` on commit
-c8dfa77 (the same circuit; the window row model_gbw was added after it) gave the same whole-IP figures,
-value for value, and the drawn block's phase margins within 0.3 deg.
+on commit 4bbbc1f (2026-12-25, 14:33 to 15:07 UTC, 33 minutes on 8 cores; the whole-IP spec check 1,640 s):
+it exited 0, with `signoff run signoff/maulden.toml` ending SIGNOFF OPEN (every locked row met but the
+stretch row psrr at ss_cold, 49.87 dB; the one binding row missed is the project's own stage_f0_spread;
+both listed in signoff/pending) and `signoff run signoff/biquad_q193.toml` ending SIGNOFF PASS (KLayout
+DRC clean, netgen LVS matched, phase_margin_q193 met); the fault check passed 5 of 5 and 1 of 1; pytest
+453 passed, 1 xfailed (the listed trim miss).
 Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high R and C), ff_hot (125 C, 3.6 V, low R and C);
 every trimmed bench trims at the tester's 27 C and 3.3 V first.  Source, for every whole-IP row: the
 Q = 1.932 stage drawn (layout/biquad_q193.py) and extracted by Magic (capacitance), the rest
@@ -81,44 +96,54 @@ gives min, typ and max of every row.
 
 | Row | Limit | Figure at tt | Worst over what was run | Corners run |
 |---|---|---|---|---|
-| fc_27c_tt: -3 dB frequency error after the 27 C trim (at 3.3 V), every band | at most 3% | 1.03 % | 1.03 % (tt temp=27) | tt |
-| fc_27c: the same at every corner | at most 3% | 1.03 % | 1.08 % (ff_hot temp=27) | tt, ss_cold, ff_hot |
-| fc_temp: the same at -40 C and 125 C | at most 8% | 0.455 %..3.13 % | 3.13 % (tt temp=125) | tt, ss_cold, ff_hot |
-| fc_27c_mismatch: the same over 8 mismatch samples | at most 3% | 0.996 %..1.1 % | 1.1 % (tt temp=27 sample 4) | tt |
-| gain_1k: passband gain at 1 kHz, every band | 0 +- 0.1 dB | -0.000761 dB..-0.000638 dB | -0.00905 dB (ff_hot) | tt, ss_cold, ff_hot |
-| stopband: 156 kHz-2 MHz, 52 kHz code, trimmed | at least 50 dB | 58.3 dB | 57.2 dB (ss_cold) | tt, ss_cold, ff_hot |
-| noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uVrms | 120.9 uV | 127.3 uV (ss_cold temp=125) | tt, ss_cold, ff_hot |
-| thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -84.9 dBc..-80.3 dBc | -79.8 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
-| phase_margin: each op-amp in its stage, least and greatest code (N = 86, 392) | at least 55 deg | 89.0 deg..97.8 deg | 79.8 deg (ff_hot) | tt, ss_cold, ff_hot |
-| phase_margin_q193: the drawn stage in its place (after a schematic Q = 0.518 stage, into the Q = 0.707 stage), N = 86 and 392 | at least 55 deg | 90.5 deg..91.8 deg | 81.2 deg (ff_hot) | tt, ss_cold, ff_hot |
-| supply_current: VDD, 3.3 V, 27 C, from a transient | at most 400 uA | 211.6 uA | 211.6 uA (tt) | tt |
-| startup: settling after power-up, either supply first, VDDD late | at most 200 us | 108.5 us..115.4 us | 137.0 us (ss_cold) | tt, ss_cold, ff_hot |
-| offset (stretch): mean +- 3 sigma, 30 samples | within +-15 mV | -10.1 mV..8.53 mV | -10.1 mV (tt, 3sigma of 30 samples) | tt |
-| psrr (stretch): VDD at 10 kHz | at least 50 dB | 50.3 dB | 49.6 dB (ss_cold) | tt, ss_cold, ff_hot |
-| model_fc: the model's -3 dB frequency against the transistors', every band | at most 2% | 0.546 % | 0.908 % (ff_hot) | tt, ss_cold, ff_hot |
-| logic_bench: 256 codes against the bench's own reference | 0 mismatches | 0 | 0 (tt) | tt |
+| fc_27c_tt: -3 dB frequency error after the 27 C trim (at 3.3 V), every band | at most 3 % | 1.041 % | 1.041 % (tt temp=27) | tt |
+| fc_27c: the same at every corner | at most 3 % | 1.041 % | 1.081 % (ff_hot temp=27) | tt, ss_cold, ff_hot |
+| fc_temp: the same at -40 C and 125 C | at most 8 % | 0.4537..3.145 % | 3.145 % (tt temp=125) | tt, ss_cold, ff_hot |
+| fc_27c_mismatch: the same over 8 mismatch samples | at most 3 % | 1.017..1.113 % | 1.113 % (tt temp=27 sample 7) | tt |
+| gain_1k: passband gain at 1 kHz, every band | -0.1 to 0.1 dB | 0.0007953..0.0009069 dB | -0.007826 dB (ff_hot) | tt, ss_cold, ff_hot |
+| stopband: 156 kHz-2 MHz, 52 kHz code, trimmed | at least 50 dB | 58.3 dB | 57.18 dB (ss_cold) | tt, ss_cold, ff_hot |
+| noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uV | 121.2 uV | 127.6 uV (ss_cold temp=125) | tt, ss_cold, ff_hot |
+| thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -84.63..-79.94 dBc | -79.28 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
+| phase_margin: each op-amp in its stage, least and greatest code (N = 86, 392) | at least 55 deg | 87.87..97.81 deg | 78.87 deg (ff_hot) | tt, ss_cold, ff_hot |
+| supply_current: current at the IP's vdd pin, 3.3 V, 27 C, from a transient (the bench's 10 uA from a source of its own, design review H5) | at most 400 uA | 235.1 uA | 235.1 uA (tt) | tt |
+| startup: settling after power-up, either supply first, VDDD late | at most 200 us | 89.69..115.4 us | 137.1 us (ss_cold) | tt, ss_cold, ff_hot |
+| offset (stretch): mean +- 3 sigma, 30 samples | -15 to 15 mV | -6.395..6.58 mV | 6.58 mV (tt, 3sigma of 30 samples) | tt |
+| psrr (stretch): VDD at 10 kHz | at least 50 dB | 50.47 dB | 49.87 dB (ss_cold) | tt, ss_cold, ff_hot |
+| model_fc: the model's -3 dB frequency against the transistors', every band | at most 2 % | 0.5402 % | 0.9035 % (ff_hot) | tt, ss_cold, ff_hot |
+| logic_bench: 256 band and trim codes and 128 pd and ofs codes (n, p, d) against the bench's own reference | 0 | 0 | 0 (tt) | tt |
 | logic_reset: unknown output bits from time zero | 0 | 0 | 0 (tt) | tt |
-| flow_setup: setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.66 ns | 5.66 ns (tt) | tt |
-| flow_hold: hold slack, the same | at least 0 ns | 0.206 ns | 0.206 ns (tt) | tt |
+| flow_setup: setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.729 ns | 5.729 ns (tt) | tt |
+| flow_hold: hold slack, the same | at least 0 ns | 0.2501 ns | 0.2501 ns (tt) | tt |
 | flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | 0 (tt) | tt |
-| shape_dev (own): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.0105 dB..0.0588 dB | 0.0588 dB (tt) | tt |
-| stage_f0_spread (own): the three stages' f0 spread at N = 96, 128, 392 | at most 0.3% | 0.26 %..0.472 % | 0.472 % (tt) | tt |
-| headroom_thd (own): THD at the middle stage's output, tone at its peak, 3.0 V, 22 kHz t = +24 and 52 kHz | at most -60 dBc | -64.4 dBc | -62.5 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
-| startup_code (own): c[8:0] against the logic's word after power-up | 0 wrong bits | 0 | 0 (tt) | tt, ss_cold, ff_hot |
-| startup_dc (own): abs(out - in) after power-up | at most 15 mV | 0.0111 mV | 1.17 mV (ff_hot) | tt, ss_cold, ff_hot |
-| levelup_powerup (own): shifter output, VDDD absent | at most 100 mV | 3.09 mV | 7.2 mV (ff_hot) | tt, ss_cold, ff_hot |
-| levelup_vddd_on (own): shifter output as VDDD arrives, input 0 | at most 100 mV | 7.5e-07 mV | 0.000449 mV (ff_hot) | tt, ss_cold, ff_hot |
-| levelup_delay (own): shifter switching delay into 0.5 pF | at most 100 ns | 3.94 ns | 4.31 ns (ff_hot) | tt, ss_cold, ff_hot |
-| opamp_range_gain (own): op-amp gain at 0.35 and 1.65 V, 3.0 V | at least 60 dB | 75.7 dB | 64.0 dB (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
-| model_gbw (own): the model bench's op-amp gain-bandwidth | 5 to 8 MHz | 7.18 MHz | 7.50 MHz (ss_cold) | tt, ss_cold, ff_hot |
+| shape_dev (own): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.01062..0.05699 dB | 0.05699 dB (tt) | tt |
+| startup_code (own): the sixteen level-shifted lines (c[8:0], pd, ofs[5:0]) against the logic's outputs after power-up | 0 | 0 | 0 (tt) | tt, ss_cold, ff_hot |
+| startup_dc (own): abs(out - in) after power-up | at most 15 mV | 0.1482 mV | 1.343 mV (ff_hot) | tt, ss_cold, ff_hot |
+| stage_f0_spread (own): the three stages' f0 spread at N = 96, 128, 392 | at most 0.3 % | 0.2335..0.4909 % | 0.4909 % (tt) | tt |
+| headroom_thd (own): THD at the middle stage's output, tone at its peak, 3.0 V, 22 kHz t = +24 and 52 kHz | at most -60 dBc | -64.41 dBc | -62.48 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
+| opamp_range_gain (own): op-amp gain at 0.35 and 1.65 V, 3.0 V | at least 60 dB | 75.74 dB | 64.04 dB (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
+| levelup_powerup (own): shifter output, VDDD absent | at most 100 mV | 3.09 mV | 7.201 mV (ff_hot) | tt, ss_cold, ff_hot |
+| levelup_vddd_on (own): shifter output as VDDD arrives, input 0 | at most 100 mV | 7.499e-07 mV | 0.0004493 mV (ff_hot) | tt, ss_cold, ff_hot |
+| levelup_delay (own): shifter switching delay into 0.5 pF | at most 100 ns | 3.936 ns | 4.311 ns (ff_hot) | tt, ss_cold, ff_hot |
+| pd_current (own): current into the IP's vdd pin in power-down, the bench's 10 uA forced from a source of its own | at most 1 uA | 0.0001792 uA | 0.04118 uA (ff_hot) | tt, ss_cold, ff_hot |
+| pd_wake (own): from pd falling to the output within 10 mV of its final value, 22 kHz band, out held low before | at most 200 us | 140.3 us | 167.2 us (ss_cold) | tt, ss_cold, ff_hot |
+| pd_wake_code (own): level-shifted lines against the logic's outputs after wake-up | 0 | 0 | 0 (tt) | tt, ss_cold, ff_hot |
+| pd_wake_dc (own): abs(out - in) after wake-up | at most 15 mV | 0.1929 mV | 1.344 mV (ff_hot) | tt, ss_cold, ff_hot |
+| ofs_step (own): the output's mean step per code of ofs, 27 C, every process corner | 0.5 to 0.9 mV | 0.704 mV | 0.7576 mV (ss_cold temp=27) | tt, ss_cold, ff_hot |
+| ofs_range (own): correction each way from code 0, 27 C, every process corner | at least 15 mV | 21.81 mV | 20.11 mV (ff_hot temp=27) | tt, ss_cold, ff_hot |
+| ofs_monotonic (own): least step between neighbouring codes, every code | at least 0.25 mV | 0.7017 mV | 0.6482 mV (ff_hot) | tt, ss_cold, ff_hot |
+| ofs_monotonic_mismatch (own): the same, 30 mismatch samples | at least 0.25 mV | 0.6361..0.7183 mV | 0.6361 mV (tt sample 28) | tt |
+| ofs_resid_27c (own): offset after the trim procedure's DC step, 27 C, mean +- 3 sigma, 30 samples | -1 to 1 mV | -0.6435..0.521 mV | -0.6435 mV (tt temp=27, 3sigma of 30 samples) | tt |
+| ofs_resid_temp (own): the same parts read at -40 and 125 C | -3 to 3 mV | -0.8502..0.6473 mV | -0.8502 mV (tt temp=-40, 3sigma of 30 samples) | tt |
+| model_gbw (own): the model bench's op-amp gain-bandwidth | 5e+06 to 8e+06 Hz | 7.183e+06 Hz | 7.501e+06 Hz (ss_cold) | tt, ss_cold, ff_hot |
+| phase_margin_q193: the drawn stage in its place (after a schematic Q = 0.518 stage, into the Q = 0.707 stage), N = 86 and 392 | at least 55 deg | 90.25..91.55 deg | 80.92 deg (ff_hot) | tt, ss_cold, ff_hot |
 
-Where the noise comes from (the noise bench's shares, ss_cold, 125 C, 127.3 uVrms, `make signoff` on
-the tree of commit c8dfa77, the same circuit): the Q = 1.932 stage's R2 84.2 uV, the Q = 0.707 stage's R2
-46.3 and op-amp 37.2, the Q = 1.932 stage's op-amp 35.3, the Q = 0.518 stage's R2 32.6, R1 27.7 and
-op-amp 24.3, the Q = 0.707 stage's R1 27.0, the Q = 1.932 stage's R1 24.8, the Q = 0.707 stage's banks
-7.4, the rest under 4 uV.  In the order 0.518 -> 1.932 -> 0.707 the Q = 1.932 stage's R2 is filtered by
-the last stage; the capacitance was then traded down to 9.5, 34.7 and 12.0 pF (cells/gen_biquads.py,
-STAGES) for MIM, and the worst corner's noise stays under the 130 uV that the plan set for the trade.
+Where the noise comes from (the noise bench's shares, ss_cold, 125 C, 127.6 uVrms, the CI run above): the
+Q = 1.932 stage's R2 84.2 uV, the Q = 0.707 stage's R2 46.3 and op-amp 37.3, the Q = 1.932 stage's op-amp
+35.3, the Q = 0.518 stage's R2 32.6, R1 27.7 and op-amp 24.3, the Q = 0.707 stage's R1 27.0, the Q = 1.932
+stage's R1 24.8, the offset trim's Ro 7.9, the Q = 0.707 stage's banks 7.4, the offset DAC 5.5, the rest
+under 4 uV.  In the order 0.518 -> 1.932 -> 0.707 the Q = 1.932 stage's R2 is filtered by the last stage;
+the capacitance was then traded down to 9.5, 34.7 and 12.0 pF (cells/gen_biquads.py, STAGES) for MIM, and
+the worst corner's noise stays under the 130 uV that the plan set for the trade.
 
 The model (models/maulden.va, OpenVAF) takes every parameter from the model bench's block simulations
 at the corner (benches/model.py): the op-amp's A0, GBW (with Cc read from cells/opamp.spice) and
@@ -144,7 +169,7 @@ doc/crossings.md names.
 ## Area and MIM
 
 The drawn Q = 1.932 biquad (layout/biquad_q193.py, `make layout`, picture doc/biquad_q193_layout.png
-made by layout/plot_layout.py) is 754.2 x 253.3 um = 191,049 um2.  Its MIM: the C1 bank, the C2 bank,
+made by layout/plot_layout.py) is 754.2 x 254.2 um = 191,728 um2 (one track taller for pd).  Its MIM: the C1 bank, the C2 bank,
 the fixed units (two fixed columns in C1, with dummy units in their free slots), the Miller capacitor and
 the dummies (narrow MIM strips around C1, full units around C2), 78,062 um2 in all, as the layout
 script prints.  Every MIM device of the IP, with every dummy counted by the drawn stage's own rule (the

@@ -530,4 +530,7 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   step is the same: 0.7047, 0.7041, 0.7076 mV at -40, 27, 125 C at tt, scratch): -93.5 dBc in the same
   stage run.  Cost: about 6,750 um2 of NMOS gate (about 30 pF on vbd, 0.3 us with the diode's gm); the
   units' mismatch falls by 3x in area.  A cascode would go further but needs about 0.3 V more at io,
-  whose range reaches 0.35 V.
+  whose range reaches 0.35 V.  The whole CI run of commit 4bbbc1f: thd -84.6 to -79.9 dBc at tt, -79.3 dBc
+  at worst (ff_hot), against -79.8 dBc before the modes; the stretch row psrr moved from 50.34 dB (sinks
+  of 1 x 6 um, the CI run of deac8e4) to 49.87 dB at ss_cold (49.59 dB before the modes), listed in
+  signoff/pending.
