@@ -38,16 +38,21 @@ RANGE = ["opamp_range"]
 # the whole IP where the switches are worst and where the transistors are fast and hot (design review E5);
 # --samples 0: the fc_27c_mismatch row's samples are the sign-off run's
 WHOLE = ["fc", "stopband"]
+# the modes (Maulden architecture, "Modes"): the offset DAC's every-code bench at every crossing, the
+# power-down bench (current and wake-up, whole IP) at the three crossings of the main list; --samples 0:
+# the DAC's mismatch row is the sign-off run's
+MODES = ["pd", "ofsdac"]
 CORNERS = [
-    ("x_ss_m40_3v0", SHORT + RANGE, [], "slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C"),
-    ("x_ff_125_3v0", SHORT + RANGE + WHOLE, ["--samples", "0"],
+    ("x_ss_m40_3v0", SHORT + RANGE + MODES, ["--samples", "0"],
+     "slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C"),
+    ("x_ff_125_3v0", SHORT + RANGE + WHOLE + MODES, ["--samples", "0"],
      "fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, "
      "-40 and 125 C"),
-    ("x_ss_125_3v0", ["levelup", "capbank"] + RANGE + WHOLE + ["headroom"], ["--samples", "0"],
+    ("x_ss_125_3v0", ["levelup", "capbank"] + RANGE + WHOLE + ["headroom"] + MODES, ["--samples", "0"],
      "slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, "
      "vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C"),
 ] + [
-    (f"x_{p}_{t}_{v}", ["levelup", "capbank"] + (RANGE if v == "3v0" else []), [],
+    (f"x_{p}_{t}_{v}", ["levelup", "capbank", "ofsdac"] + (RANGE if v == "3v0" else []), ["--samples", "0"],
      f"mos_{p}: {p}, {'-40' if t == 'm40' else t} C, {v[0]}.{v[2]} V, vddd {'1.08' if v == '3v0' else '1.32'} V, "
      "typical R and C")
     for p in ("sf", "fs") for t in ("m40", "125") for v in ("3v0", "3v6")
@@ -93,6 +98,9 @@ BUDGETS = [
 # signoff in that row's line.
 RECORD = {
     "pm": [("ph0 (near 0: negative feedback)", ["ph0"])],
+    "pd": [("host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low)",
+            ["host_ua", "vddd_ua", "out_pd_mv"])],
+    "ofsdac": [("max_step_mv, mean_step_mv", ["max_step_mv", "mean_step_mv"])],
     "supply": [("iddd_ua (vddd, reported apart)", ["iddd_ua"])],
     "levelup": [("delay_rise_ns, delay_fall_ns", ["delay_rise_ns", "delay_fall_ns"]),
                 ("static_vddd_na", ["static_vddd_na"])],
@@ -121,9 +129,12 @@ ROWS = {
     "pm": ["phase_margin"], "supply": ["supply_current"], "startup": ["startup"], "thd": ["thd"],
     "fc": ["fc_27c_tt", "fc_27c", "fc_temp"], "stopband": ["stopband"], "headroom": ["headroom_thd"],
     "opamp_range": ["opamp_range_gain"],
+    "pd": ["pd_current", "pd_wake", "pd_wake_code", "pd_wake_dc"], "ofsdac": ["ofs_monotonic"],
 }
-ROW_FIGURES = {"pm_deg", "idd_ua", "settle_us", "thd_dbc", "err_pct", "atten_db", "a0_range_db"}   # the figures those rows hold
-PROJECT_ROWS = {"headroom_thd", "opamp_range_gain"}   # the project's own rows, in signoff/maulden.toml
+ROW_FIGURES = {"pm_deg", "idd_ua", "settle_us", "thd_dbc", "err_pct", "atten_db", "a0_range_db",
+               "pd_ua", "wake_us", "wrong_bits", "dc_mv", "min_step_mv"}   # the figures those rows hold
+PROJECT_ROWS = {"headroom_thd", "opamp_range_gain", "pd_current", "pd_wake", "pd_wake_code", "pd_wake_dc",
+                "ofs_monotonic"}   # the project's own rows, in signoff/maulden.toml
 ROW_LIMITS = {  # the specification's words, for the report's limit column (values from the locked file)
     "phase_margin": "at least 55 deg (specification: every corner)",
     "supply_current": "at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here)",
@@ -135,6 +146,11 @@ ROW_LIMITS = {  # the specification's words, for the report's limit column (valu
     "stopband": "at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner)",
     "headroom_thd": "at most -60 dBc at 3.0 V (project row: the thd row's limit at the middle stage's output)",
     "opamp_range_gain": "at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%)",
+    "pd_current": "at most 1 uA (project row: the current at the IP's vdd pin in power-down)",
+    "pd_wake": "at most 200 us (project row: wake-up to 10 mV of the final output)",
+    "pd_wake_code": "0 wrong bits (project row: the level-shifted lines after wake-up)",
+    "pd_wake_dc": "at most 15 mV (project row: |out - in| after wake-up)",
+    "ofs_monotonic": "at least 0.25 mV (project row: the offset DAC's least step, monotonic)",
 }
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
@@ -199,7 +215,8 @@ def row_status(corner):
     text = read(OUT / corner / "spec" / "table.md")
     rows = {}
     for line in (text or "").splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # a cell may hold an escaped bar (\|, as in "|out - in|"): split on the bars that are not escaped
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) == 8:
             rows[cells[0]] = (cells[2], cells[3], cells[4], cells[7])
     return rows, text is not None
@@ -272,9 +289,9 @@ def report(source):
         "headroom bench (row headroom_thd, THD at the middle stage's output) at x_ss_125_3v0 (design review E5).  The",
         "capacitor switches' R*C is held to plan revision 4's 25 ns, with hot at 1.0 V and at 1.65 V, the top of the",
         "signal range 0.35-1.65 V (Maulden architecture, Blocks, capbank); the op-amp range bench (row",
-        "opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset,",
+        "opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset, ofs, ofs_trim,",
         "psrr, shape, stageq and model benches; fc at x_ss_m40_3v0 and at the mos_sf and mos_fs crossings; stopband",
-        "there and at the two crossings of passives against transistors; and mismatch samples (--samples 0 for fc).",
+        "there and at the two crossings of passives against transistors; and mismatch samples (--samples 0).",
         "",
         "## Corners",
         "",

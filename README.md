@@ -178,6 +178,26 @@ round each C2, the three Miller capacitors, the bias decoupling) comes to 135,60
 recommended chip-wide maximum (MIM.gR, 174,800 um2), as the layout script prints: the integrator has
 39,192 um2 left for its own MIM.
 
+## CI time
+
+From the whole CI run named under Results (commit 4bbbc1f, 8 cores, fresh clone): .ci/run 33 minutes
+(14:33:47 to 15:06:59 UTC), over the 30 minutes the check aims at (28 minutes before the modes); the
+design review's H3 (three extracted stages) is the next work on it.  Times of each configuration as
+signoff's report gives them, and of the slowest single bench runs from the file times of their run
+folders (the first deck written to the last log line):
+
+| What | Time |
+|---|---|
+| signoff/maulden.toml: spec check (every bench, corner and sample, run side by side) | 1,640 s |
+| signoff/maulden.toml: faults (5 patched copies) | 284 s |
+| signoff/biquad_q193.toml: DRC, LVS, extraction, spec, fault | under 1 minute |
+| startup bench, one corner (three power-up cases in series): ss_cold, tt, ff_hot | 651, 603, 536 s |
+| headroom bench, one corner: ff_hot, tt, ss_cold | 521, 466, 440 s |
+| thd bench, one corner | 263-284 s |
+| shape bench (tt) | 247 s |
+| pd bench, one corner | 211-232 s |
+| ofs_trim bench: 90 runs (30 samples, 27, -40 and 125 C), about 46 s each | 4,150 s of run time in all |
+
 ## Two commands on a fresh machine
 
     make sim          # the main job: the whole IP at the typical corner (trim, then fc at every band; gain)

@@ -5,7 +5,7 @@ outside CI at the crossings that the specification's ranges allow (Maulden speci
 cold; fast and hot at low supply; passives against transistors), by `signoff sim` on the configuration
 crossings/maulden_crossings.toml, which includes signoff/maulden.toml and adds these corners.  Netlists: those of the sign-off
 configuration (each corner's section quotes what signoff sim reported: the blocks simulated as schematics;
-a listed block with a layout is simulated extracted).  Simulated: commit 787a58c with local changes in cells/, benches/, signoff/, rtl/ or synth/ (git status).  Run folders are under build/crossings-runs/ of that tree.
+a listed block with a layout is simulated extracted).  Simulated: commit 2b743ce.  Run folders are under build/crossings-runs/ of that tree.
 
 A figure that a row of the specification holds is shown with signoff's status of that row at that corner
 (the run's spec/table.md).  A figure that no row holds is held to the limit named beside it (Maulden
@@ -18,27 +18,27 @@ fc and stopband benches run at x_ss_125_3v0, the switches' worst corner, and at 
 headroom bench (row headroom_thd, THD at the middle stage's output) at x_ss_125_3v0 (design review E5).  The
 capacitor switches' R*C is held to plan revision 4's 25 ns, with hot at 1.0 V and at 1.65 V, the top of the
 signal range 0.35-1.65 V (Maulden architecture, Blocks, capbank); the op-amp range bench (row
-opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset,
+opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset, ofs, ofs_trim,
 psrr, shape, stageq and model benches; fc at x_ss_m40_3v0 and at the mos_sf and mos_fs crossings; stopband
-there and at the two crossings of passives against transistors; and mismatch samples (--samples 0 for fc).
+there and at the two crossings of passives against transistors; and mismatch samples (--samples 0).
 
 ## Corners
 
 | Corner | Crossing | Benches | Command | Exit | Run time |
 |---|---|---|---|---|---|
-| x_ss_m40_3v0 | slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C | pm, supply, levelup, capbank, startup, thd, opamp_range | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range --corner x_ss_m40_3v0 -j 2 --out build/crossings-runs/x_ss_m40_3v0` | 0 | 869 s |
-| x_ff_125_3v0 | fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | pm, supply, levelup, capbank, startup, thd, opamp_range, fc, stopband | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband --corner x_ff_125_3v0 --samples 0 -j 2 --out build/crossings-runs/x_ff_125_3v0` | 0 | 864 s |
-| x_ss_125_3v0 | slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | levelup, capbank, opamp_range, fc, stopband, headroom | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom --corner x_ss_125_3v0 --samples 0 -j 2 --out build/crossings-runs/x_ss_125_3v0` | 0 | 655 s |
-| x_sf_m40_3v0 | mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_sf_m40_3v0 -j 2 --out build/crossings-runs/x_sf_m40_3v0` | 0 | 6 s |
-| x_sf_m40_3v6 | mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_m40_3v6 -j 2 --out build/crossings-runs/x_sf_m40_3v6` | 0 | 5 s |
-| x_sf_125_3v0 | mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_sf_125_3v0 -j 2 --out build/crossings-runs/x_sf_125_3v0` | 1 | 7 s |
-| x_sf_125_3v6 | mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_125_3v6 -j 2 --out build/crossings-runs/x_sf_125_3v6` | 0 | 5 s |
-| x_fs_m40_3v0 | mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_fs_m40_3v0 -j 2 --out build/crossings-runs/x_fs_m40_3v0` | 0 | 9 s |
-| x_fs_m40_3v6 | mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_m40_3v6 -j 2 --out build/crossings-runs/x_fs_m40_3v6` | 0 | 7 s |
-| x_fs_125_3v0 | mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_fs_125_3v0 -j 2 --out build/crossings-runs/x_fs_125_3v0` | 0 | 6 s |
-| x_fs_125_3v6 | mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank | `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_125_3v6 -j 2 --out build/crossings-runs/x_fs_125_3v6` | 0 | 5 s |
-| x_ff_125_3v6_rcwcs | passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 2 --out build/crossings-runs/x_ff_125_3v6_rcwcs` | 0 | 198 s |
-| x_ss_m40_3v0_rcbcs | passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 2 --out build/crossings-runs/x_ss_m40_3v0_rcbcs` | 0 | 216 s |
+| x_ss_m40_3v0 | slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C | pm, supply, levelup, capbank, startup, thd, opamp_range, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range pd ofsdac --corner x_ss_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0` | 0 | 608 s |
+| x_ff_125_3v0 | fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | pm, supply, levelup, capbank, startup, thd, opamp_range, fc, stopband, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband pd ofsdac --corner x_ff_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v0` | 0 | 604 s |
+| x_ss_125_3v0 | slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | levelup, capbank, opamp_range, fc, stopband, headroom, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom pd ofsdac --corner x_ss_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_125_3v0` | 0 | 459 s |
+| x_sf_m40_3v0 | mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v0` | 0 | 20 s |
+| x_sf_m40_3v6 | mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6` | 0 | 17 s |
+| x_sf_125_3v0 | mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v0` | 1 | 17 s |
+| x_sf_125_3v6 | mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v6` | 0 | 18 s |
+| x_fs_m40_3v0 | mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v0` | 0 | 19 s |
+| x_fs_m40_3v6 | mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v6` | 0 | 16 s |
+| x_fs_125_3v0 | mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v0` | 0 | 14 s |
+| x_fs_125_3v6 | mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v6` | 0 | 14 s |
+| x_ff_125_3v6_rcwcs | passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v6_rcwcs` | 0 | 79 s |
+| x_ss_m40_3v0_rcbcs | passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0_rcbcs` | 0 | 83 s |
 
 ## Summary
 
@@ -60,18 +60,18 @@ there and at the two crossings of passives against transistors; and mismatch sam
 
 ## x_ss_m40_3v0
 
-slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range --corner x_ss_m40_3v0 -j 2 --out build/crossings-runs/x_ss_m40_3v0`.
+slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range pd ofsdac --corner x_ss_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0`.
 
-signoff sim: Not a sign-off. Schematic of bias, capbank, opamp, capcode, levelup.
+signoff sim: Not a sign-off. Schematic of bias, ofsdac, capbank, opamp, capcode and 1 more.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | pm_deg | 101.2, 94.12, 91.97, 101.1, 93.1, 91.56 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
-| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | ph0 (near 0: negative feedback) | -0.2791, -0.2165, -0.2795, -0.2844, -0.2129, -0.2863 | | printed for the record |  |
-| pm | row phase_margin | worst of the row | 91.56 deg at x_ss_m40_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | idd_ua | 209 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
-| supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | iddd_ua (vddd, reported apart) | 0.001485 | | printed for the record |  |
-| supply | row supply_current | worst of the row | 208.96 uA at x_ss_m40_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | pm_deg | 101.1, 93.86, 90.72, 101.1, 92.82, 90.26 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
+| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | ph0 (near 0: negative feedback) | -0.2791, -0.2167, -0.2675, -0.2844, -0.213, -0.2741 | | printed for the record |  |
+| pm | row phase_margin | worst of the row | 90.263 deg at x_ss_m40_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | idd_ua | 231.9 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
+| supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | iddd_ua (vddd, reported apart) | 0.001527 | | printed for the record |  |
+| supply | row supply_current | worst of the row | 231.94 uA at x_ss_m40_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | powerup_mv | 4.05 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | powerup_end_mv | 1.298e-09 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | vddd_on_mv | 6.066e-08 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
@@ -81,37 +81,44 @@ signoff sim: Not a sign-off. Schematic of bias, capbank, opamp, capcode, levelup
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_pu_na | 9.738e-06 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.7, 4.047 | | printed for the record |  |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_vddd_na | 0.002304 | | printed for the record |  |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_top_ns | 10.92 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_top_ns | 10.95 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_top_ns | 11.89 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_ns | 4.648 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_ns | 4.659 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
 | capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_ns | 4.734 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_fixed_n99_pct | 0.2773 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.25, 1.028, 1.024 | | printed for the record |  |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_fixed_n99_pct | 0.2746 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.102 | | printed for the record |  |
-| startup | corner (x_ss_m40_3v0/spec/startup/x_ss_m40_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 115.3, 110.3, 115.3 | | rows startup, below |  |
-| startup | row startup | worst of the row | 115.28 us at x_ss_m40_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| thd | vdd 3.0 (x_ss_m40_3v0/spec/thd/x_ss_m40_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -82.72, -82.95, -86.57, -87.4 | | rows thd, below |  |
-| thd | row thd | worst of the row | -82.717 dBc at x_ss_m40_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| startup | corner (x_ss_m40_3v0/spec/startup/x_ss_m40_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 115.3, 89.42, 115.3 | | rows startup, below |  |
+| startup | row startup | worst of the row | 115.29 us at x_ss_m40_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| thd | vdd 3.0 (x_ss_m40_3v0/spec/thd/x_ss_m40_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -82.28, -82.65, -86.19, -87.05 | | rows thd, below |  |
+| thd | row thd | worst of the row | -82.284 dBc at x_ss_m40_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_1v00_db | 86.19 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 79.04 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 79.04, 87.35 | | printed for the record |  |
 | opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.01723, -0.02395, -0.0495 | | printed for the record |  |
 | opamp_range | row opamp_range_gain | worst of the row | 79.042 dB at x_ss_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | corner (x_ss_m40_3v0/spec/pd/x_ss_m40_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.001525, -0.01069 | | printed for the record |  |
+| pd | row pd_current | worst of the row | 8.8415e-05 uA at x_ss_m40_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake | worst of the row | 138.94 us at x_ss_m40_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_code | worst of the row | 0  at x_ss_m40_3v0 | 0 wrong bits (project row: the level-shifted lines after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_dc | worst of the row | 0.13324 mV at x_ss_m40_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_ss_m40_3v0/spec/ofsdac/x_ss_m40_3v0) | max_step_mv, mean_step_mv | 0.6931, 0.692 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.68989 mV at x_ss_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_ff_125_3v0
 
-fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband --corner x_ff_125_3v0 --samples 0 -j 2 --out build/crossings-runs/x_ff_125_3v0`.
+fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband pd ofsdac --corner x_ff_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of bias, capbank, opamp, capcode, levelup.
+signoff sim: Not a sign-off. Schematic of bias, ofsdac, capbank, opamp, capcode and 1 more.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | pm_deg | 92.32, 87.42, 84.8, 91.97, 85.67, 84.07 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
-| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | ph0 (near 0: negative feedback) | -0.3096, -0.2616, -0.31, -0.3159, -0.2677, -0.318 | | printed for the record |  |
-| pm | row phase_margin | worst of the row | 84.073 deg at x_ff_125_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | idd_ua | 209.9 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
-| supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | iddd_ua (vddd, reported apart) | 3.106 | | printed for the record |  |
-| supply | row supply_current | worst of the row | 209.91 uA at x_ff_125_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | pm_deg | 92.31, 87.2, 83.91, 91.97, 85.44, 83.16 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
+| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | ph0 (near 0: negative feedback) | -0.3096, -0.2618, -0.2958, -0.3159, -0.2678, -0.3035 | | printed for the record |  |
+| pm | row phase_margin | worst of the row | 83.156 deg at x_ff_125_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | idd_ua | 233.1 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
+| supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | iddd_ua (vddd, reported apart) | 3.248 | | printed for the record |  |
+| supply | row supply_current | worst of the row | 233.07 uA at x_ff_125_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | powerup_mv | 7.655 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | powerup_end_mv | 0.0004349 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | vddd_on_mv | 0.000435 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
@@ -121,43 +128,50 @@ signoff sim: Not a sign-off. Schematic of bias, capbank, opamp, capcode, levelup
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_pu_na | 1.273 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | delay_rise_ns, delay_fall_ns | 1.529, 5.266 | | printed for the record |  |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_vddd_na | 12.77 | | printed for the record |  |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_top_ns | 13.05 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_top_ns | 13.1 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_top_ns | 14.34 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_ns | 7.484 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_ns | 7.504 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
 | capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_ns | 7.759 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_fixed_n99_pct | 0.2649 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.26, 1.028, 1.025 | | printed for the record |  |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_fixed_n99_pct | 0.2624 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.028, 1.024 | | printed for the record |  |
 | capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.09987 | | printed for the record |  |
-| startup | corner (x_ff_125_3v0/spec/startup/x_ff_125_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 117.7, 110.1, 117.7 | | rows startup, below |  |
-| startup | row startup | worst of the row | 117.71 us at x_ff_125_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| thd | vdd 3.0 (x_ff_125_3v0/spec/thd/x_ff_125_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -78.74, -78.81, -82.62, -83.29 | | rows thd, below |  |
-| thd | row thd | worst of the row | -78.741 dBc at x_ff_125_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| startup | corner (x_ff_125_3v0/spec/startup/x_ff_125_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 117.7, 109.6, 117.7 | | rows startup, below |  |
+| startup | row startup | worst of the row | 117.72 us at x_ff_125_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| thd | vdd 3.0 (x_ff_125_3v0/spec/thd/x_ff_125_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -78.19, -78.37, -81.91, -82.51 | | rows thd, below |  |
+| thd | row thd | worst of the row | -78.186 dBc at x_ff_125_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_1v00_db | 82.86 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
-| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 64.03 | | rows opamp_range_gain, below |  |
-| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 64.03, 83.92 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.00589, -0.05439, -0.09106 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 64.04 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 64.04, 83.92 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.005908, -0.05438, -0.09106 | | printed for the record |  |
 | opamp_range | row opamp_range_gain | worst of the row | 64.035 dB at x_ff_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | trim_t | -1 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 0.4427, 0.3837, 0.3716, -0.0006731 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_pct (largest absolute error) | 0.4427 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 0.4415, 0.3803, 0.3662, -0.01073 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_pct (largest absolute error) | 0.4415 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | trim_t | -1 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -2.684, -2.744, -2.82, -3.198 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_pct (largest absolute error) | 3.198 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -2.687, -2.748, -2.827, -3.209 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_pct (largest absolute error) | 3.209 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | trim_t | -1 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | -0.5921, -0.6343, -0.6905, -1.055 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_pct (largest absolute error) | 1.055 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 1.0549 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.0549 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 3.1975 % at x_ff_125_3v0 temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | atten_db | 59.48 | | rows stopband, below |  |
+| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | -0.594, -0.6385, -0.6968, -1.066 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_pct (largest absolute error) | 1.066 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.066 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.066 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 3.2092 % at x_ff_125_3v0 temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | atten_db | 59.49 | | rows stopband, below |  |
 | stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | trim_t | -1 | | printed for the record |  |
-| stopband | row stopband | worst of the row | 59.482 dB at x_ff_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| stopband | row stopband | worst of the row | 59.487 dB at x_ff_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pd | corner (x_ff_125_3v0/spec/pd/x_ff_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 3.256, -0.01261 | | printed for the record |  |
+| pd | row pd_current | worst of the row | 0.032734 uA at x_ff_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake | worst of the row | 143.23 us at x_ff_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_code | worst of the row | 0  at x_ff_125_3v0 | 0 wrong bits (project row: the level-shifted lines after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_dc | worst of the row | 1.5171 mV at x_ff_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_ff_125_3v0/spec/ofsdac/x_ff_125_3v0) | max_step_mv, mean_step_mv | 0.7075, 0.7054 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.70286 mV at x_ff_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_ss_125_3v0
 
-slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom --corner x_ss_125_3v0 --samples 0 -j 2 --out build/crossings-runs/x_ss_125_3v0`.
+slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom pd ofsdac --corner x_ss_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp, capcode.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp, ofsdac and 1 more.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -170,12 +184,12 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp, capcode
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_pu_na | 0.1412 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | delay_rise_ns, delay_fall_ns | 2.292, 6.225 | | printed for the record |  |
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_vddd_na | 0.3898 | | printed for the record |  |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_top_ns | 19.61 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_top_ns | 19.69 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_top_ns | 21.34 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_ns | 9.109 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_ns | 9.133 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
 | capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_ns | 9.399 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_fixed_n99_pct | 0.2816 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.26, 1.028, 1.024 | | printed for the record |  |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_fixed_n99_pct | 0.2789 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1032 | | printed for the record |  |
 | opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_1v00_db | 83.23 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 63.88 | | rows opamp_range_gain, below |  |
@@ -183,32 +197,39 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp, capcode
 | opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.02125, -0.04876, -0.08316 | | printed for the record |  |
 | opamp_range | row opamp_range_gain | worst of the row | 63.881 dB at x_ss_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | trim_t | -1 | | printed for the record |  |
-| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 0.4431, 0.375, 0.356, -0.02388 | | printed for the record |  |
-| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_pct (largest absolute error) | 0.4431 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 0.4417, 0.3714, 0.3504, -0.03417 | | printed for the record |  |
+| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_pct (largest absolute error) | 0.4417 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | trim_t | -1 | | printed for the record |  |
-| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -2.679, -2.757, -2.848, -3.229 | | printed for the record |  |
-| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_pct (largest absolute error) | 3.229 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -2.682, -2.762, -2.855, -3.241 | | printed for the record |  |
+| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_pct (largest absolute error) | 3.241 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | trim_t | -1 | | printed for the record |  |
-| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | -0.5981, -0.6538, -0.7196, -1.094 | | printed for the record |  |
-| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_pct (largest absolute error) | 1.094 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 1.0944 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.0944 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 3.2291 % at x_ss_125_3v0 temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | -0.6002, -0.6581, -0.7261, -1.106 | | printed for the record |  |
+| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_pct (largest absolute error) | 1.106 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.1058 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.1058 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 3.2409 % at x_ss_125_3v0 temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | atten_db | 59.52 | | rows stopband, below |  |
 | stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | trim_t | -1 | | printed for the record |  |
-| stopband | row stopband | worst of the row | 59.517 dB at x_ss_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_dbc (worst of the two cases, at the middle stage's output) | -60.76 | | rows headroom_thd, below |  |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_22k_dbc, thd_52k_dbc | -68.31, -60.76 | | printed for the record |  |
+| stopband | row stopband | worst of the row | 59.522 dB at x_ss_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_dbc (worst of the two cases, at the middle stage's output) | -60.77 | | rows headroom_thd, below |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_22k_dbc, thd_52k_dbc | -68.3, -60.77 | | printed for the record |  |
 | headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | s2_lo_22k_v, s2_hi_22k_v, s2_lo_52k_v, s2_hi_52k_v (the node's swing) | 0.4263, 1.574, 0.425, 1.575 | | printed for the record |  |
 | headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | peak_22k, peak_52k (gain to the middle stage's output) | 1.149, 1.152 | | printed for the record |  |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | fpk_22k_hz, fpk_52k_hz | 1.384e+04, 4.192e+04 | | printed for the record |  |
-| headroom | row headroom_thd | worst of the row | -60.758 dBc at x_ss_125_3v0 vdd=3.0 | at most -60 dBc at 3.0 V (project row: the thd row's limit at the middle stage's output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | fpk_22k_hz, fpk_52k_hz | 1.384e+04, 4.19e+04 | | printed for the record |  |
+| headroom | row headroom_thd | worst of the row | -60.768 dBc at x_ss_125_3v0 vdd=3.0 | at most -60 dBc at 3.0 V (project row: the thd row's limit at the middle stage's output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | corner (x_ss_125_3v0/spec/pd/x_ss_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.1104, -0.01917 | | printed for the record |  |
+| pd | row pd_current | worst of the row | 0.0046596 uA at x_ss_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake | worst of the row | 143.3 us at x_ss_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_code | worst of the row | 0  at x_ss_125_3v0 | 0 wrong bits (project row: the level-shifted lines after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_dc | worst of the row | 0.0077364 mV at x_ss_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_ss_125_3v0/spec/ofsdac/x_ss_125_3v0) | max_step_mv, mean_step_mv | 0.6993, 0.698 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.6948 mV at x_ss_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_sf_m40_3v0
 
-mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_sf_m40_3v0 -j 2 --out build/crossings-runs/x_sf_m40_3v0`.
+mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -228,6 +249,8 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 | capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_fixed_n99_pct | 0.2673 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.1007 | | printed for the record |  |
+| ofsdac | corner (x_sf_m40_3v0/spec/ofsdac/x_sf_m40_3v0) | max_step_mv, mean_step_mv | 0.6971, 0.6961 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.6941 mV at x_sf_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_1v00_db | 86.24 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 77.84 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 77.84, 87.44 | | printed for the record |  |
@@ -236,9 +259,9 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 
 ## x_sf_m40_3v6
 
-mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_m40_3v6 -j 2 --out build/crossings-runs/x_sf_m40_3v6`.
+mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -258,12 +281,14 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_fixed_n99_pct | 0.264 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.09986 | | printed for the record |  |
+| ofsdac | corner (x_sf_m40_3v6/spec/ofsdac/x_sf_m40_3v6) | max_step_mv, mean_step_mv | 0.7133, 0.7122 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71009 mV at x_sf_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_sf_125_3v0
 
-mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_sf_125_3v0 -j 2 --out build/crossings-runs/x_sf_125_3v0`.
+mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -283,6 +308,8 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 | capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_fixed_n99_pct | 0.2713 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1018 | | printed for the record |  |
+| ofsdac | corner (x_sf_125_3v0/spec/ofsdac/x_sf_125_3v0) | max_step_mv, mean_step_mv | 0.7026, 0.7011 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69767 mV at x_sf_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_1v00_db | 83.22 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 55.04 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 55.04, 84.38 | | printed for the record |  |
@@ -291,9 +318,9 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 
 ## x_sf_125_3v6
 
-mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_sf_125_3v6 -j 2 --out build/crossings-runs/x_sf_125_3v6`.
+mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -313,12 +340,14 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_fixed_n99_pct | 0.2675 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1009 | | printed for the record |  |
+| ofsdac | corner (x_sf_125_3v6/spec/ofsdac/x_sf_125_3v6) | max_step_mv, mean_step_mv | 0.7149, 0.7134 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71112 mV at x_sf_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_fs_m40_3v0
 
-mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_fs_m40_3v0 -j 2 --out build/crossings-runs/x_fs_m40_3v0`.
+mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -338,6 +367,8 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 | capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_fixed_n99_pct | 0.266 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.1002 | | printed for the record |  |
+| ofsdac | corner (x_fs_m40_3v0/spec/ofsdac/x_fs_m40_3v0) | max_step_mv, mean_step_mv | 0.6984, 0.6974 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69565 mV at x_fs_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_1v00_db | 85.91 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 79.54 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 79.54, 87.04 | | printed for the record |  |
@@ -346,9 +377,9 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 
 ## x_fs_m40_3v6
 
-mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_m40_3v6 -j 2 --out build/crossings-runs/x_fs_m40_3v6`.
+mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -368,12 +399,14 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_fixed_n99_pct | 0.2624 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.09931 | | printed for the record |  |
+| ofsdac | corner (x_fs_m40_3v6/spec/ofsdac/x_fs_m40_3v6) | max_step_mv, mean_step_mv | 0.7148, 0.7138 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71221 mV at x_fs_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_fs_125_3v0
 
-mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range --corner x_fs_125_3v0 -j 2 --out build/crossings-runs/x_fs_125_3v0`.
+mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -393,17 +426,19 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp.
 | capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_fixed_n99_pct | 0.2699 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1013 | | printed for the record |  |
+| ofsdac | corner (x_fs_125_3v0/spec/ofsdac/x_fs_125_3v0) | max_step_mv, mean_step_mv | 0.7035, 0.7021 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69935 mV at x_fs_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_1v00_db | 82.9 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 69.18 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 69.18, 83.93 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.005752, -0.05306, -0.08965 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.005757, -0.05306, -0.08965 | | printed for the record |  |
 | opamp_range | row opamp_range_gain | worst of the row | 69.181 dB at x_fs_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_fs_125_3v6
 
-mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank --corner x_fs_125_3v6 -j 2 --out build/crossings-runs/x_fs_125_3v6`.
+mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -423,48 +458,50 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank.
 | capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_fixed_n99_pct | 0.2658 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
 | capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1003 | | printed for the record |  |
+| ofsdac | corner (x_fs_125_3v6/spec/ofsdac/x_fs_125_3v6) | max_step_mv, mean_step_mv | 0.7159, 0.7145 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71248 mV at x_fs_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_ff_125_3v6_rcwcs
 
-passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 2 --out build/crossings-runs/x_ff_125_3v6_rcwcs`.
+passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v6_rcwcs`.
 
-signoff sim: Not a sign-off. Schematic of opamp, bias, capbank, levelup, capcode.
+signoff sim: Not a sign-off. Schematic of opamp, bias, ofsdac, capbank, levelup and 1 more.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
 | fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | trim_t | -18 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_22k/32k/42k/52k_pct | 0.5203, 0.6019, 0.1404, 1.411 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_pct (largest absolute error) | 1.411 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_22k/32k/42k/52k_pct | 0.5193, 0.5987, 0.1307, 1.399 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_pct (largest absolute error) | 1.399 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | trim_t | -18 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_22k/32k/42k/52k_pct | -2.574, -2.475, -2.986, -1.752 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_pct (largest absolute error) | 2.986 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_22k/32k/42k/52k_pct | -2.576, -2.479, -2.997, -1.764 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_pct (largest absolute error) | 2.997 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | trim_t | -18 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_22k/32k/42k/52k_pct | -0.5045, -0.3931, -0.8978, 0.378 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_pct (largest absolute error) | 0.8978 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 0.89776 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 0.89776 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 2.9864 % at x_ff_125_3v6_rcwcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_22k/32k/42k/52k_pct | -0.5064, -0.3973, -0.9075, 0.3669 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_pct (largest absolute error) | 0.9075 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 0.90752 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 0.90752 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 2.9968 % at x_ff_125_3v6_rcwcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 
 ## x_ss_m40_3v0_rcbcs
 
-passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 2 --out build/crossings-runs/x_ss_m40_3v0_rcbcs`.
+passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0_rcbcs`.
 
-signoff sim: Not a sign-off. Schematic of opamp, bias, capbank, levelup, capcode.
+signoff sim: Not a sign-off. Schematic of opamp, bias, ofsdac, capbank, levelup and 1 more.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
 | fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | trim_t | 17 | | printed for the record |  |
-| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_22k/32k/42k/52k_pct | 2.089, 1.006, 0.634, 0.2769 | | printed for the record |  |
-| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_pct (largest absolute error) | 2.089 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_22k/32k/42k/52k_pct | 2.088, 1.001, 0.6272, 0.2673 | | printed for the record |  |
+| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_pct (largest absolute error) | 2.088 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | trim_t | 17 | | printed for the record |  |
-| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_22k/32k/42k/52k_pct | -1.064, -2.125, -2.541, -2.901 | | printed for the record |  |
-| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_pct (largest absolute error) | 2.901 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_22k/32k/42k/52k_pct | -1.066, -2.131, -2.549, -2.912 | | printed for the record |  |
+| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_pct (largest absolute error) | 2.912 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | trim_t | 17 | | printed for the record |  |
-| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_22k/32k/42k/52k_pct | 1.054, -0.004844, -0.4204, -0.771 | | printed for the record |  |
-| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_pct (largest absolute error) | 1.054 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 1.0538 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.0538 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 2.9009 % at x_ss_m40_3v0_rcbcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_22k/32k/42k/52k_pct | 1.053, -0.009687, -0.428, -0.7816 | | printed for the record |  |
+| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_pct (largest absolute error) | 1.053 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.0529 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.0529 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 2.9118 % at x_ss_m40_3v0_rcbcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 
 ## Misses and failures
 
