@@ -9,10 +9,11 @@
 #                   offset psrr shape stageq levelup opamp_range pd ofs ofsdac ofs_trim (make BENCH
 #                   CORNER=ss_cold for another corner)
 #   make biquads    re-type cells/biquad_*.spice from cells/gen_biquads.py
-#   make layout     draw the Q = 1.932 biquad: build/layout/biquad_q193.gds (layout/biquad_q193.py)
-#   make drawn      its sign-off: DRC, LVS and phase_margin_q193 on the extracted block
-#                   (signoff/biquad_q193.toml)
-#   make rules      the project's own LU.b and wide-line spacings on build/layout/biquad_q193.gds (doc/rules.md)
+#   make layout     draw the three biquads: build/layout/STAGE.gds (layout/biquad.py STAGE) and the IP's
+#                   MIM from them (layout/plot_layout.py --mim: build/layout/mim.txt)
+#   make drawn      their sign-off: DRC, LVS and each stage's phase margin on the extracted block
+#                   (signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml)
+#   make rules      the project's own LU.b and wide-line spacings on the three build/layout/STAGE.gds (doc/rules.md)
 #   make crossings  each block's shortest bench once at the corner crossings, outside CI
 #                   (crossings/maulden_crossings.toml; crossings/run.py writes doc/crossings.md)
 #   make model      the Verilog-A model (models/maulden.va) against the transistors at one corner: block
@@ -62,14 +63,16 @@ test: capcode-table-check biquads-check pytest rules signoff
 capbank: capcode layout
 	signoff sim $(CONFIG) capbank --corner $(CORNER)
 
-# the drawn Q = 1.932 biquad (never committed: built here)
+# the drawn biquads (never committed: built here)
+STAGES_DRAWN := biquad_q052 biquad_q193 biquad_q071
 .PHONY: layout drawn
 layout:
 	@mkdir -p build/layout
-	set -o pipefail; python3 layout/biquad_q193.py | tee build/layout/biquad_q193.txt
+	set -o pipefail; for s in $(STAGES_DRAWN); do python3 layout/biquad.py $$s | tee build/layout/$$s.txt || exit 1; done
+	set -o pipefail; python3 layout/plot_layout.py --mim | tee build/layout/mim.txt
 
 drawn: layout
-	signoff run signoff/biquad_q193.toml
+	rc=0; for s in $(STAGES_DRAWN); do signoff run signoff/$$s.toml || rc=1; done; exit $$rc
 
 # not part of test: run once before the corners count as closed (about 30 minutes on 3 cores, estimated);
 # CROSSINGS_ARGS passes more options to crossings/run.py (for example --corner NAME, or --source outside git)
@@ -79,10 +82,10 @@ crossings: capcode layout
 $(BENCHES): capcode layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the project's own measure of LU.b and the wide-line spacings on the drawn Q = 1.932 biquad (doc/rules.md)
+# the project's own measure of LU.b and the wide-line spacings on the drawn biquads (doc/rules.md)
 .PHONY: rules
 rules: layout
-	python3 layout/rules.py build/layout/biquad_q193.gds
+	rc=0; for s in $(STAGES_DRAWN); do python3 layout/rules.py build/layout/$$s.gds || rc=1; done; exit $$rc
 
 # --- the model, the code logic, the datasheet ---
 .PHONY: model model-sweep logic flow datasheet

@@ -1,5 +1,5 @@
-* capbank_d: the drawn switched binary capacitor bank (the Q = 1.932 stage's banks, as drawn by
-* layout/biquad_q193.py).  The same circuit as capbank (cells/capbank.spice): 392 cap_cmim units in
+* capbank_d: the drawn switched binary capacitor bank (the drawn stages' banks, as drawn by
+* layout/biquad.py).  The same circuit as capbank (cells/capbank.spice): 392 cap_cmim units in
 * nine groups of 1, 2, 4 ... 128 and 137 units, each group switched by the shared switch cell
 * capbank_sw, but with no estimated plate capacitors: the units are the kit's cap_cmim alone, since the
 * extraction of the drawn block brings the real plate and wiring capacitance (design review C5).  Its
@@ -51,7 +51,7 @@ Xc top bot capbank_d_unit cw={cw} cl={cl}
 * The bank.  Switches: capbank_sw (cells/capbank.spice), shared with the schematic stages, sized by
 * the same rule as capbank (kw um of selecting NMOS per pF of group, not below wmin; the reasons for
 * kw, wmin, lsw and wpark are capbank's comments).  The parameter line and the Xs lines below are the
-* rule: layout/biquad_q193.py reads them and refuses to draw when they differ from capbank's.
+* rule: layout/biquad.py reads them and refuses to draw when they differ from capbank's.
 .subckt capbank_d hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
 + cw=16u cl=16u kw=0.40e6 wmin=0.3u lsw=0.45u wpark=0.3u xn=1
 * nominal unit capacitance (1.5 fF/um2 of area and 40 aF/um of edge, the kit's cap_cmim typical):

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
-"""Draws Maulden's Q = 1.932 biquad (cells/biquad_q193.spice) and writes build/layout/biquad_q193.gds.
+"""Draws one of Maulden's three biquads (cells/STAGE.spice) and writes build/layout/STAGE.gds.
 
-Run from anywhere: python3 layout/biquad_q193.py  (or $PYTHON_EXE).  The kit's PCells (SG13_dev: cmim,
-rppd, nmosHV, pmosHV, ptap1, ntap1, via_stack), created one at a time, and this script's own rectangles,
-placed and wired for this block alone (Maulden architecture, "Layout (second step): biquad_q193").
+Run from anywhere: python3 layout/biquad.py STAGE  (STAGE: biquad_q052, biquad_q193 or biquad_q071; or
+$PYTHON_EXE).  The kit's PCells (SG13_dev: cmim, rppd, nmosHV, pmosHV, ptap1, ntap1, via_stack), created
+one at a time, and this script's own rectangles, placed and wired for these blocks alone (Maulden
+architecture, "Layout (second step): biquad_q193" and "Layout, revision 5: the whole filter drawn").
 
-Every size comes from where the schematic takes it: the unit plates and the resistor segments from
+One floorplan for the three stages; what differs between them is data.  Every size comes from where the
+stage's schematic takes it: the unit plates, the fixed units and the resistor segments from
 cells/gen_biquads.py (values()), the switch widths from the rule in cells/capbank_d.spice's Xs lines
-(which must equal capbank's, cells/capbank.spice), the switch cell's devices from capbank_sw, the op-amp's
-from cells/opamp.spice.  A re-fit of the ratio or a new switch rule redraws the block.
+(which must equal capbank's, cells/capbank.spice) with the stage's own xn (its XC1 and XC2 lines), the
+switch cell's devices from capbank_sw, the op-amp's from cells/opamp.spice, and the op-amp's nets and the
+offset trim's resistor (where the stage has one) from the stage's XOA and XRo lines.  A re-fit of the
+ratio, a new switch rule or a re-sized op-amp redraws the block.
 
 Floorplan (y up): C2 array and its group buses at the bottom right, the resistor chain and the Miller
 capacitor at the bottom left; the strip (C1 switches | op-amp | C2 switches, each in a substrate guard
@@ -16,18 +20,26 @@ ring, PMOS row over a channel of tracks over the NMOS row); the C1 group buses; 
 The op-amp's slice: in the PMOS row its input pair (A B B A, dummy fingers at the ends, in a well of
 its own) and M5 and M7; in the NMOS row its mirror (M3 M4 M3 M4, dummies at the ends), M6 and the
 four power-down pulls MPt, MPd, MPx, MPo (gates on pd, the block's port: Maulden architecture,
-"Modes"), whose drains reach tail, d1, x and oa.
-The always-selected units (gen_biquads FIXED: f1 in C1, up to 16, and f2 in C2, up to 8) sit in two
-fixed columns on either side of each array's centre column, with dummy units in their free slots; their
-plates reach a tenth bus beyond the group buses, which a hot line joins to a (C1) or b (C2) in the strip.
-Layers by use: Metal1/Metal2 device straps, Metal3 vertical drops, Metal4 horizontal tracks and buses,
-Metal5 the banks' bottom plates (com) and the strip's code, pd, vbp and vdd tracks, TopMetal1 the top
-plates (groups), TopMetal2 the few longer group leads of the centre columns.  The hot nodes a and b are
-kept off the code lines, pd, cb, vbp and vdd (each selected group's gates sit at VDD: the stage's supply
-rejection) by shields on out, the op-amp's output (for b it follows b; for a it adds to C1): a Metal2
-plane under the a and b tracks, out tracks (Metal4 and Metal5) between them and the Metal5 band, Metal4
-covers over the drops from the PMOS row, Metal2 strips under them, and Metal5 bridges of a and b over
-the few code, pd and cb drops that must cross them.
+"Modes"), whose drains reach tail, d1, x and oa.  In a stage with the offset trim's resistor Ro (the
+Q = 0.707 stage), Ro lies below the op-amp's slice beside the nulling resistor, from out to the
+op-amp's inverting input, whose own track (inn, the block's port) holds only the op-amp's gate and Ro.
+The always-selected units (gen_biquads FIXED: f1 in C1 and f2 in C2, up to 32 each) sit in fixed
+columns on either side of each array's centre column (two, or four past 16 units), with dummy units in
+their free slots; their plates reach a tenth bus beyond the group buses, which a hot line joins to a
+(C1) or b (C2) in the strip.
+Bank wiring in proportion to N (design review H2): a shield on the bank's common node (com: out for C1,
+vss for C2) on each side of every group bus, so that a selected bus sees the same load whatever its
+neighbours carry; each group's bus is drawn to a length in proportion to its units, its landings one
+a column (eight units), so that its strap, leads and bus add capacitance in proportion to its units.
+Layers by use: Metal1/Metal2 device straps, Metal3 vertical drops and the buses with their shields,
+Metal4 horizontal tracks and the bus channels' verticals, Metal5 the banks' bottom plates (com) and the
+strip's code, pd, vbp and vdd tracks, TopMetal1 the top plates (groups), TopMetal2 the few longer group
+leads of the centre columns.  The hot nodes a and b are kept off the code lines, pd, cb, vbp and vdd
+(each selected group's gates sit at VDD: the stage's supply rejection) by shields on out, the op-amp's
+output (for b it follows b; for a it adds to C1): a Metal2 plane under the a and b tracks, out tracks
+(Metal4 and Metal5) between them and the Metal5 band, Metal4 covers over the drops from the PMOS row,
+Metal2 strips under them, and Metal5 bridges of a and b over the few code, pd and cb drops that must
+cross them.
 """
 import math
 import os
@@ -44,9 +56,11 @@ sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
-NAME = "biquad_q193"
+STAGES = [spec[0] for spec in gen_biquads.STAGES]
+if len(sys.argv) != 2 or sys.argv[1] not in STAGES:
+    sys.exit(f"usage: layout/biquad.py STAGE, STAGE one of {', '.join(STAGES)}")
+NAME = sys.argv[1]
 OUT = ROOT / "build/layout" / f"{NAME}.gds"
-MIM_GR = 174800.0          # um2: the kit's recommended chip-wide MIM maximum (rule MIM.gR)
 
 # ------------------------------------------------------------------------------------------------
 # The sizes, read from the schematic's sources
@@ -129,6 +143,23 @@ def switch_cell_devices(wn, scope, wr=None):
                             round(ev(p["w"], local) * 1e6, 3), round(ev(p["l"], local) * 1e6, 3), int(round(ev(p["ng"], local))),
                             words[4]))
     return devices, lines[0].split()[2:8]
+
+
+def stage_instance(prefix):
+    """The stage schematic's instance line whose name is prefix (XOA, XRo), split into words; None if absent."""
+    for line in spice_lines(f"cells/{NAME}.spice", NAME):
+        if line.split()[0] == prefix:
+            return line.split()
+    return None
+
+
+def opamp_nets():
+    """{op-amp port: stage net} from the stage's XOA line and the op-amp's .subckt line."""
+    ports = spice_lines("cells/opamp.spice", "opamp")[0].split()[2:]
+    words = stage_instance("XOA")
+    if words is None or words[len(ports) + 1] != "opamp":
+        sys.exit(f"cells/{NAME}.spice has no XOA line with the op-amp's {len(ports)} ports")
+    return dict(zip(ports, words[1:len(ports) + 1]))
 
 
 def opamp_devices():
@@ -248,38 +279,10 @@ def unit_pitch(side, top_width, step):
     return math.ceil((max(side + 0.6, top_width + 1.64) + step) / step) * step
 
 
-_SCRATCH = db.Layout()
-_SCRATCH.dbu = 0.001
-
-
-def top_plate(side, scratch=False):
-    """The kit cmim PCell's TopMetal1 for a unit of this side: (offset from the MIM's edge, width) um.
-    scratch: from a PCell made in a scratch layout (never written), for a stage not drawn here."""
-    if not scratch:
-        t = shapes_of(pcell("cmim", w=f"{side}u", l=f"{side}u"), "TopMetal1")[0]
-        return t.left, t.width()
-    cell = _SCRATCH.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
-    if cell is None or cell.bbox().empty():
-        sys.exit(f"PCell cmim {side} um came out empty")
-    region = db.Region(cell.begin_shapes_rec(_SCRATCH.layer(*LAYERS["TopMetal1"]))).merged()
-    t = min(region.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)).bbox().to_dtype(_SCRATCH.dbu)
+def top_plate(side):
+    """The kit cmim PCell's TopMetal1 for a unit of this side: (offset from the MIM's edge, width) um."""
+    t = shapes_of(pcell("cmim", w=f"{side}u", l=f"{side}u"), "TopMetal1")[0]
     return t.left, t.width()
-
-
-def bank_mim(side, pitch, f, gap=None):
-    """MIM (um2) of one bank as this script draws it, by account: the 392 switched units, f fixed units,
-    the dummy units that fill the two fixed columns (none for f = 0), and the edge dummies: narrow
-    strips of STRIP_W along the four sides at gap (C1) or, with no gap, a ring of whole units at the
-    array's pitch (C2)."""
-    ncol = len(bank_plan(f))
-    lx, ly = (ncol - 1) * pitch + side, (NROW - 1) * pitch + side
-    unit = side * side
-    parts = {"bank": NROW * NCOL * unit, "fixed units": f * unit, "fixed-column dummies": ((ncol - NCOL) * NROW - f) * unit}
-    if gap is not None:
-        parts["edge strips"] = 2 * (lx * STRIP_W + STRIP_W * ly)
-    else:
-        parts["dummy units"] = (2 * (ncol + 2) + 2 * NROW) * unit
-    return parts
 
 
 def cmim(w, l, x, y, account):
@@ -311,14 +314,15 @@ def guard_ring(x1, y1, x2, y2, w=0.8):
 
 
 # ------------------------------------------------------------------------------------------------
-# Channel tracks of the strip, bottom to top; loc1..loc3 are each cell's own nets
+# Channel tracks of the strip, bottom to top; loc1..loc4 are each cell's own nets (loc4 only the
+# op-amp's inverting input, in a stage where it is a net of its own: inn, the offset trim's node)
 # a and b (the hot nodes) get an empty track on each side and the narrowest line: their capacitance is
 # fixed capacitance on the stage's a and b, which moves Q with the code (design review C4).  oa below
 # and out above them are shields (both run the length of a and b); the codes, pd (the op-amp's
 # power-down, a static VDD-level line like the codes: Maulden architecture, "Modes"), vbp (which follows
 # VDD) and vdd lie above out on Metal5 (UPPER), so that a Metal4 cover on out can pass between them and
 # a drop of a or b from the PMOS row
-TRACKS = ["vss", "loc1", "loc2", "loc3", "", "oa", "", "a", "", "b", "", "out", ""] + [f"c{k}" for k in range(9)] + ["pd", "vbp", "vdd"]
+TRACKS = ["vss", "loc1", "loc2", "loc3", "loc4", "oa", "", "a", "", "b", "", "out", ""] + [f"c{k}" for k in range(9)] + ["pd", "vbp", "vdd"]
 UPPER = {f"c{k}" for k in range(9)} | {"pd", "vbp", "vdd"}
 STATIC = r"c\d|pd"   # the static VDD-level lines: the codes and pd
 HOT_W = 0.2          # a, b and the static lines' tracks: Metal4 and Metal5 least width
@@ -547,7 +551,8 @@ def slot_width(kind, w, l, ng, shift=0.0):
 
 # ------------------------------------------------------------------------------------------------
 # The strip: rows and channel heights
-FW_MAX = 10.0                     # the tallest finger of either row (op-amp: M1, M2, M6)
+# the tallest finger of either row: the op-amp's (cells/opamp.spice; the switch cells' stay at or below 4 um)
+FW_MAX = max(4.0, max(dev[4] / dev[6] for dev in opamp_devices()[0].values()))
 YS = 0.0                          # strip base (bottom of the guard rings)
 Y_NTOP = YS + 0.8 + 0.6 + 0.65 + FW_MAX      # NMOS Activ tops
 CH = Channel(Y_NTOP + 1.8)
@@ -710,9 +715,14 @@ def opamp(x):
     if devs["1"][7] != devs["2"][7] or any(dev[7] != ("vdd" if dev[3] == "p" else "vss")
                                            for name, dev in devs.items() if name not in ("1", "2")):
         sys.exit("the op-amp's bodies differ from the drawn wells (pair: one well of its own; other PMOS: vdd)")
-    tracks = CH.at("opamp", {"tail": "loc1", "d1": "loc2", "x": "loc3"})
-    net = {"inn": "out", "inp": "b", "out": "oa", "tail": "tail", "d1": "d1", "x": "x", "vbp": "vbp", "pd": "pd",
-           "vdd": "vdd", "vss": "vss"}
+    net = {"tail": "tail", "d1": "d1", "x": "x", **opamp_nets()}
+    own = {"tail": "loc1", "d1": "loc2", "x": "loc3"}
+    if net["inn"] != "out":
+        own[net["inn"]] = "loc4"       # the inverting input on a net of its own (the offset trim's inn)
+    if net["inp"] != "b" or net["out"] != "oa" or net["inn"] not in ("out", "inn") or \
+            any(net[p] != p for p in ("vbp", "pd", "vdd", "vss")):
+        sys.exit(f"the op-amp's nets {net} (cells/{NAME}.spice, XOA) are not the follower this strip draws")
+    tracks = CH.at("opamp", own)
 
     def merged(*names):
         """Parallel devices of the schematic drawn as one (LVS adds parallel widths)."""
@@ -804,7 +814,7 @@ def column_plan():
 
 PLAN = column_plan()
 HOT = 9              # the always-selected units' "group": their plates on hot, their bus the tenth
-FIXED_MAX = {"C1": 32, "C2": 8}   # the counts this floorplan draws (two or four fixed columns of NROW units)
+FIXED_MAX = {"C1": 32, "C2": 32}  # the counts this floorplan draws (two or four fixed columns of NROW units)
 
 
 def bank_plan(f):
@@ -984,12 +994,16 @@ def bank(tag, side, pitch, x0, y0, toward, plan, dummy_units):
     return land, y_m4, box
 
 
+BUS_PITCH = 2.4      # group buses' pitch (um): a bus (0.5 um), a com shield (0.3 um) halfway, spaces 0.8 um
+
+
 def bus_ys(y_near, away, fixed=False):
     """Bus of each group: the 1-unit group's next to the strip, the 137 group's farthest (the groups
     with most columns then cross the fewest switch lines); the fixed units' bus (HOT), where there is
     one, beyond the 137 group's: only the two fixed columns' landings reach it from the array, and
-    only the hot line from the strip."""
-    return {k: y_near + away * 1.2 * k for k in range(HOT + 1 if fixed else HOT)}
+    only the hot line from the strip.  Buses lie BUS_PITCH apart, a com shield halfway between
+    neighbours and one beyond each end bus (bus_channel)."""
+    return {k: y_near + away * BUS_PITCH * k for k in range(HOT + 1 if fixed else HOT)}
 
 
 def landings(plan, x, pitch, side, ring):
@@ -1021,10 +1035,20 @@ def clear_x0(x0, pitch, side, ring, lines, ys, plan, across=()):
     sys.exit("no place for the array clear of the switch lines")
 
 
-def bus_channel(lands, y_m4, lines, y_line_end, ys, what):
+def bus_channel(lands, y_m4, lines, y_line_end, ys, what, x_com):
     """Group buses (Metal3, one per group, and the fixed units' on hot) between an array's landings and
     its switch lines (and hot line); each landing and switch line reaches its bus on a Metal4
-    vertical."""
+    vertical.  A shield on com (Metal3) lies between each two neighbouring buses and beyond the end
+    ones (design review H2): a bus's neighbours are shields, whatever the code, so a selected group's
+    bus sees the same load whether its neighbours are selected or parked; every shield runs the
+    channel's length and reaches com's Metal4 vertical at x_com.  Returns the shields' y, where the
+    com vertical gets its vias."""
+    spans = [lands.get(k, []) + [lines[k]] for k in lines]
+    x1, x2 = min([x_com] + [min(xs) for xs in spans]) - 0.3, max([x_com] + [max(xs) for xs in spans]) + 0.3
+    step = BUS_PITCH / 2
+    shields = sorted({round(y + d, 3) for y in ys.values() for d in (-step, step)})
+    for y in shields:
+        hline("Metal3", x1, x2, y, 0.3)
     for k in sorted(lines):
         y = ys[k]
         xs = lands.get(k, []) + [lines[k]]
@@ -1039,6 +1063,7 @@ def bus_channel(lands, y_m4, lines, y_line_end, ys, what):
                 # on the switch line's via alone (two would overlap or crowd: V3.a, V3.b)
                 rect("Metal4", min(x, lines[k]) - 0.2, y - 0.15, max(x, lines[k]) + 0.2, y + 0.15)
         m4_vertical(lines[k], y_line_end, y, f"{what} switch:{tag}", via_at=(y_line_end, y))
+    return shields
 
 
 # ------------------------------------------------------------------------------------------------
@@ -1081,6 +1106,36 @@ def resistors(x_right, y_top):
         rect("Metal1", rx1 + 0.4, y - 0.23, xa + 0.215, y + 0.23)
         rect("Metal1", xb - 0.215, y - 0.23, rx2 - 0.4, y + 0.23)
     return taps, (rx1, ry1, rx2, ry2)
+
+
+def offset_resistor(words, lanes=None, tracks=None, y_high=None):
+    """The offset trim's resistor Ro (the stage's XRo line: rppd from out to the op-amp's inverting input,
+    Maulden architecture, "Modes"; design review H4), standing (its body along y) below the op-amp's
+    slice, under the slice's right lanes 2 and 3, below the nulling resistor's row (its lowest layer at
+    y_high), over the Miller capacitor: its upper end climbs lane 2, its lower end, by a Metal1 jog,
+    lane 3, to the tracks of its two nets.  Its inverting-input end also takes the port label (inn).
+    With no lanes given, only its PCell's height (um), which the floorplan leaves free for it."""
+    nets, p = words[1:3], params(words)
+    if words[3] != "vss" or words[4] != "rppd" or set(nets) != {"out", "inn"}:
+        sys.exit(f"cells/{NAME}.spice's XRo {words[1:5]} is not an rppd from out to inn with its body on vss")
+    w, l = (round(ev(p[k], {}) * 1e6, 3) for k in ("w", "l"))
+    cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b=0)
+    ends = shapes_of(cell, "Metal1")
+    lo, hi = min(ends, key=lambda e: e.bottom), max(ends, key=lambda e: e.bottom)
+    if not (abs(lo.center().x - hi.center().x) < 1e-6):
+        sys.exit("the rppd PCell's two ends are not above one another")
+    box = cell.dbbox()
+    if lanes is None:
+        return box.height()
+    x = lanes[2] - lo.center().x                   # the PCell's origin: its ends' centres on lane 2
+    y = y_high - 0.5 - box.top                     # its outermost layer 0.5 um below the nulling resistor's
+    place(cell, x, y)
+    (xu, yu), (xl, yl) = (lanes[2], y + hi.center().y), (lanes[2], y + lo.center().y)
+    rect("Metal1", lanes[3] - 0.2, yl - 0.2, xl + 0.2, yl + 0.2)
+    upper, lower = nets[1], nets[0]                # out is the first node: the lower end
+    drop_to(tracks, lanes[2], yu, upper, "Metal1")
+    drop_to(tracks, lanes[3], yl, lower, "Metal1")
+    label("Metal1", xu, yu, "inn")
 
 
 def check_lines(lines, layer, pitch):
@@ -1132,12 +1187,15 @@ def main():
         rect("Metal1", x - 0.215, y - 0.23, lane + 0.2, y + 0.23)
         drop_to(gtracks, lane, y, net, "Metal1")
     label("Metal1", *taps["in"], "in")
-    # Miller capacitor and nulling resistor below the op-amp slice
-    ccx, ccy = op_x2 - 8.0 - cc["w"], YS - 10.0 - cc["l"]
+    # Miller capacitor and nulling resistor below the op-amp slice; the offset trim's resistor, where the
+    # stage has one, stands between them (the capacitor then lower by what it needs)
+    rz_y = YS - 4.5
+    ro = stage_instance("XRo")
+    ro_h = offset_resistor(ro) if ro is not None else 0.0
+    ccx, ccy = op_x2 - 8.0 - cc["w"], min(YS - 10.0, rz_y - 0.2 - 0.5 - ro_h - 0.3) - cc["l"]
     cmim(cc["w"], cc["l"], ccx, ccy, "Miller capacitor")
     rzc = pcell("rppd", w=f"{rz['w']}u", l=f"{rz['l']}u", b=0)
     rz_right = op_right[1] - 1.5
-    rz_y = YS - 4.5
     place(rzc, rz_right, rz_y, 1)
     # Rz's right end: x; its left end: xc, the Miller capacitor's top plate (TopMetal1)
     rect("Metal1", rz_right, rz_y + 0.02, op_right[0] + 0.2, rz_y + 0.48)
@@ -1149,6 +1207,9 @@ def main():
     rect("Metal5", ccx + cc["w"], ccy + cc["l"] - 3.0, op_right[1] + 0.5, ccy + cc["l"])
     via(op_right[1], ccy + cc["l"] - 1.5, "Metal3", "Metal5")
     drop_to(op_tracks, op_right[1], ccy + cc["l"] - 1.5, "oa", "Metal3")
+    ro = stage_instance("XRo")
+    if ro is not None:
+        offset_resistor(ro, op_right, op_tracks, rz_y - 0.2)
 
     # the always-selected units (cells/gen_biquads.py, FIXED): two fixed columns in each bank that has
     # any, their plates on the bank's hot bus, which a hot line joins to hot in the strip: a Metal3
@@ -1167,7 +1228,7 @@ def main():
         drop_to(gtracks, c2_lines[HOT], YS - 0.6, "b", "Metal3")
 
     # C1 bank above the strip, its buses between
-    y_bus1 = Y_RTOP + 2.0
+    y_bus1 = Y_RTOP + 2.0 + BUS_PITCH / 2
     toff1, tw1 = top_plate(S1)
     p1, gap1 = unit_pitch(S1, tw1, 0.1), strip_gap(toff1)
     x_mid = (c1_x1 + c2_x2) / 2
@@ -1175,28 +1236,29 @@ def main():
     x0 = clear_x0(x_mid - (len(plan1) * p1) / 2, p1, S1, gap1 + STRIP_W, c1_lines, ys1, plan1,
                   across=(lanes["C1 switches"][2],))
     y_land_gap = gap1 + STRIP_W + 0.6 + 1.0 + 2.0 + 2.2
-    y0 = y_bus1 + 1.2 * (len(ys1) - 1) + 2.0 + y_land_gap
+    y0 = y_bus1 + BUS_PITCH * (len(ys1) - 1) + BUS_PITCH / 2 + 2.0 + y_land_gap
     land1, y_m41, box1 = bank("C1", S1, p1, x0, y0, -1, plan1, dummy_units=False)
-    bus_channel(land1, y_m41, c1_lines, Y_RTOP + 0.6, ys1, "C1")
-    # com of C1 (out): the plane down to the out track
+    # com of C1 (out): the plane down to the out track, through the bus shields
     x_out = lanes["C1 switches"][2]
+    shields1 = bus_channel(land1, y_m41, c1_lines, Y_RTOP + 0.6, ys1, "C1", x_out)
     via(x_out, box1[1] + 0.5, "Metal4", "Metal5")
-    m4_vertical(x_out, box1[1] + 0.5, Y_RTOP + 0.6, "C1 com:out", via_at=(Y_RTOP + 0.6,))
+    m4_vertical(x_out, box1[1] + 0.5, Y_RTOP + 0.6, "C1 com:out", via_at=(Y_RTOP + 0.6, *shields1))
     drop_to(gtracks, x_out, Y_RTOP + 0.6, "out", "Metal3")
 
     # C2 bank below the strip, right of the Miller capacitor
-    y_bus2 = YS - 2.0
+    y_bus2 = YS - 2.0 - BUS_PITCH / 2
     p2 = unit_pitch(S2, top_plate(S2)[1], 0.05)
     ys2 = bus_ys(y_bus2, -1, fixed=bool(f2))
-    x0_2 = clear_x0(max(ccx + cc["w"] + 25.0, (c2_x1 + c2_x2) / 2 - len(plan2) * p2 / 2), p2, S2, p2, c2_lines, ys2, plan2)
-    y0_2 = y_bus2 - 1.2 * (len(ys2) - 1) - 2.0 - (p2 + 0.6 + 1.0 + 2.0 + 2.2) - S2
-    land2, y_m42, box2 = bank("C2", S2, p2, x0_2, y0_2, +1, plan2, dummy_units=True)
-    bus_channel(land2, y_m42, c2_lines, YS - 0.6, ys2, "C2")
-    # com of C2 (vss): the plane up to the C2 slice's ring
     x_vss = lanes["C2 switches"][3]
+    x0_2 = clear_x0(max(ccx + cc["w"] + 25.0, (c2_x1 + c2_x2) / 2 - len(plan2) * p2 / 2), p2, S2, p2, c2_lines, ys2, plan2,
+                    across=(x_vss,))
+    y0_2 = y_bus2 - BUS_PITCH * (len(ys2) - 1) - BUS_PITCH / 2 - 2.0 - (p2 + 0.6 + 1.0 + 2.0 + 2.2) - S2
+    land2, y_m42, box2 = bank("C2", S2, p2, x0_2, y0_2, +1, plan2, dummy_units=True)
+    # com of C2 (vss): the plane up to the C2 slice's ring, through the bus shields
+    shields2 = bus_channel(land2, y_m42, c2_lines, YS - 0.6, ys2, "C2", x_vss)
     rect("Metal5", min(x_vss - 0.5, box2[0]), box2[3] - 1.4, max(x_vss + 0.5, box2[0] + 1.0), box2[3])
     via(x_vss, box2[3] - 0.7, "Metal4", "Metal5")
-    m4_vertical(x_vss, box2[3] - 0.7, YS + 0.4, "C2 com:vss")
+    m4_vertical(x_vss, box2[3] - 0.7, YS + 0.4, "C2 com:vss", via_at=shields2)
     via(x_vss, YS + 0.4, "Metal1", "Metal4")
 
     check_lines(M3_LINES, "Metal3", 0.59)
@@ -1221,45 +1283,15 @@ def main():
             print(f"fixed {tag} ({count:3d} units): centroid {dx:+.3f}, {dy:+.3f} unit pitches from the centre")
         else:
             print(f"fixed {tag} (  0 units)")
+    # the block's MIM, measured on what was drawn: each cap_cmim's plate by its use, and the whole MIM
+    # layer (36/0) of the block, merged, which must equal their sum (the IP's MIM: layout/plot_layout.py)
     total = sum(MIM_AREA.values())
     for k, v in MIM_AREA.items():
         print(f"MIM {k}: {v:.1f} um2")
-    print(f"MIM block total: {total:.1f} um2")
-    # the drawn banks by the rule that counts the schematic stages' below: it must give what was drawn
-    rule = {f"{tag} {k}": v for tag, (s, p, f, gap) in (("C1", (S1, p1, f1, gap1)), ("C2", (S2, p2, f2, None)))
-            for k, v in bank_mim(s, p, f, gap).items()}
-    if any(abs(rule[k] - MIM_AREA[k]) > 1e-6 * max(1.0, MIM_AREA[k]) for k in rule):
-        sys.exit(f"the MIM rule {rule} differs from the drawn banks' MIM {MIM_AREA}")
-    # The IP's MIM with this block as drawn (design review E4, D3).  Each term:
-    # - this block: every cap_cmim drawn here, as summed above (banks, fixed units and their columns'
-    #   dummy units, C1's edge strips, C2's dummy ring, its op-amp's Miller capacitor);
-    # - the Q = 0.518 and 0.707 stages (not drawn): counted by this block's own rule (bank_mim) at their
-    #   own unit sizes and fixed units (cells/gen_biquads.py, values()): each bank's 392 units, its
-    #   fixed units and the dummy units that fill its two fixed columns, the narrow MIM strips round each
-    #   C1 array and a ring of whole dummy units round each C2 array, at the pitch this script would
-    #   draw those units at;
-    # - their two op-amps' Miller capacitors: the same as this block's (cells/opamp.spice, read above);
-    # - the bias block's decoupling capacitor (cells/bias.spice, its cap_cmim's w and l).
-    # Not counted: no other block of the IP holds MIM (the level shifters and the code logic have none).
-    others = 0.0
-    for name in ("biquad_q052", "biquad_q071"):
-        v = gen_biquads.values(name)
-        parts = {}
-        for tag, side, step, f in (("C1", v["s1"], 0.1, v["f1"]), ("C2", v["s2"], 0.05, v["f2"])):
-            toff, tw = top_plate(side, scratch=True)
-            gap = strip_gap(toff) if tag == "C1" else None
-            for k, a in bank_mim(side, unit_pitch(side, tw, step), f, gap).items():
-                parts[f"{tag} {k}"] = a
-        others += sum(parts.values())
-        print(f"MIM {name} (not drawn, by this block's rule): " + ", ".join(f"{k} {a:.1f}" for k, a in parts.items())
-              + f"; total {sum(parts.values()):.1f} um2")
-    others += 2 * cc["w"] * cc["l"]
-    cd = params(next(line for line in spice_lines("cells/bias.spice", "bias") if "cap_cmim" in line))
-    decoupling = ev(cd["w"], {}) * ev(cd["l"], {}) * 1e12
-    others += decoupling
-    print(f"MIM two more Miller capacitors: {2 * cc['w'] * cc['l']:.1f} um2; bias decoupling: {decoupling:.1f} um2")
-    ip = total + others
-    print(f"MIM of the IP with this block: {ip:.0f} um2 ({100 * ip / MIM_GR:.1f}% of MIM.gR, {MIM_GR:.0f} um2)")
+    layer = db.Region(TOP.begin_shapes_rec(LI["MIM"])).merged().area() * LY.dbu ** 2
+    if abs(layer - total) > 1e-6 * total:
+        sys.exit(f"the MIM layer holds {layer:.1f} um2, the drawn capacitors {total:.1f} um2")
+    print(f"MIM block total: {total:.1f} um2 (the MIM layer, 36/0, merged: {layer:.1f} um2)")
     bbox = TOP.dbbox()
     print(f"block: {bbox.width():.1f} x {bbox.height():.1f} um = {bbox.area():.0f} um2")
     OUT.parent.mkdir(parents=True, exist_ok=True)

@@ -4,7 +4,7 @@ The specification ("The check", last paragraphs) asks the project to measure two
 script of its own, beside the kit's DRC that sign-off runs: LU.b and the wide-line spacings. This is that
 script, its tests and how it compares with the kit's KLayout deck.
 
-    python3 layout/rules.py GDS [--cell TOP]     # or: make rules (on build/layout/biquad_q193.gds)
+    python3 layout/rules.py GDS [--cell TOP]     # or: make rules (on the three build/layout/biquad_*.gds)
 
 One line a rule, `rule NAME violations = N worst = X um at (x, y)`, then `rules violations = TOTAL`; exit 0
 when TOTAL is 0, 1 on violations, 2 (with a message, no counts) when it can't run: no file, an unreadable
@@ -93,6 +93,6 @@ Run once (2026-12-25), one thread, on every layout the tests draw (`python3 -m p
 - Not compared: IND (the deck leaves inductor areas out of the wide TopMetal2; no test draws one), DigiSub.
 
 On the drawn biquad as built at the time (build/layout/biquad_q193.gds of 01:04:30 UTC, md5 703418fd..., a
-work in progress of layout/biquad_q193.py), the same deck command and `python3 layout/rules.py` both found
-no violation; the script's worst LU.b figure there was 11.250 um at (12.239, 12.049), and it found no space
-beside a wide line under twice any figure.
+work in progress of layout/biquad_q193.py, since renamed layout/biquad.py), the same deck command and
+`python3 layout/rules.py` both found no violation; the script's worst LU.b figure there was 11.250 um at
+(12.239, 12.049), and it found no space beside a wide line under twice any figure.
