@@ -142,11 +142,11 @@ def follower(name):
     """The op-amp's lines (and the stage's extra port and its comment): a plain unity-gain follower, or,
     in the stage of OFFSET, the follower closed through the offset trim's resistor from out to inn."""
     if name not in OFFSET:
-        return dict(inn_port="", inn_doc="", follower=(
+        return dict(inn_port="", inn_doc="", inn_net="out", follower=(
             "* unity-gain follower: inp = b, inn = out, output on oa (tied to out by the parent)\n"
             "XOA b out oa vbp pd vdd vss opamp\n"))
     ohms = OFFSET[name]
-    return dict(inn_port=" inn", inn_doc=(
+    return dict(inn_port=" inn", inn_net="inn, which Ro ties to out", inn_doc=(
         "*   inn: the op-amp's inverting input, for the offset DAC's current (cells/ofsdac.spice), which\n"
         "*   leaves the output at v(b) + I Ro: the offset trim (Maulden architecture, \"Modes\").\n"), follower=(
         f"* offset trim's resistor, {ohms / 1e3:g} kohm of rppd from out (the far side of the phase-margin break at\n"
@@ -167,7 +167,7 @@ WIRE_OUT_F = 30e-15  # out: the bank's bottom-plate bus and the route to the nex
 # (layout/biquad.py) stacks under the C1 switches: about 120-130 um in each stage (129.6, 121.6 and
 # 128.4 um for the Q = 1.932, 0.518 and 0.707 stages), and n1 even, so that the chain's taps in, a and
 # b fall on the chain's right ends.
-DRAWN_STAGES = ("biquad_q193",)
+DRAWN_STAGES = ("biquad_q052", "biquad_q193", "biquad_q071")
 SEGMENTS = {"biquad_q052": (10, 10), "biquad_q193": (4, 8), "biquad_q071": (8, 8)}
 
 TEMPLATE = """\
@@ -178,7 +178,7 @@ TEMPLATE = """\
 *   parent ties it to out.  Both feedback paths (out to the inverting input, and out through C1 to a
 *   and b) start at out, so a phase-margin bench breaks the whole loop between oa and out.
 {inn_doc}*   R1 from in to a, R2 from a to b (rppd); C1 bank from a (hot) to out (com); C2 bank from b (hot) to
-*   vss (com); op-amp follower (inp = b, inn = out, output oa = out).
+*   vss (com); op-amp follower (inp = b, inn = {inn_net}, output oa = out).
 *   w0 = 1 / sqrt(R1 R2 C1 C2),  Q = sqrt(R1 R2 C1 C2) / (C2 (R1 + R2)).
 *   With m = R2/R1 and n = C1/C2:  Q = sqrt(m n) / (1 + m),  so n = Q^2 (1 + m)^2 / m.
 * Capacitors given at N = {N0} units; R sets f0 = {f0k:g} kHz at N = {N52} (52 kHz band, t = 0), that is
@@ -219,7 +219,7 @@ DRAWN = """\
 *   parent ties it to out.  Both feedback paths (out to the inverting input, and out through C1 to a
 *   and b) start at out, so a phase-margin bench breaks the whole loop between oa and out.
 {inn_doc}*   R1 from in to a, R2 from a to b (rppd); C1 bank from a (hot) to out (com); C2 bank from b (hot) to
-*   vss (com); op-amp follower (inp = b, inn = out, output oa = out).
+*   vss (com); op-amp follower (inp = b, inn = {inn_net}, output oa = out).
 *   w0 = 1 / sqrt(R1 R2 C1 C2),  Q = sqrt(R1 R2 C1 C2) / (C2 (R1 + R2)).
 *   With m = R2/R1 and n = C1/C2:  Q = sqrt(m n) / (1 + m),  so n = Q^2 (1 + m)^2 / m.
 * Capacitors given at N = {N0} units; R sets f0 = {f0k:g} kHz at N = {N52} (52 kHz band, t = 0), that is
