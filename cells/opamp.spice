@@ -7,12 +7,15 @@
 * with their gates at pd: tail, the pair's own well, goes to vss with the pair's drains, so no junction
 * of the pair is forward biased and the pair stays off whatever its inputs (gate at or above source).
 * Budget (architecture.md, opamp): <= 80 uA, GBW >= 5 MHz, DC gain >= 70 dB, PM >= 60 deg in its
-* biquad, input and output 0.45-1.55 V at 3.0 V, -40 C, ss.
+* biquad, input and output 0.35-1.65 V at 3.0 V (revision 4), the gain at both ends >= 60 dB at every
+* 3.0 V crossing (revision 5, design review H1).
 * First stage: PMOS pair (inn on the diode side, inp on the output side x: a PMOS gate that rises
 * takes current from its side, so inp up -> x down -> out up), NMOS mirror load.
 * Second stage: NMOS common source from x, PMOS current source; Miller Cc with nulling resistor Rz.
-* Scratch open-loop runs (follower, 4 pF load; tt 27 C 3.3 V / ss -40 C 3.0 V / ff 125 C 3.6 V):
-* A0 72.1 / 73.8 / 69.6 dB, GBW 6.6 / 7.3 / 5.8 MHz, PM 74 / 83 / 65 deg. VDD: 60 uA (tail 20 + second stage 40).
+* Range bench (benches/opamp_range.sp, follower, 4 pF and 500 kohm; signoff sim at the sign-off corners and
+* the 3.0 V crossings of crossings/maulden_crossings.toml, this file as now): open-loop gain at 0.35 / 1.0 /
+* 1.65 V 79.2 / 85.4 / 86.5 dB at tt, 74.5 / 83.6 / 84.5 dB at ff_hot; the least end 71.5 dB at sf, 125 C,
+* 3.0 V (55.0 dB with the mirror at W/L = 5). VDD: 60 uA (tail 20 + second stage 40).
 .subckt opamp inp inn out vbp pd vdd vss
 * tail: 2 units = 20 uA; L = 2 um for output resistance (CMRR, PSRR) and mirror matching
 XM5a tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
@@ -26,11 +29,15 @@ XM5b tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 * follows the input, and there is no body effect to narrow the input range.
 XM1 d1 inn tail tail sg13_hv_pmos w=60u l=1u ng=6
 XM2 x inp tail tail sg13_hv_pmos w=60u l=1u ng=6
-* mirror load: W/L = 5 at 10 uA puts x near 0.8 V, M6's gate drive; L = 2 um for gain (A0 +4 dB over 1 um)
-XM3 d1 d1 vss vss sg13_hv_nmos w=10u l=2u ng=2
-XM4 x d1 vss vss sg13_hv_nmos w=10u l=2u ng=2
-* second stage: 4x M4's W/L at 2x M4's current density -> 40 uA with no systematic offset
-XM6 out x vss vss sg13_hv_nmos w=40u l=2u ng=4
+* mirror load: W/L = 10 at 10 uA, its Vgs low enough that the pair keeps |Vds| to stay saturated with
+* inp at 0.35 V at every crossing (at W/L = 5 its gate sat at 0.76 V against the tail's 0.92 V at sf,
+* 125 C, 3.0 V: 55 dB of gain there); L = 2 um for gain (A0 +4 dB over 1 um) and for its 1/f noise
+* (L = 1 um at W/L = 20 raised the filter's noise by 5 uV: design notes, "op-amp range")
+XM3 d1 d1 vss vss sg13_hv_nmos w=20u l=2u ng=2
+XM4 x d1 vss vss sg13_hv_nmos w=20u l=2u ng=2
+* second stage: 4x M4's W/L at 2x M4's current density -> 40 uA with no systematic offset (its gate at
+* M4's drain, which equals M3's gate when the first stage is balanced)
+XM6 out x vss vss sg13_hv_nmos w=80u l=2u ng=8
 * its source: 4 units = 40 uA; gm6 about 300 uS puts the output pole near 3x GBW with 4 pF of load
 XM7a out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 XM7b out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2

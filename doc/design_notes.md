@@ -534,3 +534,20 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   at worst (ff_hot), against -79.8 dBc before the modes; the stretch row psrr moved from 50.34 dB (sinks
   of 1 x 6 um, the CI run of deac8e4) to 49.87 dB at ss_cold (49.59 dB before the modes), listed in
   signoff/pending.
+
+## Op-amp range: the input pair out of saturation at 0.35 V (design review H1)
+- Failed: the op-amp range bench (benches/opamp_range.sp) read 55.0 dB of open-loop gain with the input
+  at 0.35 V at sf, 125 C, 3.0 V (crossings), against 60 dB.
+- Cause: hot, fast PMOS shrink the pair's Vsg (tail at about 0.92 V) while slow NMOS keep the mirror's
+  Vgs (its gate, the pair's drain, at 0.76 V): the pair had 0.16 V of |Vds| and left saturation.
+- First try, not kept: the mirror at L = 1 um and W/L = 20 (M6 alike, same gate areas): 69.5 dB at
+  sf, 125 C, but the filter's noise rose from 127.6 to 133.0 uV at ss_cold, 125 C (noise bench, signoff
+  sim, this tree with the drawn stage's GDS of commit ea7aeb3): the op-amps' shares grew with the mirror's
+  gm and its shorter channel's 1/f noise.
+- Fix: the mirror at W/L = 10 (20 um / 2 um), M6 at W/L = 40 (80 um / 2 um) so the systematic offset
+  stays zero.  Range bench at the seven 3.0 V crossings: least end 71.5 dB (sf, 125 C); at the sign-off
+  corners 79.2 / 74.5 dB at 0.35 V (tt / ff_hot), mid-range 85.4 / 83.6 dB.  On the same tree (signoff sim,
+  the old drawing redrawn with this op-amp): phase margin worst 83.8 deg at ff_hot (was 78.9), noise
+  126.9 uV at ss_cold (was 127.6), psrr 49.89 dB at ss_cold (was 49.87), thd -79.9 dBc at tt (was
+  -79.9); the untrimmed offset's 3 sigma over 30 samples at tt 8.6 / 7.1 mV with seeds 1 / 2, against
+  6.6 / 8.2 mV for the old op-amp with the same seeds: no change beyond the samples' spread.
