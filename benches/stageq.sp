@@ -1,4 +1,4 @@
-Maulden stage Q: f0 and Q of each biquad in the filter core at N = 96, 128 and 392
+Maulden stage Q: f0 and Q of each biquad in the filter core at N = 86, 127, 128, 255, 256 and 391
 * The filter core (bias and the three stages in the top's order, 0.518 -> 1.932 -> 0.707, the last into
 * 1 pF), fed through 1 kohm, with the
 * capacitor code lines at VDD levels as the level shifters drive them.  For each stage k the ratio
@@ -6,11 +6,14 @@ Maulden stage Q: f0 and Q of each biquad in the filter core at N = 96, 128 and 3
 * is f0 and |h| is Q (exact for an ideal stage; the op-amp's own phase moves it slightly).  Printed as
 * f0_s<k>_n<N> (Hz) and q_s<k>_n<N> for stage k in the cascade, with the Butterworth targets 0.5176,
 * 1.9319, 0.7071 in that order.  f0_spread_pct: the spread of the three stages' f0 at one code,
-* (highest - lowest) / mean, printed at N = 96, 128 and 392, each judged (row stage_f0_spread; Maulden architecture, "Fixed
-* units": a 1% f0 offset of one stage costs about 0.1 dB of shape).
+* (highest - lowest) / mean, printed at each code, each judged (row stage_f0_spread; Maulden architecture,
+* "Fixed units": a 1% f0 offset of one stage costs about 0.1 dB of shape).
+* Codes (design review H2): the table's least N = 86 (c = 0 0101 0110, seven selected/parked neighbour
+* pairs), 127 and 128 (c[6:0] all selected, then group 7 alone), 255 and 256 (c[7:0] all selected, then
+* c8 with c[7:0] = 119), and the table's greatest, 391 (c8 with c[7:0] = 254).  For N <= 255,
+* c[7:0] = N; above, c8 = 1 and c[7:0] = N - 137 (Maulden architecture, "The code").
 * Used to centre each stage's capacitor ratio (cells/gen_biquads.py, QFIX), to size each stage's
 * always-selected units (FIXED) and to show how far each Q and f0 move with the code.
-* N = 96 (52 kHz, t = -24: c = 0 0110 0000), the table's least count.
 .param pc8=0 pc7=0 pc6=1 pc5=1 pc4=0 pc3=0 pc2=0 pc1=0 pc0=0
 .include $ROOT/cells/biquad_q052.spice
 .include $ROOT/cells/biquad_q071.spice
@@ -36,27 +39,27 @@ XS3 s2 out out inn3 c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071
 XD inn3 0 0 0 0 0 0 vbp pd vdd 0 ofsdac
 Cload out 0 1p
 .control
+set num_threads=1
 let vhigh = @vdd[dc]
-let code = 0
-while code < 3
-  if code = 1
-*   N = 128: c7 alone
-    alter vc7 dc = $&vhigh
-    alter vc6 dc = 0
-    alter vc5 dc = 0
-    alter vc1 dc = 0
-    alter vc0 dc = 0
-  end
-  if code = 2
-*   N = 392: c8 and c[7:0] = 255
+compose codes values 86 127 128 255 256 391
+let i = 0
+while i < length(codes)
+  let n = codes[i]
+  set nn = "$&n"
+* the code's group selects: c8, and c[7:0] = N, or N - 137 above 255
+  let w = n
+  alter vc8 dc = 0
+  if n > 255
+    let w = n - 137
     alter vc8 dc = $&vhigh
-    alter vc6 dc = $&vhigh
-    alter vc5 dc = $&vhigh
-    alter vc4 dc = $&vhigh
-    alter vc3 dc = $&vhigh
-    alter vc2 dc = $&vhigh
-    alter vc1 dc = $&vhigh
-    alter vc0 dc = $&vhigh
+  end
+  let k = 0
+  while k < 8
+    let bit = floor(w/2^k) - 2*floor(w/2^(k + 1))
+    let vb = bit*vhigh
+    set kk = "$&k"
+    alter vc$kk dc = $&vb
+    let k = k + 1
   end
   ac dec 400 5k 200k
   let h1 = v(s1)/v(in)
@@ -89,34 +92,14 @@ while code < 3
     let flo = f3
   end
   let f0_spread_pct = 300*(fhi - flo)/(f1 + f2 + f3)
-  print f0_spread_pct
-  if code = 0
-    let f0_s1_n96 = f1
-    let q_s1_n96 = q1
-    let f0_s2_n96 = f2
-    let q_s2_n96 = q2
-    let f0_s3_n96 = f3
-    let q_s3_n96 = q3
-    print f0_s1_n96 q_s1_n96 f0_s2_n96 q_s2_n96 f0_s3_n96 q_s3_n96
-  end
-  if code = 1
-    let f0_s1_n128 = f1
-    let q_s1_n128 = q1
-    let f0_s2_n128 = f2
-    let q_s2_n128 = q2
-    let f0_s3_n128 = f3
-    let q_s3_n128 = q3
-    print f0_s1_n128 q_s1_n128 f0_s2_n128 q_s2_n128 f0_s3_n128 q_s3_n128
-  end
-  if code = 2
-    let f0_s1_n392 = f1
-    let q_s1_n392 = q1
-    let f0_s2_n392 = f2
-    let q_s2_n392 = q2
-    let f0_s3_n392 = f3
-    let q_s3_n392 = q3
-    print f0_s1_n392 q_s1_n392 f0_s2_n392 q_s2_n392 f0_s3_n392 q_s3_n392
-  end
-  let code = code + 1
+  echo "n = $nn"
+  echo "f0_spread_pct = $&f0_spread_pct"
+  echo "f0_s1_n$nn = $&f1"
+  echo "q_s1_n$nn = $&q1"
+  echo "f0_s2_n$nn = $&f2"
+  echo "q_s2_n$nn = $&q2"
+  echo "f0_s3_n$nn = $&f3"
+  echo "q_s3_n$nn = $&q3"
+  let i = i + 1
 end
 .endc
