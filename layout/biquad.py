@@ -1250,8 +1250,11 @@ def main():
     p2 = unit_pitch(S2, top_plate(S2)[1], 0.05)
     ys2 = bus_ys(y_bus2, -1, fixed=bool(f2))
     x_vss = lanes["C2 switches"][3]
-    x0_2 = clear_x0(max(ccx + cc["w"] + 25.0, (c2_x1 + c2_x2) / 2 - len(plan2) * p2 / 2), p2, S2, p2, c2_lines, ys2, plan2,
-                    across=(x_vss,))
+    # its first column right of the op-amp slice's right lanes (the oa, x and Ro drops): the array's
+    # leftmost landings (the mixed column's jogged leads, a pitch and 11.4 um left of it) and the
+    # buses' and shields' ends 0.6 um or more right of the slice's edge
+    x0_2 = clear_x0(max(ccx + cc["w"] + 25.0, op_x2 + p2 + 12.3, (c2_x1 + c2_x2) / 2 - len(plan2) * p2 / 2), p2, S2, p2,
+                    c2_lines, ys2, plan2, across=(x_vss,))
     y0_2 = y_bus2 - BUS_PITCH * (len(ys2) - 1) - BUS_PITCH / 2 - 2.0 - (p2 + 0.6 + 1.0 + 2.0 + 2.2) - S2
     land2, y_m42, box2 = bank("C2", S2, p2, x0_2, y0_2, +1, plan2, dummy_units=True)
     # com of C2 (vss): the plane up to the C2 slice's ring, through the bus shields
