@@ -6,11 +6,9 @@
 * two's complement), each 0 or 1.  A deck may also pulse pd: with pdp = 1 (by .param or alterparam) pd
 * rises at tpd and falls at twk, each edge 10 ns.
 * vdd and vddd are the corner's (supplied with the models).
-* The drawn Q = 1.932 biquad is not included here: it is a listed cell of the sign-off configuration,
-* which supplies its extracted netlist (design review D2; the command benches refuse a deck that
+* The three biquads are not included here: they are drawn, listed cells of the sign-off configuration,
+* which supplies their extracted netlists (design review D2; the command benches refuse a deck that
 * defines a subcircuit twice).
-.include ../cells/biquad_q052.spice
-.include ../cells/biquad_q071.spice
 .include ../cells/maulden.spice
 * Supplies and bias are constant unless a power-up bench sets up = 1 (by alterparam): then VDD and the
 * bias current rise in 10 us from tvdd, and VDDD in 10 us from tvddd (a late or absent VDDD).

@@ -8,7 +8,7 @@ Maulden offset DAC: every code's output in the last stage, monotonic (row ofs_mo
 *                least 0.25 mV, half the least step the ofs_step row allows, so the DAC is monotonic
 *                with a differential error better than -0.5 of a step);
 *   max_step_mv: the greatest step (printed), mean_step_mv: the span over 63 (printed).
-.include $ROOT/cells/biquad_q071.spice
+* the last stage: a listed, drawn cell (its extracted netlist comes with the models)
 Vdd vdd 0 dc {vdd}
 Ib 0 ibias dc 10u
 Vpd pd 0 dc 0

@@ -1,6 +1,6 @@
 Maulden phase margin: each op-amp in its biquad with its real load, least and greatest code
 * The filter core (bias and the three stages in the top's order, 0.518 -> 1.932 -> 0.707, the last into
-* 1 pF), fed through 1 kohm, so each op-amp drives its real load: the Q = 0.518 stage's and the drawn
+* 1 pF), fed through 1 kohm, so each op-amp drives its real load: the Q = 0.518 stage's and the
 * Q = 1.932 stage's the next stage's R1 and their own C1 banks, the Q = 0.707 stage's the ADC's 1 pF.  Each stage's
 * loop is broken at its op-amp's output pin (port oa, o<k> here), where both feedback paths start
 * (out to the inverting input; out through C1 to a and b, the positive path of a Sallen-Key stage):
@@ -15,8 +15,7 @@ Maulden phase margin: each op-amp in its biquad with its real load, least and gr
 * 391 at 22 kHz, t = +24), the capacitor code lines driven at VDD levels as the level shifters do.
 .param pc8=0 pc7=0 pc6=1 pc5=0 pc4=1 pc3=0 pc2=1 pc1=1 pc0=0
 .param av1=0 ai1=0 av2=0 ai2=0 av3=0 ai3=0
-.include $ROOT/cells/biquad_q052.spice
-.include $ROOT/cells/biquad_q071.spice
+* the three stages: listed, drawn cells (their extracted netlists come with the models)
 Vdd vdd 0 dc {vdd}
 Ib 0 ibias dc 10u
 Vpd pd 0 dc 0

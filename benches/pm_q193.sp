@@ -1,8 +1,9 @@
 Maulden phase margin of the drawn Q = 1.932 stage's op-amp under its real load, least and greatest code
 * The drawn biquad_q193 (signoff supplies its extracted netlist) in its place in the cascade (Maulden
-* architecture, "Block diagram", revision 4): after the schematic biquad_q052 stage, which is driven from
+* architecture, "Block diagram", revision 4): after the biquad_q052 stage (its drawn schematic, with the
+* drawn bank capbank_d), which is driven from
 * 1 kohm, so the drawn stage sees the previous stage's real output impedance; its output drives the
-* schematic biquad_q071 stage (its R1, and through it the rest of that stage), which drives the filter's
+* biquad_q071 stage (its drawn schematic: its R1, and through it the rest of that stage), which drives the filter's
 * 1 pF, as in the filter.  The bias block feeds the three op-amps.
 * Its loop is broken at the op-amp's output pin (port oa, o2 here), where both feedback paths start
 * (out to the inverting input; out through C1 to a and b, the positive path of a Sallen-Key stage): a
@@ -19,6 +20,7 @@ Maulden phase margin of the drawn Q = 1.932 stage's op-amp under its real load, 
 .param av2=0 ai2=0
 .include $ROOT/cells/opamp.spice
 .include $ROOT/cells/capbank.spice
+.include $ROOT/cells/capbank_d.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/ofsdac.spice
 .include $ROOT/cells/biquad_q052.spice

@@ -15,8 +15,7 @@ Maulden stage Q: f0 and Q of each biquad in the filter core at N = 86, 127, 128,
 * Used to centre each stage's capacitor ratio (cells/gen_biquads.py, QFIX), to size each stage's
 * always-selected units (FIXED) and to show how far each Q and f0 move with the code.
 .param pc8=0 pc7=0 pc6=1 pc5=1 pc4=0 pc3=0 pc2=0 pc1=0 pc0=0
-.include $ROOT/cells/biquad_q052.spice
-.include $ROOT/cells/biquad_q071.spice
+* the three stages: listed, drawn cells (their extracted netlists come with the models)
 Vdd vdd 0 dc {vdd}
 Ib 0 ibias dc 10u
 Vpd pd 0 dc 0
