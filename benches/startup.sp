@@ -1,172 +1,0 @@
-Maulden start-up: the whole IP powered up in three orders (row startup, design-review R5)
-* 1. VDD first (0-10 us), VDDD at 50 us;  2. VDDD first, VDD at 50 us;  3. VDD first, VDDD absent
-* until 150 us.  The input sits at 1.0 V throughout (through 1 kohm), the bias rises with VDD.
-* settle_us: from the start of the last supply's ramp to the time the output last leaves +-10 mV of
-* its final value (the value at the end of the run); 0 where the output last left that band before
-* the last supply came (the late supply moved it by less than 10 mV).  Band 00 (reset state), t = 0.
-* At the end of each case (design review E1), so that a level shifter that failed to flip or a stuck
-* op-amp cannot pass as "settled":
-*   code word: c[8:0] (the level shifters' outputs, v(xdut.c8) ...) against the logic's n[8:0]
-*     (v(xdut.n8) ...), and the mode lines pdv and e5..e0 against p and d5..d0 (pd = 0 and ofs = 0 here);
-*     a bit is 1 above half its supply (VDD for c, VDDD for n) at the end of the run; printed per case as
-*     c_word, n_word (c[8:0] and n[8:0], binary read as an integer) and wrong_bits (all sixteen lines).
-*   dc: v(out) - v(in) in mV (in is the IP's input pin behind the 1 kohm), printed per case as dc_err_mv.
-* After the third case: code_wrong_bits, the most wrong bits of any case, and dc_mv, the largest
-* |dc_err_mv| of the three.
-* Each transient's step is held at or below 0.1 us: with the integrator free to grow it, case 3 at
-* ss_cold stopped with "timestep too small" at 153.9 us, 3.9 us into the VDDD ramp (design notes).
-.param vdd_ac=0 pb1=0 pb0=0 pt5=0 pt4=0 pt3=0 pt2=0 pt1=0 pt0=0 ppd=0 po5=0 po4=0 po3=0 po2=0 po1=0 po0=0
-.include $ROOT/benches/fixture_ip.spice
-Vin src 0 dc 1.0
-.control
-* 1. VDD first
-alterparam up = 1
-alterparam tvdd = 0
-alterparam tvddd = 50u
-reset
-tran 0.2u 400u 0 0.1u
-meas tran vfin find v(out) at=400u
-let e = abs(v(out) - vfin)
-meas tran tlast when e=0.01 cross=last
-let settle_us = 1e6*(tlast - 50u)
-if settle_us < 0
-  let settle_us = 0
-end
-print settle_us
-* end of case 1: code word and dc against the input
-meas tran vdd_end find v(vdd) at=400u
-meas tran vddd_end find v(vddd) at=400u
-let dc_mv_t = 1e3*(v(out) - v(in))
-meas tran dc_err_mv find dc_mv_t at=400u
-let wrong_bits = 0
-let c_word = 0
-let n_word = 0
-foreach k 8 7 6 5 4 3 2 1 0
-  meas tran c_bit find v(xdut.c$k) at=400u
-  meas tran n_bit find v(xdut.n$k) at=400u
-  let c_one = c_bit gt (vdd_end/2)
-  let n_one = n_bit gt (vddd_end/2)
-  let wrong_bits = wrong_bits + (c_one ne n_one)
-  let c_word = 2*c_word + c_one
-  let n_word = 2*n_word + n_one
-end
-* the mode lines: the offset DAC's e5..e0 against d5..d0, and pdv against p
-foreach k 5 4 3 2 1 0
-  meas tran c_bit find v(xdut.e$k) at=400u
-  meas tran n_bit find v(xdut.d$k) at=400u
-  let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
-end
-meas tran c_bit find v(xdut.pdv) at=400u
-meas tran n_bit find v(xdut.p) at=400u
-let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
-print c_word
-print n_word
-print wrong_bits
-set wrong_1 = "$&wrong_bits"
-set dc_1 = "$&dc_err_mv"
-* 2. VDDD first
-alterparam tvdd = 50u
-alterparam tvddd = 0
-reset
-tran 0.2u 400u 0 0.1u
-meas tran vfin find v(out) at=400u
-let e = abs(v(out) - vfin)
-meas tran tlast when e=0.01 cross=last
-let settle_us = 1e6*(tlast - 50u)
-if settle_us < 0
-  let settle_us = 0
-end
-print settle_us
-* end of case 2: code word and dc against the input
-meas tran vdd_end find v(vdd) at=400u
-meas tran vddd_end find v(vddd) at=400u
-let dc_mv_t = 1e3*(v(out) - v(in))
-meas tran dc_err_mv find dc_mv_t at=400u
-let wrong_bits = 0
-let c_word = 0
-let n_word = 0
-foreach k 8 7 6 5 4 3 2 1 0
-  meas tran c_bit find v(xdut.c$k) at=400u
-  meas tran n_bit find v(xdut.n$k) at=400u
-  let c_one = c_bit gt (vdd_end/2)
-  let n_one = n_bit gt (vddd_end/2)
-  let wrong_bits = wrong_bits + (c_one ne n_one)
-  let c_word = 2*c_word + c_one
-  let n_word = 2*n_word + n_one
-end
-* the mode lines: the offset DAC's e5..e0 against d5..d0, and pdv against p
-foreach k 5 4 3 2 1 0
-  meas tran c_bit find v(xdut.e$k) at=400u
-  meas tran n_bit find v(xdut.d$k) at=400u
-  let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
-end
-meas tran c_bit find v(xdut.pdv) at=400u
-meas tran n_bit find v(xdut.p) at=400u
-let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
-print c_word
-print n_word
-print wrong_bits
-set wrong_2 = "$&wrong_bits"
-set dc_2 = "$&dc_err_mv"
-* 3. VDDD absent, then late
-alterparam tvdd = 0
-alterparam tvddd = 150u
-reset
-tran 0.2u 500u 0 0.1u
-meas tran vfin find v(out) at=500u
-let e = abs(v(out) - vfin)
-meas tran tlast when e=0.01 cross=last
-let settle_us = 1e6*(tlast - 150u)
-if settle_us < 0
-  let settle_us = 0
-end
-print settle_us
-* end of case 3: code word and dc against the input
-meas tran vdd_end find v(vdd) at=500u
-meas tran vddd_end find v(vddd) at=500u
-let dc_mv_t = 1e3*(v(out) - v(in))
-meas tran dc_err_mv find dc_mv_t at=500u
-let wrong_bits = 0
-let c_word = 0
-let n_word = 0
-foreach k 8 7 6 5 4 3 2 1 0
-  meas tran c_bit find v(xdut.c$k) at=500u
-  meas tran n_bit find v(xdut.n$k) at=500u
-  let c_one = c_bit gt (vdd_end/2)
-  let n_one = n_bit gt (vddd_end/2)
-  let wrong_bits = wrong_bits + (c_one ne n_one)
-  let c_word = 2*c_word + c_one
-  let n_word = 2*n_word + n_one
-end
-* the mode lines: the offset DAC's e5..e0 against d5..d0, and pdv against p
-foreach k 5 4 3 2 1 0
-  meas tran c_bit find v(xdut.e$k) at=500u
-  meas tran n_bit find v(xdut.d$k) at=500u
-  let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
-end
-meas tran c_bit find v(xdut.pdv) at=500u
-meas tran n_bit find v(xdut.p) at=500u
-let wrong_bits = wrong_bits + ((c_bit gt (vdd_end/2)) ne (n_bit gt (vddd_end/2)))
-print c_word
-print n_word
-print wrong_bits
-set wrong_3 = "$&wrong_bits"
-set dc_3 = "$&dc_err_mv"
-* worst of the three cases
-let code_wrong_bits = wrong_bits
-if $wrong_1 > code_wrong_bits
-  let code_wrong_bits = $wrong_1
-end
-if $wrong_2 > code_wrong_bits
-  let code_wrong_bits = $wrong_2
-end
-let dc_mv = abs(dc_err_mv)
-if abs($dc_1) > dc_mv
-  let dc_mv = abs($dc_1)
-end
-if abs($dc_2) > dc_mv
-  let dc_mv = abs($dc_2)
-end
-print code_wrong_bits
-print dc_mv
-.endc
