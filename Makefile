@@ -21,6 +21,9 @@
 #   make model-sweep  the model's long temperature sweeps, -40..125 C in 5 C steps, every band, with each
 #                   corner's parameters (models/sweep.py: doc/model_sweep.csv, doc/model_stopband.csv,
 #                   doc/model_fc_temp.png; needs python3's matplotlib)
+#   make thd-sweep  the whole IP's THD against frequency (52 kHz band, t = 0, 1.0 Vpp, 2 to 41.5 kHz, 3.0 V)
+#                   at tt, ss_cold, ff_hot and ss_cold at 125 C, on two cores (benches/thd_sweep.py,
+#                   doc/thd_curve.py: doc/thd_sweep.csv, doc/thd_sweep.png; needs python3's matplotlib)
 #   make logic      the code logic's self-checking bench and reset test in Icarus (benches/logic.py)
 #   make flow       the code logic through the kit's stock OpenROAD flow (flow/run.py)
 #   make datasheet  doc/datasheet.md and its plots (doc/datasheet.py) from the last `make signoff` run
@@ -99,6 +102,16 @@ model-sweep: capcode layout
 	  signoff sim $(CONFIG) model --corner $$c --out build/model-sweep/$$c > build/model-sweep/$$c.log 2>&1 & \
 	done; for j in 1 2 3; do wait -n || rc=1; done; tail -n 2 build/model-sweep/*.log; exit $$rc
 	python3 models/sweep.py build/model-sweep
+
+# THD against frequency (design review H7), outside CI: the thd_sweep bench at 3.0 V at the three corners
+# (two at a time), then at ss_cold with 125 C; doc/thd_curve.py writes the CSV and the plot, naming this run
+THD_SWEEP_RUN ?= make thd-sweep of $(shell date -u +%F), source $(shell git log -1 --format=%h 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with changes')
+.PHONY: thd-sweep
+thd-sweep: capcode layout
+	@rm -rf build/thd-sweep && mkdir -p build/thd-sweep
+	signoff sim $(CONFIG) thd_sweep --corner tt,ss_cold,ff_hot --at vdd=3.0 -j 2 --out build/thd-sweep/corners
+	signoff sim $(CONFIG) thd_sweep --corner ss_cold --at vdd=3.0 --at temp=125 -j 1 --out build/thd-sweep/ss_125c
+	python3 doc/thd_curve.py build/thd-sweep --run "$(THD_SWEEP_RUN)"
 
 logic:
 	signoff sim $(CONFIG) logic
