@@ -12,6 +12,12 @@ For each case, at the corner (the row runs it at 3.0 V):
   2. a transient with a 1.0 Vpp sine at fpk about 1.0 V, behind the bench's 1 kohm, settles for
      SETTLE_US * 22 kHz / fband, then writes four whole periods of v(s2) on a uniform grid of
      STEPS_PER_PERIOD points; benches/thd_post.py takes their THD (harmonics 2..9).
+Settling and grid shown (tt, 3.0 V, the tree of commit 39657df: one record from the tone's start, THD of
+4 periods from each whole period on): 22 kHz case (14.13 kHz) -68.35 dBc from 212 us, -69.435 from
+283 us, -69.794 from 354 us, -69.836 from 425 and from 495 us; 52 kHz case (42.87 kHz) -64.404 dBc from
+117 us, -64.415 from 140 us, -64.413 from 187 and from 210 us.  So SETTLE_US = 425 (180 us at 52 kHz);
+200 points a period read 0.008 dB from 400 in both cases (-69.828 against -69.836, -64.421 against
+-64.413 dBc; design review H3: no more points and no longer settled window than the bench shows it needs).
 Cases: the 22 kHz band at t = +24 (N = 392, where the drawn stage's Q is highest) and the 52 kHz band at
 t = 0.  Prints per case fpk_<k>k_hz, peak_<k>k (the gain), s2_lo_<k>k_v and s2_hi_<k>k_v (the node's
 swing over the record) and thd_<k>k_dbc, then thd_dbc, the worst of the two.
@@ -20,8 +26,8 @@ import thd_post
 from mauldenbench import BenchError, deck, env, main, need, run
 
 CASES = ((0, 24, 22), (3, 0, 52))      # band code, trim code, band in kHz
-SETTLE_US = 500.0                       # at 22 kHz: the slowest poles' 28 us time constant, e^-18
-STEPS_PER_PERIOD = 400
+SETTLE_US = 425.0                       # at 22 kHz (scaled by 22 / band): the settling shown above
+STEPS_PER_PERIOD = 200
 PERIODS = 4
 NODE = "xdut.s2"                        # the middle stage's output (cells/maulden.spice)
 
