@@ -71,13 +71,18 @@ STAGES = [
 # then, with one more fixed unit in each C1 and each schematic stage's C2, 0.51781, 1.9475 and 0.70530;
 # with the drawn stage's C2 NMOS 3 times (XN) and its offsets brought together, expected (from the
 # offsets' solve) 1.9255 on the drawn stage, then 1.9417 with no fixed C2 unit (stageq, tt);
-# targets 0.5176, 1.9319, 0.7071.
+# revision 5, the three stages drawn and extracted, the fixed units re-fitted (FIXED): Q = 0.5246,
+# 1.9034 and 0.7088 (the mean of N = 86, 127, 128, 255, 256 and 391), then 0.5171, 1.9280 and 0.7079;
+# targets 0.5176, 1.9319, 0.7071.  Then the Q = 1.932 stage 1.0% higher for the response's shape: its Q
+# wanders by code (1.91-1.97: its small C2 unit against its groups' wiring), and the shape bench read
+# 0.107 dB at 42 kHz, t = -24 (N = 110) with the mean on target, 0.095 dB with +0.5%, 0.062 dB with +1.0%
+# (shape and stageq at tt; the Q = 0.518 stage 0.35% lower instead read 0.133 dB).
 QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.52057) * (0.5176 / 0.51768)
-        * (0.5176 / 0.51672) * (0.5176 / 0.51781),
+        * (0.5176 / 0.51672) * (0.5176 / 0.51781) * (0.5176 / 0.5246) * (0.5176 / 0.5171),
         "biquad_q071": (0.7071 / 0.69049) * (0.7071 / 0.70582) * (0.7071 / 0.71332) * (0.7071 / 0.71293)
-        * (0.7071 / 0.70658) * (0.7071 / 0.70530),
+        * (0.7071 / 0.70658) * (0.7071 / 0.70530) * (0.7071 / 0.7088) * (0.7071 / 0.7079),
         "biquad_q193": (1.9319 / 1.8183) * (1.9319 / 1.9179) * (1.9319 / 1.9433) * (1.9319 / 1.9452)
-        * (1.9319 / 1.9622) * (1.9319 / 1.9475) * (1.9319 / 1.9255) * (1.9319 / 1.9417)}
+        * (1.9319 / 1.9622) * (1.9319 / 1.9475) * (1.9319 / 1.9255) * (1.9319 / 1.9417) * (1.9319 / 1.9034) * (1.9319 / 1.9280) * 1.010}
 # F0FIX: each stage's R1 and R2 are scaled so that the three stages' f0 meet at N = 128: the extracted
 # wiring of the drawn stage on a, b and the group plates (about 4% of f0 at N = 128), the estimates of
 # the schematic stages and each op-amp's shift are not in the ideal equations, and stages of one
@@ -95,9 +100,15 @@ QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.520
 # the drawn stage's own swing between N = 128 (its group 7 alone) and the other two codes (design notes,
 # "stage f0 spread"); with the drawn stage's C2 NMOS 3 times (XN) and its fixed units as now it read
 # +0.65, -0.06 and +0.63% against the Q = 0.518 stage with a factor of 1/1.003 more, which is left out.
-F0FIX = {"biquad_q052": 47063.0 / 47182.0,
-         "biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2) * (48155.0 / 47182.0) * 1.0058 / 1.0019,
-         "biquad_q071": 47301.0 / 47182.0 * (1 / 1.0040) * 1.0010}
+# Revision 5, the three stages drawn and extracted, the fixed units re-fitted (FIXED) and Q centred
+# (stageq at N = 86, 127, 128, 255, 256 and 391, tt): each stage moved so the largest spread over the
+# six codes is least (the drawn banks' group wiring makes each stage's f0 wander by code a little
+# differently, design notes, "Bank capacitance not a line in N"): the Q = 0.518 stage by 0.99691, the
+# Q = 1.932 stage by 1.0081 / 1.0027 (and by 1 / 1.0018 once its Q was raised 1%, QFIX), the Q = 0.707
+# stage by 0.9951 x 1.0004 (spread 0.17, 0.24, 0.20, 0.13, 0.11, 0.21% at the six codes).
+F0FIX = {"biquad_q052": 47063.0 / 47182.0 * 0.99691,
+         "biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2) * (48155.0 / 47182.0) * 1.0058 / 1.0019 * 1.0081 / 1.0027 / 1.0018,
+         "biquad_q071": 47301.0 / 47182.0 * (1 / 1.0040) * 1.0010 * 0.9951 * 1.0004}
 # FIXED: always-selected units (no switch) in each stage's C1 and C2, as (f1, f2): whole units of the
 # stage's own unit size, wired straight from hot to com (Maulden architecture, "Fixed units"; design
 # review C4, F2).  What sits fixed on b (switch junctions, the op-amp's input, wiring), on a to ground
@@ -110,7 +121,14 @@ F0FIX = {"biquad_q052": 47063.0 / 47182.0,
 # With the drawn stage's C2 switches' NMOS 3 times (XN) its offsets were 4.1 and 15.6 units before fixed
 # units, and the common offset 17 units.  (With the schematic stages' C2 banks switched at their bottom
 # plates, a trial not kept, their C2 offsets rose to 19.7 and 21.3 units: design notes, "headroom".)
-FIXED = {"biquad_q052": (13, 12), "biquad_q193": (13, 0), "biquad_q071": (14, 12)}
+# Revision 5, the three stages drawn and extracted: each stage's offset o in f0 ~ 1/(N + o), read from
+# f0 at N = 86 and 391 (stageq, tt), and its Q at the six codes: with no fixed units the Q = 0.518 and
+# 0.707 stages read o = 10.1 and 8.5 units, about 0.55 a fixed unit (half a unit's share in C1 or C2),
+# and their Q fell (0.518) or rose (0.707) with N, by 0.36% of Q per unit of o1 - o2; the Q = 1.932
+# stage read 16.9 with (13, 0) (fixed C2 units there bring their own bus and column: (15, 5) read 21.3).
+# So (5, 7), (13, 0) and (9, 7): o = 17.1, 17.2 and 17.4 against N_OFF = 17, the Q of the two outer
+# stages flat within 0.3% over the codes.
+FIXED = {"biquad_q052": (5, 7), "biquad_q193": (13, 0), "biquad_q071": (9, 7)}
 # XN: the selecting NMOS of the drawn stage's C1 and C2 banks as a multiple of the bank rule's width
 # (cells/capbank.spice, xn).  Its nodes a and b, in the middle of the cascade, swing about 0.39-1.61 V,
 # and at the top of that swing the NMOS, with VDD = 3.0 V, has little gate drive left: its
