@@ -1,8 +1,9 @@
 # Maulden: the designer's verbs.  Run from the repository root; needs PDK_ROOT (the kit), ngspice,
 # yosys, python3 with pytest, and the project's sign-off command, signoff.
 #   make sim        the main job: the whole IP at the typical corner (trim, then fc at every band; gain)
-#   make test       what CI runs: the build, the Python tests, the rule script on the drawn block and the
-#                   whole sign-off run of both configurations (signoff/maulden.toml, signoff/biquad_q193.toml)
+#   make test       what CI runs: the build, the Python tests, the rule script on the three drawn stages and
+#                   the whole sign-off run of every configuration (signoff/maulden.toml and the three
+#                   stages' signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml)
 #   make capcode    the code logic, from rtl/ to build/capcode/capcode.spice
 #   make capbank    the capacitor bank bench (capacitance at hot against N*Cu), typical corner
 #   make BENCH      one bench at the typical corner: fc gain stopband noise thd pm supply startup
@@ -56,10 +57,10 @@ biquads-check:
 biquads:
 	python3 cells/gen_biquads.py
 
-# both configurations: the whole IP (with the drawn block extracted) and the drawn block alone
+# every configuration: the whole IP (with the three drawn stages extracted) and each drawn stage alone
 signoff: capcode layout
-	signoff run $(CONFIG)
-	signoff run signoff/biquad_q193.toml
+	rc=0; signoff run $(CONFIG) || rc=1; \
+	for s in $(STAGES_DRAWN); do signoff run signoff/$$s.toml || rc=1; done; exit $$rc
 
 test: capcode-table-check biquads-check pytest rules signoff
 
@@ -120,7 +121,7 @@ flow:
 	signoff sim $(CONFIG) flow
 
 # needs a finished `make signoff` (both configurations) and `make model-sweep`
-DATASHEET_RUN ?= make signoff (signoff run signoff/maulden.toml and signoff/biquad_q193.toml) of $(shell date -u -r build/signoff/maulden/spec/values.csv +%F 2>/dev/null), source $(shell git log -1 --format=%h 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with changes')
+DATASHEET_RUN ?= make signoff (signoff run signoff/maulden.toml and the three stages' configurations) of $(shell date -u -r build/signoff/maulden/spec/values.csv +%F 2>/dev/null), source $(shell git log -1 --format=%h 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with changes')
 datasheet: capcode layout
 	signoff sim $(CONFIG) response --corner tt --out build/datasheet/response
 	python3 layout/plot_layout.py
