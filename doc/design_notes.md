@@ -551,3 +551,47 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   126.9 uV at ss_cold (was 127.6), psrr 49.89 dB at ss_cold (was 49.87), thd -79.9 dBc at tt (was
   -79.9); the untrimmed offset's 3 sigma over 30 samples at tt 8.6 / 7.1 mV with seeds 1 / 2, against
   6.6 / 8.2 mV for the old op-amp with the same seeds: no change beyond the samples' spread.
+
+## Bank capacitance not a line in N (design review H2; fourth attempt at stage_f0_spread)
+- Failed: with the three stages drawn by layout/biquad.py and a com shield on each side of every group
+  bus (as H2 asked), a scratch capacitance bench on the extracted stages (signoff sim, tt, pd = 1, the
+  capacitance at a and at b at 100 kHz, the other nodes at AC ground) read the Q = 1.932 stage's
+  capacitance at b 4.2% above the line through N = 86 and 391 at N = 127 and 1.5% below it at N = 128;
+  the other banks 0.7-2.5%.  stageq on the whole core (tt, before the re-fit): stage_f0_spread 2.6-7.5%.
+- Cause: each group's wiring (its switch cell in the strip, its line, its bus across the interleaved
+  array, its landings) adds a nearly constant 15-60 fF whenever the group is selected (a fit of the
+  extracted group nets of the Q = 1.932 stage's C2: 26.8 fF + 1.49 fF a unit); the small groups' least
+  wiring alone is about 15 fF, against units of 15.5 fF (Q = 1.932, C2) to 261 fF (Q = 1.932, C1), so no
+  length in proportion to the units cancels it.  The com shields took away the bus-to-bus coupling but
+  added to that constant (the same bank at N = 127: +2.73% without them, +4.19% with them).  Neighbouring
+  columns' TopMetal1 straps couple 2-3 fF a pair, which counts only when one is selected and the other
+  parked.
+- Tried, not kept: bus shields on hot with com shields between the array's columns: 0.1-1.3% off the
+  line, but 0.72 mm2 of blocks (0.475 mm2 as built).
+- What holds the row: the stages' f0 wander by code alike (the wiring's share of a unit is of the same
+  order in the three stages), so the re-fit (cells/gen_biquads.py: FIXED, QFIX, F0FIX) aligns each
+  stage's offset with N_OFF and places each stage's f0 where the largest spread over the six codes is
+  least: stage_f0_spread 0.24% worst at tt (stageq on the tree of commit 97d4fa3).  The linear fix is a
+  switch per column beside the array (linear by construction), at the cost of switch gate area on a
+  and b (supply rejection) and a redraw of capbank_d: later work.
+
+## Re-fit on three extracted stages: fixed units that bring their own wiring
+- Failed: the first re-fit moved the fixed units from the line through the earlier offsets ((13, 12),
+  (13, 0), (14, 12) to (8, 10), (15, 5), (12, 10)): stage_f0_spread 0.84% (stageq, tt), and the
+  Q = 1.932 stage's offset rose from 16.9 to 21.3 units instead of to 19.
+- Cause: offsets fitted by a line through six codes take up the wiring's wander by code, so they moved
+  from one drawing to the next; and fixed units in the Q = 1.932 stage's C2 bring a bus and a column of
+  their own, worth several of its 15.5 fF units.
+- Fix: each stage's offset read from f0 at N = 86 and 391 only (the table's ends) with no fixed units,
+  then 0.55 units of offset per fixed unit: (5, 7), (13, 0), (9, 7), offsets 17.1, 17.2 and 17.4 against
+  N_OFF = 17; the Q = 1.932 stage keeps no fixed C2 unit.
+
+## Drawn stages: layout trials
+- oa shorted to vss in a trial (LVS): a wider C2 column pitch put the mixed column's jogged leads and
+  the bus shields under the op-amp slice's oa, x and Ro drops.  Fix: the C2 array's first column is kept
+  a pitch plus 12.3 um right of the slice (commit 6e395fd).
+- The Q = 1.932 phase-margin bench stopped with "unknown subckt capbank_d" once its neighbours'
+  schematics became the drawn ones.  Fix: benches/pm_q193.sp includes cells/capbank_d.spice.
+- Ro did not fit: the 2 kohm rppd's PCell, with its implant and marker layers, is 4.9 um tall against
+  4.8 um free between the nulling resistor and the Miller capacitor.  Fix: in a stage that has Ro the
+  Miller capacitor moves down by what Ro needs.
