@@ -14,8 +14,10 @@ switch cell's devices from capbank_sw, the op-amp's from cells/opamp.spice, and 
 offset trim's resistor (where the stage has one) from the stage's XOA and XRo lines.  A re-fit of the
 ratio, a new switch rule or a re-sized op-amp redraws the block.
 
-Floorplan (y up): C2 array and its group buses at the bottom right, the resistor chain and the Miller
-capacitor at the bottom left; the strip (C1 switches | op-amp | C2 switches, each in a substrate guard
+Floorplan (y up), by stage (FLOORPLAN): the resistor chain and the Miller capacitor below the strip's
+left part, and the C2 array and its group buses at the bottom right ("right", the Q = 1.932 stage) or,
+mirrored, below the resistor chain and the Miller capacitor within the C1 array's width ("under", the
+Q = 0.518 and 0.707 stages); the strip (C1 switches | op-amp | C2 switches, each in a substrate guard
 ring, PMOS row over a channel of tracks over the NMOS row); the C1 group buses; the C1 array on top.
 The op-amp's slice: in the PMOS row its input pair (A B B A, dummy fingers at the ends, in a well of
 its own) and M5 and M7; in the NMOS row its mirror (M3 M4 M3 M4, dummies at the ends), M6 and the
@@ -607,11 +609,13 @@ def ties(name, x, channel_tracks, vdd=True):
 
 # ------------------------------------------------------------------------------------------------
 # Switch cells (capbank_sw) for one bank: returns {group: (x of its line to the bus)}
-def switch_cells(bank, x, cw, com, hot, upward):
+def switch_cells(bank, x, cw, com, hot, upward, reverse=False):
+    """reverse: the groups' cells from the largest group's to the 1-unit group's (left to right)."""
     widths, scope = switch_widths(cw, bank_overrides("X" + bank.rstrip("_")))
     lines = {}
     fw_p = 0.0
-    for k, (wn, wr) in enumerate(widths):
+    for k in (reversed(range(len(widths))) if reverse else range(len(widths))):
+        wn, wr = widths[k]
         found, ports = switch_cell_devices(wn, scope, wr)
         # capbank_sw as it stands: its NMOS in the lower row, its PMOS over them, in its own order; the
         # net of the group's plates (top) on loc2, its inner nets (cb, ...) on loc1 and loc3
@@ -813,6 +817,15 @@ def column_plan():
 
 
 PLAN = column_plan()
+# Where each stage's C2 array lies (Maulden architecture, "Layout, revision 5"): "right", below the strip
+# right of the Miller capacitor, its buses under the strip (the Q = 1.932 stage's small C2 array, whose
+# bounding box its C1 array sets); "under", below the resistor chain and the Miller capacitor, within the
+# C1 array's width (a stage whose C2 array is near as wide as its C1 array): the array mirrored (its
+# column plan reversed: the mixed column, the small groups', at the right end) and the C2 slice's cells
+# from the largest group's to the 1-unit group's, so that each group's bus is as long as in "right"
+# (within 2 um; the fixed units' shorter); its switch lines run down past the resistor chain and the Miller capacitor (about 56 um more
+# of Metal4 on each selected group, the same for every group)
+FLOORPLAN = {"biquad_q052": "under", "biquad_q193": "right", "biquad_q071": "under"}
 HOT = 9              # the always-selected units' "group": their plates on hot, their bus the tenth
 FIXED_MAX = {"C1": 32, "C2": 32}  # the counts this floorplan draws (two or four fixed columns of NROW units)
 
@@ -931,10 +944,11 @@ def bank(tag, side, pitch, x0, y0, toward, plan, dummy_units):
             lead(xc, 0, 0)
             join(i, 1, 2)
             join(i, 3, 6)
-            xl = x0 - ring - 3.0
+            # beside the array on the mixed column's side (the first column's left, or the last's right)
+            xl, out = mixed_leads(plan, x0, pitch, side, ring)
             lead(xc, 1, 1, xl)
-            lead(xc, 3, 2, xl - 4.2)
-            lead(xc, 7, 8, xl - 8.4)
+            lead(xc, 3, 2, xl + out * 4.2)
+            lead(xc, 7, 8, xl + out * 8.4)
     # edge dummies
     xa, xb = x0, x0 + (ncol - 1) * pitch + side
     ya, yb = min(unit_y(0), unit_y(NROW - 1)), max(unit_y(0), unit_y(NROW - 1)) + side
@@ -1017,7 +1031,17 @@ def landings(plan, x, pitch, side, ring):
                 cols.append((x + i * pitch + side / 2, HOT))
         elif p != "mix":
             cols.append((x + i * pitch + side / 2, p))
-    return cols + [(x + side / 2, 0)] + [(x - ring - 3.0 - 4.2 * j, k) for j, k in enumerate((1, 2, 8))]
+    xl, out = mixed_leads(plan, x, pitch, side, ring)
+    return cols + [(x + plan.index("mix") * pitch + side / 2, 0)] + [(xl + out * 4.2 * j, k) for j, k in enumerate((1, 2, 8))]
+
+
+def mixed_leads(plan, x, pitch, side, ring):
+    """The mixed column's first jogged lead (x) beside the array, and the side it lies on (-1: left of the
+    first column, where the column plan puts the mixed column; +1: right of the last, in a mirrored
+    array, FLOORPLAN)."""
+    if plan.index("mix") == 0:
+        return x - ring - 3.0, -1
+    return x + (len(plan) - 1) * pitch + side + ring + 3.0, +1
 
 
 def clear_x0(x0, pitch, side, ring, lines, ys, plan, across=()):
@@ -1166,7 +1190,8 @@ def main():
         rect("Metal1", xa, Y_NTAP + 0.15, xb, Y_NTAP + 0.85)
         drop_to(op_tracks, lane, Y_NTAP + 0.5, net, "Metal1")
     c2_x1 = op_x2 + 1.2
-    c2_lines, x = switch_cells("C2_", c2_x1 + 7.2, S2, "vss", "b", upward=False)
+    under = FLOORPLAN[NAME] == "under"
+    c2_lines, x = switch_cells("C2_", c2_x1 + 7.2, S2, "vss", "b", upward=False, reverse=under)
     c2_x2 = math.ceil((x + 2.4) / 1.2) * 1.2
     region("C2 switches", c2_x1, c2_x2)
     for name, (x1, x2) in REGIONS.items():
@@ -1220,6 +1245,8 @@ def main():
     if not (0 <= f1 <= FIXED_MAX["C1"] and 0 <= f2 <= FIXED_MAX["C2"]):
         sys.exit(f"fixed units ({f1}, {f2}): this floorplan draws 0..{FIXED_MAX['C1']} in C1 and 0..{FIXED_MAX['C2']} in C2")
     plan1, plan2 = bank_plan(f1), bank_plan(f2)
+    if under:
+        plan2 = plan2[::-1]            # mirrored: the mixed column (the small groups) at the right end
     if f1:
         c1_lines[HOT] = c1_x1 + 4.6
         drop_to(gtracks, c1_lines[HOT], Y_RTOP + 0.6, "a", "Metal3")
@@ -1245,16 +1272,23 @@ def main():
     m4_vertical(x_out, box1[1] + 0.5, Y_RTOP + 0.6, "C1 com:out", via_at=(Y_RTOP + 0.6, *shields1))
     drop_to(gtracks, x_out, Y_RTOP + 0.6, "out", "Metal3")
 
-    # C2 bank below the strip, right of the Miller capacitor
-    y_bus2 = YS - 2.0 - BUS_PITCH / 2
+    # C2 bank below the strip: right of the Miller capacitor, its buses under the strip, or (FLOORPLAN
+    # "under") below the resistor chain and the Miller capacitor, its switch lines down past them
+    y_bus2 = (min(rbox[1], ccy) if under else YS) - 2.0 - BUS_PITCH / 2
     p2 = unit_pitch(S2, top_plate(S2)[1], 0.05)
     ys2 = bus_ys(y_bus2, -1, fixed=bool(f2))
     x_vss = lanes["C2 switches"][3]
-    # its first column right of the op-amp slice's right lanes (the oa, x and Ro drops): the array's
-    # leftmost landings (the mixed column's jogged leads, a pitch and 11.4 um left of it) and the
-    # buses' and shields' ends 0.6 um or more right of the slice's edge
-    x0_2 = clear_x0(max(ccx + cc["w"] + 25.0, op_x2 + p2 + 12.3, (c2_x1 + c2_x2) / 2 - len(plan2) * p2 / 2), p2, S2, p2,
-                    c2_lines, ys2, plan2, across=(x_vss,))
+    if under:
+        # mirrored, its mixed column's landing (the 1-unit group's) from 4 um left of that group's line,
+        # at the C2 slice's right end: the small groups' buses as short as beside the array's first
+        # column, the 8-unit group's column at the array's left end
+        x_from = c2_lines[0] - 4.0 - ((len(plan2) - 1) * p2 + S2 / 2)
+    else:
+        # its first column right of the op-amp slice's right lanes (the oa, x and Ro drops): the array's
+        # leftmost landings (the mixed column's jogged leads, a pitch and 11.4 um left of it) and the
+        # buses' and shields' ends 0.6 um or more right of the slice's edge
+        x_from = max(ccx + cc["w"] + 25.0, op_x2 + p2 + 12.3, (c2_x1 + c2_x2) / 2 - len(plan2) * p2 / 2)
+    x0_2 = clear_x0(x_from, p2, S2, p2, c2_lines, ys2, plan2, across=(x_vss,))
     y0_2 = y_bus2 - BUS_PITCH * (len(ys2) - 1) - BUS_PITCH / 2 - 2.0 - (p2 + 0.6 + 1.0 + 2.0 + 2.2) - S2
     land2, y_m42, box2 = bank("C2", S2, p2, x0_2, y0_2, +1, plan2, dummy_units=True)
     # com of C2 (vss): the plane up to the C2 slice's ring, through the bus shields
@@ -1273,9 +1307,9 @@ def main():
         label(track_layer(net), min(xs), CH.y[net], net)
 
     # the switched groups' centroids (C1's; C2's too where its plan differs: the end columns' small
-    # groups sit a pitch farther out beside two fixed columns), then each bank's fixed units'
+    # groups sit a pitch farther out beside two fixed columns, or it is mirrored), then each bank's fixed units'
     cents = {tag: centroids(plan, 1.0) for tag, plan in (("C1", plan1), ("C2", plan2))}
-    for tag in ("C1", "C2") if len(plan1) != len(plan2) else ("C1",):
+    for tag in ("C1", "C2") if len(plan1) != len(plan2) or under else ("C1",):
         for name, (dx, dy, count) in sorted(cents[tag].items()):
             if name != HOT:
                 lead = "group" if tag == "C1" else "C2 group"
