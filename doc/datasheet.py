@@ -14,7 +14,8 @@ Inputs (each must be there; a missing or unread input stops it with exit 1):
   --logic     the code logic's synthesis report (build/capcode/capcode_stat.txt)
   --flow      that run's flow bench folder (spec/flow), holding the stock flow's 6_report.json
   --run       the words that name the run (command, date and source), printed beside every figure
-and the model sweep's doc/model_sweep.csv and doc/model_stopband.csv (make model-sweep).
+and the model sweep's doc/model_sweep.csv and doc/model_stopband.csv (make model-sweep), and the THD sweep's
+doc/thd_sweep.csv (make thd-sweep).
 Writes doc/datasheet.md, doc/response_tt.png and doc/noise_125c.png.
 """
 import argparse
@@ -255,6 +256,34 @@ def sweep_summary():
     return out, stop
 
 
+def thd_sweep_lines():
+    """The THD-against-frequency section from doc/thd_sweep.csv (make thd-sweep): its run, the plot and a
+    table of THD (dBc) by frequency, one column a condition, in the file's order."""
+    text = (DOC / "thd_sweep.csv").read_text().splitlines()
+    run = [line[len("# Run: "):] for line in text if line.startswith("# Run: ")]
+    rows = list(csv.DictReader(line for line in text if not line.startswith("#")))
+    if len(run) != 1 or not rows:
+        raise SheetError("doc/thd_sweep.csv names no run or holds no rows")
+    conditions = list(dict.fromkeys((r["corner"], r["temp_c"]) for r in rows))
+    freqs = list(dict.fromkeys(r["freq_hz"] for r in rows))
+    thd = {(r["corner"], r["temp_c"], r["freq_hz"]): r["thd_dbc"] for r in rows}
+    if len(thd) != len(conditions) * len(freqs) or len(rows) != len(thd):
+        raise SheetError("doc/thd_sweep.csv does not hold each condition at each frequency once")
+    return [
+        "## THD against frequency",
+        "![THD against frequency](thd_sweep.png)",
+        "",
+        "From `make thd-sweep` (benches/thd_sweep.py, doc/thd_sweep.csv), run: " + run[0] + ".  The whole IP,",
+        "transistors, 52 kHz band at t = 0 (untrimmed), a 1.0 Vpp tone about 1.0 V from 1 kohm, 3.0 V; THD of the",
+        "output, harmonics 2 to 9, from whole periods after the start has died away (design review H7).  The",
+        "thd row (2 kHz, every band) is in the table above; this curve is no row.",
+        "",
+        "| Frequency (kHz) | " + " | ".join(f"{c}, {float(t):g} C" for c, t in conditions) + " |",
+        "|---" * (len(conditions) + 1) + "|",
+    ] + [f"| {float(f) / 1e3:g} | " + " | ".join(f"{float(thd[(c, t, f)]):.1f}" for c, t in conditions) + " |"
+         for f in freqs] + [""]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots.")
     ap.add_argument("--run", required=True, help="the words naming the sign-off run (command, date, source)")
@@ -281,6 +310,7 @@ def main(argv=None):
         logic = logic_area(args.logic)
         die, cells = flow_area(args.flow)
         sweep_rows, stop = sweep_summary()
+        thd_lines = thd_sweep_lines()
         rows = table_rows(specs, values, pending) + table_rows(own, values, pending) + table_rows(drawn_specs, drawn, pending)
     except (SheetError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
@@ -367,6 +397,7 @@ def main(argv=None):
         f"Model stopband at the 52 kHz code (doc/model_stopband.csv, at each corner's temperature): {stop_text};",
         "transistors (row stopband): " + ", ".join(f"{w} {v:.1f} dB" for w, v in transistor_stop) + ".",
         "",
+    ] + thd_lines + [
         "## Output noise at 125 C",
         "![noise](noise_125c.png)",
         "",

@@ -84,7 +84,7 @@ def plot(rows, png):
         mine = [r for r in rows if r["corner"] == corner and float(r["temp_c"]) == temp]
         ax.plot([float(r["freq_hz"]) / 1e3 for r in mine], [float(r["thd_dbc"]) for r in mine], marker="o",
                 label=f"{corner}, {temp:g} C")
-    ax.axhline(-60, color="k", lw=0.6, ls="--")
+    ax.axhline(-60, color="k", lw=0.6, ls="--", label="-60 dBc: the thd row at 2 kHz")
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("THD (dBc)")
     ax.set_title("Output THD, 1.0 Vpp, 52 kHz band, t = 0, 3.0 V (transistors)", fontsize=9)
