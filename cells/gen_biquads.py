@@ -105,9 +105,11 @@ QFIX = {"biquad_q052": (0.5176 / 0.51356) * (0.5176 / 0.51683) * (0.5176 / 0.520
 # six codes is least (the drawn banks' group wiring makes each stage's f0 wander by code a little
 # differently, design notes, "Bank capacitance not a line in N"): the Q = 0.518 stage by 0.99691, the
 # Q = 1.932 stage by 1.0081 / 1.0027 (and by 1 / 1.0018 once its Q was raised 1%, QFIX), the Q = 0.707
-# stage by 0.9951 x 1.0004 (spread 0.17, 0.24, 0.20, 0.13, 0.11, 0.21% at the six codes).
+# stage by 0.9951 x 1.0004 (spread 0.17, 0.24, 0.20, 0.13, 0.11, 0.21% at the six codes); with the
+# compact floorplans of the Q = 0.518 and 0.707 stages (their C2 lines longer) the Q = 1.932 stage by
+# 1.0011 more.
 F0FIX = {"biquad_q052": 47063.0 / 47182.0 * 0.99691,
-         "biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2) * (48155.0 / 47182.0) * 1.0058 / 1.0019 * 1.0081 / 1.0027 / 1.0018,
+         "biquad_q193": 47341.0 / ((49260.09 + 49165.04) / 2) * (48155.0 / 47182.0) * 1.0058 / 1.0019 * 1.0081 / 1.0027 / 1.0018 * 1.0011,
          "biquad_q071": 47301.0 / 47182.0 * (1 / 1.0040) * 1.0010 * 0.9951 * 1.0004}
 # FIXED: always-selected units (no switch) in each stage's C1 and C2, as (f1, f2): whole units of the
 # stage's own unit size, wired straight from hot to com (Maulden architecture, "Fixed units"; design
