@@ -1,8 +1,8 @@
 capbank bench: capacitance seen at hot against N*Cu, and series R*C of the selected path
 * Two banks, each instantiated once per code with its selects tied to DC levels (0 or {vdd}):
-*   b2: the smallest unit, the C2 bank of the drawn Q = 1.932 stage, cap_cmim 3.05 x 3.05 um (about
-*       14.4 fF, 1.84 pF at N = 128), com = vss.
-*   b1: the largest unit, the drawn stage's C1 bank, cap_cmim 13.03 x 13.03 um (about 257 fF, 33 pF at
+*   b2: the smallest unit, the C2 bank of the drawn Q = 1.932 stage, cap_cmim 2.97 x 2.97 um (about
+*       13.7 fF, 1.75 pF at N = 128), com = vss.
+*   b1: the largest unit, the drawn stage's C1 bank, cap_cmim 13.05 x 13.05 um (about 257 fF, 33 pF at
 *       N = 128), com at a DC 1.0 V source (the op-amp output's operating point).
 *   Both unit sides as cells/biquad_q193.spice gives them (cells/gen_biquads.py; tests/test_benches.py
 *   holds them equal); the bank here is the schematic capbank, with its estimated plate capacitors.
@@ -25,33 +25,33 @@ Vcom com1 0 dc 1.0
 
 * lone units for Cu
 Vu2 u2 0 dc 1.0 ac 1
-XCu2 u2 0 cap_cmim w=3.05u l=3.05u
+XCu2 u2 0 cap_cmim w=2.97u l=2.97u
 Vu1 u1 0 dc 1.0 ac 1
-XCu1 u1 com1 cap_cmim w=13.03u l=13.03u
+XCu1 u1 com1 cap_cmim w=13.05u l=13.05u
 
 * b2, C2 bank of the Q = 1.932 stage: hot com c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
 Vh2_0 h2_0 0 dc 1.0 ac 1
-Xb2_0 h2_0 0 0 0 0 0 0 0 0 0 0 vdd 0 capbank cw=3.05u cl=3.05u
+Xb2_0 h2_0 0 0 0 0 0 0 0 0 0 0 vdd 0 capbank cw=2.97u cl=2.97u
 Vh2_99 h2_99 0 dc 1.0 ac 1
-Xb2_99 h2_99 0 0 0 hi hi 0 0 0 hi hi vdd 0 capbank cw=3.05u cl=3.05u
+Xb2_99 h2_99 0 0 0 hi hi 0 0 0 hi hi vdd 0 capbank cw=2.97u cl=2.97u
 Vh2_128 h2_128 0 dc 1.0 ac 1
-Xb2_128 h2_128 0 0 hi 0 0 0 0 0 0 0 vdd 0 capbank cw=3.05u cl=3.05u
+Xb2_128 h2_128 0 0 hi 0 0 0 0 0 0 0 vdd 0 capbank cw=2.97u cl=2.97u
 Vh2_302 h2_302 0 dc 1.0 ac 1
-Xb2_302 h2_302 0 hi hi 0 hi 0 0 hi 0 hi vdd 0 capbank cw=3.05u cl=3.05u
+Xb2_302 h2_302 0 hi hi 0 hi 0 0 hi 0 hi vdd 0 capbank cw=2.97u cl=2.97u
 Vh2_392 h2_392 0 dc 1.0 ac 1
-Xb2_392 h2_392 0 hi hi hi hi hi hi hi hi hi vdd 0 capbank cw=3.05u cl=3.05u
+Xb2_392 h2_392 0 hi hi hi hi hi hi hi hi hi vdd 0 capbank cw=2.97u cl=2.97u
 
 * b1, C1-type bank, com at 1.0 V
 Vh1_0 h1_0 0 dc 1.0 ac 1
-Xb1_0 h1_0 com1 0 0 0 0 0 0 0 0 0 vdd 0 capbank cw=13.03u cl=13.03u
+Xb1_0 h1_0 com1 0 0 0 0 0 0 0 0 0 vdd 0 capbank cw=13.05u cl=13.05u
 Vh1_99 h1_99 0 dc 1.0 ac 1
-Xb1_99 h1_99 com1 0 0 hi hi 0 0 0 hi hi vdd 0 capbank cw=13.03u cl=13.03u
+Xb1_99 h1_99 com1 0 0 hi hi 0 0 0 hi hi vdd 0 capbank cw=13.05u cl=13.05u
 Vh1_128 h1_128 0 dc 1.0 ac 1
-Xb1_128 h1_128 com1 0 hi 0 0 0 0 0 0 0 vdd 0 capbank cw=13.03u cl=13.03u
+Xb1_128 h1_128 com1 0 hi 0 0 0 0 0 0 0 vdd 0 capbank cw=13.05u cl=13.05u
 Vh1_302 h1_302 0 dc 1.0 ac 1
-Xb1_302 h1_302 com1 hi hi 0 hi 0 0 hi 0 hi vdd 0 capbank cw=13.03u cl=13.03u
+Xb1_302 h1_302 com1 hi hi 0 hi 0 0 hi 0 hi vdd 0 capbank cw=13.05u cl=13.05u
 Vh1_392 h1_392 0 dc 1.0 ac 1
-Xb1_392 h1_392 com1 hi hi hi hi hi hi hi hi hi vdd 0 capbank cw=13.03u cl=13.03u
+Xb1_392 h1_392 com1 hi hi hi hi hi hi hi hi hi vdd 0 capbank cw=13.05u cl=13.05u
 
 .control
 set num_threads=1

@@ -137,7 +137,8 @@ def test_model_deck_instance_follows_the_models_pins(monkeypatch, tmp_path):
 
 def test_offset_block_deck_is_the_dacs_and_the_last_stage(tmp_path):
     stage, includes = model.offset_stage()
-    assert stage == "biquad_q071" == model.STAGES[-1] and includes == ("cells/biquad_q071.spice",)
+    # the stage is drawn: a listed cell whose extracted netlist comes with the models, so nothing is included
+    assert stage == "biquad_q071" == model.STAGES[-1] and includes == ()
     body = model.ofs_body(stage)
     assert "XD inn d5 d4 d3 d2 d1 d0 vbp pd vdd 0 ofsdac" in body
     assert " inn c8 c7 c6 c5 c4 c3 c2 c1 c0 vbp pd vdd 0 biquad_q071" in body
