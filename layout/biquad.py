@@ -1219,13 +1219,20 @@ def main():
     ro_h = offset_resistor(ro) if ro is not None else 0.0
     ccx, ccy = op_x2 - 8.0 - cc["w"], min(YS - 10.0, rz_y - 0.2 - 0.5 - ro_h - 0.3) - cc["l"]
     cmim(cc["w"], cc["l"], ccx, ccy, "Miller capacitor")
-    rzc = pcell("rppd", w=f"{rz['w']}u", l=f"{rz['l']}u", b=0)
     rz_right = op_right[1] - 1.5
-    place(rzc, rz_right, rz_y, 1)
+    if rz:
+        rzc = pcell("rppd", w=f"{rz['w']}u", l=f"{rz['l']}u", b=0)
+        place(rzc, rz_right, rz_y, 1)
+        span = rz["l"]
+    else:
+        # cells/opamp.spice without a nulling resistor (the Miller capacitor straight on x): drawn as
+        # the cell says, a Metal1 bar where Rz would lie
+        span = 10.0
+        rect("Metal1", rz_right - span - 0.43, rz_y + 0.02, rz_right, rz_y + 0.48)
     # Rz's right end: x; its left end: xc, the Miller capacitor's top plate (TopMetal1)
     rect("Metal1", rz_right, rz_y + 0.02, op_right[0] + 0.2, rz_y + 0.48)
     drop_to(op_tracks, op_right[0], rz_y + 0.25, "x", "Metal1")
-    xl = rz_right - rz["l"] - 0.43
+    xl = rz_right - span - 0.43
     via(xl + 0.215, rz_y + 0.25, "Metal1", "TopMetal1")
     rect("TopMetal1", xl + 0.215 - 0.82, ccy + cc["l"] - 2.0, xl + 0.215 + 0.82, rz_y + 0.25 + 0.82)
     # its bottom plate (Metal5): oa, by a tab to the slice's right lane
