@@ -327,7 +327,7 @@ The modes: power-down and offset trim
 The rows of Maulden design review, "Review of plan revision 4" that belong to the modes (F3-F5), the two
 rows of "Review of the rebalance as built, and of plan revision 5" that touch them (H4, H5), and the
 findings of building them (I1-I3).  H1-H3, H6 and H7 belong to the drawing of the Q = 0.518 and 0.707
-stages, the next work, and are not covered here yet.  Figures name their runs.
+stages: see "The whole filter drawn" below, which also brings H4's LVS.  Figures name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -402,4 +402,90 @@ stages, the next work, and are not covered here yet.  Figures name their runs.
      - serious (caught on paper)
      - Tail, d1, x and the output all to vss.
      - Row pd_current; design notes, "Power-down: where the op-amp's inner nodes go".
+
+The whole filter drawn (plan revision 5)
+----------------------------------------
+
+The rows of Maulden design review, "Review of the rebalance as built, and of plan revision 5" that belong
+to drawing the Q = 0.518 and 0.707 stages (H1-H3, H6, H7; H4's LVS), and the findings of drawing them
+(J1-J3).  Figures name their runs; "the CI run" is the whole CI run named in the README's Results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Op-amp input range: 55.0 dB of gain at 0.35 V at sf, 125 C, 3.0 V; the pair's drains at the NMOS
+       mirror's gate left it 0.16 V of |Vds|.
+     - serious
+     - The mirror at W/L = 10 (20 / 2 um) and M6 at W/L = 40 (80 / 2 um), so the systematic offset stays
+       zero (cells/opamp.spice, whose header now gives 0.35-1.65 V).  An L = 1 um mirror held the range
+       too but raised the noise by 5 uV (design notes, "Op-amp range").
+     - Row opamp_range_gain at every corner; the op-amp range bench at the seven 3.0 V crossings
+       (doc/crossings.md): least end 71.5 dB at sf, 125 C.
+   * - H2
+     - A drawn bank's capacitance is no line in N: its group wiring and the coupling of neighbouring
+       buses follow the code's bit pattern; stage_f0_spread was judged at three codes only.
+     - serious
+     - The stageq bench judges N = 86, 127, 128, 255, 256 and 391.  A com shield on each side of every
+       group bus (layout/biquad.py) removes the neighbour coupling, but measured on the extracted stages
+       each group's wiring adds a nearly constant 15-60 fF when selected, which the shields enlarge (J1);
+       the re-fit (J2) aligns the three stages' offsets and f0 so that they wander by code alike.
+     - Row stage_f0_spread at the six codes on the three extracted stages (0.19% worst at tt, stageq on
+       the tree of commit 101be2d); rows shape_dev and model_fc.
+   * - H3
+     - .ci/run near or over the 30 minutes it aims at, with three extracted stages to come.
+     - serious (cost)
+     - The start-up bench's three power-up orders run side by side (benches/startup.py), the thd and
+       headroom benches' settled windows cut to the settling they show, headroom's points per period
+       halved, shape's redundant operating points dropped; every row, corner and sample kept.
+     - The README's CI time table, from the CI run.
+   * - H4
+     - (LVS of the drawn stage.)
+     - serious
+     - The Q = 0.707 stage is drawn with Ro from out to inn; its inverting input's net holds the op-amp's
+       gate, Ro and the port inn only.
+     - LVS of signoff/biquad_q071.toml (952 devices, 17 ports), and its row phase_margin_q071 (pm_q071
+       bench: the offset DAC on inn, one unity crossing in every run).
+   * - H6
+     - Plan figures older than the build.
+     - minor
+     - The cells' headers and the benches' comments state the figures as built with their runs
+       (cells/opamp.spice, cells/gen_biquads.py, benches/capbank.sp, benches/shape.sp).
+     - This file, the README and the cells' headers.
+   * - H7
+     - In-band linearity near fc not shown (the thd row sits at 2 kHz).
+     - moderate (performance)
+     - `make thd-sweep`: THD against frequency, 52 kHz band, 1.0 Vpp, 3.0 V, at 2, 10, 20, 30 and
+       41.5 kHz, at tt, ss_cold, ff_hot and ss_cold at 125 C (doc/thd_sweep.csv).  No row; the
+       switches' linearity is the next lever.
+     - The datasheet's THD curve with its run.
+   * - J1
+     - Each selected group's wiring (its switch cell, line, bus and landings) adds a nearly constant
+       15-60 fF; the com shields between buses add to that constant (the Q = 1.932 stage's C at b,
+       N = 127: +2.73% off the line without them, +4.19% with them).
+     - serious
+     - Not removed: bus shields on hot with com shields between columns measured 0.1-1.3% but took the
+       blocks to 0.72 mm2.  A switch per column beside the array is linear by construction (later work).
+     - Row stage_f0_spread (met by the re-fit); design notes, "Bank capacitance not a line in N".
+   * - J2
+     - The first re-fit's offsets, a line through six codes, took up the wiring's wander and moved from
+       one drawing to the next (stage_f0_spread 0.84%); fixed C2 units in the Q = 1.932 stage bring a bus
+       of their own.
+     - moderate
+     - Offsets read at N = 86 and 391 only; fixed units (5, 7), (13, 0), (9, 7) against N_OFF = 17.
+     - Rows stage_f0_spread, shape_dev, fc_27c; design notes, "Re-fit on three extracted stages".
+   * - J3
+     - The op-amp's planted faults patched cells/opamp.spice, which no longer reached the simulated IP
+       once every stage was drawn: both went uncaught (a whole sign-off run of commit 97d4fa3's tree).
+     - serious (test)
+     - Their entries rebuild the layouts (build = "make layout"), and the stage script draws the op-amp
+       as the cell says (a left-out nulling resistor drawn as a Metal1 bar).
+     - Faults opamp_no_nulling_resistor and opamp_miller_quarter (phase_margin 51.6 and 33.2 deg on
+       patched copies).
 

@@ -168,15 +168,28 @@ doc/crossings.md names.
 
 ## Area and MIM
 
-The drawn Q = 1.932 biquad (layout/biquad_q193.py, `make layout`, picture doc/biquad_q193_layout.png
-made by layout/plot_layout.py) is 754.2 x 254.2 um = 191,728 um2 (one track taller for pd).  Its MIM: the C1 bank, the C2 bank,
-the fixed units (two fixed columns in C1, with dummy units in their free slots), the Miller capacitor and
-the dummies (narrow MIM strips around C1, full units around C2), 78,062 um2 in all, as the layout
-script prints.  Every MIM device of the IP, with every dummy counted by the drawn stage's own rule (the
-three stages' banks, fixed units and fixed-column dummies, strips round each C1 and a ring of dummy units
-round each C2, the three Miller capacitors, the bias decoupling) comes to 135,608 um2, 77.6% of the kit's
-recommended chip-wide maximum (MIM.gR, 174,800 um2), as the layout script prints: the integrator has
-39,192 um2 left for its own MIM.
+The three stages are drawn by one script, `layout/biquad.py STAGE` (`make layout` draws all three into
+build/layout/; pictures doc/biquad_q052_layout.png, doc/biquad_q193_layout.png, doc/biquad_q071_layout.png,
+made by layout/plot_layout.py).  As drawn (bounding boxes, the script's printout):
+
+| Stage | Block | MIM (its GDS) | Its picture |
+|---|---|---|---|
+| Q = 0.518 (first) | 366.7 x 290.1 um = 106,378 um2 | 25,649 um2 | ![](doc/biquad_q052_layout.png) |
+| Q = 1.932 (middle) | 754.2 x 279.4 um = 210,694 um2 | 78,029 um2 | ![](doc/biquad_q193_layout.png) |
+| Q = 0.707 (last, with the offset trim's Ro) | 432.9 x 300.5 um = 130,073 um2 | 30,699 um2 | ![](doc/biquad_q071_layout.png) |
+
+Each stage's MIM is every cap_cmim of its GDS (banks, fixed units and the dummies of their columns, the
+narrow strips round C1, the dummy units round C2, the Miller capacitor), measured on the MIM layer.  The
+IP's MIM: the three stages' 134,377 um2 and the bias decoupling's 1,225 um2 (cells/bias.spice), 135,602 um2,
+77.6% of the kit's recommended chip-wide maximum (MIM.gR, 174,800 um2): the integrator has 39,198 um2 left
+for its own MIM.  No other block holds MIM.
+
+The core, estimated (plan budget 0.40 mm2, Maulden architecture, "Budgets"): the three stages as drawn,
+0.447 mm2, and the blocks still schematic, from their gate areas times about 2.5 for diffusion, spacing
+and wells: the offset DAC about 17,000 um2 (6,840 um2 of gate), the bias block with its decoupling about
+2,000 um2, the sixteen level shifters about 2,400 um2, the code logic about 4,000 um2 (2,600 um2 of cells
+by synthesis); about 0.47 mm2 before the top's own wiring, about 18% over the budget (listed in
+signoff/pending).
 
 ## CI time
 
@@ -204,15 +217,17 @@ folders (the first deck written to the last log line):
     bash .ci/run      # the tests: installs what it uses, builds everything, runs `make test`
 
 `make test` builds the code logic from rtl/, checks the generated files against their generators, runs
-the Python tests (pytest), draws the Q = 1.932 biquad (`make layout`, build/layout/biquad_q193.gds),
-measures LU.b and the wide-line spacings on it with the project's own rule script (`make rules`), and
-runs the whole sign-off of both configurations: `signoff run signoff/maulden.toml` (the whole IP, with
-the drawn stage extracted) and `signoff run signoff/biquad_q193.toml` (the drawn stage alone: KLayout
-DRC, netgen LVS, phase_margin_q193 on its extraction).  `make crossings` runs each block's shortest
+the Python tests (pytest), draws the three biquads (`make layout`, build/layout/STAGE.gds), measures LU.b
+and the wide-line spacings on them with the project's own rule script (`make rules`), and runs the whole
+sign-off of every configuration: `signoff run signoff/maulden.toml` (the whole IP, with the three drawn
+stages extracted) and `signoff run` of signoff/biquad_q052.toml, biquad_q193.toml and biquad_q071.toml
+(each drawn stage alone: KLayout DRC, netgen LVS, its phase-margin row on its extraction, in its place in
+the cascade, and the planted via-pads fault).  `make crossings` runs each block's shortest
 bench at the corner crossings, once, outside CI (doc/crossings.md).  Outside `make test` too: `make
 model` (the model bench at one corner), `make model-sweep` (the model's long temperature sweeps), `make
-logic` (the Icarus benches), `make flow` (the stock OpenROAD flow on the code logic) and `make
-datasheet` (doc/datasheet.md and its plots, after `make signoff` and `make model-sweep`).
+logic` (the Icarus benches), `make flow` (the stock OpenROAD flow on the code logic), `make thd-sweep`
+(THD against frequency, doc/thd_sweep.csv and .png) and `make datasheet` (doc/datasheet.md and its
+plots, after `make signoff` and `make model-sweep`).
 
 ## Tools it needs
 
@@ -230,8 +245,8 @@ datasheet` (doc/datasheet.md and its plots, after `make signoff` and `make model
 
 | folder | what |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: opamp (with its power-down pulls), bias (with power-down), ofsdac (the offset DAC), capbank (with estimated plate parasitics; its selecting NMOS a multiple xn of the rule's width where a stage asks), capbank_d (the drawn banks, cap_cmim only), levelup; cap_cmim.py (reads a cap_cmim line's size, for the model bench and the layout); biquad_q052/q071 (schematic, with estimates) and biquad_q193 (the drawn stage's schematic, no estimates, R1 and R2 in equal segments) typed out by cells/gen_biquads.py from the Sallen-Key equations; maulden (the top, included by the benches) |
-| layout/ | biquad_q193.py, the klayout.db script that draws the Q = 1.932 stage; plot_layout.py (doc/biquad_q193_layout.png); rules.py, the project's own measure of LU.b and the wide-line spacings (doc/rules.md) |
+| cells/ | one hand-written SPICE subcircuit a block: opamp (with its power-down pulls), bias (with power-down), ofsdac (the offset DAC), capbank (with estimated plate parasitics; its selecting NMOS a multiple xn of the rule's width where a stage asks), capbank_d (the drawn banks, cap_cmim only), levelup; cap_cmim.py (reads a cap_cmim line's size, for the model bench and the layout); biquad_q052, biquad_q193, biquad_q071 (the drawn stages' schematics, no estimates, R1 and R2 in equal segments; the Q = 0.707 stage with the offset trim's Ro) typed out by cells/gen_biquads.py from the Sallen-Key equations; maulden (the top, included by the benches) |
+| layout/ | biquad.py, the klayout.db script that draws any of the three stages from its schematic (`python3 layout/biquad.py STAGE`); plot_layout.py (the stages' pictures and the IP's MIM); rules.py, the project's own measure of LU.b and the wide-line spacings (doc/rules.md) |
 | crossings/ | maulden_crossings.toml (the crossing corners, outside signoff/ so CI does not run it) and run.py, which writes doc/crossings.md |
 | rtl/ | capcode.sv (combinational code logic), its table capcode_table.svh generated by gen_capcode_table.py |
 | synth/ | yosys script for capcode, and netlist2spice.py, which types the mapped netlist out as SPICE |
@@ -241,5 +256,5 @@ datasheet` (doc/datasheet.md and its plots, after `make signoff` and `make model
 | benches/ | plain ngspice decks and command benches (Python) for every row; fixture_ip.spice is the whole-IP fixture |
 | python/maulden_trim/ | the trim procedure (product code): two tones in a CSV -> trim code t; with --dc, two DC readings -> offset code ofs |
 | tests/ | pytest tests of the trim procedure, the code table, the benches' measurement code (model, logic and flow benches too) and the rule script; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches, each a deliberate test bug) |
-| signoff/ | maulden.toml (benches, cells, own rows, faults) and biquad_q193.toml (the drawn stage, kind analog), each including its equal copy of the lock (maulden.limits.toml, biquad_q193.limits.toml); pending |
-| doc/ | datasheet.md with its generator datasheet.py and plots (response_tt.png, noise_125c.png, model_fc_temp.png, biquad_q193_layout.png); model_sweep.csv and model_stopband.csv (from make model-sweep); design_review.rst (findings and what covers them), design_notes.md (design failures, causes, fixes), crossings.md (generated), rules.md |
+| signoff/ | maulden.toml (benches, cells, own rows, faults) and biquad_q052.toml, biquad_q193.toml, biquad_q071.toml (the drawn stages, kind analog), each including its equal copy of the lock (maulden.limits.toml, biquad_q0xx.limits.toml); pending |
+| doc/ | datasheet.md with its generator datasheet.py and plots (response_tt.png, noise_125c.png, model_fc_temp.png, the three stages' layout pictures); model_sweep.csv and model_stopband.csv (from make model-sweep); thd_sweep.csv, thd_sweep.png and their generator thd_curve.py (from make thd-sweep); design_review.rst (findings and what covers them), design_notes.md (design failures, causes, fixes), crossings.md (generated), rules.md |

@@ -595,3 +595,23 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
 - Ro did not fit: the 2 kohm rppd's PCell, with its implant and marker layers, is 4.9 um tall against
   4.8 um free between the nulling resistor and the Miller capacitor.  Fix: in a stage that has Ro the
   Miller capacitor moves down by what Ro needs.
+
+## Compact floorplan of the Q = 0.518 and 0.707 stages
+- Failed: with the C2 array moved below the resistor chain and the Miller capacitor, the small groups'
+  C2 buses grew from 2.9, 21.2 and 37.4 um to 167.8, 190.7 and 206.9 um (sign-off still passed).
+- Cause: the column plan puts the small groups' column at the array's left end, about 180 um from their
+  switch lines at the C2 slice's left end.
+- Fix: the array mirrored and the C2 slice's cells reversed (largest group first), so that column lies
+  4 um from the 1-unit group's line; every bus within 1.7 um of its old length (commit 94e44e7).  What
+  remains: the C2 switch lines run about 56 um further down, 2.5-3.8 fF more per selected group
+  (extracted); stageq at tt read stage_f0_spread 0.276% worst before the Q = 1.932 stage's f0 was
+  re-centred (0.19% after).  Blocks 0.475 -> 0.447 mm2.
+
+## The op-amp's planted faults uncaught once every stage was drawn
+- Failed: a whole sign-off run of signoff/maulden.toml (the tree of commit 97d4fa3) read "no item of
+  spec:phase_margin went from pass to fail" for opamp_no_nulling_resistor and opamp_miller_quarter.
+- Cause: both patch cells/opamp.spice; with the three stages drawn, the simulated op-amps are the
+  extracted drawings, which the fault run did not redraw.
+- Fix: both entries rebuild the layouts (build = "make layout"); the stage script draws the op-amp as
+  the cell says, a Metal1 bar where a left-out nulling resistor would lie (the normal drawings unchanged,
+  XOR empty).  On patched copies, redrawn: 51.6 deg at ss_cold and 33.2 deg at ff_hot.
