@@ -2,15 +2,16 @@
 """Writes doc/datasheet.md and its plots (make datasheet).  doc/datasheet.md is generated: edit this
 script, not the file.
 
-    python3 doc/datasheet.py --run "LABEL" [--values CSV] [--drawn CSV] [--response DIR] [--noise DIR]
+    python3 doc/datasheet.py --run "LABEL" [--values CSV] [--drawn DIR] [--response DIR] [--noise DIR]
                              [--layout TXT] [--logic TXT]
 
 Inputs (each must be there; a missing or unread input stops it with exit 1):
   --values    spec/values.csv of a sign-off run of the whole IP (signoff run signoff/maulden.toml)
-  --drawn     spec/values.csv of the drawn block's run (signoff run signoff/biquad_q193.toml)
+  --drawn     the folder that holds each drawn stage's run, STAGE/spec/values.csv (signoff run
+              signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml)
   --noise     that run's noise bench folders (spec/noise), each holding noise_parts.raw (.noise at 125 C)
   --response  a run of the response bench at tt (signoff sim ... response --corner tt)
-  --layout    what the layout script printed (block and MIM areas)
+  --layout    the folder of the layout script's printouts (STAGE.txt, and mim.txt: the IP's MIM)
   --logic     the code logic's synthesis report (build/capcode/capcode_stat.txt)
   --flow      that run's flow bench folder (spec/flow), holding the stock flow's 6_report.json
   --run       the words that name the run (command, date and source), printed beside every figure
@@ -31,18 +32,20 @@ sys.path.insert(0, str(ROOT / "benches"))
 from noise import read_raw  # noqa: E402  (the noise bench's reader of ngspice's binary raw files)
 
 LIMITS = ROOT / "signoff" / "maulden.limits.toml"
-DRAWN_LIMITS = ROOT / "signoff" / "biquad_q193.limits.toml"
+STAGES = ("biquad_q052", "biquad_q193", "biquad_q071")     # the drawn stages, in the cascade's order
 CONFIG = ROOT / "signoff" / "maulden.toml"
 DOC = ROOT / "doc"
 
-EXT = "transistors; the Q = 1.932 stage extracted (Magic, C only), the rest schematic"
+EXT = "transistors; the three stages drawn and extracted (Magic, C only), the rest schematic"
 # where each row's figure comes from (Maulden architecture, "Benches and rows")
 SOURCE = {
     "fc_27c_tt": EXT, "fc_27c": EXT, "fc_temp": EXT, "fc_27c_mismatch": EXT + ", 8 fixed-seed mismatch samples",
     "gain_1k": EXT, "stopband": EXT, "noise": EXT + " (.noise)", "thd": EXT, "supply_current": EXT,
     "startup": EXT, "offset": EXT + ", 30 fixed-seed mismatch samples", "psrr": EXT,
     "phase_margin": EXT + ": each stage's op-amp in its stage",
-    "phase_margin_q193": "transistors, extracted: the drawn stage's op-amp in its stage",
+    "phase_margin_q052": "transistors, extracted: the stage's op-amp in its place, from 1 kohm into the Q = 1.932 stage",
+    "phase_margin_q193": "transistors, extracted: the stage's op-amp in its place in the cascade",
+    "phase_margin_q071": "transistors, extracted: the stage's op-amp in its place, into 1 pF, the offset DAC on inn",
     "model_fc": "Verilog-A model against transistors (" + EXT + ")",
     "logic_bench": "RTL in Icarus", "logic_reset": "RTL in Icarus",
     "flow_setup": "routed logic, OpenROAD (kit's stock flow), slow and fast Liberty",
@@ -56,8 +59,8 @@ SOURCE = {
     "pd_current": EXT + ": the current at the IP's vdd pin (the bench's 10 uA from a source of its own)",
     "pd_wake": EXT, "pd_wake_code": EXT, "pd_wake_dc": EXT,
     "ofs_step": EXT + ", through the pins ofs[5:0]", "ofs_range": EXT + ", through the pins ofs[5:0]",
-    "ofs_monotonic": "transistors, schematic: the offset DAC in the Q = 0.707 stage, every code",
-    "ofs_monotonic_mismatch": "transistors, schematic: the offset DAC in the Q = 0.707 stage, every code, 30 fixed-seed mismatch samples",
+    "ofs_monotonic": "transistors: the offset DAC (schematic) in the Q = 0.707 stage (extracted), every code",
+    "ofs_monotonic_mismatch": "transistors: the offset DAC (schematic) in the Q = 0.707 stage (extracted), every code, 30 fixed-seed mismatch samples",
     "ofs_resid_27c": EXT + ", 30 fixed-seed mismatch samples, each trimmed by the trim procedure's DC step",
     "ofs_resid_temp": EXT + ", the same 30 samples trimmed at 27 C, read at -40 and 125 C",
 }
@@ -188,7 +191,7 @@ def plot_response(folder, png):
     ax.axvline(156e3, color="k", lw=0.6, ls="--")
     ax.set_ylim(-120, 5)
     finish(fig, ax, "frequency (Hz)", "gain (dB)",
-           "Whole IP after the 27 C trim, tt, 27 C (transistors, Q = 1.932 stage extracted)", png)
+           "Whole IP after the 27 C trim, tt, 27 C (transistors, the three stages extracted)", png)
 
 
 def plot_noise(folder, png):
@@ -206,15 +209,17 @@ def plot_noise(folder, png):
            "Output noise density, 52 kHz code after the trim, 125 C (.noise, transistors)", png)
 
 
-def layout_lines(path):
-    text = Path(path).read_text()
-    want = [r"^MIM block total: .*", r"^MIM of the IP with this block: .*", r"^block: .*"]
+def layout_lines(folder):
+    """Each drawn stage's block and MIM lines (STAGE.txt) and the IP's MIM line (mim.txt), as printed."""
     found = []
-    for pattern in want:
-        match = re.search(pattern, text, re.M)
-        if not match:
-            raise SheetError(f"{path}: no line like {pattern!r}")
-        found.append(match[0])
+    for name, want in [(f"{s}.txt", [r"^block: .*", r"^MIM block total: .*"]) for s in STAGES] + [
+            ("mim.txt", [r"^MIM of the IP: .*"])]:
+        text = (Path(folder) / name).read_text()
+        for pattern in want:
+            match = re.search(pattern, text, re.M)
+            if not match:
+                raise SheetError(f"{folder}/{name}: no line like {pattern!r}")
+            found.append((name.removesuffix(".txt"), match[0]))
     return found
 
 
@@ -288,21 +293,21 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots.")
     ap.add_argument("--run", required=True, help="the words naming the sign-off run (command, date, source)")
     ap.add_argument("--values", default=str(ROOT / "build/signoff/maulden/spec/values.csv"))
-    ap.add_argument("--drawn", default=str(ROOT / "build/signoff/biquad_q193/spec/values.csv"))
+    ap.add_argument("--drawn", default=str(ROOT / "build/signoff"))
     ap.add_argument("--noise", default=str(ROOT / "build/signoff/maulden/spec/noise"))
     ap.add_argument("--response", default=str(ROOT / "build/datasheet/response"))
-    ap.add_argument("--layout", default=str(ROOT / "build/layout/biquad_q193.txt"))
+    ap.add_argument("--layout", default=str(ROOT / "build/layout"))
     ap.add_argument("--logic", default=str(ROOT / "build/capcode/capcode_stat.txt"))
     ap.add_argument("--flow", default=str(ROOT / "build/signoff/maulden/spec/flow"))
     args = ap.parse_args(argv)
     try:
         values = read_values(args.values)
-        drawn = read_values(args.drawn)
+        drawn = {s: read_values(Path(args.drawn) / s / "spec" / "values.csv") for s in STAGES}
         pending = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                    if line.strip() and not line.startswith("#")]
         specs = spec_rows(LIMITS)
         own = [s for s in tomllib.loads(CONFIG.read_text()).get("spec", [])]
-        drawn_specs = spec_rows(DRAWN_LIMITS)
+        drawn_specs = {s: spec_rows(ROOT / "signoff" / f"{s}.limits.toml") for s in STAGES}
         corners = tomllib.loads(LIMITS.read_text())["corner"]
         plot_response(args.response, DOC / "response_tt.png")
         plot_noise(args.noise, DOC / "noise_125c.png")
@@ -311,7 +316,7 @@ def main(argv=None):
         die, cells = flow_area(args.flow)
         sweep_rows, stop = sweep_summary()
         thd_lines = thd_sweep_lines()
-        rows = table_rows(specs, values, pending) + table_rows(own, values, pending) + table_rows(drawn_specs, drawn, pending)
+        rows = table_rows(specs, values, pending) + table_rows(own, values, pending) + sum((table_rows(drawn_specs[s], drawn[s], pending) for s in STAGES), [])
     except (SheetError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -352,7 +357,7 @@ def main(argv=None):
         "and opamp_range_gain at 3.0 V.  Every trimmed bench trims at the tester's 27 C and 3.3 V first.",
         "",
         "## Performance",
-        f"Every row of the specification, the project's own rows and the drawn block's own row.  Min",
+        f"Every row of the specification, the project's own rows and each drawn stage's own row.  Min",
         "and max are over every corner and condition run; typ is the tt corner.  Figures from the run named",
         "above.",
         "",
@@ -379,7 +384,7 @@ def main(argv=None):
         "![response](response_tt.png)",
         "",
         "From the response bench (benches/response.py) at tt, 27 C, after the production trim: transistors,",
-        "the Q = 1.932 stage extracted.  Dashed: the stopband's 50 dB from 156 kHz.",
+        "the three stages extracted.  Dashed: the stopband's 50 dB from 156 kHz.",
         "",
         "## fc against temperature (model)",
         "![fc against temperature](model_fc_temp.png)",
@@ -402,24 +407,25 @@ def main(argv=None):
         "![noise](noise_125c.png)",
         "",
         "From the noise bench's .noise at 125 C (noise_parts.raw of the run named above, 10 points a decade),",
-        "transistors, the Q = 1.932 stage extracted.",
+        "transistors, the three stages extracted.",
         "",
         "## Layout, area and MIM",
-        "![layout](biquad_q193_layout.png)",
+        "![Q = 0.518 stage](biquad_q052_layout.png) ![Q = 1.932 stage](biquad_q193_layout.png)"
+        " ![Q = 0.707 stage](biquad_q071_layout.png)",
         "",
-        "The drawn Q = 1.932 biquad (layout/biquad_q193.py; picture by layout/plot_layout.py).  As the layout",
-        "script prints:",
+        "The three stages, drawn by one script (layout/biquad.py STAGE; pictures by layout/plot_layout.py),",
+        "each MIM figure the cap_cmim devices of its GDS (banks, fixed units, dummies, the Miller capacitor).",
+        "As the layout script prints:",
         "",
-    ] + [f"- {a}" for a in areas] + [
+    ] + [f"- {name}: {a}" for name, a in areas] + [
         f"- code logic (capcode): {logic:.1f} um2 of kit standard cells as the project's synthesis maps it",
         f"  (Yosys, the netlist the benches simulate); routed by the kit's stock flow (flow bench, the run",
         f"  named above): {cells} standard-cell instances (the flow's own count), die {die:.0f} um2.",
         "",
-        "The two schematic stages, the bias block and the level shifters are not drawn; the two stages' MIM",
-        "is counted in the IP's MIM line above by the drawn stage's own rule (their units, fixed units, the",
-        "dummy units of the fixed columns, narrow strips round each C1 array and a ring of dummy units round",
-        "each C2 array), which is what the integrator has to budget against the kit's recommended chip-wide",
-        "maximum (MIM.gR, 174,800 um2).",
+        "The bias block, the offset DAC and the level shifters are not drawn yet; the IP's MIM line counts the",
+        "bias block's decoupling capacitor (cells/bias.spice) beside the three stages, and no other block",
+        "holds MIM.  That line is what the integrator budgets against the kit's recommended chip-wide maximum",
+        "(MIM.gR, 174,800 um2).",
         "",
     ]
     (DOC / "datasheet.md").write_text("\n".join(lines))
