@@ -5,7 +5,7 @@ outside CI at the crossings that the specification's ranges allow (Maulden speci
 cold; fast and hot at low supply; passives against transistors), by `signoff sim` on the configuration
 crossings/maulden_crossings.toml, which includes signoff/maulden.toml and adds these corners.  Netlists: those of the sign-off
 configuration (each corner's section quotes what signoff sim reported: the blocks simulated as schematics;
-a listed block with a layout is simulated extracted).  Simulated: commit 2b743ce.  Run folders are under build/crossings-runs/ of that tree.
+a listed block with a layout is simulated extracted).  Simulated: commit c54f0b2.  Run folders are under build/crossings-runs/ of that tree.
 
 A figure that a row of the specification holds is shown with signoff's status of that row at that corner
 (the run's spec/table.md).  A figure that no row holds is held to the limit named beside it (Maulden
@@ -26,19 +26,19 @@ there and at the two crossings of passives against transistors; and mismatch sam
 
 | Corner | Crossing | Benches | Command | Exit | Run time |
 |---|---|---|---|---|---|
-| x_ss_m40_3v0 | slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C | pm, supply, levelup, capbank, startup, thd, opamp_range, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range pd ofsdac --corner x_ss_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0` | 0 | 608 s |
-| x_ff_125_3v0 | fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | pm, supply, levelup, capbank, startup, thd, opamp_range, fc, stopband, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband pd ofsdac --corner x_ff_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v0` | 0 | 604 s |
-| x_ss_125_3v0 | slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | levelup, capbank, opamp_range, fc, stopband, headroom, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom pd ofsdac --corner x_ss_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_125_3v0` | 0 | 459 s |
-| x_sf_m40_3v0 | mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v0` | 0 | 20 s |
-| x_sf_m40_3v6 | mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6` | 0 | 17 s |
-| x_sf_125_3v0 | mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v0` | 1 | 17 s |
+| x_ss_m40_3v0 | slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C | pm, supply, levelup, capbank, startup, thd, opamp_range, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range pd ofsdac --corner x_ss_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0` | 0 | 248 s |
+| x_ff_125_3v0 | fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | pm, supply, levelup, capbank, startup, thd, opamp_range, fc, stopband, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband pd ofsdac --corner x_ff_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v0` | 0 | 293 s |
+| x_ss_125_3v0 | slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | levelup, capbank, opamp_range, fc, stopband, headroom, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom pd ofsdac --corner x_ss_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_125_3v0` | 0 | 318 s |
+| x_sf_m40_3v0 | mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v0` | 0 | 26 s |
+| x_sf_m40_3v6 | mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6` | 0 | 21 s |
+| x_sf_125_3v0 | mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v0` | 0 | 20 s |
 | x_sf_125_3v6 | mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v6` | 0 | 18 s |
-| x_fs_m40_3v0 | mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v0` | 0 | 19 s |
-| x_fs_m40_3v6 | mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v6` | 0 | 16 s |
-| x_fs_125_3v0 | mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v0` | 0 | 14 s |
-| x_fs_125_3v6 | mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v6` | 0 | 14 s |
-| x_ff_125_3v6_rcwcs | passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v6_rcwcs` | 0 | 79 s |
-| x_ss_m40_3v0_rcbcs | passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0_rcbcs` | 0 | 83 s |
+| x_fs_m40_3v0 | mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v0` | 0 | 31 s |
+| x_fs_m40_3v6 | mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v6` | 0 | 36 s |
+| x_fs_125_3v0 | mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v0` | 0 | 26 s |
+| x_fs_125_3v6 | mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v6` | 0 | 23 s |
+| x_ff_125_3v6_rcwcs | passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v6_rcwcs` | 0 | 118 s |
+| x_ss_m40_3v0_rcbcs | passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0_rcbcs` | 0 | 130 s |
 
 ## Summary
 
@@ -49,7 +49,7 @@ there and at the two crossings of passives against transistors; and mismatch sam
 | x_ss_125_3v0 | every figure within its limit |
 | x_sf_m40_3v0 | every figure within its limit |
 | x_sf_m40_3v6 | every figure within its limit |
-| x_sf_125_3v0 | 1 listed under Misses and failures |
+| x_sf_125_3v0 | every figure within its limit |
 | x_sf_125_3v6 | every figure within its limit |
 | x_fs_m40_3v0 | every figure within its limit |
 | x_fs_m40_3v6 | every figure within its limit |
@@ -62,13 +62,13 @@ there and at the two crossings of passives against transistors; and mismatch sam
 
 slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range pd ofsdac --corner x_ss_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0`.
 
-signoff sim: Not a sign-off. Schematic of bias, ofsdac, capbank, opamp, capcode and 1 more.
+signoff sim: Not a sign-off. Schematic of bias, ofsdac, capcode, levelup, capbank and 1 more.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | pm_deg | 101.1, 93.86, 90.72, 101.1, 92.82, 90.26 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
-| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | ph0 (near 0: negative feedback) | -0.2791, -0.2167, -0.2675, -0.2844, -0.213, -0.2741 | | printed for the record |  |
-| pm | row phase_margin | worst of the row | 90.263 deg at x_ss_m40_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | pm_deg | 103, 97.86, 94, 103.2, 97.07, 93.8 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
+| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | ph0 (near 0: negative feedback) | -0.1491, -0.2004, -0.1613, -0.1132, -0.1961, -0.1344 | | printed for the record |  |
+| pm | row phase_margin | worst of the row | 93.799 deg at x_ss_m40_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | idd_ua | 231.9 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
 | supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | iddd_ua (vddd, reported apart) | 0.001527 | | printed for the record |  |
 | supply | row supply_current | worst of the row | 231.94 uA at x_ss_m40_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
@@ -81,41 +81,41 @@ signoff sim: Not a sign-off. Schematic of bias, ofsdac, capbank, opamp, capcode 
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_pu_na | 9.738e-06 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.7, 4.047 | | printed for the record |  |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_vddd_na | 0.002304 | | printed for the record |  |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_top_ns | 10.95 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_top_ns | 11.89 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_ns | 4.659 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_ns | 4.734 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_fixed_n99_pct | 0.2746 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.102 | | printed for the record |  |
-| startup | corner (x_ss_m40_3v0/spec/startup/x_ss_m40_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 115.3, 89.42, 115.3 | | rows startup, below |  |
-| startup | row startup | worst of the row | 115.29 us at x_ss_m40_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| thd | vdd 3.0 (x_ss_m40_3v0/spec/thd/x_ss_m40_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -82.28, -82.65, -86.19, -87.05 | | rows thd, below |  |
-| thd | row thd | worst of the row | -82.284 dBc at x_ss_m40_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_1v00_db | 86.19 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
-| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 79.04 | | rows opamp_range_gain, below |  |
-| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 79.04, 87.35 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.01723, -0.02395, -0.0495 | | printed for the record |  |
-| opamp_range | row opamp_range_gain | worst of the row | 79.042 dB at x_ss_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | corner (x_ss_m40_3v0/spec/pd/x_ss_m40_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.001525, -0.01069 | | printed for the record |  |
-| pd | row pd_current | worst of the row | 8.8415e-05 uA at x_ss_m40_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake | worst of the row | 138.94 us at x_ss_m40_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_top_ns | 10.85 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_top_ns | 11.92 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_ns | 4.613 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_ns | 4.737 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_fixed_n99_pct | 0.2847 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.029, 1.025 | | printed for the record |  |
+| capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.102 | | printed for the record |  |
+| startup | corner (x_ss_m40_3v0/spec/startup/x_ss_m40_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 132.4, 90.94, 132.4 | | rows startup, below |  |
+| startup | row startup | worst of the row | 132.44 us at x_ss_m40_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| thd | vdd 3.0 (x_ss_m40_3v0/spec/thd/x_ss_m40_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -83.7, -84.26, -87.68, -88.48 | | rows thd, below |  |
+| thd | row thd | worst of the row | -83.704 dBc at x_ss_m40_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_1v00_db | 86.32 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 80.71 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 80.71, 87.46 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.0136, -0.02464, -0.05035 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 80.712 dB at x_ss_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | corner (x_ss_m40_3v0/spec/pd/x_ss_m40_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.001525, -0.01151 | | printed for the record |  |
+| pd | row pd_current | worst of the row | 8.8324e-05 uA at x_ss_m40_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake | worst of the row | 140.96 us at x_ss_m40_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | pd | row pd_wake_code | worst of the row | 0  at x_ss_m40_3v0 | 0 wrong bits (project row: the level-shifted lines after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake_dc | worst of the row | 0.13324 mV at x_ss_m40_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| ofsdac | corner (x_ss_m40_3v0/spec/ofsdac/x_ss_m40_3v0) | max_step_mv, mean_step_mv | 0.6931, 0.692 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.68989 mV at x_ss_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_dc | worst of the row | 0.1867 mV at x_ss_m40_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_ss_m40_3v0/spec/ofsdac/x_ss_m40_3v0) | max_step_mv, mean_step_mv | 0.6936, 0.6925 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69031 mV at x_ss_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_ff_125_3v0
 
 fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband pd ofsdac --corner x_ff_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of bias, ofsdac, capbank, opamp, capcode and 1 more.
+signoff sim: Not a sign-off. Schematic of bias, ofsdac, capcode, levelup, capbank and 1 more.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | pm_deg | 92.31, 87.2, 83.91, 91.97, 85.44, 83.16 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
-| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | ph0 (near 0: negative feedback) | -0.3096, -0.2618, -0.2958, -0.3159, -0.2678, -0.3035 | | printed for the record |  |
-| pm | row phase_margin | worst of the row | 83.156 deg at x_ff_125_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | pm_deg | 94.18, 90.88, 87.21, 94.09, 89.37, 86.71 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
+| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | ph0 (near 0: negative feedback) | -0.2163, -0.263, -0.2228, -0.1864, -0.2665, -0.2013 | | printed for the record |  |
+| pm | row phase_margin | worst of the row | 86.71 deg at x_ff_125_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | idd_ua | 233.1 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
 | supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | iddd_ua (vddd, reported apart) | 3.248 | | printed for the record |  |
 | supply | row supply_current | worst of the row | 233.07 uA at x_ff_125_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
@@ -128,44 +128,44 @@ signoff sim: Not a sign-off. Schematic of bias, ofsdac, capbank, opamp, capcode 
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_pu_na | 1.273 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | delay_rise_ns, delay_fall_ns | 1.529, 5.266 | | printed for the record |  |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_vddd_na | 12.77 | | printed for the record |  |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_top_ns | 13.1 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_top_ns | 14.34 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_ns | 7.504 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_ns | 7.759 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_fixed_n99_pct | 0.2624 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.028, 1.024 | | printed for the record |  |
-| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.09987 | | printed for the record |  |
-| startup | corner (x_ff_125_3v0/spec/startup/x_ff_125_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 117.7, 109.6, 117.7 | | rows startup, below |  |
-| startup | row startup | worst of the row | 117.72 us at x_ff_125_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| thd | vdd 3.0 (x_ff_125_3v0/spec/thd/x_ff_125_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -78.19, -78.37, -81.91, -82.51 | | rows thd, below |  |
-| thd | row thd | worst of the row | -78.186 dBc at x_ff_125_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_1v00_db | 82.86 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
-| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 64.04 | | rows opamp_range_gain, below |  |
-| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 64.04, 83.92 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.005908, -0.05438, -0.09106 | | printed for the record |  |
-| opamp_range | row opamp_range_gain | worst of the row | 64.035 dB at x_ff_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | trim_t | -1 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 0.4415, 0.3803, 0.3662, -0.01073 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_pct (largest absolute error) | 0.4415 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | trim_t | -1 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -2.687, -2.748, -2.827, -3.209 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_pct (largest absolute error) | 3.209 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | trim_t | -1 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | -0.594, -0.6385, -0.6968, -1.066 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_pct (largest absolute error) | 1.066 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 1.066 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.066 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 3.2092 % at x_ff_125_3v0 temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | atten_db | 59.49 | | rows stopband, below |  |
-| stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | trim_t | -1 | | printed for the record |  |
-| stopband | row stopband | worst of the row | 59.487 dB at x_ff_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| pd | corner (x_ff_125_3v0/spec/pd/x_ff_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 3.256, -0.01261 | | printed for the record |  |
-| pd | row pd_current | worst of the row | 0.032734 uA at x_ff_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake | worst of the row | 143.23 us at x_ff_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_top_ns | 12.93 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_top_ns | 14.35 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_ns | 7.419 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_ns | 7.761 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_fixed_n99_pct | 0.2719 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.029, 1.025 | | printed for the record |  |
+| capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.09982 | | printed for the record |  |
+| startup | corner (x_ff_125_3v0/spec/startup/x_ff_125_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 118.7, 111.3, 118.7 | | rows startup, below |  |
+| startup | row startup | worst of the row | 118.71 us at x_ff_125_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| thd | vdd 3.0 (x_ff_125_3v0/spec/thd/x_ff_125_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -79.36, -79.66, -82.7, -83.12 | | rows thd, below |  |
+| thd | row thd | worst of the row | -79.357 dBc at x_ff_125_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_1v00_db | 83.57 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 74.46 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 74.46, 84.51 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.004685, -0.04626, -0.08153 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 74.463 dB at x_ff_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | trim_t | -3 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 1.999, 2.348, 1.179, 1.123 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_pct (largest absolute error) | 2.348 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | trim_t | -3 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -1.139, -0.85, -1.963, -2.068 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_pct (largest absolute error) | 2.068 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | trim_t | -3 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | 0.981, 1.291, 0.1701, 0.0934 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_pct (largest absolute error) | 1.291 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.2906 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.2906 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 2.3478 % at x_ff_125_3v0 temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | atten_db | 59.12 | | rows stopband, below |  |
+| stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | trim_t | -3 | | printed for the record |  |
+| stopband | row stopband | worst of the row | 59.124 dB at x_ff_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pd | corner (x_ff_125_3v0/spec/pd/x_ff_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 3.256, -0.01494 | | printed for the record |  |
+| pd | row pd_current | worst of the row | 0.031837 uA at x_ff_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake | worst of the row | 145.37 us at x_ff_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | pd | row pd_wake_code | worst of the row | 0  at x_ff_125_3v0 | 0 wrong bits (project row: the level-shifted lines after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake_dc | worst of the row | 1.5171 mV at x_ff_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| ofsdac | corner (x_ff_125_3v0/spec/ofsdac/x_ff_125_3v0) | max_step_mv, mean_step_mv | 0.7075, 0.7054 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.70286 mV at x_ff_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_dc | worst of the row | 1.5349 mV at x_ff_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_ff_125_3v0/spec/ofsdac/x_ff_125_3v0) | max_step_mv, mean_step_mv | 0.7078, 0.7063 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.70455 mV at x_ff_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_ss_125_3v0
 
@@ -184,46 +184,46 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp, ofsdac 
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_pu_na | 0.1412 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | delay_rise_ns, delay_fall_ns | 2.292, 6.225 | | printed for the record |  |
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_vddd_na | 0.3898 | | printed for the record |  |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_top_ns | 19.69 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_top_ns | 21.34 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_ns | 9.133 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_ns | 9.399 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_fixed_n99_pct | 0.2789 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1032 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_1v00_db | 83.23 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
-| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 63.88 | | rows opamp_range_gain, below |  |
-| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 63.88, 84.35 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.02125, -0.04876, -0.08316 | | printed for the record |  |
-| opamp_range | row opamp_range_gain | worst of the row | 63.881 dB at x_ss_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | trim_t | -1 | | printed for the record |  |
-| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 0.4417, 0.3714, 0.3504, -0.03417 | | printed for the record |  |
-| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_pct (largest absolute error) | 0.4417 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | trim_t | -1 | | printed for the record |  |
-| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -2.682, -2.762, -2.855, -3.241 | | printed for the record |  |
-| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_pct (largest absolute error) | 3.241 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | trim_t | -1 | | printed for the record |  |
-| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | -0.6002, -0.6581, -0.7261, -1.106 | | printed for the record |  |
-| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_pct (largest absolute error) | 1.106 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 1.1058 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.1058 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 3.2409 % at x_ss_125_3v0 temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | atten_db | 59.52 | | rows stopband, below |  |
-| stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | trim_t | -1 | | printed for the record |  |
-| stopband | row stopband | worst of the row | 59.522 dB at x_ss_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_dbc (worst of the two cases, at the middle stage's output) | -60.77 | | rows headroom_thd, below |  |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_22k_dbc, thd_52k_dbc | -68.3, -60.77 | | printed for the record |  |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | s2_lo_22k_v, s2_hi_22k_v, s2_lo_52k_v, s2_hi_52k_v (the node's swing) | 0.4263, 1.574, 0.425, 1.575 | | printed for the record |  |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | peak_22k, peak_52k (gain to the middle stage's output) | 1.149, 1.152 | | printed for the record |  |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | fpk_22k_hz, fpk_52k_hz | 1.384e+04, 4.19e+04 | | printed for the record |  |
-| headroom | row headroom_thd | worst of the row | -60.768 dBc at x_ss_125_3v0 vdd=3.0 | at most -60 dBc at 3.0 V (project row: the thd row's limit at the middle stage's output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | corner (x_ss_125_3v0/spec/pd/x_ss_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.1104, -0.01917 | | printed for the record |  |
-| pd | row pd_current | worst of the row | 0.0046596 uA at x_ss_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake | worst of the row | 143.3 us at x_ss_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_top_ns | 19.44 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_top_ns | 21.35 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_ns | 9.031 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_ns | 9.402 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_fixed_n99_pct | 0.2891 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.029, 1.025 | | printed for the record |  |
+| capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.1032 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_1v00_db | 83.96 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 74.63 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 74.63, 84.94 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_ss_125_3v0/spec/opamp_range/x_ss_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.0104, -0.04082, -0.07401 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 74.634 dB at x_ss_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | trim_t | -3 | | printed for the record |  |
+| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 1.993, 2.329, 1.154, 1.081 | | printed for the record |  |
+| fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_pct (largest absolute error) | 2.329 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | trim_t | -3 | | printed for the record |  |
+| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -1.142, -0.8807, -1.998, -2.127 | | printed for the record |  |
+| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_pct (largest absolute error) | 2.127 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | trim_t | -3 | | printed for the record |  |
+| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | 0.9682, 1.26, 0.1294, 0.03752 | | printed for the record |  |
+| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_pct (largest absolute error) | 1.26 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.2598 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.2598 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 2.3291 % at x_ss_125_3v0 temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | atten_db | 59.17 | | rows stopband, below |  |
+| stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | trim_t | -3 | | printed for the record |  |
+| stopband | row stopband | worst of the row | 59.167 dB at x_ss_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_dbc (worst of the two cases, at the middle stage's output) | -60.59 | | rows headroom_thd, below |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_22k_dbc, thd_52k_dbc | -67.67, -60.59 | | printed for the record |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | s2_lo_22k_v, s2_hi_22k_v, s2_lo_52k_v, s2_hi_52k_v (the node's swing) | 0.4185, 1.581, 0.4228, 1.577 | | printed for the record |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | peak_22k, peak_52k (gain to the middle stage's output) | 1.165, 1.156 | | printed for the record |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | fpk_22k_hz, fpk_52k_hz | 1.371e+04, 4.131e+04 | | printed for the record |  |
+| headroom | row headroom_thd | worst of the row | -60.587 dBc at x_ss_125_3v0 vdd=3.0 | at most -60 dBc at 3.0 V (project row: the thd row's limit at the middle stage's output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | corner (x_ss_125_3v0/spec/pd/x_ss_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.1104, -0.02077 | | printed for the record |  |
+| pd | row pd_current | worst of the row | 0.0047357 uA at x_ss_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake | worst of the row | 145.44 us at x_ss_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | pd | row pd_wake_code | worst of the row | 0  at x_ss_125_3v0 | 0 wrong bits (project row: the level-shifted lines after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake_dc | worst of the row | 0.0077364 mV at x_ss_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| ofsdac | corner (x_ss_125_3v0/spec/ofsdac/x_ss_125_3v0) | max_step_mv, mean_step_mv | 0.6993, 0.698 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.6948 mV at x_ss_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_dc | worst of the row | 0.013538 mV at x_ss_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_ss_125_3v0/spec/ofsdac/x_ss_125_3v0) | max_step_mv, mean_step_mv | 0.7001, 0.6989 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69593 mV at x_ss_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_sf_m40_3v0
 
@@ -242,26 +242,26 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_pu_na | 0.0004484 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.405, 3.651 | | printed for the record |  |
 | levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_vddd_na | 0.01296 | | printed for the record |  |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_top_ns | 9.254 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_top_ns | 10.23 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_ns | 4.457 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_ns | 4.533 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_fixed_n99_pct | 0.2673 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.1007 | | printed for the record |  |
-| ofsdac | corner (x_sf_m40_3v0/spec/ofsdac/x_sf_m40_3v0) | max_step_mv, mean_step_mv | 0.6971, 0.6961 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.6941 mV at x_sf_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_1v00_db | 86.24 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
-| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 77.84 | | rows opamp_range_gain, below |  |
-| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 77.84, 87.44 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.01877, -0.02451, -0.05002 | | printed for the record |  |
-| opamp_range | row opamp_range_gain | worst of the row | 77.841 dB at x_sf_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_top_ns | 9.154 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_top_ns | 10.24 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_ns | 4.413 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_ns | 4.536 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_fixed_n99_pct | 0.2771 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.028, 1.025 | | printed for the record |  |
+| capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.1006 | | printed for the record |  |
+| ofsdac | corner (x_sf_m40_3v0/spec/ofsdac/x_sf_m40_3v0) | max_step_mv, mean_step_mv | 0.6974, 0.6965 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69474 mV at x_sf_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_1v00_db | 86.38 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 80.29 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 80.29, 87.55 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.01344, -0.02519, -0.05084 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 80.29 dB at x_sf_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_sf_m40_3v6
 
 mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -274,15 +274,15 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_pu_na | 0.002249 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | delay_rise_ns, delay_fall_ns | 0.9697, 2.989 | | printed for the record |  |
 | levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_vddd_na | 0.02602 | | printed for the record |  |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_top_ns | 4.666 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_top_ns | 4.867 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_ns | 3.429 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_ns | 3.523 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_fixed_n99_pct | 0.264 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.09986 | | printed for the record |  |
-| ofsdac | corner (x_sf_m40_3v6/spec/ofsdac/x_sf_m40_3v6) | max_step_mv, mean_step_mv | 0.7133, 0.7122 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.71009 mV at x_sf_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_top_ns | 4.617 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_top_ns | 4.871 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_ns | 3.393 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_ns | 3.525 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_fixed_n99_pct | 0.2736 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.028, 1.025 | | printed for the record |  |
+| capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.0998 | | printed for the record |  |
+| ofsdac | corner (x_sf_m40_3v6/spec/ofsdac/x_sf_m40_3v6) | max_step_mv, mean_step_mv | 0.7138, 0.7127 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71093 mV at x_sf_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_sf_125_3v0
 
@@ -301,26 +301,26 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_pu_na | 0.478 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | delay_rise_ns, delay_fall_ns | 1.944, 5.71 | | printed for the record |  |
 | levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_vddd_na | 5.576 | | printed for the record |  |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_top_ns | 16.9 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_top_ns | 18.58 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_ns | 8.692 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_ns | 8.959 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_fixed_n99_pct | 0.2713 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1018 | | printed for the record |  |
-| ofsdac | corner (x_sf_125_3v0/spec/ofsdac/x_sf_125_3v0) | max_step_mv, mean_step_mv | 0.7026, 0.7011 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.69767 mV at x_sf_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_1v00_db | 83.22 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
-| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 55.04 | | rows opamp_range_gain, below |  |
-| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 55.04, 84.38 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.04835, -0.04974, -0.08403 | | printed for the record |  |
-| opamp_range | row opamp_range_gain | worst of the row | 55.041 dB at x_sf_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | missed on the schematic |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_top_ns | 16.68 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_top_ns | 18.59 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_ns | 8.595 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_ns | 8.962 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_fixed_n99_pct | 0.2811 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.029, 1.025 | | printed for the record |  |
+| capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.1017 | | printed for the record |  |
+| ofsdac | corner (x_sf_125_3v0/spec/ofsdac/x_sf_125_3v0) | max_step_mv, mean_step_mv | 0.7037, 0.702 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69891 mV at x_sf_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_1v00_db | 83.97 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 71.48 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 71.48, 84.98 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.01285, -0.04169, -0.07483 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 71.477 dB at x_sf_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_sf_125_3v6
 
 mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -333,15 +333,15 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_pu_na | 0.562 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | delay_rise_ns, delay_fall_ns | 1.347, 4.63 | | printed for the record |  |
 | levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_vddd_na | 6.613 | | printed for the record |  |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_top_ns | 8.979 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_top_ns | 9.475 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_ns | 6.388 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_ns | 6.62 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_fixed_n99_pct | 0.2675 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1009 | | printed for the record |  |
-| ofsdac | corner (x_sf_125_3v6/spec/ofsdac/x_sf_125_3v6) | max_step_mv, mean_step_mv | 0.7149, 0.7134 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.71112 mV at x_sf_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_top_ns | 8.872 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_top_ns | 9.479 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_ns | 6.315 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_ns | 6.622 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_fixed_n99_pct | 0.2772 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.028, 1.025 | | printed for the record |  |
+| capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.1008 | | printed for the record |  |
+| ofsdac | corner (x_sf_125_3v6/spec/ofsdac/x_sf_125_3v6) | max_step_mv, mean_step_mv | 0.7156, 0.7143 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71261 mV at x_sf_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_fs_m40_3v0
 
@@ -360,26 +360,26 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_pu_na | 1.674e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.299, 3.638 | | printed for the record |  |
 | levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_vddd_na | 0.004968 | | printed for the record |  |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_top_ns | 7.936 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_top_ns | 8.561 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_ns | 4.084 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_ns | 4.162 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_fixed_n99_pct | 0.266 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.1002 | | printed for the record |  |
-| ofsdac | corner (x_fs_m40_3v0/spec/ofsdac/x_fs_m40_3v0) | max_step_mv, mean_step_mv | 0.6984, 0.6974 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.69565 mV at x_fs_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_1v00_db | 85.91 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
-| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 79.54 | | rows opamp_range_gain, below |  |
-| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 79.54, 87.04 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.01407, -0.02668, -0.0534 | | printed for the record |  |
-| opamp_range | row opamp_range_gain | worst of the row | 79.535 dB at x_fs_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_top_ns | 7.854 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_top_ns | 8.574 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_ns | 4.043 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_ns | 4.164 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_fixed_n99_pct | 0.2757 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.028, 1.025 | | printed for the record |  |
+| capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.1001 | | printed for the record |  |
+| ofsdac | corner (x_fs_m40_3v0/spec/ofsdac/x_fs_m40_3v0) | max_step_mv, mean_step_mv | 0.6988, 0.6978 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69603 mV at x_fs_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_1v00_db | 86.01 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 80.76 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 80.76, 87.13 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.0113, -0.02755, -0.05445 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 80.763 dB at x_fs_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_fs_m40_3v6
 
 mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -392,15 +392,15 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_pu_na | 4.945e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | delay_rise_ns, delay_fall_ns | 0.9883, 2.981 | | printed for the record |  |
 | levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_vddd_na | 0.00971 | | printed for the record |  |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_top_ns | 4.315 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_top_ns | 4.466 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_ns | 3.193 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_ns | 3.285 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_fixed_n99_pct | 0.2624 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.44, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.7, 1.005, 1.004, 0.09931 | | printed for the record |  |
-| ofsdac | corner (x_fs_m40_3v6/spec/ofsdac/x_fs_m40_3v6) | max_step_mv, mean_step_mv | 0.7148, 0.7138 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.71221 mV at x_fs_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_top_ns | 4.27 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_top_ns | 4.469 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_ns | 3.159 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_ns | 3.286 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_fixed_n99_pct | 0.272 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.028, 1.025 | | printed for the record |  |
+| capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.09926 | | printed for the record |  |
+| ofsdac | corner (x_fs_m40_3v6/spec/ofsdac/x_fs_m40_3v6) | max_step_mv, mean_step_mv | 0.715, 0.7142 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.7125 mV at x_fs_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_fs_125_3v0
 
@@ -419,26 +419,26 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_pu_na | 0.4423 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | delay_rise_ns, delay_fall_ns | 1.791, 5.693 | | printed for the record |  |
 | levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_vddd_na | 1.375 | | printed for the record |  |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_top_ns | 14.91 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_top_ns | 16.12 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_ns | 7.889 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_ns | 8.144 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_fixed_n99_pct | 0.2699 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1013 | | printed for the record |  |
-| ofsdac | corner (x_fs_125_3v0/spec/ofsdac/x_fs_125_3v0) | max_step_mv, mean_step_mv | 0.7035, 0.7021 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.69935 mV at x_fs_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_1v00_db | 82.9 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
-| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 69.18 | | rows opamp_range_gain, below |  |
-| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 69.18, 83.93 | | printed for the record |  |
-| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.005757, -0.05306, -0.08965 | | printed for the record |  |
-| opamp_range | row opamp_range_gain | worst of the row | 69.181 dB at x_fs_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_top_ns | 14.72 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_top_ns | 16.13 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_ns | 7.8 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_ns | 8.147 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_fixed_n99_pct | 0.2797 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.029, 1.025 | | printed for the record |  |
+| capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.1012 | | printed for the record |  |
+| ofsdac | corner (x_fs_125_3v0/spec/ofsdac/x_fs_125_3v0) | max_step_mv, mean_step_mv | 0.7044, 0.703 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.70036 mV at x_fs_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_1v00_db | 83.6 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
+| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 76.05 | | rows opamp_range_gain, below |  |
+| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 76.05, 84.51 | | printed for the record |  |
+| opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.005343, -0.04506, -0.0802 | | printed for the record |  |
+| opamp_range | row opamp_range_gain | worst of the row | 76.046 dB at x_fs_125_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_fs_125_3v6
 
 mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
+signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
@@ -451,15 +451,15 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_pu_na | 0.5431 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
 | levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | delay_rise_ns, delay_fall_ns | 1.351, 4.631 | | printed for the record |  |
 | levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_vddd_na | 1.572 | | printed for the record |  |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_top_ns | 8.272 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_top_ns | 8.675 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_ns | 5.894 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_ns | 6.116 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_fixed_n99_pct | 0.2658 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 14.45, 1.027, 1.024 | | printed for the record |  |
-| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 256.9, 1.005, 1.004, 0.1003 | | printed for the record |  |
-| ofsdac | corner (x_fs_125_3v6/spec/ofsdac/x_fs_125_3v6) | max_step_mv, mean_step_mv | 0.7159, 0.7145 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.71248 mV at x_fs_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_top_ns | 8.174 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_top_ns | 8.678 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_ns | 5.826 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_ns | 6.117 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.0 V | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_fixed_n99_pct | 0.2755 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.028, 1.025 | | printed for the record |  |
+| capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.1002 | | printed for the record |  |
+| ofsdac | corner (x_fs_125_3v6/spec/ofsdac/x_fs_125_3v6) | max_step_mv, mean_step_mv | 0.7168, 0.7154 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71366 mV at x_fs_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 
 ## x_ff_125_3v6_rcwcs
 
@@ -469,18 +469,18 @@ signoff sim: Not a sign-off. Schematic of opamp, bias, ofsdac, capbank, levelup 
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | trim_t | -18 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_22k/32k/42k/52k_pct | 0.5193, 0.5987, 0.1307, 1.399 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_pct (largest absolute error) | 1.399 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | trim_t | -18 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_22k/32k/42k/52k_pct | -2.576, -2.479, -2.997, -1.764 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_pct (largest absolute error) | 2.997 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | trim_t | -18 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_22k/32k/42k/52k_pct | -0.5064, -0.3973, -0.9075, 0.3669 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_pct (largest absolute error) | 0.9075 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 0.90752 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 0.90752 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 2.9968 % at x_ff_125_3v6_rcwcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | trim_t | -20 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_22k/32k/42k/52k_pct | 1.477, 1.278, 1.223, 2.203 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_pct (largest absolute error) | 2.203 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | trim_t | -20 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_22k/32k/42k/52k_pct | -1.601, -1.826, -1.882, -0.9995 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_pct (largest absolute error) | 1.882 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | trim_t | -20 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_22k/32k/42k/52k_pct | 0.4936, 0.2743, 0.2283, 1.138 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_pct (largest absolute error) | 1.138 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.1383 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.1383 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 2.203 % at x_ff_125_3v6_rcwcs temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 
 ## x_ss_m40_3v0_rcbcs
 
@@ -490,19 +490,19 @@ signoff sim: Not a sign-off. Schematic of opamp, bias, ofsdac, capbank, levelup 
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | trim_t | 17 | | printed for the record |  |
-| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_22k/32k/42k/52k_pct | 2.088, 1.001, 0.6272, 0.2673 | | printed for the record |  |
-| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_pct (largest absolute error) | 2.088 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | trim_t | 17 | | printed for the record |  |
-| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_22k/32k/42k/52k_pct | -1.066, -2.131, -2.549, -2.912 | | printed for the record |  |
-| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_pct (largest absolute error) | 2.912 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | trim_t | 17 | | printed for the record |  |
-| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_22k/32k/42k/52k_pct | 1.053, -0.009687, -0.428, -0.7816 | | printed for the record |  |
-| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_pct (largest absolute error) | 1.053 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 1.0529 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.0529 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 2.9118 % at x_ss_m40_3v0_rcbcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | trim_t | 15 | | printed for the record |  |
+| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_22k/32k/42k/52k_pct | 2.87, 0.8906, 1.191, 1.184 | | printed for the record |  |
+| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_pct (largest absolute error) | 2.87 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | trim_t | 15 | | printed for the record |  |
+| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_22k/32k/42k/52k_pct | -0.291, -2.207, -1.943, -2.002 | | printed for the record |  |
+| fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_pct (largest absolute error) | 2.207 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | trim_t | 15 | | printed for the record |  |
+| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_22k/32k/42k/52k_pct | 1.821, -0.1025, 0.1766, 0.1465 | | printed for the record |  |
+| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_pct (largest absolute error) | 1.821 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.8207 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.8207 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 2.8699 % at x_ss_m40_3v0_rcbcs temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 
 ## Misses and failures
 
-- x_sf_125_3v0 row opamp_range_gain: 55.041 dB x_sf_125_3v0 vdd=3.0: missed on the schematic
+- none
