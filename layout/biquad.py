@@ -43,10 +43,13 @@ output (for b it follows b; for a it adds to C1): a Metal2 plane under the a and
 Metal2 strips under them, and Metal5 bridges of a and b over the few code, pd and cb drops that must
 cross them.
 """
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,6 +59,12 @@ import gen_biquads  # noqa: E402  (the stage's values: plates, segments)
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
+# The kit's PCell library writes its preprocessed modules to the temporary folder under fixed names and
+# removes them after import: two drawings at once (the planted faults' builds run side by side) removed
+# each other's file and one stopped (FileNotFoundError).  Each run gets a folder of its own.
+_TMP = tempfile.mkdtemp(prefix="maulden-pcell-")
+atexit.register(shutil.rmtree, _TMP, True)
+tempfile.tempdir = _TMP
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 STAGES = [spec[0] for spec in gen_biquads.STAGES]

@@ -615,3 +615,12 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
 - Fix: both entries rebuild the layouts (build = "make layout"); the stage script draws the op-amp as
   the cell says, a Metal1 bar where a left-out nulling resistor would lie (the normal drawings unchanged,
   XOR empty).  On patched copies, redrawn: 51.6 deg at ss_cold and 33.2 deg at ff_hot.
+
+## Planted fault's build stopped: the kit's PCell library and a shared temporary file
+- Failed: in the whole CI run of commit c7da5ae the fault opamp_miller_quarter_gbw read "the fault's
+  build failed" (make layout: FileNotFoundError, /tmp/via_stack_code_pre.py), while opamp_miller_quarter,
+  with the same patch and build, passed.
+- Cause: the kit's PCell library writes its preprocessed modules into the temporary folder under fixed
+  names and removes them after import; two fault builds drawing at the same time removed each other's file.
+- Fix: layout/biquad.py gives each run a temporary folder of its own before it imports the library; three
+  drawings at once then gave the same three GDS (XOR empty).
