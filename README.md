@@ -42,22 +42,21 @@ times a resistor.
 ## Modes
 
 Both modes are the project's own rows (signoff/maulden.toml), judged in the whole CI run named under
-Results (commit 4bbbc1f): whole IP, transistors, the Q = 1.932 stage extracted, the rest schematic, at
+Results (commit c7da5ae): whole IP, transistors, the three stages extracted, the rest schematic, at
 tt, ss_cold and ff_hot unless the row says otherwise.
 
 | Mode | What it does | Row: figure at tt (worst, corner) | Limit |
 |---|---|---|---|
-| power-down, pd = 1 | the bias block keeps absorbing the host's 10 uA in its input diode (ibias does not move), cuts the NMOS mirror's gate from it and pulls it to vss, pulls vbp to VDD; the offset DAC's own mirror line goes to vss; every op-amp's tail, d1, x and output go to vss, so out is held low (-0.013 mV at tt) | pd_current: 0.18 nA (41 nA, ff_hot) at the IP's vdd pin | at most 1 uA |
-| wake-up, pd falling | the bias and op-amps return; the filter settles from the held-low output (22 kHz band, the slowest) | pd_wake: 140.3 us (167.2 us, ss_cold); pd_wake_code 0 wrong bits; pd_wake_dc 0.19 mV (1.34 mV, ff_hot) | 200 us; 0; 15 mV |
-| offset trim, ofs[5:0] | a current DAC (cells/ofsdac.spice) sinks ofs x Iu (Iu = 10 uA / 30) from the last stage's inverting input, closed through 2.0 kohm of rppd (Ro) from the stage's out: out moves by ofs x Iu Ro | ofs_step: 0.704 mV (0.652 ff_hot to 0.758 ss_cold, 27 C); ofs_range: 21.8 mV each way (20.1 mV, ff_hot); ofs_monotonic: least step 0.702 mV (0.648 mV, ff_hot; 0.636 mV over 30 mismatch samples) | 0.5 to 0.9 mV; at least 15 mV; at least 0.25 mV |
-| offset trim, after the trim procedure's DC step | each of 30 fixed-seed mismatch samples trimmed at 27 C and 3.3 V by python/maulden_trim (readings at ofs = 0 and -32) | ofs_resid_27c: -0.64..+0.52 mV (mean +- 3 sigma); ofs_resid_temp: -0.85..+0.65 mV at -40 and 125 C | within 1 mV; within 3 mV |
+| power-down, pd = 1 | the bias block keeps absorbing the host's 10 uA in its input diode (ibias does not move), cuts the NMOS mirror's gate from it and pulls it to vss, pulls vbp to VDD; the offset DAC's own mirror line goes to vss; every op-amp's tail, d1, x and output go to vss, so out is held low (-0.014 mV at tt) | pd_current: 0.16 nA (39 nA, ff_hot) at the IP's vdd pin | at most 1 uA |
+| wake-up, pd falling | the bias and op-amps return; the filter settles from the held-low output (22 kHz band, the slowest) | pd_wake: 142.4 us (169.4 us, ss_cold); pd_wake_code 0 wrong bits; pd_wake_dc 0.21 mV (1.42 mV, ff_hot) | 200 us; 0; 15 mV |
+| offset trim, ofs[5:0] | a current DAC (cells/ofsdac.spice) sinks ofs x Iu (Iu = 10 uA / 30) from the last stage's inverting input, closed through 2.0 kohm of rppd (Ro) from the stage's out: out moves by ofs x Iu Ro | ofs_step: 0.705 mV (0.650 ff_hot to 0.758 ss_cold, 27 C); ofs_range: 21.8 mV each way (20.1 mV, ff_hot); ofs_monotonic: least step 0.703 mV (0.650 mV, ff_hot; 0.613 mV over 30 mismatch samples) | 0.5 to 0.9 mV; at least 15 mV; at least 0.25 mV |
+| offset trim, after the trim procedure's DC step | each of 30 fixed-seed mismatch samples trimmed at 27 C and 3.3 V by python/maulden_trim (readings at ofs = 0 and -32) | ofs_resid_27c: -0.55..+0.53 mV (mean +- 3 sigma); ofs_resid_temp: -0.73..+0.67 mV at -40 and 125 C | within 1 mV; within 3 mV |
 
-Untrimmed (ofs = 0) the output offset is -6.4..+6.6 mV (row offset, mean +- 3 sigma of 30 samples, the
-same run).  What the modes cost the other rows (the CI run of commit 787a58c before them against this
-one): supply current 235.1 uA at the IP's pin (211.6 uA before, which held the host's 10 uA; the offset
-DAC draws about 31 uA), phase margin at worst 78.9 deg (79.8), THD at 2 kHz at worst -79.3 dBc (-79.8),
-noise at worst 127.6 uV (127.3; Ro 7.9 and the DAC 5.5 uV of it), supply rejection 49.9 dB at ss_cold
-(49.6).
+Untrimmed (ofs = 0) the output offset is -8.5..+6.9 mV (row offset, mean +- 3 sigma of 30 samples, the
+same run).  What the modes cost the other rows was measured when they were built (the CI run of commit
+787a58c against that of 4bbbc1f): the supply current 235.1 uA at the IP's pin (211.6 uA before, which
+held the host's 10 uA; the offset DAC draws about 31 uA), phase margin -0.9 deg at worst, THD at 2 kHz
++0.5 dB at worst, noise +0.3 uV (Ro 8.0 and the DAC 5.5 uV of it now), supply rejection +0.3 dB.
 
 ## Trim procedure
 
@@ -80,70 +79,74 @@ python/maulden_trim, product code, run on the tester at 27 C and 3.3 V:
 ## Results
 
 Figures from the whole CI run, `bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it,
-on commit 4bbbc1f (2026-12-25, 14:33 to 15:07 UTC, 33 minutes on 8 cores; the whole-IP spec check 1,640 s):
-it exited 0, with `signoff run signoff/maulden.toml` ending SIGNOFF OPEN (every locked row met but the
-stretch row psrr at ss_cold, 49.87 dB; the one binding row missed is the project's own stage_f0_spread;
-both listed in signoff/pending) and `signoff run signoff/biquad_q193.toml` ending SIGNOFF PASS (KLayout
-DRC clean, netgen LVS matched, phase_margin_q193 met); the fault check passed 5 of 5 and 1 of 1; pytest
-453 passed, 1 xfailed (the listed trim miss).
+on commit c7da5ae (2026-12-25, 19:55 to 20:25 UTC, 1,792 s on 8 cores, shared for its first quarter
+hour with a two-core outside-CI run): `signoff run signoff/maulden.toml` passed its spec check, 37 of
+37 items (every locked row met at every corner; the stretch row psrr missed at ss_cold, 48.30 dB, listed
+in signoff/pending), and its fault check caught 4 of 5, one fault's build stopping on a temporary file of
+the kit's PCell library that two builds shared (mended in commit 0a01dc3, design notes); each drawn
+stage's own configuration, signoff/biquad_q052.toml, biquad_q193.toml and biquad_q071.toml, ended
+SIGNOFF PASS (KLayout DRC clean, netgen LVS matched, its phase-margin row met, the planted via-pads fault
+caught); pytest 489 passed, 1 xfailed (the listed trim miss).  The whole CI run of commit 0a01dc3, which
+differs from c7da5ae in that mend alone, is under CI time below.
 Corners: tt (27 C, 3.3 V), ss_cold (-40 C, 3.0 V, high R and C), ff_hot (125 C, 3.6 V, low R and C);
 every trimmed bench trims at the tester's 27 C and 3.3 V first.  Source, for every whole-IP row: the
-Q = 1.932 stage drawn (layout/biquad_q193.py) and extracted by Magic (capacitance), the rest
-transistor-level schematics of cells/ (signoff labels such a mixed netlist "schematic"), the code logic
-as synthesised kit cells; the level shifter and op-amp rows are the block alone, schematic; the logic
-and flow rows the RTL and the routed logic.  doc/datasheet.md (made by `make datasheet` from this run)
-gives min, typ and max of every row.
+three stages drawn (layout/biquad.py) and extracted by Magic (capacitance), the bias block, the offset DAC
+and the level shifters transistor-level schematics of cells/ (signoff labels such a mixed netlist
+"schematic"), the code logic as synthesised kit cells; the level shifter and op-amp rows are the block
+alone, schematic; the logic and flow rows the RTL and the routed logic.  doc/datasheet.md (made by `make
+datasheet`) gives min, typ and max of every row.
 
 | Row | Limit | Figure at tt | Worst over what was run | Corners run |
 |---|---|---|---|---|
-| fc_27c_tt: -3 dB frequency error after the 27 C trim (at 3.3 V), every band | at most 3 % | 1.041 % | 1.041 % (tt temp=27) | tt |
-| fc_27c: the same at every corner | at most 3 % | 1.041 % | 1.081 % (ff_hot temp=27) | tt, ss_cold, ff_hot |
-| fc_temp: the same at -40 C and 125 C | at most 8 % | 0.4537..3.145 % | 3.145 % (tt temp=125) | tt, ss_cold, ff_hot |
-| fc_27c_mismatch: the same over 8 mismatch samples | at most 3 % | 1.017..1.113 % | 1.113 % (tt temp=27 sample 7) | tt |
-| gain_1k: passband gain at 1 kHz, every band | -0.1 to 0.1 dB | 0.0007953..0.0009069 dB | -0.007826 dB (ff_hot) | tt, ss_cold, ff_hot |
-| stopband: 156 kHz-2 MHz, 52 kHz code, trimmed | at least 50 dB | 58.3 dB | 57.18 dB (ss_cold) | tt, ss_cold, ff_hot |
-| noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uV | 121.2 uV | 127.6 uV (ss_cold temp=125) | tt, ss_cold, ff_hot |
-| thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -84.63..-79.94 dBc | -79.28 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
-| phase_margin: each op-amp in its stage, least and greatest code (N = 86, 392) | at least 55 deg | 87.87..97.81 deg | 78.87 deg (ff_hot) | tt, ss_cold, ff_hot |
+| fc_27c_tt: -3 dB frequency error after the 27 C trim (at 3.3 V), every band | at most 3 % | 1.306 % | 1.306 % (tt temp=27) | tt |
+| fc_27c: the same at every corner | at most 3 % | 1.306 % | 1.855 % (ff_hot temp=27) | tt, ss_cold, ff_hot |
+| fc_temp: the same at -40 C and 125 C | at most 8 % | 2.021..2.358 % | 2.888 % (ff_hot temp=-40) | tt, ss_cold, ff_hot |
+| fc_27c_mismatch: the same over 8 mismatch samples | at most 3 % | 1.223..1.336 % | 1.336 % (tt temp=27 sample 3) | tt |
+| gain_1k: passband gain at 1 kHz, every band | -0.1 to 0.1 dB | 0.0007138..0.0007658 dB | -0.007339 dB (ff_hot) | tt, ss_cold, ff_hot |
+| stopband: 156 kHz-2 MHz, 52 kHz code, trimmed | at least 50 dB | 57.95 dB | 56.94 dB (ss_cold) | tt, ss_cold, ff_hot |
+| noise: 10 Hz-1 MHz, 52 kHz code, 125 C, trimmed (.noise) | at most 160 uV | 123 uV | 129.4 uV (ss_cold temp=125) | tt, ss_cold, ff_hot |
+| thd: 2 kHz, 1.0 Vpp at 3.0 V, every band | at most -60 dBc | -86.26..-81.47 dBc | -80.48 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
+| phase_margin: each op-amp in its stage, least and greatest code (N = 86, 392) | at least 55 deg | 91.46..99.77 deg | 81.77 deg (ff_hot) | tt, ss_cold, ff_hot |
 | supply_current: current at the IP's vdd pin, 3.3 V, 27 C, from a transient (the bench's 10 uA from a source of its own, design review H5) | at most 400 uA | 235.1 uA | 235.1 uA (tt) | tt |
-| startup: settling after power-up, either supply first, VDDD late | at most 200 us | 89.69..115.4 us | 137.1 us (ss_cold) | tt, ss_cold, ff_hot |
-| offset (stretch): mean +- 3 sigma, 30 samples | -15 to 15 mV | -6.395..6.58 mV | 6.58 mV (tt, 3sigma of 30 samples) | tt |
-| psrr (stretch): VDD at 10 kHz | at least 50 dB | 50.47 dB | 49.87 dB (ss_cold) | tt, ss_cold, ff_hot |
-| model_fc: the model's -3 dB frequency against the transistors', every band | at most 2 % | 0.5402 % | 0.9035 % (ff_hot) | tt, ss_cold, ff_hot |
+| startup: settling after power-up, either supply first, VDDD late | at most 200 us | 91.09..132.4 us | 158.4 us (ss_cold) | tt, ss_cold, ff_hot |
+| offset (stretch): mean +- 3 sigma, 30 samples | -15 to 15 mV | -8.495..6.93 mV | -8.495 mV (tt, 3sigma of 30 samples) | tt |
+| psrr (stretch): VDD at 10 kHz | at least 50 dB | 48.91 dB | 48.3 dB (ss_cold) | tt, ss_cold, ff_hot |
+| model_fc: the model's -3 dB frequency against the transistors', every band | at most 2 % | 0.7528 % | 1.991 % (ff_hot) | tt, ss_cold, ff_hot |
 | logic_bench: 256 band and trim codes and 128 pd and ofs codes (n, p, d) against the bench's own reference | 0 | 0 | 0 (tt) | tt |
 | logic_reset: unknown output bits from time zero | 0 | 0 | 0 (tt) | tt |
 | flow_setup: setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.729 ns | 5.729 ns (tt) | tt |
 | flow_hold: hold slack, the same | at least 0 ns | 0.2501 ns | 0.2501 ns (tt) | tt |
 | flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | 0 (tt) | tt |
-| shape_dev (own): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.01062..0.05699 dB | 0.05699 dB (tt) | tt |
+| shape_dev (own): deviation from ideal Butterworth up to fc, every band at t = +-24 | at most 0.1 dB | 0.02776..0.08992 dB | 0.08992 dB (tt) | tt |
 | startup_code (own): the sixteen level-shifted lines (c[8:0], pd, ofs[5:0]) against the logic's outputs after power-up | 0 | 0 | 0 (tt) | tt, ss_cold, ff_hot |
-| startup_dc (own): abs(out - in) after power-up | at most 15 mV | 0.1482 mV | 1.343 mV (ff_hot) | tt, ss_cold, ff_hot |
-| stage_f0_spread (own): the three stages' f0 spread at N = 96, 128, 392 | at most 0.3 % | 0.2335..0.4909 % | 0.4909 % (tt) | tt |
-| headroom_thd (own): THD at the middle stage's output, tone at its peak, 3.0 V, 22 kHz t = +24 and 52 kHz | at most -60 dBc | -64.41 dBc | -62.48 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
-| opamp_range_gain (own): op-amp gain at 0.35 and 1.65 V, 3.0 V | at least 60 dB | 75.74 dB | 64.04 dB (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
+| startup_dc (own): abs(out - in) after power-up | at most 15 mV | 0.1543 mV | 1.42 mV (ff_hot) | tt, ss_cold, ff_hot |
+| stage_f0_spread (own): the three stages' f0 spread at N = 86, 127, 128, 255, 256, 391 | at most 0.3 % | 0.1162..0.189 % | 0.189 % (tt) | tt |
+| headroom_thd (own): THD at the middle stage's output, tone at its peak, 3.0 V, 22 kHz t = +24 and 52 kHz | at most -60 dBc | -64.35 dBc | -62.24 dBc (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
+| opamp_range_gain (own): op-amp gain at 0.35 and 1.65 V, 3.0 V | at least 60 dB | 79.2 dB | 74.46 dB (ff_hot vdd=3.0) | tt, ss_cold, ff_hot |
 | levelup_powerup (own): shifter output, VDDD absent | at most 100 mV | 3.09 mV | 7.201 mV (ff_hot) | tt, ss_cold, ff_hot |
 | levelup_vddd_on (own): shifter output as VDDD arrives, input 0 | at most 100 mV | 7.499e-07 mV | 0.0004493 mV (ff_hot) | tt, ss_cold, ff_hot |
 | levelup_delay (own): shifter switching delay into 0.5 pF | at most 100 ns | 3.936 ns | 4.311 ns (ff_hot) | tt, ss_cold, ff_hot |
-| pd_current (own): current into the IP's vdd pin in power-down, the bench's 10 uA forced from a source of its own | at most 1 uA | 0.0001792 uA | 0.04118 uA (ff_hot) | tt, ss_cold, ff_hot |
-| pd_wake (own): from pd falling to the output within 10 mV of its final value, 22 kHz band, out held low before | at most 200 us | 140.3 us | 167.2 us (ss_cold) | tt, ss_cold, ff_hot |
+| pd_current (own): current into the IP's vdd pin in power-down, the bench's 10 uA forced from a source of its own | at most 1 uA | 0.0001619 uA | 0.03949 uA (ff_hot) | tt, ss_cold, ff_hot |
+| pd_wake (own): from pd falling to the output within 10 mV of its final value, 22 kHz band, out held low before | at most 200 us | 142.4 us | 169.4 us (ss_cold) | tt, ss_cold, ff_hot |
 | pd_wake_code (own): level-shifted lines against the logic's outputs after wake-up | 0 | 0 | 0 (tt) | tt, ss_cold, ff_hot |
-| pd_wake_dc (own): abs(out - in) after wake-up | at most 15 mV | 0.1929 mV | 1.344 mV (ff_hot) | tt, ss_cold, ff_hot |
-| ofs_step (own): the output's mean step per code of ofs, 27 C, every process corner | 0.5 to 0.9 mV | 0.704 mV | 0.7576 mV (ss_cold temp=27) | tt, ss_cold, ff_hot |
-| ofs_range (own): correction each way from code 0, 27 C, every process corner | at least 15 mV | 21.81 mV | 20.11 mV (ff_hot temp=27) | tt, ss_cold, ff_hot |
-| ofs_monotonic (own): least step between neighbouring codes, every code | at least 0.25 mV | 0.7017 mV | 0.6482 mV (ff_hot) | tt, ss_cold, ff_hot |
-| ofs_monotonic_mismatch (own): the same, 30 mismatch samples | at least 0.25 mV | 0.6361..0.7183 mV | 0.6361 mV (tt sample 28) | tt |
-| ofs_resid_27c (own): offset after the trim procedure's DC step, 27 C, mean +- 3 sigma, 30 samples | -1 to 1 mV | -0.6435..0.521 mV | -0.6435 mV (tt temp=27, 3sigma of 30 samples) | tt |
-| ofs_resid_temp (own): the same parts read at -40 and 125 C | -3 to 3 mV | -0.8502..0.6473 mV | -0.8502 mV (tt temp=-40, 3sigma of 30 samples) | tt |
-| model_gbw (own): the model bench's op-amp gain-bandwidth | 5e+06 to 8e+06 Hz | 7.183e+06 Hz | 7.501e+06 Hz (ss_cold) | tt, ss_cold, ff_hot |
-| phase_margin_q193: the drawn stage in its place (after a schematic Q = 0.518 stage, into the Q = 0.707 stage), N = 86 and 392 | at least 55 deg | 90.25..91.55 deg | 80.92 deg (ff_hot) | tt, ss_cold, ff_hot |
+| pd_wake_dc (own): abs(out - in) after wake-up | at most 15 mV | 0.2097 mV | 1.425 mV (ff_hot) | tt, ss_cold, ff_hot |
+| ofs_step (own): the output's mean step per code of ofs, 27 C, every process corner | 0.5 to 0.9 mV | 0.7046 mV | 0.7582 mV (ss_cold temp=27) | tt, ss_cold, ff_hot |
+| ofs_range (own): correction each way from code 0, 27 C, every process corner | at least 15 mV | 21.83 mV | 20.13 mV (ff_hot temp=27) | tt, ss_cold, ff_hot |
+| ofs_monotonic (own): least step between neighbouring codes, every code | at least 0.25 mV | 0.7026 mV | 0.6498 mV (ff_hot) | tt, ss_cold, ff_hot |
+| ofs_monotonic_mismatch (own): the same, 30 mismatch samples | at least 0.25 mV | 0.6134..0.7382 mV | 0.6134 mV (tt sample 2) | tt |
+| ofs_resid_27c (own): offset after the trim procedure's DC step, 27 C, mean +- 3 sigma, 30 samples | -1 to 1 mV | -0.5453..0.5342 mV | -0.5453 mV (tt temp=27, 3sigma of 30 samples) | tt |
+| ofs_resid_temp (own): the same parts read at -40 and 125 C | -3 to 3 mV | -0.7323..0.6662 mV | -0.7323 mV (tt temp=125, 3sigma of 30 samples) | tt |
+| model_gbw (own): the model bench's op-amp gain-bandwidth | 5e+06 to 8e+06 Hz | 7.169e+06 Hz | 7.487e+06 Hz (ss_cold) | tt, ss_cold, ff_hot |
+| phase_margin_q193: the Q = 1.932 stage, extracted, in its place (after the Q = 0.518 stage, into the Q = 0.707 stage, both their drawn schematics), N = 86 and 392 | at least 55 deg | 94.37..95.41 deg | 84.7 deg (ff_hot) | tt, ss_cold, ff_hot |
+| phase_margin_q052: the Q = 0.518 stage, extracted, from the 1 kohm source into the Q = 1.932 stage, N = 86 and 392 | at least 55 deg | 99.7..99.78 deg | 89.71 deg (ff_hot) | tt, ss_cold, ff_hot |
+| phase_margin_q071: the Q = 0.707 stage, extracted, from the Q = 1.932 stage into 1 pF, the offset DAC on its inverting input, N = 86 and 392 | at least 55 deg | 91.46..91.78 deg | 81.77 deg (ff_hot) | tt, ss_cold, ff_hot |
 
-Where the noise comes from (the noise bench's shares, ss_cold, 125 C, 127.6 uVrms, the CI run above): the
-Q = 1.932 stage's R2 84.2 uV, the Q = 0.707 stage's R2 46.3 and op-amp 37.3, the Q = 1.932 stage's op-amp
-35.3, the Q = 0.518 stage's R2 32.6, R1 27.7 and op-amp 24.3, the Q = 0.707 stage's R1 27.0, the Q = 1.932
-stage's R1 24.8, the offset trim's Ro 7.9, the Q = 0.707 stage's banks 7.4, the offset DAC 5.5, the rest
-under 4 uV.  In the order 0.518 -> 1.932 -> 0.707 the Q = 1.932 stage's R2 is filtered by the last stage;
-the capacitance was then traded down to 9.5, 34.7 and 12.0 pF (cells/gen_biquads.py, STAGES) for MIM, and
-the worst corner's noise stays under the 130 uV that the plan set for the trade.
+Where the noise comes from (the noise bench's shares, ss_cold, 125 C, 129.4 uVrms, the CI run of c7da5ae):
+the Q = 1.932 stage's R2 87.4 uV, the Q = 0.707 stage's R2 45.8 and op-amp 37.1, the Q = 1.932 stage's
+op-amp 34.4, the Q = 0.518 stage's R2 32.6, R1 27.7 and op-amp 23.1, the Q = 0.707 stage's R1 26.9, the
+Q = 1.932 stage's R1 25.3, the offset trim's Ro 8.0, the Q = 0.707 stage's banks 7.8, the offset DAC 5.5,
+the rest under 4 uV.  With the three stages extracted the worst corner stays under the 130 uV that the
+plan set for the capacitance traded down for MIM (127.6 uV with two stages schematic).
 
 The model (models/maulden.va, OpenVAF) takes every parameter from the model bench's block simulations
 at the corner (benches/model.py): the op-amp's A0, GBW (with Cc read from cells/opamp.spice) and
@@ -156,13 +159,15 @@ offset DAC and the last stage (figures ofs_step_mv and, the model's own, model_o
 fails if they differ by more than 1%).  It carries the long sweeps (`make model-sweep`, doc/model_sweep.csv,
 doc/model_fc_temp.png), run on the same commit as the datasheet (doc/datasheet.md names it).
 
-Planted faults, each run by the sign-off runs and each seen to fail its item: the op-amp's nulling
+Planted faults, each run by the sign-off runs and each seen to fail its item (the op-amp's with the
+three stages redrawn from the patched cell, since every stage is drawn): the op-amp's nulling
 resistor left out (tests/faults/opamp_no_nulling_resistor.patch, phase_margin); the op-amp's Miller
 capacitor with half its side (tests/faults/opamp_miller_quarter.patch), twice: phase_margin, and the
 model bench's op-amp gain-bandwidth leaving its window (row model_gbw, 28.2 MHz at tt on a patched copy);
 the code logic's ninth group read as 128 (tests/faults/capcode_group137_as_128.patch, logic_bench);
 the offset trim's lines taking ofs's bits in reversed order (tests/faults/capcode_ofs_bits_reversed.patch,
-logic_bench: 336 of its 384 samples wrong on a patched copy); Metal4 left out of the via stacks' least-area pads (tests/faults/layout_via_pads.patch, DRC).  The
+logic_bench: 336 of its 384 samples wrong on a patched copy); Metal4 left out of the via stacks' least-area pads (tests/faults/layout_via_pads.patch, DRC, in each
+stage's own configuration).  The
 corner crossings (doc/crossings.md) are run once, outside CI, by `make crossings`, on the tree that
 doc/crossings.md names.
 
@@ -193,23 +198,33 @@ signoff/pending).
 
 ## CI time
 
-From the whole CI run named under Results (commit 4bbbc1f, 8 cores, fresh clone): .ci/run 33 minutes
-(14:33:47 to 15:06:59 UTC), over the 30 minutes the check aims at (28 minutes before the modes); the
-design review's H3 (three extracted stages) is the next work on it.  Times of each configuration as
-signoff's report gives them, and of the slowest single bench runs from the file times of their run
-folders (the first deck written to the last log line):
+From the whole CI run of commit 0a01dc3 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores, nothing
+else running): 1,800 s, 20:35:34 to 21:05:34 UTC, exit 0, the 30 minutes the check aims at (33 minutes
+for commit 4bbbc1f with one stage extracted).  Every configuration ended SIGNOFF PASS: signoff/maulden.toml
+(spec 37 of 37 items, faults 5 of 5; the stretch row psrr missed, listed), and the three stages'
+configurations; pytest 489 passed, 1 xfailed.  Its figures equal those of the run named under Results.
+Times of each configuration as signoff's report gives them, and of the slowest benches from the file times
+of their run folders (the first deck written to the last log line):
 
 | What | Time |
 |---|---|
-| signoff/maulden.toml: spec check (every bench, corner and sample, run side by side) | 1,640 s |
-| signoff/maulden.toml: faults (5 patched copies) | 284 s |
-| signoff/biquad_q193.toml: DRC, LVS, extraction, spec, fault | under 1 minute |
-| startup bench, one corner (three power-up cases in series): ss_cold, tt, ff_hot | 651, 603, 536 s |
-| headroom bench, one corner: ff_hot, tt, ss_cold | 521, 466, 440 s |
-| thd bench, one corner | 263-284 s |
-| shape bench (tt) | 247 s |
-| pd bench, one corner | 211-232 s |
-| ofs_trim bench: 90 runs (30 samples, 27, -40 and 125 C), about 46 s each | 4,150 s of run time in all |
+| signoff/maulden.toml: spec check (every bench, corner and sample, run side by side) | 1,400 s |
+| signoff/maulden.toml: faults (5 patched copies; the op-amp's two redraw the stages) | 282 s |
+| signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml: DRC, LVS, extraction, spec, fault | about 40 s each |
+| ofs_trim bench: 90 runs (30 samples at 27, -40 and 125 C) | 3,451 s of run time in all, 45 s at most a run |
+| fc bench: 17 runs (three corners at 27, -40 and 125 C, 8 mismatch samples) | 1,315 s in all, 93 s at most a run |
+| thd bench, one corner | 383-415 s |
+| startup bench, one corner (its three power-up cases side by side) | 347-399 s |
+| headroom bench, one corner | 236-247 s |
+| pd bench, one corner | 170-175 s |
+
+What keeps it there with three extracted stages (design review H3), every row, corner and sample kept:
+the start-up bench's three power-up orders run side by side (benches/startup.py; 504 s in series before),
+the thd and headroom benches' settled windows cut to the settling they show and headroom's points per
+period halved, the shape bench's redundant operating points dropped (their figures unchanged: design
+review H3, the commits' messages).  Each whole-IP operating point costs about 12 s (parsing the three
+extracted stages and dynamic gmin stepping); nodesets on the signal path and the level shifters did not
+shorten it (tried on one ofs_trim run).
 
 ## Two commands on a fresh machine
 
