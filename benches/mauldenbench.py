@@ -273,11 +273,12 @@ def run_trimmed(name, body, band):
     return t, run(name, deck(body(t), band=band, t=t, temp=float(env("SIGNOFF_TEMP"))))
 
 
-def main(measure):
-    """Run a bench's measure(), print its figures, exit 1 with the reason if it could not run."""
+def main(measure, digits=6):
+    """Run a bench's measure(), print its figures to `digits` significant digits, exit 1 with the reason
+    if it could not run."""
     try:
         for name, value in measure():
-            print(f"{name} = {value:.6g}")
+            print(f"{name} = {value:.{digits}g}")
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

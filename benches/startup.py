@@ -15,10 +15,10 @@ also under the case's name (settle_<case>_us, wrong_bits_<case>, dc_err_<case>_m
 code_wrong_bits, the most wrong bits of any case, and dc_mv, the largest |dc_err_mv| of the three.
 A case that fails or prints no finite value fails the bench.
 """
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from mauldenbench import ROOT, BenchError, env, need, run
+from mauldenbench import main as bench_main
 
 DECK = ROOT / "benches" / "startup_case.sp"
 # name, VDD's ramp start, VDDD's ramp start, end of the run (s)
@@ -79,12 +79,7 @@ def measure():
 def main():
     """Print the figures to ten significant digits, as the deck's own print did (so that two cases that
     differ in the sixth digit stay two values), or exit 1 with the reason."""
-    try:
-        for name, value in measure():
-            print(f"{name} = {value:.10g}")
-    except BenchError as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(measure, digits=10)
 
 
 if __name__ == "__main__":
