@@ -24,7 +24,8 @@ Wiring: sources on Metal1 straight to the ring (NMOS) or to the well's tie bar (
 with a contact a finger and a Metal1 strap on the channel's side; drains a Metal2 bar across the middle of
 the active area; a Metal2 lane in the column from each strap to its net's Metal3 track (the N and P drains
 of a column on one net share a lane).  Ports: i and o on Metal3 (i's track reaches the block's left edge,
-o's its right edge), vss on the ring, vdd and vddd on their wells' tie bars (Metal1), all in the top cell.
+o's its right edge), vss on the ring, vdd and vddd each on the Metal1 strap from the first PMOS source on
+it to its well's tie bar, all in the top cell.
 """
 import atexit
 import os
@@ -190,7 +191,14 @@ def guard_ring(x1, y1, x2, y2, w=0.8):
 RING = 0.8                   # guard ring bar width
 LANE = 0.6                   # Metal2 lane pitch in a column
 GAP = 0.8                    # active-to-active space between columns
-WELL_GAP = 2.7               # between the vddd and the vdd well: their tie bars' nBuLay apart by NBL.c (3.2 um)
+# Wells of two nets: 2.0 um of PWell between them (NW.b1: 1.8 um; NBL.d: 2.2 um from the other well's tie
+# bar's nBuLay, which lies 0.26 um inside its well), each tie bar's nBuLay 3.2 um from the other's (NBL.c).
+# The kit's deck, as run here, joins every net through the transistors' active areas (its N+ and P+
+# regions are not cut at the gates), so it judges none of these rules of different nets: this script
+# keeps them itself.
+WELL_SPACE = 2.0
+WELL_MARGIN = {True: 0.7, False: 0.5}   # NWell beyond a PMOS's active: thick oxide (NW.c1 0.62), thin (0.31)
+NBL = 0.24                   # the kit's ntap1 draws nBuLay 0.24 um round its active
 TRACK = 0.5                  # Metal3 track pitch
 
 
@@ -200,7 +208,7 @@ def finger(dev):
 
 FW_N = max(finger(d) for d in DEV.values() if d["kind"] == "n")   # tallest finger of each row
 FW_P = max(finger(d) for d in DEV.values() if d["kind"] == "p")
-Y_NTOP = RING + 0.6 + 0.65 + FW_N          # NMOS active tops (gates toward the channel, sources below)
+Y_NTOP = RING + 0.9 + FW_N                 # NMOS active tops (gates toward the channel, sources below)
 
 
 def device(name):
@@ -312,16 +320,16 @@ LABELS = []           # the supplies labelled so far
 
 def main():
     # ---- columns: x of each (a well gap where the PMOS body changes) and their lanes
-    x = RING + 1.1
+    x = RING + 0.8
     plan = []                 # (x, nmos name, pmos name)
     lanes, tracks = {}, {}    # (column x, net) -> lane x; net -> its lanes' x
-    prev_body = None
+    prev = None               # the previous column's PMOS: (body, active's right edge, thick oxide)
     for (n, p) in COLUMNS:
-        body = DEV[p.split(":")[-1]]["b"]
-        if prev_body is not None and body != prev_body:
-            x += WELL_GAP - GAP
+        pdev, pcellv = device(p)
+        if prev is not None and pdev["b"] != prev[0]:
+            x = prev[1] + WELL_MARGIN[prev[2]] + WELL_SPACE + WELL_MARGIN[pdev["hv"]]
         plan.append((x, n, p))
-        prev_body = body
+        prev = (pdev["b"], x + shapes_of(pcellv, "Activ")[0].width(), pdev["hv"])
         nets = column_nets(n, p)
         for k, net in enumerate(nets):
             lanes[(x, net)] = x + 0.15 + LANE * k
@@ -330,7 +338,7 @@ def main():
         x += max(widths + [0.3 + LANE * (len(nets) - 1)]) + GAP
 
     # the channel: each net's track level, the lowest free one (ports first)
-    x_left, x_right = 0.0, x - GAP + 1.1 + RING
+    x_left, x_right = 0.0, x - GAP + 1.0 + RING
     span = {net: [min(xs), max(xs) + max(0.0, 0.3 - (max(xs) - min(xs)))] for net, xs in tracks.items()}   # M3.d
     span["i"][0] = x_left + 0.1            # the input's track reaches the block's left edge, the output's its right
     span["o"][1] = x_right - 0.1
@@ -344,8 +352,8 @@ def main():
     y_track0 = Y_NTOP + 0.48 + 0.35
     Y_PBOT = y_track0 + TRACK * (levels - 1) + 0.35 + 0.48
     Y_PTOP = Y_PBOT + FW_P
-    Y_NTAP = Y_PTOP + 0.65 + 0.9                  # the wells' tie bars (ntap1, 1 um)
-    Y_RTOP = Y_NTAP + 1.0 + 1.1 + RING            # top of the guard ring
+    Y_NTAP = Y_PTOP + 0.95                        # the wells' tie bars (ntap1, 1 um), 0.3 um off the thick oxide
+    Y_RTOP = Y_NTAP + 1.0 + 0.8 + RING            # top of the guard ring: 0.56 um off the ties' nBuLay (NBL.f)
     ty = {net: y_track0 + TRACK * level[net] for net in level}
 
     # ---- devices and their lanes
@@ -386,19 +394,26 @@ def main():
     wells = {}
     for m in mos.values():
         if m.kind == "p":
-            margin = 0.7 if m.dev["hv"] else 0.5
+            margin = WELL_MARGIN[m.dev["hv"]]
             a, b = wells.get(m.dev["b"], (1e9, -1e9))
             wells[m.dev["b"]] = (min(a, m.x - margin), max(b, m.x + m.aw + margin))
-    for net, (a, b) in wells.items():
+    # each well's tie bar along its top, 0.5 um in from its ends, or farther in where the previous well's
+    # tie bar's nBuLay needs its 3.2 um (NBL.c)
+    prev_nbl = -1e9
+    for net, (a, b) in sorted(wells.items(), key=lambda item: item[1]):
         rect("NWell", a, Y_PBOT - 0.7, b, Y_NTAP + 1.0 + 0.5)
-        place(pcell("ntap1", w="1u", l=f"{round(b - a - 1.0, 2):.2f}u"), a + 0.5, Y_NTAP + 1.0, 3)
-        rect("Metal1", a + 0.6, Y_NTAP + 0.15, b - 0.6, Y_NTAP + 0.85)
+        t1, t2 = max(a + 0.5, q(prev_nbl + 3.2 + NBL + 0.0049) * 0.001), b - 0.5
+        if t2 - t1 < 0.8:
+            sys.exit(f"the {net} well leaves its tie bar {t2 - t1:.2f} um: widen WELL_SPACE")
+        place(pcell("ntap1", w="1u", l=f"{t2 - t1:.2f}u"), t1, Y_NTAP + 1.0, 3)
+        rect("Metal1", t1 + 0.1, Y_NTAP + 0.15, t2 - 0.1, Y_NTAP + 0.85)
+        prev_nbl = t2 + NBL
     hv = [m for m in mos.values() if m.dev["hv"]]
     lv = [m for m in mos.values() if not m.dev["hv"]]
     tgo_x1 = min(m.x for m in hv) - 0.7
     if lv and tgo_x1 < max(m.x + m.aw for m in lv) + 0.5:
-        sys.exit("the thick oxide would reach the thin-oxide inverter: widen WELL_GAP")
-    rect("ThickGateOx", tgo_x1, Y_NTOP - FW_N - 0.6, max(m.x + m.aw for m in hv) + 0.7, Y_PTOP + 0.9)
+        sys.exit("the thick oxide would reach the thin-oxide inverter: widen WELL_SPACE")
+    rect("ThickGateOx", tgo_x1, Y_NTOP - FW_N - 0.6, max(m.x + m.aw for m in hv) + 0.7, Y_PTOP + 0.65)
     guard_ring(x_left, 0.0, x_right, Y_RTOP, RING)
     label("Metal1", x_left + RING / 2, RING / 2, "vss")
     label("Metal3", span["i"][0], ty["i"], "i")

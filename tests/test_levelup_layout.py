@@ -1,0 +1,55 @@
+"""Tests of layout/levelup.py: the drawing follows cells/levelup.spice, and refuses a cell it does not draw.
+
+Each test copies the script and the cell file (edited or not) into pytest's tmp folder, where the script
+finds its project from its own path, runs it there as a subprocess and reads the GDS it writes.
+"""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def draw(tmp_path, edit=None):
+    for folder in ("layout", "cells"):
+        (tmp_path / folder).mkdir(parents=True)
+    shutil.copy(ROOT / "layout/levelup.py", tmp_path / "layout")
+    text = (ROOT / "cells/levelup.spice").read_text()
+    (tmp_path / "cells/levelup.spice").write_text(edit(text) if edit else text)
+    return subprocess.run([sys.executable, str(tmp_path / "layout/levelup.py")], capture_output=True, text=True,
+                          timeout=600)
+
+
+def size(run):
+    m = re.search(r"block: ([\d.]+) x ([\d.]+) um", run.stdout)
+    assert m, run.stdout + run.stderr
+    return float(m.group(1)), float(m.group(2))
+
+
+def test_draws_the_cell_with_its_ports(tmp_path):
+    run = draw(tmp_path)
+    assert run.returncode == 0, run.stderr
+    ly = db.Layout()
+    ly.read(str(tmp_path / "build/layout/levelup.gds"))
+    top = ly.top_cell()
+    assert top.name == "levelup"
+    texts = {s.text.string for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text()}
+    assert texts == {"i", "o", "vddd", "vdd", "vss"}
+
+
+def test_sizes_come_from_the_cell_file(tmp_path):
+    # MN1 and MN2 at 8 um in two fingers: 4 um fingers, 1 um taller than the NMOS row's tallest (MNO, 3 um)
+    base = size(draw(tmp_path / "a"))
+    wide = size(draw(tmp_path / "b", lambda t: re.sub(r"(XMN[12] .* w=)4\.0u", r"\g<1>8.0u", t)))
+    assert abs(wide[1] - base[1] - 1.0) < 1e-6
+    assert wide[0] == base[0]
+
+
+def test_refuses_a_device_it_does_not_place(tmp_path):
+    run = draw(tmp_path, lambda t: t.replace(".ends levelup", "XMN9 x i vss vss sg13_hv_nmos w=1u l=0.45u ng=1\n.ends levelup"))
+    assert run.returncode != 0
+    assert "the floorplan places" in run.stderr
