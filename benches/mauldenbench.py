@@ -242,13 +242,22 @@ def trim(folder=None):
     into a CSV (trim_tones.csv in the bench's folder), then the trim procedure (python/maulden_trim)
     gives the code t, which is returned."""
     folder = Path(folder or env("SIGNOFF_DIR"))
+    # one AC analysis (one operating point) gives both tones: a linear sweep from 1 kHz in steps of
+    # 77 kHz holds 1 kHz and 78 kHz as its first two points (ngspice may drop a last point that rounding
+    # puts past the sweep's end, so the sweep runs on to 155 kHz); two analyses each found the same
+    # operating point again
     body = "\n".join([".control",
-                      "ac lin 1 1k 1k", "let tone_1k_db = db(v(out))", "print tone_1k_db",
-                      "ac lin 1 78k 78k", "let tone_78k_db = db(v(out))", "print tone_78k_db",
+                      "ac lin 3 1k 155k",
+                      "let tone_db = db(v(out))", "let tone_hz = real(frequency)",
+                      "let tone_1k_db = tone_db[0]", "let tone_78k_db = tone_db[1]",
+                      "let tone_1k_hz = tone_hz[0]", "let tone_78k_hz = tone_hz[1]",
+                      "print tone_1k_db tone_78k_db tone_1k_hz tone_78k_hz",
                       ".endc"])
     found = run("trim27", deck(body, band=3, t=0, temp=TESTER_TEMP, supply=(TESTER_VDD, TESTER_VDDD), folder=folder),
                 folder)
-    g1k, g78k = need(found, "tone_1k_db", "tone_78k_db")
+    g1k, g78k, f1, f2 = need(found, "tone_1k_db", "tone_78k_db", "tone_1k_hz", "tone_78k_hz")
+    if abs(f1 - 1e3) > 1e-6 or abs(f2 - 78e3) > 1e-6:
+        raise BenchError(f"the tester's tones ran at {f1:g} and {f2:g} Hz, not 1 kHz and 78 kHz")
     return trim_code(folder / "trim_tones.csv", g1k, g78k)
 
 
