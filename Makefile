@@ -1,20 +1,22 @@
 # Maulden: the designer's verbs.  Run from the repository root; needs PDK_ROOT (the kit), ngspice,
 # yosys, python3 with pytest, and the project's sign-off command, signoff.
 #   make sim        the main job: the whole IP at the typical corner (trim, then fc at every band; gain)
-#   make test       what CI runs: the build, the Python tests, the rule script on the three drawn stages and
-#                   the whole sign-off run of every configuration (signoff/maulden.toml and the three
-#                   stages' signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml)
+#   make test       what CI runs: the build, the Python tests, the rule script on the drawn blocks and
+#                   the whole sign-off run of every configuration (signoff/maulden.toml, the three
+#                   stages' signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml and the peripheral
+#                   blocks' signoff/bias.toml, ofsdac.toml, levelup.toml)
 #   make capcode    the code logic, from rtl/ to build/capcode/capcode.spice
 #   make capbank    the capacitor bank bench (capacitance at hot against N*Cu), typical corner
 #   make BENCH      one bench at the typical corner: fc gain stopband noise thd pm supply startup
 #                   offset psrr shape stageq levelup opamp_range pd ofs ofsdac ofs_trim (make BENCH
 #                   CORNER=ss_cold for another corner)
 #   make biquads    re-type cells/biquad_*.spice from cells/gen_biquads.py
-#   make layout     draw the three biquads: build/layout/STAGE.gds (layout/biquad.py STAGE) and the IP's
-#                   MIM from them (layout/plot_layout.py --mim: build/layout/mim.txt)
-#   make drawn      their sign-off: DRC, LVS and each stage's phase margin on the extracted block
-#                   (signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml)
-#   make rules      the project's own LU.b and wide-line spacings on the three build/layout/STAGE.gds (doc/rules.md)
+#   make layout     draw every analog block: the three biquads (layout/biquad.py STAGE) and the bias block,
+#                   the offset DAC and the level shifter (layout/bias.py, ofsdac.py, levelup.py) into
+#                   build/layout/BLOCK.gds, and the IP's MIM and core area from them (layout/plot_layout.py
+#                   --mim: build/layout/mim.txt)
+#   make drawn      their own sign-off: DRC, LVS and each block's row on its extraction (signoff/BLOCK.toml)
+#   make rules      the project's own LU.b and wide-line spacings on every build/layout/BLOCK.gds (doc/rules.md)
 #   make crossings  each block's shortest bench once at the corner crossings, outside CI
 #                   (crossings/maulden_crossings.toml; crossings/run.py writes doc/crossings.md)
 #   make model      the Verilog-A model (models/maulden.va) against the transistors at one corner: block
@@ -57,26 +59,30 @@ biquads-check:
 biquads:
 	python3 cells/gen_biquads.py
 
-# every configuration: the whole IP (with the three drawn stages extracted) and each drawn stage alone
+# every configuration: the whole IP (with every drawn block extracted) and each drawn block alone
 signoff: capcode layout
 	rc=0; signoff run $(CONFIG) || rc=1; \
-	for s in $(STAGES_DRAWN); do signoff run signoff/$$s.toml || rc=1; done; exit $$rc
+	for s in $(DRAWN); do signoff run signoff/$$s.toml || rc=1; done; exit $$rc
 
 test: capcode-table-check biquads-check pytest rules signoff
 
 capbank: capcode layout
 	signoff sim $(CONFIG) capbank --corner $(CORNER)
 
-# the drawn biquads (never committed: built here)
+# the drawn blocks (never committed: built here): the three biquads by one script, the peripheral blocks
+# by a script each
 STAGES_DRAWN := biquad_q052 biquad_q193 biquad_q071
+BLOCKS_DRAWN := bias ofsdac levelup
+DRAWN        := $(STAGES_DRAWN) $(BLOCKS_DRAWN)
 .PHONY: layout drawn
 layout:
 	@mkdir -p build/layout
 	set -o pipefail; for s in $(STAGES_DRAWN); do python3 layout/biquad.py $$s | tee build/layout/$$s.txt || exit 1; done
+	set -o pipefail; for b in $(BLOCKS_DRAWN); do python3 layout/$$b.py | tee build/layout/$$b.txt || exit 1; done
 	set -o pipefail; python3 layout/plot_layout.py --mim | tee build/layout/mim.txt
 
 drawn: layout
-	rc=0; for s in $(STAGES_DRAWN); do signoff run signoff/$$s.toml || rc=1; done; exit $$rc
+	rc=0; for s in $(DRAWN); do signoff run signoff/$$s.toml || rc=1; done; exit $$rc
 
 # not part of test: run once before the corners count as closed (about 30 minutes on 3 cores, estimated);
 # CROSSINGS_ARGS passes more options to crossings/run.py (for example --corner NAME, or --source outside git)
@@ -86,10 +92,10 @@ crossings: capcode layout
 $(BENCHES): capcode layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the project's own measure of LU.b and the wide-line spacings on the drawn biquads (doc/rules.md)
+# the project's own measure of LU.b and the wide-line spacings on the drawn blocks (doc/rules.md)
 .PHONY: rules
 rules: layout
-	rc=0; for s in $(STAGES_DRAWN); do python3 layout/rules.py build/layout/$$s.gds || rc=1; done; exit $$rc
+	rc=0; for s in $(DRAWN); do python3 layout/rules.py build/layout/$$s.gds || rc=1; done; exit $$rc
 
 # --- the model, the code logic, the datasheet ---
 .PHONY: model model-sweep logic flow datasheet

@@ -1,17 +1,24 @@
 #!/usr/bin/env python3
-"""The drawn stages' pictures and the IP's MIM, from the GDS that layout/biquad.py writes (make layout).
+"""The drawn blocks' pictures, the IP's MIM and its core area, from the GDS that the layout scripts write
+(make layout: layout/biquad.py STAGE, layout/bias.py, layout/ofsdac.py, layout/levelup.py).
 
-Usage: python3 layout/plot_layout.py [--mim] [STAGE ...]
-For each stage (default: the three, biquad_q052 biquad_q193 biquad_q071) it reads build/layout/STAGE.gds and
-prints the block's bounding box and area and its MIM area (the MIM layer, 36/0, merged: every cap_cmim the
-block holds, banks, fixed units, dummies, edge strips and the Miller capacitor), and writes
-doc/STAGE_layout.png (KLayout's LayoutView renders headless here; each image under 150 KiB).  With the three
-stages it then prints the IP's MIM: the three blocks' plus the bias block's decoupling capacitor
-(cells/bias.spice, its cap_cmim's w and l: that block is not drawn yet), against the kit's recommended
-chip-wide maximum (rule MIM.gR, 174,800 um2; the plan's budget is 80% of it, Maulden architecture,
-"Budgets").  No other block of the IP holds MIM (the level shifters, the offset DAC and the code logic
-have none).  --mim: the figures only, no pictures.
-Exit 1 when a GDS is missing or holds no cell of its stage's name, or an image comes out too large.
+Usage: python3 layout/plot_layout.py [--mim | --core] [BLOCK ...]
+For each block (default: every drawn block, the three stages and the bias block, the offset DAC and the
+level shifter) it reads build/layout/BLOCK.gds and prints the block's bounding box and area and its MIM area
+(the MIM layer, 36/0, merged: every cap_cmim the block holds: banks, fixed units, dummies, edge strips and
+the Miller capacitor in a stage, the vbp decoupling in the bias block), and writes doc/BLOCK_layout.png
+(KLayout's LayoutView renders headless here; each image under 150 KiB).  With every block it then prints:
+- the IP's MIM, the sum over the drawn blocks as the top instantiates them (the offset DAC, the level
+  shifters and the code logic hold none), against the kit's recommended chip-wide maximum (rule MIM.gR,
+  174,800 um2; the plan's budget is 80% of it, Maulden architecture, "Budgets");
+- the core's area: each drawn block's bounding box times the number of its instances in the top
+  (cells/maulden.spice: sixteen level shifters), plus the code logic's estimate, the cell area of its
+  synthesis (build/capcode/capcode_stat.txt, make capcode) over the core utilisation its flow is set to
+  (flow/capcode/config.mk, CORE_UTILIZATION), before the top's own wiring.
+--mim: the figures only, no pictures.  --core: the figures only, and as `name = number` lines for the
+sign-off run's area bench (core_area_mm2, mim_um2, mim_pct_gr).
+Exit 1 when a GDS, the synthesis report or the flow's utilisation is missing or unreadable, a GDS holds no
+cell of its block's name, or an image comes out too large.
 """
 import re
 import sys
@@ -21,9 +28,32 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 STAGES = ["biquad_q052", "biquad_q193", "biquad_q071"]
+BLOCKS = STAGES + ["bias", "ofsdac", "levelup"]
 MIM = (36, 0)
 MIM_GR = 174800.0          # um2: the kit's recommended chip-wide MIM maximum (rule MIM.gR)
 MAX_BYTES = 150 * 1024
+
+
+def instances(block):
+    """How many times the top (cells/maulden.spice) instantiates block."""
+    text = (ROOT / "cells/maulden.spice").read_text().replace("\n+", " ")
+    count = sum(1 for line in text.splitlines()
+                if line[:1] in "Xx" and line.split()[-1] == block)
+    if count == 0:
+        sys.exit(f"cells/maulden.spice holds no instance of {block}")
+    return count
+
+
+def logic_estimate_um2():
+    """The code logic's area: its synthesised cell area over its flow's core utilisation."""
+    stat = ROOT / "build/capcode/capcode_stat.txt"
+    config = ROOT / "flow/capcode/config.mk"
+    try:
+        cells = float(re.search(r"Chip area for module '\\capcode': ([0-9.]+)", stat.read_text())[1])
+        util = float(re.search(r"^export CORE_UTILIZATION\s*=\s*([0-9.]+)", config.read_text(), re.M)[1])
+    except (OSError, TypeError) as error:
+        sys.exit(f"no logic estimate: {error} (run make capcode)")
+    return cells, util, cells / (util / 100.0)
 
 
 def picture(gds, cell, png, box):
@@ -55,41 +85,45 @@ def picture(gds, cell, png, box):
     return True
 
 
-def bias_decoupling_um2():
-    """The bias block's decoupling cap_cmim (cells/bias.spice): w * l in um2."""
-    for line in (ROOT / "cells/bias.spice").read_text().splitlines():
-        if "cap_cmim" in line and not line.startswith("*"):
-            size = dict(re.findall(r"\b([wl])=([0-9.]+)u\b", line))
-            return float(size["w"]) * float(size["l"])
-    sys.exit("cells/bias.spice holds no cap_cmim line with w and l in um")
-
-
 def main(argv):
-    figures_only = "--mim" in argv
-    stages = [a for a in argv[1:] if a != "--mim"] or STAGES
-    ok, mim_total = True, 0.0
-    for stage in stages:
-        gds = ROOT / "build/layout" / f"{stage}.gds"
+    core = "--core" in argv
+    figures_only = "--mim" in argv or core
+    blocks = [a for a in argv[1:] if not a.startswith("--")] or BLOCKS
+    ok, mim_total, area_total = True, 0.0, 0.0
+    for block in blocks:
+        gds = ROOT / "build/layout" / f"{block}.gds"
         if not gds.is_file():
             print(f"no layout {gds}: run make layout", file=sys.stderr)
             return 1
         layout = db.Layout()
         layout.read(str(gds))
-        if not layout.has_cell(stage):
-            print(f"{gds} holds no cell {stage}", file=sys.stderr)
+        if not layout.has_cell(block):
+            print(f"{gds} holds no cell {block}", file=sys.stderr)
             return 1
-        top = layout.cell(stage)
+        top = layout.cell(block)
         box = top.dbbox()
         mim = db.Region(top.begin_shapes_rec(layout.layer(*MIM))).merged().area() * layout.dbu ** 2
-        mim_total += mim
-        print(f"{stage}: block {box.width():.1f} x {box.height():.1f} um = {box.area():.0f} um2; MIM {mim:.0f} um2")
+        count = instances(block)
+        mim_total += count * mim
+        area_total += count * box.area()
+        print(f"{block}: block {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2; MIM {mim:.0f} um2"
+              + (f"; {count} in the top" if count > 1 else ""))
         if not figures_only:
-            ok = picture(gds, stage, ROOT / "doc" / f"{stage}_layout.png", box) and ok
-    if sorted(stages) == sorted(STAGES):
-        bias = bias_decoupling_um2()
-        ip = mim_total + bias
-        print(f"MIM of the IP: the three stages {mim_total:.0f} um2 (their GDS) + the bias decoupling {bias:.0f} um2 "
-              f"(cells/bias.spice) = {ip:.0f} um2, {100 * ip / MIM_GR:.1f}% of MIM.gR ({MIM_GR:.0f} um2)")
+            ok = picture(gds, block, ROOT / "doc" / f"{block}_layout.png", box) and ok
+    if sorted(blocks) == sorted(BLOCKS):
+        cells, util, logic = logic_estimate_um2()
+        core_um2 = area_total + logic
+        print(f"MIM of the IP: {mim_total:.0f} um2 from the drawn blocks' GDS, {100 * mim_total / MIM_GR:.1f}% of "
+              f"MIM.gR ({MIM_GR:.0f} um2)")
+        print(f"core of the IP: the drawn blocks {area_total:.0f} um2 + the code logic {logic:.0f} um2 (estimate: "
+              f"{cells:.0f} um2 of cells at {util:g}% utilisation) = {core_um2 / 1e6:.4f} mm2")
+        if core:
+            print(f"core_area_mm2 = {core_um2 / 1e6:.6f}")
+            print(f"mim_um2 = {mim_total:.1f}")
+            print(f"mim_pct_gr = {100 * mim_total / MIM_GR:.4f}")
+    elif core:
+        print("--core needs every drawn block", file=sys.stderr)
+        return 1
     return 0 if ok else 1
 
 
