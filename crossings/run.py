@@ -61,6 +61,13 @@ CORNERS = [
      "passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C"),
     ("x_ss_m40_3v0_rcbcs", ["fc"], ["--samples", "0"],
      "passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C"),
+] + [
+    # the level shifter's own worst case, which no corner above holds (design review K9): slow NMOS with
+    # fast PMOS, the host's core supply at its least (1.08 V, the input NMOS's gate drive) against VDD at
+    # its greatest (3.6 V, the latch PMOS that the input NMOS must overcome), cold and hot
+    (f"x_sf_{t}_3v6_vddd1v08", ["levelup"], ["--samples", "0"],
+     f"the level shifter's worst case: sf, {'-40' if t == 'm40' else t} C, 3.6 V, vddd 1.08 V, typical R and C")
+    for t in ("m40", "125")
 ]
 
 ARCH = "Maulden architecture"
