@@ -53,3 +53,29 @@ def test_refuses_a_device_it_does_not_place(tmp_path):
     run = draw(tmp_path, lambda t: t.replace(".ends levelup", "XMN9 x i vss vss sg13_hv_nmos w=1u l=0.45u ng=1\n.ends levelup"))
     assert run.returncode != 0
     assert "the floorplan places" in run.stderr
+
+
+def test_the_two_wells_keep_their_different_net_spacing(tmp_path):
+    # The kit's deck, as the sign-off's drc runs it, does not judge the rules between wells of different
+    # nets (signoff/pending, kit_drc_diff_net_wells); this measures them on the drawn shifter, whose two
+    # NWells are the vddd well of the input inverter and the vdd well of the latch and output:
+    # NW.b1, 1.8 um between the wells; NBL.c, 3.2 um between their tie bars' nBuLay.
+    run = draw(tmp_path)
+    assert run.returncode == 0, run.stderr
+    ly = db.Layout()
+    ly.read(str(tmp_path / "build/layout/levelup.gds"))
+    top = ly.top_cell()
+    dbu = ly.dbu
+
+    def pieces(layer, datatype):
+        region = db.Region(top.begin_shapes_rec(ly.layer(layer, datatype))).merged()
+        return [db.Region(p) for p in region.each()]
+
+    wells = pieces(31, 0)
+    assert len(wells) == 2, "the shifter holds exactly two NWells, vddd's and vdd's"
+    assert wells[0].separation_check(wells[1], int(1.8 / dbu)).is_empty(), "NW.b1: wells under 1.8 um apart"
+    buried = pieces(32, 0)
+    assert len(buried) >= 2
+    for i, a in enumerate(buried):
+        for b in buried[i + 1:]:
+            assert a.separation_check(b, int(3.2 / dbu)).is_empty(), "NBL.c: tie bars' nBuLay under 3.2 um apart"

@@ -624,3 +624,41 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
   names and removes them after import; two fault builds drawing at the same time removed each other's file.
 - Fix: layout/biquad.py gives each run a temporary folder of its own before it imports the library; three
   drawings at once then gave the same three GDS (XOR empty).
+
+## Bias block drawn: the drawing script's own slips (layout/bias.py)
+- Failed: the first runs refused every device, first reading `.ends` as a device, then every device's
+  body as on the wrong net.
+- Cause: the subcircuit's matched text held its `.ends` line; the device's kind was read from the wrong
+  character of `sg13_hv_nmos`.
+- Fix: `.ends` skipped; the kind read from the model name's right character.  No failure in the circuit:
+  the row tail_current read 10.60, 10.46 and 10.70 uA at tt, ss_cold and ff_hot on the extracted block
+  (signoff run signoff/bias.toml, commit d2c855d).
+
+## Level shifter drawn: thin-oxide gates, notches and the two wells (layout/levelup.py)
+- Failed: DRC Cnt.g, Cnt.h, M1.c and M1.c1 on the input inverter's thin-oxide gates.  Cause: a 0.16 um
+  contact on a 0.13 um poly finger, its Metal1 strap cut to the poly's edges.  Fix: a 0.30 um poly pad
+  round each contact where the finger is narrower, the strap over the pad.
+- Failed: DRC M2.b, a 0.15 um notch between two via pads on a 0.2 um Metal2 lane.  Fix: lanes 0.3 um wide,
+  as wide as the pads.
+- Failed, and not seen by the kit's deck as signoff runs it: the vddd and vdd NWells 1.59 um apart (NW.b1
+  asks 1.8 um between wells of different nets) and their tie bars' buried layers 2.11 um apart (NBL.c asks
+  3.2).  Cause: the deck, run with connectivity, does not split active areas at the gates, so every net
+  that passes a transistor is one net to it and the different-net rules are never judged (signoff/pending,
+  kit_drc_diff_net_wells).  Fix: 2.0 um between the wells and the vdd tie bar inset, kept by the script
+  (WELL_SPACE), and a test on the GDS (tests/test_levelup_layout.py).
+- Failed: the first planted fault (the input inverter's PMOS in the vdd well) failed LVS on a missing
+  vddd label instead of on the short, since the supply labels sat on the wells.  Fix: the labels moved to
+  the source straps; the fault now fails on the shorted supplies themselves.
+
+## Offset DAC drawn: select-implant spacing, centroids and islands (layout/ofsdac.py)
+- Failed: DRC pSD.j1, 182 markers: the ptap rails 0.35 um from the fingers put their pSD 0.32 um from the
+  thick-oxide gates (0.40 asked).  Fix: 0.36 um rails with 0.45 um gaps, the gate zone made the same
+  1.26 um high.
+- Failed: the groups' y centroids off the array's centre by up to 0.12 um.  Cause: unequal gate and tie
+  zones (0.96 and 1.2 um), so mirror rows were not at the same distance from the centre.  Fix: one zone
+  height; every group's centroid now prints 0.000, 0.000 um.
+- Failed: DRC M3.d, two Metal3 islands under the least area between drain bars and tracks 0.1 um apart.
+  Fix: every Metal3 line at least 0.5 um long.
+- Failed: the first planted fault (two MN5 fingers on the 16-unit sink) changed only the via's line slot,
+  so the drains floated instead of landing on s4, unlike the patch's comment.  Fix: one function decides a
+  finger's drain net for both the vias and the lines.
