@@ -8,10 +8,13 @@ here: stage k of the model is stage k of the top, xs1 = Q 0.518, xs2 = Q 1.932, 
        resistance ro) and as a follower (closed-loop output impedance at 1 MHz);
      - one rppd resistor of each stage's geometry at -40, 27 and 125 C (R0, ta, tb: three points, three
        unknowns) and its body capacitance (both ends driven alike);
-     - each stage's capacitances in the filter core, on the netlist the whole IP uses (the drawn stage
-       extracted), with a, b and the stage's output driven apart (sources on xs<k>.a and xs<k>.b) at the
-       four bands' counts at t = 0: C1 = cu1 N + c10, a's own Ca = ka N + ca0 (design review D1) and
-       C2 = cu2 N + cb, each a least-squares line in N;
+     - each stage's banks in the filter core, on the netlist the whole IP uses (the drawn stages
+       extracted), with a, b and the stage's output driven apart (sources on xs<k>.a and xs<k>.b):
+       C1 (a to the output), a's own Ca (design review D1) and C2 (b to ground) with every group
+       parked and with each group alone selected, so each group's value in each bank; and the
+       couplings between the largest groups' straps and every other group's (sources on the
+       stages' group nets xc1_t<g> and xc2_t<g>), which count while one group of a pair is
+       selected and not while both are (design notes, "Bank capacitance not a line in N");
      - each stage's f0 and Q in the filter core at N = 96, 207 and 392 (as the stageq bench measures them);
      - the offset trim's step (Maulden architecture, "Modes"): the bias block, the offset DAC and the last
        stage with its Ro and op-amp (as benches/ofsdac.sp), operating points at ofs = -32 and +31,
@@ -75,14 +78,23 @@ SCHEMATIC_STAGES = tuple(f"cells/{name}.spice" for name in STAGES if name not in
 # stages compared at the table's ends and middle (52 kHz t = -24, 32 kHz t = 0, 22 kHz t = +24), from the table
 CODES = tuple(gen_capcode_table.count(band, t) for band, t in
               ((3, -gen_capcode_table.T_SAT), (1, 0), (0, gen_capcode_table.T_SAT)))
-# the capacitances are measured at the four bands' counts at t = 0 (rtl/gen_capcode_table.py) and a
-# line through them by least squares: the drawn bank's group straps add 45 to 170 fF per selected group
-# and couple to one another, so its capacitance is no exact line in N (design notes, "Model"), and the
-# line is made best where the bands work
+# the banks are measured group by group (design notes, "Bank capacitance not a line in N"): every
+# group parked (word 0), then each group alone selected (its select line the only one high); each
+# group's value is what it adds to the word-0 figure.  CAP_CODES are the four bands' counts at t = 0,
+# where the banks the model builds from its groups are printed
+CAP_WORDS = (0,) + tuple(1 << g for g in range(len(gen_capcode_table.GROUPS)))
 CAP_CODES = tuple(gen_capcode_table.count(band, 0) for band in (3, 2, 1, 0))
+# the groups whose straps run beside every other group's in the drawn array: a pair's coupling counts
+# while one of the two is selected and the other parked (each lone group's value holds it) and not while
+# both are selected, so the model takes it off twice for each selected pair (models/maulden.va).  The
+# couplings among groups 0..6 are about 3 fF at most in the drawn banks (design notes) and are left out
+PAIR_GROUPS = (7, 8)
+GROUPS = range(len(gen_capcode_table.GROUPS))   # the groups g0..g8 of every bank
 TEMPS = (-40.0, 27.0, 125.0)    # rppd: the specification's range and the trim's temperature
 Q_TOL = 2.0                     # % the model stage Q may differ from the transistors' at any code (the row's own 2%)
-F0_TOL = 2.0                    # % for f0 (the drawn stage's group straps bend f0 * N by about 1%: design notes)
+F0_TOL = 2.0                    # % for f0 (with the banks built group by group the model's stage f0 still reads
+                                # 0.9-1.0% above the transistors' at N = 86, less in proportion to f0 at the
+                                # larger counts: not the banks, whose sums agree with the transistors' to 0.2%)
 OFS_TOL = 1.0                   # % the model's offset step may differ from the ofs_step it is given (its last
                                 # follower keeps a0 / (1 + a0) of it, under 0.01% off: a larger gap is a pin
                                 # the model does not carry)
@@ -215,8 +227,7 @@ def rppd_body(lengths):
 def code_lines(n):
     """alter lines that set the nine select sources to the group selects of count n (at VDD levels,
     the control variable vhigh)."""
-    word = gen_capcode_table.selects(n)
-    return [f"alter vc{bit} dc = {'$&vhigh' if (word >> bit) & 1 else 0}" for bit in range(8, -1, -1)]
+    return word_lines(gen_capcode_table.selects(n))
 
 
 STAGE_NODES = ("in", "s1", "s2", "out")   # stage k runs from STAGE_NODES[k - 1] to STAGE_NODES[k]
@@ -236,29 +247,122 @@ def filter_core(source):
     return lines + ["Cload out 0 1p"]
 
 
-CAP_CONFIGS = ("a", "ao", "bo")    # which of a, b and the stage output carry 1 V of AC (the rest 0)
+def cap_nodes(k):
+    """The sources that hold stage k's a, b and output in the capacitance decks."""
+    return [f"Va{k} xs{k}.a 0 dc 1.0 ac 0", f"Vb{k} xs{k}.b 0 dc 1.0 ac 0", f"Vo{k} {STAGE_NODES[k]} 0 dc 1.0 ac 0"]
+
+
+def word_lines(word):
+    """alter lines that set the nine select sources to the select word (bit g high selects group g)."""
+    return [f"alter vc{bit} dc = {'$&vhigh' if (word >> bit) & 1 else 0}" for bit in range(8, -1, -1)]
+
+
+def ac_run(drive, prints):
+    """One AC analysis at 10 kHz with the sources in drive at 1 V of AC (back to 0 after), then the
+    lines of prints."""
+    return ([f"alter {src} ac = 1" for src in drive] + ["ac lin 1 10k 10k"] + prints
+            + [f"alter {src} ac = 0" for src in drive])
 
 
 def caps_body():
     """The filter core with every stage's input, a, b and output held by sources at the operating point
-    (1.0 V).  Per stage and code, three AC runs at 10 kHz: a alone driven (C1 + Ca), a and the output
-    driven alike (Ca: C1 carries no current), b and the output driven alike (everything on b to ground,
-    with the op-amp's input pair bootstrapped as in the stage).  Printed as the imaginary part of the
-    driven node's source current over omega."""
+    (1.0 V), at each select word of CAP_WORDS.  Two AC runs at 10 kHz a word, every stage at once: a
+    driven alone (c_a, everything on a; c_1, what reaches the stage output from a: C1), and b with the
+    output driven alike (c_bo: everything on b to ground, the op-amp's input pair bootstrapped as in
+    the stage).  The stages meet only through the held nodes, except that a stage's output is the next
+    stage's input, whose R1 carries a little of that stage's driven a into the output's source: a third
+    run at word 0 drives a of stages 1 and 3 alone (c_1 of stage 1 clean, and what stage 3's a puts into
+    stage 2's output), so the bench can take it off word 0's figure (it is the same at every word).
+    Printed as the imaginary part of a source's current over omega."""
     lines = filter_core(["Vin in 0 dc 1.0 ac 0"])
     for k in range(1, 4):
-        lines += [f"Va{k} xs{k}.a 0 dc 1.0 ac 0", f"Vb{k} xs{k}.b 0 dc 1.0 ac 0", f"Vo{k} {STAGE_NODES[k]} 0 dc 1.0 ac 0"]
+        lines += cap_nodes(k)
     lines += [".control", "let vhigh = @vdd[dc]", "let w = 2 * pi * 10k"]
-    for n in CAP_CODES:
-        lines += code_lines(n)
+    for word in CAP_WORDS:
+        lines += word_lines(word)
+        prints = []
         for k in range(1, 4):
-            for cfg in CAP_CONFIGS:
-                on = [f"v{x}{k}" for x in cfg]
-                lines += [f"alter {src} ac = 1" for src in on] + ["ac lin 1 10k 10k"]
-                node = "va" if cfg[0] == "a" else "vb"
-                lines += [f"let c_{cfg}_{k}_n{n} = -imag(i({node}{k})) / w", f"print c_{cfg}_{k}_n{n}"]
-                lines += [f"alter {src} ac = 0" for src in on]
+            prints += [f"let c_a_{k}_w{word} = -imag(i(va{k})) / w", f"let c_1_{k}_w{word} = imag(i(vo{k})) / w",
+                       f"print c_a_{k}_w{word} c_1_{k}_w{word}"]
+        lines += ac_run([f"va{k}" for k in range(1, 4)], prints)
+        prints = [f"let c_bo_{k}_w{word} = -imag(i(vb{k})) / w" for k in range(1, 4)]
+        prints.append("print " + " ".join(f"c_bo_{k}_w{word}" for k in range(1, 4)))
+        lines += ac_run([f"v{x}{k}" for k in range(1, 4) for x in "bo"], prints)
+        if word == 0:
+            lines += ac_run(["va1", "va3"], ["let c_1_1_alone = imag(i(vo1)) / w", "let c_1_2_from3 = imag(i(vo2)) / w",
+                                             "print c_1_1_alone c_1_2_from3"])
     return "\n".join(lines + [".endc"])
+
+
+def couplings_body():
+    """The couplings between the group straps of each bank (the extracted stages' nets xc1_t<g> and
+    xc2_t<g>, the group's switched plates), every group parked (word 0), each held by a source at its
+    parked level (C1's groups park on the stage output, 1.0 V; C2's on vss) as are a, b and the outputs:
+    for each group h of PAIR_GROUPS, one AC run with group h's net driven in all six banks (the banks
+    share no strap and the stages meet only through held nodes), the current into every other group's
+    source over omega is its coupling to group h (p<bank>_<h><g>_<stage>)."""
+    lines = filter_core(["Vin in 0 dc 1.0 ac 0"])
+    for k in range(1, 4):
+        lines += cap_nodes(k)
+        lines += [f"Vt1g{g}s{k} xs{k}.xc1_t{g} 0 dc 1.0 ac 0" for g in GROUPS]
+        lines += [f"Vt2g{g}s{k} xs{k}.xc2_t{g} 0 dc 0 ac 0" for g in GROUPS]
+    lines += [".control", "let w = 2 * pi * 10k"]
+    for h in PAIR_GROUPS:
+        prints = []
+        for k in range(1, 4):
+            for bank in (1, 2):
+                for g in range(h):
+                    prints += [f"let p{bank}_{h}{g}_{k} = imag(i(vt{bank}g{g}s{k})) / w", f"print p{bank}_{h}{g}_{k}"]
+        lines += ac_run([f"vt{bank}g{h}s{k}" for k in range(1, 4) for bank in (1, 2)], prints)
+    return "\n".join(lines + [".endc"])
+
+
+def bank_params(found, k, st):
+    """Stage k's banks from the caps and couplings runs' values (found): for C1 (a to the output), Ca (a
+    to ground) and C2 (b to ground) the word-0 part (c10, ca0, cb: the resistors' body capacitance, which
+    the model holds apart, taken off) and each group's value (c1g<g>, cag<g>, c2g<g>: its lone word's
+    figure less word 0's), and the couplings c1p<h><g>, c2p<h><g> of PAIR_GROUPS.  Refuses a group that
+    adds no C1 or C2, a negative coupling, or a value that was not printed."""
+    c_a = {w: need(found, f"c_a_{k}_w{w}")[0] for w in CAP_WORDS}
+    c_1 = {w: need(found, f"c_1_{k}_w{w}")[0] for w in CAP_WORDS}
+    c_bo = {w: need(found, f"c_bo_{k}_w{w}")[0] for w in CAP_WORDS}
+    # word 0's C1 without the next stage's share (stage k + 1's a driven in the same run): stage 1's from
+    # the run without stage 2's a, stage 2's less stage 3's share (stage 3 drives no stage)
+    if k == 1:
+        (c10,) = need(found, "c_1_1_alone")
+    elif k == 2:
+        c10 = c_1[0] - need(found, "c_1_2_from3")[0]
+    else:
+        c10 = c_1[0]
+    out = {"c10": c10, "ca0": c_a[0] - c10 - 0.5 * (st["cr1"] + st["cr2"]), "cb": c_bo[0] - 0.5 * st["cr2"]}
+    for g in GROUPS:
+        word = 1 << g
+        out[f"c1g{g}"] = c_1[word] - c_1[0]
+        out[f"cag{g}"] = (c_a[word] - c_1[word]) - (c_a[0] - c_1[0])
+        out[f"c2g{g}"] = c_bo[word] - c_bo[0]
+        if not (out[f"c1g{g}"] > 0 and out[f"c2g{g}"] > 0):
+            raise BenchError(f"stage {k}: group {g} adds {out[f'c1g{g}']:.3g} F to C1 and {out[f'c2g{g}']:.3g} F to "
+                             f"C2: a driven node is not the stage's (xs{k}.a, xs{k}.b)")
+    for bank in (1, 2):
+        for h in PAIR_GROUPS:
+            for g in range(h):
+                (value,) = need(found, f"p{bank}_{h}{g}_{k}")
+                if value < 0:
+                    raise BenchError(f"stage {k}: the coupling of groups {g} and {h} in C{bank} reads {value:.3g} F")
+                out[f"c{bank}p{h}{g}"] = value
+    return out
+
+
+def bank(word, params, name):
+    """A bank of the model (models/maulden.va) at the select word: params[name + '0'] (c10, ca0, cb's
+    fixed part is given as name0), plus each selected group's params[name + 'g<g>'], less twice each
+    selected pair's coupling params[name + 'p<h><g>'] (pairs with the groups of PAIR_GROUPS, h > g)."""
+    fixed = {"c1": "c10", "ca": "ca0", "c2": "cb"}[name]
+    bits = [(word >> g) & 1 for g in GROUPS]
+    total = params[fixed] + sum(params[f"{name}g{g}"] for g, on in enumerate(bits) if on)
+    if name != "ca":
+        total -= 2 * sum(params[f"{name}p{h}{g}"] for h in PAIR_GROUPS for g in range(h) if bits[h] and bits[g])
+    return total
 
 
 def stages_body():
@@ -310,10 +414,18 @@ def model_card(name, op, stages, modes):
     params = {"a0": op["a0"], "gbw": op["gbw"], "cc": op["cc"], "gm6": op["gm6"], "ro": op["ro"],
               "vth": float(env("SIGNOFF_VDDD")) / 2, "ofs_step": modes["ofs_step"], "rpd": modes["rpd"]}
     for k, st in enumerate(stages, 1):
-        for key in ("r1", "r2", "ta", "tb", "cr1", "cr2", "cu1", "c10", "cu2", "cb", "ka", "ca0"):
+        for key in STAGE_KEYS:
             params[f"{key}_{k}"] = st[key]
-    text = " ".join(f"{key}={value:.9g}" for key, value in params.items())
+    words = [f"{key}={value:.9g}" for key, value in params.items()]
+    text = "\n+ ".join(" ".join(words[j:j + 6]) for j in range(0, len(words), 6))
     return f".model {name} maulden_model {text}\n"
+
+
+# a stage's parameters in the model: the resistors, then the banks (bank_params)
+STAGE_KEYS = (("r1", "r2", "ta", "tb", "cr1", "cr2", "c10")
+              + tuple(f"c1g{g}" for g in GROUPS) + tuple(f"c1p{h}{g}" for h in PAIR_GROUPS for g in range(h))
+              + ("ca0",) + tuple(f"cag{g}" for g in GROUPS)
+              + ("cb",) + tuple(f"c2g{g}" for g in GROUPS) + tuple(f"c2p{h}{g}" for h in PAIR_GROUPS for g in range(h)))
 
 
 MODEL_MODE_PINS = ["pd", "ofs5", "ofs4", "ofs3", "ofs2", "ofs1", "ofs0"]   # the model's pd and ofs[5:0]
@@ -437,18 +549,12 @@ def measure():
                     (f"rppd_s{k + 1}_cbody_f", cbody)]
 
     found = run("caps", block_deck("the stages' capacitances", caps_body(), includes=SCHEMATIC_STAGES))
+    found.update(run("couplings", block_deck("the banks' strap couplings", couplings_body(), includes=SCHEMATIC_STAGES)))
     for k, st in enumerate(stages, 1):
-        c = {(cfg, n): need(found, f"c_{cfg}_{k}_n{n}")[0] for cfg in CAP_CONFIGS for n in CAP_CODES}
-        c1 = {n: c[("a", n)] - c[("ao", n)] for n in CAP_CODES}                       # a to the output
-        ca = {n: c[("ao", n)] - 0.5 * (st["cr1"] + st["cr2"]) for n in CAP_CODES}     # a to ground
-        c2 = {n: c[("bo", n)] - 0.5 * st["cr2"] for n in CAP_CODES}                   # b to ground
-        st["cu1"], st["c10"] = line(c1)
-        st["ka"], st["ca0"] = line(ca)
-        st["cu2"], st["cb"] = line(c2)
-        if not (st["cu1"] > 0 and st["cu2"] > 0 and st["ka"] >= 0):
-            raise BenchError(f"stage {k}: capacitances per unit cu1 {st['cu1']:.3g}, cu2 {st['cu2']:.3g}, "
-                             f"ka {st['ka']:.3g} F: a driven node is not the stage's (xs{k}.a, xs{k}.b)")
-        figures += [(f"model_s{k}_{key}_f", st[key]) for key in ("cu1", "c10", "ka", "ca0", "cu2", "cb")]
+        st.update(bank_params(found, k, st))
+        for n in CAP_CODES:
+            word = gen_capcode_table.selects(n)
+            figures += [(f"model_s{k}_{name}_n{n}_f", bank(word, st, name)) for name in ("c1", "ca", "c2")]
 
     found = run("stages", block_deck("the stages", stages_body(), includes=SCHEMATIC_STAGES))
     target = {}
@@ -527,18 +633,6 @@ def measure():
 def worst_of_bands(agree):
     """fc_agree_pct: the largest |agreement| of the signed per-band figures (%), whatever its sign."""
     return max(abs(a) for a in agree)
-
-
-def line(values):
-    """Slope per unit and value at N = 0 of the least-squares line through a capacitance measured at
-    several counts ({N: farad})."""
-    ns = sorted(values)
-    if len(ns) < 2:
-        raise BenchError("a capacitance line needs two counts at least")
-    mean_n = sum(ns) / len(ns)
-    mean_c = sum(values[n] for n in ns) / len(ns)
-    slope = sum((n - mean_n) * (values[n] - mean_c) for n in ns) / sum((n - mean_n) ** 2 for n in ns)
-    return slope, mean_c - slope * mean_n
 
 
 def fit_rt(rs):

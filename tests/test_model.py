@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "models"))
 import model  # noqa: E402
+import gen_capcode_table  # noqa: E402
 import sweep  # noqa: E402
 from mauldenbench import BenchError  # noqa: E402
 
@@ -30,25 +31,116 @@ def test_rppd_temperature_fit_recovers_known_coefficients():
     assert model.fit_rt(rs)[1] == pytest.approx(-ta, rel=1e-9)
 
 
-def test_capacitance_line_known_slope_and_offset_in_either_order():
-    values = {125: 125 * 40e-15 + 0.3e-12, 304: 304 * 40e-15 + 0.3e-12, 207: 207 * 40e-15 + 0.3e-12}
-    slope, offset = model.line(values)
-    assert slope == pytest.approx(40e-15, rel=1e-12)
-    assert offset == pytest.approx(0.3e-12, rel=1e-9)
-    reordered = dict(reversed(list(values.items())))
-    assert model.line(reordered) == pytest.approx((slope, offset), rel=1e-12)
+UNITS = (1, 2, 4, 8, 16, 32, 64, 128, 137)
 
 
-def test_capacitance_line_least_squares_between_points():
-    # two points above the line and one below: the fit passes between them
-    slope, offset = model.line({100: 1.0, 200: 3.0, 300: 3.0})
-    assert slope == pytest.approx(0.01)
-    assert offset == pytest.approx(1.0 / 3.0)
+def synthetic_banks(k=2, cr1=10e-15, cr2=20e-15, leak=7e-15):
+    """Known banks for stage k and the values the caps and couplings decks would print for them: C1
+    groups of 40 fF a unit plus 30 fF of wiring each, Ca 2 fF a group plus 50 fF fixed, C2 of 15 fF a
+    unit plus 25 fF each, fixed parts 300 fF (C1) and 200 fF (C2); couplings 3 fF x g with group 7 and
+    5 fF x g with group 8; the next stage's R1 puts leak into the output's source in the a-runs."""
+    known = {"c10": 300e-15, "ca0": 50e-15, "cb": 200e-15}
+    for g, u in enumerate(UNITS):
+        known[f"c1g{g}"] = 40e-15 * u + 30e-15
+        known[f"cag{g}"] = 2e-15
+        known[f"c2g{g}"] = 15e-15 * u + 25e-15
+    for bank in (1, 2):
+        for h, per in ((7, 3e-15), (8, 5e-15)):
+            for g in range(h):
+                known[f"c{bank}p{h}{g}"] = per * (g + 1) * bank
+    found = {}
+    for w in model.CAP_WORDS:
+        c1 = model.bank(w, known, "c1")
+        ca = model.bank(w, known, "ca") + 0.5 * (cr1 + cr2)
+        found[f"c_1_{k}_w{w}"] = c1 + (leak if k < 3 else 0.0)
+        found[f"c_a_{k}_w{w}"] = c1 + ca
+        found[f"c_bo_{k}_w{w}"] = model.bank(w, known, "c2") + 0.5 * cr2
+    found["c_1_1_alone"] = known["c10"]
+    found["c_1_2_from3"] = leak
+    for bank in (1, 2):
+        for h in model.PAIR_GROUPS:
+            for g in range(h):
+                found[f"p{bank}_{h}{g}_{k}"] = known[f"c{bank}p{h}{g}"]
+    return known, found, {"cr1": cr1, "cr2": cr2}
 
 
-def test_capacitance_line_needs_two_counts():
+@pytest.mark.parametrize("k", [1, 2, 3])
+def test_bank_parameters_recover_known_groups_and_couplings(k):
+    known, found, st = synthetic_banks(k)
+    got = model.bank_params(found, k, st)
+    assert set(got) == set(known)
+    for key, value in known.items():
+        assert got[key] == pytest.approx(value, rel=1e-9, abs=1e-21), key
+    # the model's banks at the four bands' counts come back, pairs with groups 7 and 8 included
+    for n in model.CAP_CODES + (297, 391):
+        word = gen_capcode_table.selects(n)
+        for name in ("c1", "ca", "c2"):
+            assert model.bank(word, got, name) == pytest.approx(model.bank(word, known, name), rel=1e-12)
+
+
+def test_bank_counts_each_selected_pair_twice_and_only_pairs_with_the_largest_groups():
+    params = {"c10": 1.0, "ca0": 0.5, "cb": 2.0}
+    for g in range(9):
+        params[f"c1g{g}"] = 10.0 * (g + 1)
+        params[f"cag{g}"] = 0.25
+        params[f"c2g{g}"] = 100.0 * (g + 1)
+    for h in (7, 8):
+        for g in range(h):
+            params[f"c1p{h}{g}"] = 0.01 * h + 0.001 * g
+            params[f"c2p{h}{g}"] = 0.1 * h + 0.01 * g
+    word = (1 << 8) | (1 << 7) | (1 << 5) | (1 << 1)      # N = 137 + 128 + 32 + 2 = 299
+    pairs1 = params["c1p87"] + params["c1p85"] + params["c1p81"] + params["c1p75"] + params["c1p71"]
+    assert model.bank(word, params, "c1") == pytest.approx(1.0 + 10 * (9 + 8 + 6 + 2) - 2 * pairs1)
+    pairs2 = params["c2p87"] + params["c2p85"] + params["c2p81"] + params["c2p75"] + params["c2p71"]
+    assert model.bank(word, params, "c2") == pytest.approx(2.0 + 100 * (9 + 8 + 6 + 2) - 2 * pairs2)
+    assert model.bank(word, params, "ca") == pytest.approx(0.5 + 4 * 0.25)
+    # groups 1 and 5 alone: no pair with 7 or 8, nothing taken off
+    assert model.bank(0b100010, params, "c1") == pytest.approx(1.0 + 10 * (2 + 6))
+
+
+def test_bank_parameters_refuse_garbled_input():
+    known, found, st = synthetic_banks(2)
+    # a value not printed
+    missing = dict(found)
+    del missing["c_bo_2_w16"]
     with pytest.raises(BenchError):
-        model.line({125: 1e-12})
+        model.bank_params(missing, 2, st)
+    # a group whose C2 does not grow (a driven node that is not the stage's)
+    flat = dict(found)
+    flat["c_bo_2_w8"] = flat["c_bo_2_w0"]
+    with pytest.raises(BenchError):
+        model.bank_params(flat, 2, st)
+    # a coupling of the wrong sign
+    neg = dict(found)
+    neg["p1_85_2"] = -1e-15
+    with pytest.raises(BenchError):
+        model.bank_params(neg, 2, st)
+    nan = dict(found)
+    nan["c_a_2_w4"] = float("nan")
+    with pytest.raises(BenchError):
+        model.bank_params(nan, 2, st)
+
+
+def test_bank_parameters_take_off_the_next_stages_share_at_word_0():
+    # a factor-2 slip in the share (or none taken off) moves c10 by the share
+    known, found, st = synthetic_banks(2, leak=40e-15)
+    assert model.bank_params(found, 2, st)["c10"] == pytest.approx(300e-15, rel=1e-9)
+    assert model.bank_params(found, 2, st)["c1g3"] == pytest.approx(known["c1g3"], rel=1e-9)
+    known, found, st = synthetic_banks(1, leak=40e-15)
+    assert model.bank_params(found, 1, st)["c10"] == pytest.approx(300e-15, rel=1e-9)
+
+
+def test_capacitance_decks_drive_each_word_and_the_group_nets():
+    assert model.CAP_WORDS == (0, 1, 2, 4, 8, 16, 32, 64, 128, 256)
+    body = model.caps_body()
+    # two runs a word, and the third at word 0
+    assert body.count("ac lin 1 10k 10k") == 2 * len(model.CAP_WORDS) + 1
+    assert "Va2 xs2.a 0 dc 1.0 ac 0" in body and "Vb3 xs3.b 0 dc 1.0 ac 0" in body
+    couplings = model.couplings_body()
+    assert couplings.count("ac lin 1 10k 10k") == len(model.PAIR_GROUPS)
+    # C1's groups held at the output's level (they park on it), C2's at vss
+    assert "Vt1g7s2 xs2.xc1_t7 0 dc 1.0 ac 0" in couplings and "Vt2g0s3 xs3.xc2_t0 0 dc 0 ac 0" in couplings
+    assert "let p2_86_1 = imag(i(vt2g6s1)) / w" in couplings
 
 
 def test_gm6_fit_round_trip_and_its_sense():
@@ -98,17 +190,28 @@ def test_stages_follow_the_top_in_signal_order(tmp_path):
         model.top_stages(tmp_path / "top.spice")
 
 
+def va_parameters():
+    """The names the model declares as parameters (lists of 'name = value' after 'parameter real')."""
+    import re
+    text = (ROOT / "models" / "maulden.va").read_text()
+    names = []
+    for decl in re.findall(r"parameter\s+real\s+(.*?);", text, re.S):
+        names += [re.match(r"\s*(\w+)\s*=", item).group(1) for item in decl.split(",")]
+    return names
+
+
 def test_model_card_holds_every_parameter(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     op = {"a0": 3e4, "gbw": 7e6, "cc": 3e-12, "gm6": 3e-4, "ro": 5e5}
-    st = {key: 1.0 for key in ("r1", "r2", "ta", "tb", "cr1", "cr2", "cu1", "c10", "cu2", "cb", "ka", "ca0")}
+    st = {key: 1.0 for key in model.STAGE_KEYS}
     card = model.model_card("m", op, [st, st, st], {"ofs_step": 0.7e-3, "rpd": 3e3})
-    text = (ROOT / "models" / "maulden.va").read_text()
-    names = [word.split("=")[0] for word in card.split()[3:]]
-    assert len(names) == 5 + 1 + 2 + 3 * 12
-    for name in names:
-        assert f"parameter real {name} " in text, name
+    names = [word.split("=")[0] for word in card.split()[3:] if word != "+"]
+    # 6 resistor keys, C1: 1 + 9 + 15, Ca: 1 + 9, C2: 1 + 9 + 15
+    assert len(names) == 5 + 1 + 2 + 3 * 66 == len(set(names))
+    declared = va_parameters()
+    assert sorted(names) == sorted(declared)
     assert "vth=0.6" in card and "ofs_step=0.0007" in card and "rpd=3000" in card
+    assert all(line.startswith(("+ ", ".model ")) for line in card.splitlines())
 
 
 def test_model_deck_instance_follows_the_models_pins(monkeypatch, tmp_path):
@@ -202,26 +305,39 @@ def test_sweep_refuses_a_missing_parameter_file(tmp_path):
     assert not (tmp_path / "x.csv").exists()
 
 
-def test_model_compiles_and_one_pole_pair_matches_its_equations(tmp_path):
+@pytest.mark.parametrize("band,t", [(3, 0), (0, 0)])
+def test_model_compiles_and_one_pole_pair_matches_its_equations(tmp_path, band, t):
     """OpenVAF compiles the model; with an ideal-ish op-amp and no parasitics, stage 1 alone (stages 2
-    and 3 made very fast) gives the Sallen-Key f0 = 1 / (2 pi sqrt(R1 R2 C1 C2))."""
-    osdi = tmp_path / "m.osdi"
-    done = subprocess.run(["openvaf", str(ROOT / "models" / "maulden.va"), "-o", str(osdi)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0 and osdi.exists(), done.stderr
-    n = 116   # 52 kHz band, t = 0
-    r, c1, c2 = 100e3, 60e-15, 40e-15
-    fast = "r1_{k}=1e3 r2_{k}=1e3 cu1_{k}=1e-18 cu2_{k}=1e-18"
-    params = (f"a0=1e6 gbw=1e9 cc=1e-12 gm6=1e-2 ro=1e5 vth=0.6 r1_1={r} r2_1={r} cu1_1={c1} cu2_1={c2} "
-              + fast.format(k=2) + " " + fast.format(k=3))
+    and 3 made very fast) gives the Sallen-Key f0 = 1 / (2 pi sqrt(R1 R2 C1 C2)), C1 and C2 the banks
+    at the code's selects as the bench's bank() gives them: 52 kHz, t = 0 (N = 116, groups 2, 4, 5, 6:
+    no pair with group 7 or 8) and 22 kHz, t = 0 (N = 297, groups 5, 7, 8: three pairs taken off)."""
+    osdi = compile_model(tmp_path)
+    r = 100e3
+    params = {"c10": 0.1e-12, "cb": 0.05e-12, "ca0": 0.0}
+    for g, u in enumerate(UNITS):
+        params[f"c1g{g}"] = 60e-15 * u + 20e-15
+        params[f"c2g{g}"] = 40e-15 * u + 10e-15
+        params[f"cag{g}"] = 0.0
+    for h in (7, 8):
+        for g in range(h):
+            params[f"c1p{h}{g}"] = 1e-14 * (g + 1) * (h - 5)
+            params[f"c2p{h}{g}"] = 1e-14 * (g + 1) * (h - 6)
+    n = gen_capcode_table.count(band, t)
+    word = gen_capcode_table.selects(n)
+    c1, c2 = model.bank(word, params, "c1"), model.bank(word, params, "c2")
+    fast = " ".join(f"r1_{k}=1e3 r2_{k}=1e3 " + " ".join(f"c1g{g}_{k}=1e-18 c2g{g}_{k}=1e-18" for g in range(9))
+                    for k in (2, 3))
+    stage1 = " ".join(f"{key}_1={value:.9g}" for key, value in params.items())
+    levels = model.pin_levels(band, t)
+    pins = " ".join(f"b{j}" for j in range(8))
+    sources = "\n".join(f"Vb{j} b{j} 0 {1.2 * bit:g}" for j, bit in enumerate(levels.values()))
     deck = f"""* model check
 Vin in 0 dc 1 ac 1
-Vb1 b1 0 1.2
-Vb0 b0 0 1.2
+{sources}
 Vz z 0 0
 Vdd vdd 0 3.3
-N1 in out b1 b0 z z z z z z z z z z z z z vdd 0 mm
-.model mm maulden_model {params}
+N1 in out {pins} z z z z z z z vdd 0 mm
+.model mm maulden_model a0=1e6 gbw=1e9 cc=1e-12 gm6=1e-2 ro=1e5 vth=0.6 r1_1={r} r2_1={r} {stage1} {fast}
 .control
 pre_osdi {osdi}
 ac dec 2000 1k 1meg
@@ -236,8 +352,12 @@ print f0
     line = [l for l in done.stdout.splitlines() if l.strip().startswith("f0")]
     assert line, done.stdout + done.stderr
     f0 = float(line[0].split("=")[1])
-    expect = 1 / (2 * math.pi * math.sqrt(r * r * c1 * n * c2 * n))
+    expect = 1 / (2 * math.pi * math.sqrt(r * r * c1 * c2))
     assert f0 == pytest.approx(expect, rel=2e-3)
+    if band == 0:
+        # the pairs count: without them the banks would be larger by more than 3%
+        plain = {key: (0.0 if "p" in key[2:] else value) for key, value in params.items()}
+        assert model.bank(word, plain, "c1") > 1.03 * c1 and model.bank(word, plain, "c2") > 1.03 * c2
 
 
 def compile_model(tmp_path):
