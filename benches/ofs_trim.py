@@ -1,14 +1,18 @@
-"""ofs_trim bench: the output offset after the production offset trim (rows ofs_resid_27c, ofs_resid_temp).
+"""ofs_trim bench: the output offset after the production offset trim (rows ofs_resid_27c, ofs_resid_cold,
+ofs_resid_hot).
 
 Maulden architecture, "Modes": offset trim.  One run is one mismatch sample of the whole IP (the sign-off
 run's seed, kept across this bench's two ngspice runs).  As the tester does, at 27 C and 3.3 V (the pins
 at 1.2 V; band 00, t = 0, pd = 0) with the input at 1.0 V (through 1 kohm), out - in is read at the offset
 codes 0 and -32 (the end of the range with the longer span from 0) and written to a CSV
 (trim_dc.csv in the bench's folder); the trim procedure's DC step (python/maulden_trim, offset_code_details)
-gives the code ofs.  Then, at the row's temperature (SIGNOFF_TEMP) and the corner's supplies, the part
-runs with that code and out - in is read again.
+gives the code ofs.  Then, at the corner's supplies, the part runs with that code and out - in is read
+again at 27 C, -40 C and 125 C, in one ngspice process: the temperature is set in its control block
+(option temp) before each operating point, which gives the same operating point as a deck at that .temp
+(the same figures to ten digits), and the circuit is read once for the three readings.
 Prints r0_mv and rend_mv (the two tester readings), ofs_code and step_mv (the procedure's), and resid_mv,
-v(out) - v(in) in mV with the trimmed code: the rows take |mean| + 3 sigma of it over the samples.
+resid_cold_mv and resid_hot_mv, v(out) - v(in) in mV with the trimmed code at 27, -40 and 125 C: the rows
+take |mean| + 3 sigma of each over the samples.
 """
 import sys
 
@@ -19,6 +23,9 @@ sys.path.insert(0, str(ROOT / "python"))
 from maulden_trim import TrimError, offset_code_details  # noqa: E402  the trim procedure, product code
 
 END = -32   # the second tester reading's code
+# the trimmed part's readings: at the tester's 27 C (row ofs_resid_27c), then at both ends of the
+# temperature range (rows ofs_resid_cold and ofs_resid_hot)
+READ_AT = [("resid_mv", 27.0), ("resid_cold_mv", -40.0), ("resid_hot_mv", 125.0)]
 
 
 def tester_readings(folder):
@@ -41,10 +48,14 @@ def measure():
         code, step_mv, _, _ = offset_code_details(csv)
     except TrimError as error:
         raise BenchError(f"trim procedure refused {csv}: {error}") from error
-    body = "\n".join([".control", "op", "let resid_mv = 1e3*(v(out) - v(in))", "print resid_mv", ".endc"])
-    (resid,) = need(run("resid", deck(body, band=0, t=0, temp=float(env("SIGNOFF_TEMP")), source="dc 1.0",
-                                      ofs=code)), "resid_mv")
-    return [("r0_mv", r0), ("rend_mv", rend), ("ofs_code", code), ("step_mv", step_mv), ("resid_mv", resid)]
+    lines = [".control"]
+    for name, temp in READ_AT:
+        lines += [f"option temp = {temp:g}", "op", f"let {name} = 1e3*(v(out) - v(in))", f"print {name}"]
+    body = "\n".join(lines + [".endc"])
+    found = run("resid", deck(body, band=0, t=0, temp=READ_AT[0][1], source="dc 1.0", ofs=code))
+    resid = need(found, *[name for name, _ in READ_AT])
+    return [("r0_mv", r0), ("rend_mv", rend), ("ofs_code", code), ("step_mv", step_mv)] + \
+        list(zip([name for name, _ in READ_AT], resid))
 
 
 if __name__ == "__main__":
