@@ -8,6 +8,10 @@ Maulden THD: a 2 kHz, 1.0 Vpp tone through the whole IP at each band code (row t
 * grid, 2 periods from each start): -78.30 dBc from 0.1 ms, -79.90 from 0.15 ms, -79.930 from 0.25 ms,
 * -79.938 from 0.3 ms, -79.936 from 0.5 ms, -79.941 from 1.0 ms: from 0.3 ms on, the figure holds within
 * 0.005 dB (design review H3: a settled window no longer than the settling shown).
+* The integrator's step is held at or below 2 us (250 points a period; its own error control takes it
+* finer where the waveform asks), and the record is interpolated onto the 1 us grid: at tt, 3.0 V, the
+* four bands read -86.247..-81.458 dBc against -86.256..-81.473 with the step held at 1 us (0.015 dB
+* at most), for 190 s of CPU against 277 s (design review K5; the tree of commit b911527).
 .param vdd_ac=0 pb1=0 pb0=0 pt5=0 pt4=0 pt3=0 pt2=0 pt1=0 pt0=0 ppd=0 po5=0 po4=0 po3=0 po2=0 po1=0 po0=0
 .include $ROOT/benches/fixture_ip.spice
 Vin src 0 dc 1.0 sin(1.0 0.5 2k)
@@ -25,7 +29,7 @@ while band < 4
     alterparam pb0 = 1
   end
   reset
-  tran 1u 1.3m 0.3m 1u
+  tran 1u 1.3m 0.3m 2u
   linearize v(out)
   let vo = v(out)
   set fname = thd_b{$&band}.txt
