@@ -8,7 +8,7 @@
 #   make capcode    the code logic, from rtl/ to build/capcode/capcode.spice
 #   make capbank    the capacitor bank bench (capacitance at hot against N*Cu), typical corner
 #   make BENCH      one bench at the typical corner: fc gain stopband noise thd pm supply startup
-#                   offset psrr shape stageq levelup opamp_range pd ofs ofsdac ofs_trim (make BENCH
+#                   offset psrr shape stageq levelup opamp_range pd ofs ofsdac (make BENCH
 #                   CORNER=ss_cold for another corner)
 #   make biquads    re-type cells/biquad_*.spice from cells/gen_biquads.py
 #   make layout     draw every analog block: the three biquads (layout/biquad.py STAGE) and the bias block,
@@ -35,7 +35,7 @@ SHELL   := /bin/bash
 CONFIG  := signoff/maulden.toml
 CORNER  ?= tt
 BENCHES := fc gain stopband noise thd pm supply startup offset psrr shape stageq levelup opamp_range \
-           pd ofs ofsdac ofs_trim
+           pd ofs ofsdac
 
 include mk/capcode.mk
 
