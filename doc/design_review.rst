@@ -489,3 +489,95 @@ to drawing the Q = 0.518 and 0.707 stages (H1-H3, H6, H7; H4's LVS), and the fin
      - Faults opamp_no_nulling_resistor and opamp_miller_quarter (phase_margin 51.6 and 33.2 deg on
        patched copies).
 
+
+The peripheral blocks drawn and CI on any machine (plan revision 6), and what waits for the switches' redraw
+-------------------------------------------------------------------------------------------------------------
+
+The rows of Maulden design review, "Review of the whole filter drawn and the modes as built, and of plan
+revision 6".  K4, K5, K9 and K10 belong to drawing the peripheral blocks, and are covered here; K1-K3 and
+K6-K8 belong to the banks' switches' redraw, the next step, and point there.  Figures name their runs;
+"the CI run" is the whole CI run named in the README's Results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - In-band THD rises 20 dB a decade to -59.3 dBc at 30 kHz (ss_cold at 125 C, t = 0); the banks'
+       switches' channel charge and junctions on a and b are a nonlinear capacitor (the selecting PMOS
+       turns on inside the swing), traded against their changing on-resistance.
+     - serious (performance)
+     - Not yet: the next step (Maulden architecture, "Linearity and supply rejection, revision 6"): C2
+       switched at its bottom plates, C1 through an NMOS-alone gate or a switch per column, benches at
+       each corner's trim code.
+     - The next step's row thd_0p8fc and `make thd-sweep` at trimmed codes.  Today's curve:
+       doc/thd_sweep.csv (make thd-sweep on the tree of commit c54f0b2).
+   * - K2
+     - Bottom-plate switching of C2, tried once, slowed the start-up transient fourfold, cause unknown.
+     - serious
+     - Not yet: the cause is to be found before the C2 banks are switched at their bottom plates (next
+       step).
+     - The next step: rows startup and pd_wake on the new banks.
+   * - K3
+     - psrr 48.3 dB at ss_cold against the 50 dB stretch row; judged at N = 116 only.
+     - serious (stretch)
+     - Not yet: bottom-plate switching takes the selected gates off b; shielded gate lines (next step).
+     - Stretch row psrr, printed every run and listed in signoff/pending (psrr_stretch) with the CI run's
+       figures; the next step judges it at N = 116 and 128.
+   * - K4
+     - A fresh machine failed .ci/run: a test imports matplotlib, which .ci/run did not install.
+     - serious
+     - .ci/run installs every Python package that a test, bench or target it runs imports (pytest,
+       matplotlib, klayout's module), and `make` by apt.
+     - The whole CI run named in the README's CI time, in a fresh clone with an empty HOME, after the
+       hand-installed packages were removed from the machine (pip uninstall).
+   * - K5
+     - CI's CPU time about 240 minutes: over 120 minutes on a two-core machine.
+     - serious (cost)
+     - Levers that keep every row, corner and sample, each shown on the figures in its commit message:
+       the tester's two tones in one AC analysis; the offset trim's readings at 27, -40 and 125 C in one
+       process a sample, and the untrimmed offset taken from its first tester reading; the offset DAC's
+       64 codes in one DC sweep; the transients' steps held at 2 us (thd) and 0.25 us (startup, pd)
+       instead of 1 and 0.1 us.
+     - The README's CI time: `time bash .ci/run` in a fresh clone, wall and CPU, and the five benches
+       that cost the most.
+   * - K6
+     - Bottom-plate switching of C1 would park its unselected plates on a: Q would go as (N + 17)/(N + 49)
+       in the Q = 1.932 stage.
+     - serious
+     - Not yet: C1 is made linear through its gate, never switched at its bottom plates (next step).
+     - The next step: stageq's Q at the six codes, shape_dev, the capbank bench with a, b and out apart.
+   * - K7
+     - A transmission gate as the parking switch of a bottom-plate-switched C2 puts a PMOS that turns on
+       inside the swing on b for every unselected group.
+     - serious
+     - Not yet: the parking switch an NMOS alone at minimum size (next step).
+     - The next step: the scratch split, thd_0p8fc, psrr at N = 116 and 128.
+   * - K8
+     - The core about 0.47 mm2 against the plan's 0.40.
+     - moderate
+     - Measured now, not estimated: the row core_area sums every drawn block's GDS (sixteen level
+       shifters) and the code logic's synthesis over its flow's utilisation (layout/plot_layout.py
+       --core): 0.4804 mm2, listed in signoff/pending.  The area step comes with the switches' redraw.
+     - Row core_area (listed); row mim_budget (77.6% of MIM.gR from the drawn blocks' GDS).
+   * - K9
+     - The level shifter's own worst case (sf, vddd 1.08 V against VDD 3.6 V) never run; a drawn row of
+       sixteen could not LVS against the five-port leaf.
+     - moderate
+     - One shifter drawn and signed off as the listed leaf (signoff/levelup.toml: DRC, LVS, its delay and
+       power-up rows extracted); the crossings run it at sf, vddd 1.08 V, VDD 3.6 V, -40 and 125 C.
+     - doc/crossings.md (x_sf_m40_3v6_vddd1v08, x_sf_125_3v6_vddd1v08); signoff/levelup.toml.
+   * - K10
+     - model_fc 1.99% against 2% at ff_hot: the model's banks were lines in N, the drawn banks carry a
+       nearly constant capacitance per selected group.
+     - serious (margin)
+     - The model builds each bank group by group: its fixed part, each group's value and the couplings of
+       the two largest groups' straps with the others, all measured by the model bench at the corner on
+       the extracted stages; the selects come from the logic's own table (capcode_sel).
+     - Row model_fc: 0.63% tt, 0.66% ss_cold, 0.63% ff_hot (signoff sim of the model bench at each
+       corner, commit 4e22e15); the CI run's figure in the README.
