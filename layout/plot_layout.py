@@ -15,10 +15,11 @@ the Miller capacitor in a stage, the vbp decoupling in the bias block), and writ
   (cells/maulden.spice: sixteen level shifters), plus the code logic's estimate, the cell area of its
   synthesis (build/capcode/capcode_stat.txt, make capcode) over the core utilisation its flow is set to
   (flow/capcode/config.mk, CORE_UTILIZATION), before the top's own wiring.
---mim: the figures only, no pictures.  --core: the figures only, and as `name = number` lines for the
-sign-off run's area bench (core_area_mm2, mim_um2, mim_pct_gr).
-Exit 1 when a GDS, the synthesis report or the flow's utilisation is missing or unreadable, a GDS holds no
-cell of its block's name, or an image comes out too large.
+--mim: the figures only, no pictures, and the core without the code logic (make layout, which runs before
+the logic is built).  --core: the figures only, the core with the code logic's estimate, and as
+`name = number` lines for the sign-off run's area bench (core_area_mm2, mim_um2, mim_pct_gr).
+Exit 1 when a GDS, the synthesis report (with --core) or the flow's utilisation is missing or unreadable, a
+GDS holds no cell of its block's name, or an image comes out too large.
 """
 import re
 import sys
@@ -111,13 +112,14 @@ def main(argv):
         if not figures_only:
             ok = picture(gds, block, ROOT / "doc" / f"{block}_layout.png", box) and ok
     if sorted(blocks) == sorted(BLOCKS):
-        cells, util, logic = logic_estimate_um2()
-        core_um2 = area_total + logic
         print(f"MIM of the IP: {mim_total:.0f} um2 from the drawn blocks' GDS, {100 * mim_total / MIM_GR:.1f}% of "
               f"MIM.gR ({MIM_GR:.0f} um2)")
-        print(f"core of the IP: the drawn blocks {area_total:.0f} um2 + the code logic {logic:.0f} um2 (estimate: "
-              f"{cells:.0f} um2 of cells at {util:g}% utilisation) = {core_um2 / 1e6:.4f} mm2")
+        print(f"the drawn blocks as the top holds them: {area_total:.0f} um2")
         if core:
+            cells, util, logic = logic_estimate_um2()
+            core_um2 = area_total + logic
+            print(f"core of the IP: the drawn blocks {area_total:.0f} um2 + the code logic {logic:.0f} um2 (estimate: "
+                  f"{cells:.0f} um2 of cells at {util:g}% utilisation) = {core_um2 / 1e6:.4f} mm2")
             print(f"core_area_mm2 = {core_um2 / 1e6:.6f}")
             print(f"mim_um2 = {mim_total:.1f}")
             print(f"mim_pct_gr = {100 * mim_total / MIM_GR:.4f}")

@@ -173,28 +173,50 @@ doc/crossings.md names.
 
 ## Area and MIM
 
-The three stages are drawn by one script, `layout/biquad.py STAGE` (`make layout` draws all three into
-build/layout/; pictures doc/biquad_q052_layout.png, doc/biquad_q193_layout.png, doc/biquad_q071_layout.png,
-made by layout/plot_layout.py).  As drawn (bounding boxes, the script's printout):
+Every analog block is drawn by a short klayout.db script of its own, every size read from its cell file:
+the three stages by `layout/biquad.py STAGE`, the bias block by `layout/bias.py`, the offset DAC by
+`layout/ofsdac.py` and one level shifter by `layout/levelup.py` (`make layout` draws them all into
+build/layout/; the pictures are made by layout/plot_layout.py).  As drawn (bounding boxes and the MIM
+layer of each GDS, `python3 layout/plot_layout.py --core` on the submitted tree):
 
-| Stage | Block | MIM (its GDS) | Its picture |
-|---|---|---|---|
-| Q = 0.518 (first) | 366.7 x 290.1 um = 106,378 um2 | 25,649 um2 | ![](doc/biquad_q052_layout.png) |
-| Q = 1.932 (middle) | 754.2 x 279.4 um = 210,694 um2 | 78,029 um2 | ![](doc/biquad_q193_layout.png) |
-| Q = 0.707 (last, with the offset trim's Ro) | 432.9 x 300.5 um = 130,073 um2 | 30,699 um2 | ![](doc/biquad_q071_layout.png) |
+| Block | Drawn | MIM (its GDS) | In the top | Its picture |
+|---|---|---|---|---|
+| Q = 0.518 stage (first) | 366.7 x 290.1 um = 106,378 um2 | 25,649 um2 | 1 | ![](doc/biquad_q052_layout.png) |
+| Q = 1.932 stage (middle) | 754.2 x 279.4 um = 210,694 um2 | 78,029 um2 | 1 | ![](doc/biquad_q193_layout.png) |
+| Q = 0.707 stage (last, with the offset trim's Ro) | 432.9 x 300.5 um = 130,073 um2 | 30,699 um2 | 1 | ![](doc/biquad_q071_layout.png) |
+| bias block (with its vbp decoupling) | 89.0 x 36.2 um = 3,226 um2 | 1,225 um2 | 1 | ![](doc/bias_layout.png) |
+| offset DAC | 135.5 x 128.1 um = 17,359 um2 | none | 1 | ![](doc/ofsdac_layout.png) |
+| level shifter | 25.2 x 14.5 um = 364 um2 | none | 16 | ![](doc/levelup_layout.png) |
 
-Each stage's MIM is every cap_cmim of its GDS (banks, fixed units and the dummies of their columns, the
-narrow strips round C1, the dummy units round C2, the Miller capacitor), measured on the MIM layer.  The
-IP's MIM: the three stages' 134,377 um2 and the bias decoupling's 1,225 um2 (cells/bias.spice), 135,602 um2,
+- Stages: banks, fixed units and the dummies of their columns, the narrow strips round C1, the dummy units
+  round C2, the Miller capacitor; op-amp input pairs A B B A with dummies, mirrors interdigitated, guard
+  rings round the op-amp and the switch strips.
+- Bias block: the NMOS input diode and the mirror as D A B B A D by finger, the PMOS diode as D P P D, a
+  substrate guard ring and NWell ties, the 35 x 35 um decoupling cap_cmim beside (top plate on vbp).
+- Offset DAC: the 125 unit fingers (3 x 18 um: the reference diode's 30, the standing half's 32 and the
+  binary sinks' 32 + 16 + ... + 1) in one 25 x 5 array, every group's centroid on the array's centre (the
+  two 32-unit halves whose balance is code 0 interleaved), a dummy finger at each row's end and a dummy
+  row top and bottom; the switches and the PMOS (the standing half's mirror A B B A with dummies) in a
+  strip above, all in one substrate ring.
+- Level shifter: the input inverter's thin-oxide PMOS in a vddd well of its own, 2.0 um from the vdd well
+  of the latch and output (NW.b1 1.8 um, measured by tests/test_levelup_layout.py, since the kit's deck
+  as signoff runs it does not judge rules between nets: signoff/pending), MN1/MN2 and MP1/MP2 side by
+  side with dummies, in a substrate ring.
+
+Each block signs off on its own configuration (KLayout DRC, netgen LVS, its row on its extraction and a
+planted layout fault): signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml (phase margin),
+signoff/bias.toml (row tail_current: the current of a copy of the op-amp's tail unit from vbp, 8.3 to
+13.3 uA), signoff/ofsdac.toml (ofs_monotonic on the drawn DAC) and signoff/levelup.toml (its delay and
+power-up rows); the whole IP simulates every one of them extracted.
+
+The IP's MIM, every cap_cmim of the drawn blocks' GDS (row mim_budget, the area bench): 135,602 um2,
 77.6% of the kit's recommended chip-wide maximum (MIM.gR, 174,800 um2): the integrator has 39,198 um2 left
 for its own MIM.  No other block holds MIM.
 
-The core, estimated (plan budget 0.40 mm2, Maulden architecture, "Budgets"): the three stages as drawn,
-0.447 mm2, and the blocks still schematic, from their gate areas times about 2.5 for diffusion, spacing
-and wells: the offset DAC about 17,000 um2 (6,840 um2 of gate), the bias block with its decoupling about
-2,000 um2, the sixteen level shifters about 2,400 um2, the code logic about 4,000 um2 (2,600 um2 of cells
-by synthesis); about 0.47 mm2 before the top's own wiring, about 18% over the budget (listed in
-signoff/pending).
+The core (row core_area, the area bench: each drawn block's bounding box times its instances in the top,
+plus the code logic's estimate, its synthesised cell area, 2,380 um2, over the 35% utilisation its flow
+is set to, before the top's own wiring): 0.4804 mm2 against the plan's 0.40 mm2 (Maulden architecture,
+"Budgets"), listed in signoff/pending; the area step comes with the switches' redraw (design review K8).
 
 ## CI time
 
@@ -232,12 +254,12 @@ shorten it (tried on one ofs_trim run).
     bash .ci/run      # the tests: installs what it uses, builds everything, runs `make test`
 
 `make test` builds the code logic from rtl/, checks the generated files against their generators, runs
-the Python tests (pytest), draws the three biquads (`make layout`, build/layout/STAGE.gds), measures LU.b
-and the wide-line spacings on them with the project's own rule script (`make rules`), and runs the whole
-sign-off of every configuration: `signoff run signoff/maulden.toml` (the whole IP, with the three drawn
-stages extracted) and `signoff run` of signoff/biquad_q052.toml, biquad_q193.toml and biquad_q071.toml
-(each drawn stage alone: KLayout DRC, netgen LVS, its phase-margin row on its extraction, in its place in
-the cascade, and the planted via-pads fault).  `make crossings` runs each block's shortest
+the Python tests (pytest), draws every analog block (`make layout`, build/layout/BLOCK.gds), measures
+LU.b and the wide-line spacings on them with the project's own rule script (`make rules`), and runs the
+whole sign-off of every configuration: `signoff run signoff/maulden.toml` (the whole IP, with every drawn
+block extracted) and `signoff run` of each drawn block's own configuration, signoff/biquad_q052.toml,
+biquad_q193.toml, biquad_q071.toml, bias.toml, ofsdac.toml and levelup.toml (the block alone: KLayout DRC,
+netgen LVS, its row on its extraction, and a planted layout fault).  `make crossings` runs each block's shortest
 bench at the corner crossings, once, outside CI (doc/crossings.md).  Outside `make test` too: `make
 model` (the model bench at one corner), `make model-sweep` (the model's long temperature sweeps), `make
 logic` (the Icarus benches), `make flow` (the stock OpenROAD flow on the code logic), `make thd-sweep`
@@ -248,11 +270,12 @@ plots, after `make signoff` and `make model-sweep`).
 
 - `signoff`, the project's sign-off command (on every machine of this project). Only a run whose last
   line is SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is in signoff/pending.
-- ngspice (45, with OSDI), yosys (with read_slang), python3 (3.11) with pytest and klayout's module
-  (`klayout.db`), KLayout, Magic and netgen (used by signoff for DRC, extraction and LVS), GNU make.
+- ngspice (45, with OSDI), yosys (with read_slang), python3 (3.11) with pytest, matplotlib and klayout's
+  module (`klayout.db`), KLayout, Magic and netgen (used by signoff for DRC, extraction and LVS), GNU
+  make.  .ci/run installs pytest and matplotlib (pip), klayout's module where it is missing, and make
+  (apt); the rest comes with the machine.
 - OpenVAF (the model), Icarus Verilog 13 (iverilog, vvp: the logic bench), OpenROAD with the stock
   OpenROAD flow under `FLOW_HOME` (the flow bench; .ci/run defaults it to /opt/orfs/flow).
-- For `make model-sweep` and `make datasheet` only: python3's matplotlib (`pip install matplotlib`).
 - The IHP SG13G2 kit under `PDK_ROOT` (ihp-sg13g2: sg13_hv and sg13_lv MOS, rppd, cap_cmim, the
   sg13g2_stdcell library).
 
@@ -261,7 +284,7 @@ plots, after `make signoff` and `make model-sweep`).
 | folder | what |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: opamp (with its power-down pulls), bias (with power-down), ofsdac (the offset DAC), capbank (with estimated plate parasitics; its selecting NMOS a multiple xn of the rule's width where a stage asks), capbank_d (the drawn banks, cap_cmim only), levelup; cap_cmim.py (reads a cap_cmim line's size, for the model bench and the layout); biquad_q052, biquad_q193, biquad_q071 (the drawn stages' schematics, no estimates, R1 and R2 in equal segments; the Q = 0.707 stage with the offset trim's Ro) typed out by cells/gen_biquads.py from the Sallen-Key equations; maulden (the top, included by the benches) |
-| layout/ | biquad.py, the klayout.db script that draws any of the three stages from its schematic (`python3 layout/biquad.py STAGE`); plot_layout.py (the stages' pictures and the IP's MIM); rules.py, the project's own measure of LU.b and the wide-line spacings (doc/rules.md) |
+| layout/ | biquad.py, the klayout.db script that draws any of the three stages from its schematic (`python3 layout/biquad.py STAGE`); bias.py, ofsdac.py and levelup.py, one script for each peripheral block, every size from its cell file; plot_layout.py (the blocks' pictures, the IP's MIM and the core's area, the area bench's figures); rules.py, the project's own measure of LU.b and the wide-line spacings (doc/rules.md) |
 | crossings/ | maulden_crossings.toml (the crossing corners, outside signoff/ so CI does not run it) and run.py, which writes doc/crossings.md |
 | rtl/ | capcode.sv (combinational code logic), its table capcode_table.svh generated by gen_capcode_table.py |
 | synth/ | yosys script for capcode, and netlist2spice.py, which types the mapped netlist out as SPICE |
@@ -271,5 +294,5 @@ plots, after `make signoff` and `make model-sweep`).
 | benches/ | plain ngspice decks and command benches (Python) for every row; fixture_ip.spice is the whole-IP fixture |
 | python/maulden_trim/ | the trim procedure (product code): two tones in a CSV -> trim code t; with --dc, two DC readings -> offset code ofs |
 | tests/ | pytest tests of the trim procedure, the code table, the benches' measurement code (model, logic and flow benches too) and the rule script; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches, each a deliberate test bug) |
-| signoff/ | maulden.toml (benches, cells, own rows, faults) and biquad_q052.toml, biquad_q193.toml, biquad_q071.toml (the drawn stages, kind analog), each including its equal copy of the lock (maulden.limits.toml, biquad_q0xx.limits.toml); pending |
+| signoff/ | maulden.toml (benches, cells, own rows, faults) and one configuration of kind analog for each drawn block, biquad_q052.toml, biquad_q193.toml, biquad_q071.toml, bias.toml, ofsdac.toml and levelup.toml, each including its equal copy of the lock (maulden.limits.toml, biquad_q0xx.limits.toml, bias.limits.toml, ofsdac.limits.toml, levelup.limits.toml); pending |
 | doc/ | datasheet.md with its generator datasheet.py and plots (response_tt.png, noise_125c.png, model_fc_temp.png, the three stages' layout pictures); model_sweep.csv and model_stopband.csv (from make model-sweep); thd_sweep.csv, thd_sweep.png and their generator thd_curve.py (from make thd-sweep); design_review.rst (findings and what covers them), design_notes.md (design failures, causes, fixes), crossings.md (generated), rules.md |
