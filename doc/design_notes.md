@@ -662,3 +662,52 @@ crossings/maulden_crossings.toml opamp_range --corner C` at each 3.0 V crossing,
 - Failed: the first planted fault (two MN5 fingers on the 16-unit sink) changed only the via's line slot,
   so the drains floated instead of landing on s4, unlike the patch's comment.  Fix: one function decides a
   finger's drain net for both the vias and the lines.
+
+## CI's CPU time: operating points that would not get cheaper (design review K5)
+Scratch runs on the whole IP's tester deck (ofs_trim's trim_dc deck, tt, the three stages extracted), each
+one ngspice process, `rusage` after each operating point; 830 Newton iterations and about 12 s an
+operating point as built (15 ms an iteration; the code logic's 1,800 thin-oxide PSP devices alone cost
+about 10 ms of it, the analog blocks about 4 ms).
+- Failed: KLU as the linear solver.  "singular matrix: check node xdut.xs2.xc1_t3", then gmin and source
+  stepping failed and the operating point was lost.  Cause: KLU honours only a relative pivot tolerance,
+  and the banks' 55 mohm series resistors make the matrix ill-conditioned (the reason for pivtol=1e-18).
+  Not used.
+- Failed: nodesets from the circuit's own solution.  The logic's and the level shifters' nets alone (829
+  nodesets): still dynamic gmin stepping, 765 iterations; every net (3,960): 12 iterations but 28 s, the
+  nodesets' own handling costing more than the stepping.  The logic alone converges in 4 iterations from
+  its nodesets and the analog blocks alone in 10: it is the analog blocks in the whole circuit that ask for
+  the stepping.  Not used.
+- Failed: a DC sweep of the offset code's source for the second tester reading (continuation from the
+  first): the new point stepped gmin again (1,529 iterations for both, against 1,499 for two operating
+  points).  Not used.
+- Not used, though faster: dynamic gmin stepping with a smaller factor (gminfactor 3: 356 against 833
+  iterations at tt, but 556 against 528 at ss_cold) and more iterations a step (itl2 100: 543); both move
+  the readings by about 1 uV, a path-dependent change at every corner for a saving that does not hold at
+  every corner.
+- What was used instead: fewer operating points and fewer processes with the same figures (the tester's
+  two tones in one AC analysis; the trimmed part read at three temperatures in one process, `option
+  temp`, which gives the same operating point to ten digits as a deck at that .temp; the untrimmed offset
+  taken from the tester's first reading at tt, the same deck), a DC sweep where a bench steps one input
+  through codes that change little between neighbours (the offset DAC: 24 s against 41 s a run, within
+  0.5 uV), and the transients' step caps loosened where the figures move by less than their own
+  resolution (thd 2 us, startup and pd 0.25 us).  The commits' messages give each lever's figures before
+  and after.
+
+## Model: the drawn banks group by group (design review K10)
+- Failed: the model's banks as lines in N read model_fc 1.99% at ff_hot (32 kHz band, 125 C) against the
+  row's 2%.  Cause: each selected group's wiring adds a nearly constant 15-60 fF (J1), so C is no line in N.
+  Fix: each bank is its fixed part plus each selected group's value, measured by the model bench at the
+  corner with that group alone selected (two AC runs a select word, the three stages at once).
+- Failed: summing each group's lone value read the banks up to 3.8% high (the Q = 1.932 stage's C2 at
+  N = 297; 1.8% for the first stage's C1).  Cause: the straps of groups 7 and 8 couple to every other
+  group's strap (57 fF between 7 and 8 in that bank, up to 140 fF in its C1); a coupling counts in each
+  group's lone value while the other is parked, and not while both are selected.  Fix: the couplings of
+  groups 7 and 8 with the others measured and taken off twice for each selected pair; the banks then agree
+  with the direct measurement within 0.18% at the four band counts.
+- Failed: C1's fixed part read 8 fF high in the first stage and 16.5 fF in the second when every stage's
+  node a was driven at once.  Cause: a stage's output is the next stage's input, and the next stage's R1
+  carries current into the held output.  Fix: one more run at word 0 driving node a of the first and last
+  stages only, whose share is taken off; the group values are unaffected (the error is the same at every
+  word).  Result: model_fc 0.63% tt, 0.66% ss_cold, 0.63% ff_hot (signoff sim of the model bench at each
+  corner, commit 4e22e15).  What remains: the model's stage f0 0.88-0.99% above the transistors' at N = 86,
+  falling with f0, which points at the op-amp or the resistors' spread capacitance, not the banks.
