@@ -16,8 +16,9 @@ Maulden power-down: current at the vdd pin in power-down, and wake-up (rows pd_c
 * Band 00 (the reset state, 22 kHz: the slowest band, so the longest settling), t = 0, ofs = 0.  Output
 * held low in power-down, so wake-up is the filter's response to a 1 V step at its slowest band (its
 * ideal step response settles to 1% in 123-134 us, design review F: wake-up) plus the bias's return.
-* The step is held at or below 0.25 us, as in the startup bench (its case 3 stopped with "timestep too
-* small" at ss_cold with a free step; 0.1 us until design review K5).
+* The step is held at or below 0.5 us, as in the startup bench (its case 3 stopped with "timestep too
+* small" at ss_cold with a free step; 0.1 us until design review K5: wake_us 142.38 / 169.44 / 118.80 us
+* at tt / ss_cold / ff_hot at 0.1 us, 142.62 / 169.64 / 119.08 us at 0.5 us).
 .param vdd_ac=0 pb1=0 pb0=0 pt5=0 pt4=0 pt3=0 pt2=0 pt1=0 pt0=0 ppd=0 po5=0 po4=0 po3=0 po2=0 po1=0 po0=0
 .include $ROOT/benches/fixture_ip.spice
 Vin src 0 dc 1.0
@@ -26,7 +27,7 @@ alterparam pdp = 1
 alterparam tpd = 20u
 alterparam twk = 100u
 reset
-tran 0.2u 400u 0 0.25u
+tran 0.2u 400u 0 0.5u
 meas tran iddpd avg i(vdd) from=80u to=100u
 meas tran ihostpd avg i(vhost) from=80u to=100u
 meas tran idddpd avg i(vddd) from=80u to=100u

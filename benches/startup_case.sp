@@ -16,10 +16,12 @@ Maulden start-up: the whole IP powered up in one of three orders (row startup, d
 *     a bit is 1 above half its supply (VDD for c, VDDD for n) at the end of the run; printed as
 *     c_word, n_word (c[8:0] and n[8:0], binary read as an integer) and wrong_bits (all sixteen lines).
 *   dc: v(out) - v(in) in mV (in is the IP's input pin behind the 1 kohm), printed as dc_err_mv.
-* The transient's step is held at or below 0.25 us: with the integrator free to grow it, case 3 at
+* The transient's step is held at or below 0.5 us: with the integrator free to grow it, case 3 at
 * ss_cold stopped with "timestep too small" at 153.9 us, 3.9 us into the VDDD ramp (design notes).  Held
-* at 0.1 us until design review K5, for 207 s of CPU against 118 s for case 1 at tt; settle_us 132.417
-* against 132.543 us there (the crossing read on a coarser grid), and at 0.5 us (86 s) 132.973 us.
+* at 0.1 us until design review K5: case 1 at tt took 207 s of CPU at 0.1 us, 118 s at 0.25 us and 86 s
+* at 0.5 us, and read settle_us 132.417, 132.543 and 132.973 us (the last crossing read on a coarser
+* grid, a little later, never earlier); at the three corners at 0.5 us against 0.25 us: 132.97 / 91.21,
+* 158.73 / 108.23 and 97.52 / 90.97 us against 132.54 / 91.11, 158.47 / 108.14 and 97.36 / 90.77 us.
 .param vdd_ac=0 pb1=0 pb0=0 pt5=0 pt4=0 pt3=0 pt2=0 pt1=0 pt0=0 ppd=0 po5=0 po4=0 po3=0 po2=0 po1=0 po0=0
 .include $ROOT/benches/fixture_ip.spice
 Vin src 0 dc 1.0
@@ -30,7 +32,7 @@ alterparam up = 1
 alterparam tvdd = $&case_tvdd
 alterparam tvddd = $&case_tvddd
 reset
-tran 0.2u $&case_tend 0 0.25u
+tran 0.2u $&case_tend 0 0.5u
 meas tran vfin find v(out) at=$&case_tend
 let e = abs(v(out) - vfin)
 meas tran tlast when e=0.01 cross=last
