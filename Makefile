@@ -127,7 +127,7 @@ flow:
 	signoff sim $(CONFIG) flow
 
 # needs a finished `make signoff` (both configurations) and `make model-sweep`
-DATASHEET_RUN ?= make signoff (signoff run signoff/maulden.toml and the three stages' configurations) of $(shell date -u -r build/signoff/maulden/spec/values.csv +%F 2>/dev/null), source $(shell git log -1 --format=%h 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with changes')
+DATASHEET_RUN ?= make signoff (signoff run of signoff/maulden.toml and every drawn block's configuration) of $(shell date -u -r build/signoff/maulden/spec/values.csv +%F 2>/dev/null), source $(shell git log -1 --format=%h 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with changes')
 datasheet: capcode layout
 	signoff sim $(CONFIG) response --corner tt --out build/datasheet/response
 	python3 layout/plot_layout.py

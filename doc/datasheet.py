@@ -7,11 +7,12 @@ script, not the file.
 
 Inputs (each must be there; a missing or unread input stops it with exit 1):
   --values    spec/values.csv of a sign-off run of the whole IP (signoff run signoff/maulden.toml)
-  --drawn     the folder that holds each drawn stage's run, STAGE/spec/values.csv (signoff run
-              signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml)
+  --drawn     the folder that holds each drawn block's run, BLOCK/spec/values.csv (signoff run
+              signoff/biquad_q052.toml, biquad_q193.toml, biquad_q071.toml, bias.toml, ofsdac.toml,
+              levelup.toml)
   --noise     that run's noise bench folders (spec/noise), each holding noise_parts.raw (.noise at 125 C)
   --response  a run of the response bench at tt (signoff sim ... response --corner tt)
-  --layout    the folder of the layout script's printouts (STAGE.txt, and mim.txt: the IP's MIM)
+  --layout    the folder of the layout printouts (mim.txt: each drawn block's box and MIM, and the IP's MIM)
   --logic     the code logic's synthesis report (build/capcode/capcode_stat.txt)
   --flow      that run's flow bench folder (spec/flow), holding the stock flow's 6_report.json
   --run       the words that name the run (command, date and source), printed beside every figure
@@ -33,10 +34,11 @@ from noise import read_raw  # noqa: E402  (the noise bench's reader of ngspice's
 
 LIMITS = ROOT / "signoff" / "maulden.limits.toml"
 STAGES = ("biquad_q052", "biquad_q193", "biquad_q071")     # the drawn stages, in the cascade's order
+DRAWN = STAGES + ("bias", "ofsdac", "levelup")              # every drawn block, each with its own configuration
 CONFIG = ROOT / "signoff" / "maulden.toml"
 DOC = ROOT / "doc"
 
-EXT = "transistors; the three stages drawn and extracted (Magic, C only), the rest schematic"
+EXT = "transistors; every analog block drawn and extracted (Magic, C only), the code logic as synthesised kit cells"
 # where each row's figure comes from (Maulden architecture, "Benches and rows")
 SOURCE = {
     "fc_27c_tt": EXT, "fc_27c": EXT, "fc_temp": EXT, "fc_27c_mismatch": EXT + ", 8 fixed-seed mismatch samples",
@@ -54,15 +56,24 @@ SOURCE = {
     "shape_dev": EXT, "startup_code": EXT, "startup_dc": EXT, "headroom_thd": EXT + ": the middle stage's output",
     "stage_f0_spread": EXT + " (filter core, stageq bench)",
     "opamp_range_gain": "transistors, schematic: the op-amp alone as a follower",
-    "levelup_powerup": "transistors, schematic: one level shifter", "levelup_vddd_on": "transistors, schematic: one level shifter",
-    "levelup_delay": "transistors, schematic: one level shifter",
+    "levelup_powerup": "transistors, extracted: one level shifter", "levelup_vddd_on": "transistors, extracted: one level shifter",
+    "levelup_delay": "transistors, extracted: one level shifter",
     "pd_current": EXT + ": the current at the IP's vdd pin (the bench's 10 uA from a source of its own)",
     "pd_wake": EXT, "pd_wake_code": EXT, "pd_wake_dc": EXT,
     "ofs_step": EXT + ", through the pins ofs[5:0]", "ofs_range": EXT + ", through the pins ofs[5:0]",
-    "ofs_monotonic": "transistors: the offset DAC (schematic) in the Q = 0.707 stage (extracted), every code",
-    "ofs_monotonic_mismatch": "transistors: the offset DAC (schematic) in the Q = 0.707 stage (extracted), every code, 30 fixed-seed mismatch samples",
+    "ofs_monotonic": "transistors, extracted: the offset DAC in the Q = 0.707 stage with the bias block, every code",
+    "ofs_monotonic_mismatch": "transistors, extracted: the offset DAC in the Q = 0.707 stage, every code, 30 fixed-seed mismatch samples",
     "ofs_resid_27c": EXT + ", 30 fixed-seed mismatch samples, each trimmed by the trim procedure's DC step",
-    "ofs_resid_temp": EXT + ", the same 30 samples trimmed at 27 C, read at -40 and 125 C",
+    "ofs_resid_cold": EXT + ", the same 30 samples trimmed at 27 C, read at -40 C",
+    "ofs_resid_hot": EXT + ", the same 30 samples trimmed at 27 C, read at 125 C",
+    "core_area": "the drawn blocks' GDS (bounding boxes, sixteen level shifters) and the code logic's synthesis",
+    "mim_budget": "the drawn blocks' GDS (every cap_cmim)",
+}
+# the rows of the peripheral blocks' own configurations (kind analog), each on the block alone
+DRAWN_SOURCE = {
+    "bias": "transistors, extracted: the bias block alone, a copy of the op-amp's tail unit on vbp",
+    "ofsdac": "transistors: the offset DAC extracted, the bias block and the Q = 0.707 stage schematic, every code",
+    "levelup": "transistors, extracted: one level shifter alone",
 }
 PINS = [("in", "input", "signal input, about 1.0 V common mode, from a 1 kohm source"),
         ("out", "output", "filtered output into the ADC's sampling load (1 pF on the bench)"),
@@ -135,14 +146,14 @@ def corner_of(where):
     return re.split(r"[\s,]", where.strip())[0]
 
 
-def table_rows(specs, values, pending):
+def table_rows(specs, values, pending, source=None):
     out = []
     for spec in specs:
         name = spec["name"]
         got = values.get(name, [])
         if not got:
             out.append(f"| {spec.get('about', name)} ({name}) | {limit_text(spec)} | - | - | - | {spec.get('unit', '')} "
-                       f"| - | {SOURCE.get(name, '')} | not measured in this run |")
+                       f"| - | {source or SOURCE.get(name, '')} | not measured in this run |")
             continue
         vals = [v for _, v in got]
         tt = [v for w, v in got if corner_of(w) == "tt"]
@@ -155,7 +166,7 @@ def table_rows(specs, values, pending):
         if not ok and any(p.split(":")[-1] == name for p in pending):
             status += ", listed in signoff/pending"
         out.append(f"| {spec.get('about', name)} ({name}) | {limit_text(spec)} | {fmt(min(vals))} | {typ} | "
-                   f"{fmt(max(vals))} | {spec.get('unit', '')} | {', '.join(corners)} | {SOURCE.get(name, '')} | {status} |")
+                   f"{fmt(max(vals))} | {spec.get('unit', '')} | {', '.join(corners)} | {source or SOURCE.get(name, '')} | {status} |")
     return out
 
 
@@ -210,16 +221,15 @@ def plot_noise(folder, png):
 
 
 def layout_lines(folder):
-    """Each drawn stage's block and MIM lines (STAGE.txt) and the IP's MIM line (mim.txt), as printed."""
+    """Each drawn block's box and MIM line and the IP's MIM line, as layout/plot_layout.py printed them
+    (mim.txt, make layout)."""
+    text = (Path(folder) / "mim.txt").read_text()
     found = []
-    for name, want in [(f"{s}.txt", [r"^block: .*", r"^MIM block total: .*"]) for s in STAGES] + [
-            ("mim.txt", [r"^MIM of the IP: .*"])]:
-        text = (Path(folder) / name).read_text()
-        for pattern in want:
-            match = re.search(pattern, text, re.M)
-            if not match:
-                raise SheetError(f"{folder}/{name}: no line like {pattern!r}")
-            found.append((name.removesuffix(".txt"), match[0]))
+    for pattern in [rf"^{b}: block .*" for b in DRAWN] + [r"^MIM of the IP: .*"]:
+        match = re.search(pattern, text, re.M)
+        if not match:
+            raise SheetError(f"{folder}/mim.txt: no line like {pattern!r}")
+        found.append(match[0])
     return found
 
 
@@ -302,12 +312,13 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         values = read_values(args.values)
-        drawn = {s: read_values(Path(args.drawn) / s / "spec" / "values.csv") for s in STAGES}
+        drawn = {s: read_values(Path(args.drawn) / s / "spec" / "values.csv") for s in DRAWN}
         pending = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                    if line.strip() and not line.startswith("#")]
         specs = spec_rows(LIMITS)
         own = [s for s in tomllib.loads(CONFIG.read_text()).get("spec", [])]
-        drawn_specs = {s: spec_rows(ROOT / "signoff" / f"{s}.limits.toml") for s in STAGES}
+        drawn_specs = {s: tomllib.loads((ROOT / "signoff" / f"{s}.limits.toml").read_text()).get("spec", []) +
+                       tomllib.loads((ROOT / "signoff" / f"{s}.toml").read_text()).get("spec", []) for s in DRAWN}
         corners = tomllib.loads(LIMITS.read_text())["corner"]
         plot_response(args.response, DOC / "response_tt.png")
         plot_noise(args.noise, DOC / "noise_125c.png")
@@ -316,7 +327,8 @@ def main(argv=None):
         die, cells = flow_area(args.flow)
         sweep_rows, stop = sweep_summary()
         thd_lines = thd_sweep_lines()
-        rows = table_rows(specs, values, pending) + table_rows(own, values, pending) + sum((table_rows(drawn_specs[s], drawn[s], pending) for s in STAGES), [])
+        rows = table_rows(specs, values, pending) + table_rows(own, values, pending) + sum(
+            (table_rows(drawn_specs[s], drawn[s], pending, DRAWN_SOURCE.get(s)) for s in DRAWN), [])
     except (SheetError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -357,7 +369,7 @@ def main(argv=None):
         "and opamp_range_gain at 3.0 V.  Every trimmed bench trims at the tester's 27 C and 3.3 V first.",
         "",
         "## Performance",
-        f"Every row of the specification, the project's own rows and each drawn stage's own row.  Min",
+        f"Every row of the specification, the project's own rows and each drawn block's own rows.  Min",
         "and max are over every corner and condition run; typ is the tt corner.  Figures from the run named",
         "above.",
         "",
@@ -378,7 +390,7 @@ def main(argv=None):
         "  a resistor and drifts with the bias current and rppd's 170 ppm/K only.  The trim procedure's DC step",
         "  (python/maulden_trim, `--dc`) reads out - in at codes 0 and -32 at 27 C and 3.3 V and gives the code",
         "  ofs = round(-r0 / step).  Rows ofs_step, ofs_range, ofs_monotonic and the residual after the trim",
-        "  (ofs_resid_27c, ofs_resid_temp) in the table above.",
+        "  (ofs_resid_27c, ofs_resid_cold, ofs_resid_hot) in the table above.",
         "",
         "## Frequency response (tt)",
         "![response](response_tt.png)",
@@ -413,19 +425,22 @@ def main(argv=None):
         "![Q = 0.518 stage](biquad_q052_layout.png) ![Q = 1.932 stage](biquad_q193_layout.png)"
         " ![Q = 0.707 stage](biquad_q071_layout.png)",
         "",
-        "The three stages, drawn by one script (layout/biquad.py STAGE; pictures by layout/plot_layout.py),",
-        "each MIM figure the cap_cmim devices of its GDS (banks, fixed units, dummies, the Miller capacitor).",
-        "As the layout script prints:",
+        "![bias block](bias_layout.png) ![offset DAC](ofsdac_layout.png) ![level shifter](levelup_layout.png)",
         "",
-    ] + [f"- {name}: {a}" for name, a in areas] + [
+        "Every analog block is drawn (layout/biquad.py STAGE for the three stages; layout/bias.py,",
+        "layout/ofsdac.py and layout/levelup.py; pictures by layout/plot_layout.py), each MIM figure the",
+        "cap_cmim devices of its GDS (a stage's banks, fixed units, dummies and Miller capacitor; the bias",
+        "block's vbp decoupling).  As layout/plot_layout.py prints them (make layout):",
+        "",
+    ] + [f"- {a}" for a in areas] + [
         f"- code logic (capcode): {logic:.1f} um2 of kit standard cells as the project's synthesis maps it",
         f"  (Yosys, the netlist the benches simulate); routed by the kit's stock flow (flow bench, the run",
         f"  named above): {cells} standard-cell instances (the flow's own count), die {die:.0f} um2.",
         "",
-        "The bias block, the offset DAC and the level shifters are not drawn yet; the IP's MIM line counts the",
-        "bias block's decoupling capacitor (cells/bias.spice) beside the three stages, and no other block",
-        "holds MIM.  That line is what the integrator budgets against the kit's recommended chip-wide maximum",
-        "(MIM.gR, 174,800 um2).",
+        "The IP's MIM line is what the integrator budgets against the kit's recommended chip-wide maximum",
+        "(MIM.gR, 174,800 um2; row mim_budget).  The core's area, row core_area in the table above, sums the",
+        "drawn blocks as the top holds them (sixteen level shifters) and the code logic's synthesised cells",
+        "over its flow's utilisation, before the top's own wiring.",
         "",
     ]
     (DOC / "datasheet.md").write_text("\n".join(lines))

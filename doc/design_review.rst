@@ -542,7 +542,7 @@ K6-K8 belong to the banks' switches' redraw, the next step, and point there.  Fi
      - Levers that keep every row, corner and sample, each shown on the figures in its commit message:
        the tester's two tones in one AC analysis; the offset trim's readings at 27, -40 and 125 C in one
        process a sample, and the untrimmed offset taken from its first tester reading; the offset DAC's
-       64 codes in one DC sweep; the transients' steps held at 2 us (thd) and 0.25 us (startup, pd)
+       64 codes in one DC sweep; the transients' steps held at 2 us (thd) and 0.5 us (startup, pd)
        instead of 1 and 0.1 us.
      - The README's CI time: `time bash .ci/run` in a fresh clone, wall and CPU, and the five benches
        that cost the most.

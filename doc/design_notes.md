@@ -690,7 +690,7 @@ about 10 ms of it, the analog blocks about 4 ms).
   taken from the tester's first reading at tt, the same deck), a DC sweep where a bench steps one input
   through codes that change little between neighbours (the offset DAC: 24 s against 41 s a run, within
   0.5 uV), and the transients' step caps loosened where the figures move by less than their own
-  resolution (thd 2 us, startup and pd 0.25 us).  The commits' messages give each lever's figures before
+  resolution (thd 2 us, startup and pd 0.5 us).  The commits' messages give each lever's figures before
   and after.
 
 ## Model: the drawn banks group by group (design review K10)
