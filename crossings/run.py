@@ -296,7 +296,7 @@ def report(source):
         "headroom bench (row headroom_thd, THD at the middle stage's output) at x_ss_125_3v0 (design review E5).  The",
         "capacitor switches' R*C is held to plan revision 4's 25 ns, with hot at 1.0 V and at 1.65 V, the top of the",
         "signal range 0.35-1.65 V (Maulden architecture, Blocks, capbank); the op-amp range bench (row",
-        "opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset, ofs, ofs_trim,",
+        "opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset (with the offset trim), ofs,",
         "psrr, shape, stageq and model benches; fc at x_ss_m40_3v0 and at the mos_sf and mos_fs crossings; stopband",
         "there and at the two crossings of passives against transistors; and mismatch samples (--samples 0).",
         "",
