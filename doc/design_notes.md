@@ -711,3 +711,12 @@ about 10 ms of it, the analog blocks about 4 ms).
   word).  Result: model_fc 0.63% tt, 0.66% ss_cold, 0.63% ff_hot (signoff sim of the model bench at each
   corner, commit 4e22e15).  What remains: the model's stage f0 0.88-0.99% above the transistors' at N = 86,
   falling with f0, which points at the op-amp or the resistors' spread capacitance, not the banks.
+
+## A fresh clone's make test stopped before the logic was built
+- Failed: the first whole CI run after the area bench came in (commit 159af0d) stopped in `make layout`,
+  48 s in: "no logic estimate: ... build/capcode/capcode_stat.txt (run make capcode)".
+- Cause: layout/plot_layout.py --mim, run by `make layout`, summed the core's area with the code logic's
+  estimate, which needs the synthesis report; `make test` draws the layouts (for `make rules`) before
+  `make signoff` builds the logic, and a working tree that had built the logic before hid the order.
+- Fix: `make layout` prints the MIM and the drawn blocks' area only; the core with the logic's estimate
+  comes from --core, the area bench, which runs after the logic is built (commit bcd53b2).
