@@ -5,7 +5,7 @@ outside CI at the crossings that the specification's ranges allow (Maulden speci
 cold; fast and hot at low supply; passives against transistors), by `signoff sim` on the configuration
 crossings/maulden_crossings.toml, which includes signoff/maulden.toml and adds these corners.  Netlists: those of the sign-off
 configuration (each corner's section quotes what signoff sim reported: the blocks simulated as schematics;
-a listed block with a layout is simulated extracted).  Simulated: commit c54f0b2.  Run folders are under build/crossings-runs/ of that tree.
+a listed block with a layout is simulated extracted).  Simulated: commit 0753797.  Run folders are under build/crossings-runs/ of that tree.
 
 A figure that a row of the specification holds is shown with signoff's status of that row at that corner
 (the run's spec/table.md).  A figure that no row holds is held to the limit named beside it (Maulden
@@ -18,7 +18,7 @@ fc and stopband benches run at x_ss_125_3v0, the switches' worst corner, and at 
 headroom bench (row headroom_thd, THD at the middle stage's output) at x_ss_125_3v0 (design review E5).  The
 capacitor switches' R*C is held to plan revision 4's 25 ns, with hot at 1.0 V and at 1.65 V, the top of the
 signal range 0.35-1.65 V (Maulden architecture, Blocks, capbank); the op-amp range bench (row
-opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset, ofs, ofs_trim,
+opamp_range_gain) runs at every crossing at 3.0 V (its row's supply).  Not run here: the gain, noise, offset (with the offset trim), ofs,
 psrr, shape, stageq and model benches; fc at x_ss_m40_3v0 and at the mos_sf and mos_fs crossings; stopband
 there and at the two crossings of passives against transistors; and mismatch samples (--samples 0).
 
@@ -26,19 +26,21 @@ there and at the two crossings of passives against transistors; and mismatch sam
 
 | Corner | Crossing | Benches | Command | Exit | Run time |
 |---|---|---|---|---|---|
-| x_ss_m40_3v0 | slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C | pm, supply, levelup, capbank, startup, thd, opamp_range, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range pd ofsdac --corner x_ss_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0` | 0 | 248 s |
-| x_ff_125_3v0 | fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | pm, supply, levelup, capbank, startup, thd, opamp_range, fc, stopband, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband pd ofsdac --corner x_ff_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v0` | 0 | 293 s |
-| x_ss_125_3v0 | slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | levelup, capbank, opamp_range, fc, stopband, headroom, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom pd ofsdac --corner x_ss_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_125_3v0` | 0 | 318 s |
+| x_ss_m40_3v0 | slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C | pm, supply, levelup, capbank, startup, thd, opamp_range, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range pd ofsdac --corner x_ss_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0` | 0 | 190 s |
+| x_ff_125_3v0 | fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | pm, supply, levelup, capbank, startup, thd, opamp_range, fc, stopband, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband pd ofsdac --corner x_ff_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v0` | 0 | 245 s |
+| x_ss_125_3v0 | slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C | levelup, capbank, opamp_range, fc, stopband, headroom, pd, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom pd ofsdac --corner x_ss_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_125_3v0` | 0 | 340 s |
 | x_sf_m40_3v0 | mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v0` | 0 | 26 s |
-| x_sf_m40_3v6 | mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6` | 0 | 21 s |
-| x_sf_125_3v0 | mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v0` | 0 | 20 s |
-| x_sf_125_3v6 | mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v6` | 0 | 18 s |
-| x_fs_m40_3v0 | mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v0` | 0 | 31 s |
-| x_fs_m40_3v6 | mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v6` | 0 | 36 s |
-| x_fs_125_3v0 | mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v0` | 0 | 26 s |
-| x_fs_125_3v6 | mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v6` | 0 | 23 s |
-| x_ff_125_3v6_rcwcs | passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v6_rcwcs` | 0 | 118 s |
-| x_ss_m40_3v0_rcbcs | passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0_rcbcs` | 0 | 130 s |
+| x_sf_m40_3v6 | mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6` | 0 | 28 s |
+| x_sf_125_3v0 | mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v0` | 0 | 19 s |
+| x_sf_125_3v6 | mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v6` | 0 | 25 s |
+| x_fs_m40_3v0 | mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v0` | 0 | 29 s |
+| x_fs_m40_3v6 | mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v6` | 0 | 32 s |
+| x_fs_125_3v0 | mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C | levelup, capbank, ofsdac, opamp_range | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v0` | 0 | 23 s |
+| x_fs_125_3v6 | mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C | levelup, capbank, ofsdac | `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v6` | 0 | 22 s |
+| x_ff_125_3v6_rcwcs | passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v6_rcwcs` | 0 | 80 s |
+| x_ss_m40_3v0_rcbcs | passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C | fc | `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0_rcbcs` | 0 | 81 s |
+| x_sf_m40_3v6_vddd1v08 | the level shifter's worst case: sf, -40 C, 3.6 V, vddd 1.08 V, typical R and C | levelup | `signoff sim crossings/maulden_crossings.toml levelup --corner x_sf_m40_3v6_vddd1v08 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6_vddd1v08` | 0 | 3 s |
+| x_sf_125_3v6_vddd1v08 | the level shifter's worst case: sf, 125 C, 3.6 V, vddd 1.08 V, typical R and C | levelup | `signoff sim crossings/maulden_crossings.toml levelup --corner x_sf_125_3v6_vddd1v08 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v6_vddd1v08` | 0 | 3 s |
 
 ## Summary
 
@@ -57,30 +59,32 @@ there and at the two crossings of passives against transistors; and mismatch sam
 | x_fs_125_3v6 | every figure within its limit |
 | x_ff_125_3v6_rcwcs | every figure within its limit |
 | x_ss_m40_3v0_rcbcs | every figure within its limit |
+| x_sf_m40_3v6_vddd1v08 | every figure within its limit |
+| x_sf_125_3v6_vddd1v08 | every figure within its limit |
 
 ## x_ss_m40_3v0
 
 slow and cold: ss, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range pd ofsdac --corner x_ss_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0`.
 
-signoff sim: Not a sign-off. Schematic of bias, ofsdac, capcode, levelup, capbank and 1 more.
+signoff sim: Not a sign-off. Schematic of capcode, capbank, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | pm_deg | 103, 97.86, 94, 103.2, 97.07, 93.8 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
+| pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | pm_deg | 103, 97.86, 90.53, 103.2, 97.07, 90.26 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
 | pm | corner (x_ss_m40_3v0/spec/pm/x_ss_m40_3v0) | ph0 (near 0: negative feedback) | -0.1491, -0.2004, -0.1613, -0.1132, -0.1961, -0.1344 | | printed for the record |  |
-| pm | row phase_margin | worst of the row | 93.799 deg at x_ss_m40_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pm | row phase_margin | worst of the row | 90.258 deg at x_ss_m40_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met |
 | supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | idd_ua | 231.9 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
-| supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | iddd_ua (vddd, reported apart) | 0.001527 | | printed for the record |  |
+| supply | corner (x_ss_m40_3v0/spec/supply/x_ss_m40_3v0) | iddd_ua (vddd, reported apart) | 0.001524 | | printed for the record |  |
 | supply | row supply_current | worst of the row | 231.94 uA at x_ss_m40_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | powerup_mv | 4.05 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | powerup_end_mv | 1.298e-09 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | vddd_on_mv | 6.066e-08 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | powerup_mv | 4.795 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | powerup_end_mv | 2.503e-09 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | vddd_on_mv | 3.813e-07 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | delay_ns | 4.047 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_na | 1.376e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_pu_na | 9.738e-06 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.7, 4.047 | | printed for the record |  |
-| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_vddd_na | 0.002304 | | printed for the record |  |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | delay_ns | 4.345 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_na | 1.688e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_pu_na | 0.0002788 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.763, 4.345 | | printed for the record |  |
+| levelup | corner (x_ss_m40_3v0/spec/levelup/x_ss_m40_3v0) | static_vddd_na | 0.00204 | | printed for the record |  |
 | capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_top_ns | 10.85 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_rc_n392_top_ns | 11.92 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
 | capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_rc_n392_ns | 4.613 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
@@ -88,46 +92,46 @@ signoff sim: Not a sign-off. Schematic of bias, ofsdac, capcode, levelup, capban
 | capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_fixed_n99_pct | 0.2847 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.029, 1.025 | | printed for the record |  |
 | capbank | corner (x_ss_m40_3v0/spec/capbank/x_ss_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.102 | | printed for the record |  |
-| startup | corner (x_ss_m40_3v0/spec/startup/x_ss_m40_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 132.4, 90.94, 132.4 | | rows startup, below |  |
-| startup | row startup | worst of the row | 132.44 us at x_ss_m40_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| thd | vdd 3.0 (x_ss_m40_3v0/spec/thd/x_ss_m40_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -83.7, -84.26, -87.68, -88.48 | | rows thd, below |  |
-| thd | row thd | worst of the row | -83.704 dBc at x_ss_m40_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| startup | corner (x_ss_m40_3v0/spec/startup/x_ss_m40_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 132.4, 91.06, 133 | | rows startup, below |  |
+| startup | row startup | worst of the row | 132.96 us at x_ss_m40_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| thd | vdd 3.0 (x_ss_m40_3v0/spec/thd/x_ss_m40_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -83.68, -84.24, -87.66, -88.47 | | rows thd, below |  |
+| thd | row thd | worst of the row | -83.677 dBc at x_ss_m40_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_1v00_db | 86.32 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 80.71 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 80.71, 87.46 | | printed for the record |  |
 | opamp_range | vdd 3.0 (x_ss_m40_3v0/spec/opamp_range/x_ss_m40_3v0_vdd_3.0) | err_0v35_mv, err_1v00_mv, err_1v65_mv (the follower's DC error) | 0.0136, -0.02464, -0.05035 | | printed for the record |  |
 | opamp_range | row opamp_range_gain | worst of the row | 80.712 dB at x_ss_m40_3v0 vdd=3.0 | at least 60 dB at 3.0 V (project row: follower gain error 1/A at most 0.1%) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | corner (x_ss_m40_3v0/spec/pd/x_ss_m40_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.001525, -0.01151 | | printed for the record |  |
-| pd | row pd_current | worst of the row | 8.8324e-05 uA at x_ss_m40_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake | worst of the row | 140.96 us at x_ss_m40_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | corner (x_ss_m40_3v0/spec/pd/x_ss_m40_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.001522, -0.01123 | | printed for the record |  |
+| pd | row pd_current | worst of the row | 0.00021853 uA at x_ss_m40_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake | worst of the row | 141.2 us at x_ss_m40_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | pd | row pd_wake_code | worst of the row | 0  at x_ss_m40_3v0 | 0 wrong bits (project row: the level-shifted lines after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake_dc | worst of the row | 0.1867 mV at x_ss_m40_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| ofsdac | corner (x_ss_m40_3v0/spec/ofsdac/x_ss_m40_3v0) | max_step_mv, mean_step_mv | 0.6936, 0.6925 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.69031 mV at x_ss_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_dc | worst of the row | 0.1741 mV at x_ss_m40_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_ss_m40_3v0/spec/ofsdac/x_ss_m40_3v0) | max_step_mv, mean_step_mv | 0.6933, 0.6925 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.6905 mV at x_ss_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 
 ## x_ff_125_3v0
 
 fast and hot at low supply: ff, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml pm supply levelup capbank startup thd opamp_range fc stopband pd ofsdac --corner x_ff_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of bias, ofsdac, capcode, levelup, capbank and 1 more.
+signoff sim: Not a sign-off. Schematic of capcode, capbank, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | pm_deg | 94.18, 90.88, 87.21, 94.09, 89.37, 86.71 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
+| pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | pm_deg | 94.18, 90.88, 84.62, 94.09, 89.37, 84.07 | >= 60 deg | Maulden architecture, Blocks, opamp: PM >= 60 deg inside its biquad at the least and greatest code | pass |
 | pm | corner (x_ff_125_3v0/spec/pm/x_ff_125_3v0) | ph0 (near 0: negative feedback) | -0.2163, -0.263, -0.2228, -0.1864, -0.2665, -0.2013 | | printed for the record |  |
-| pm | row phase_margin | worst of the row | 86.71 deg at x_ff_125_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pm | row phase_margin | worst of the row | 84.07 deg at x_ff_125_3v0 | at least 55 deg (specification: every corner) | Maulden specification, Limits (signoff's status) | met |
 | supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | idd_ua | 233.1 | <= 275 uA | Maulden architecture, Budgets, Supply current: op-amps <= 240 uA (Blocks, opamp: <= 80 uA at the worst corner), bias <= 30 uA, level shifters and leakage <= 5 uA | pass |
 | supply | corner (x_ff_125_3v0/spec/supply/x_ff_125_3v0) | iddd_ua (vddd, reported apart) | 3.248 | | printed for the record |  |
 | supply | row supply_current | worst of the row | 233.07 uA at x_ff_125_3v0 | at most 400 uA (specification: at 3.3 V and 27 C, typical; signoff sim --corner applies it here) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | powerup_mv | 7.655 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | powerup_end_mv | 0.0004349 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | vddd_on_mv | 0.000435 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | powerup_mv | 17.31 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | powerup_end_mv | 0.0004133 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | vddd_on_mv | 0.0004137 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | delay_ns | 5.266 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_na | 1.273 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_pu_na | 1.273 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | delay_rise_ns, delay_fall_ns | 1.529, 5.266 | | printed for the record |  |
-| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_vddd_na | 12.77 | | printed for the record |  |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | delay_ns | 5.532 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_na | 1.237 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_pu_na | 1.237 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | delay_rise_ns, delay_fall_ns | 1.557, 5.532 | | printed for the record |  |
+| levelup | corner (x_ff_125_3v0/spec/levelup/x_ff_125_3v0) | static_vddd_na | 12.76 | | printed for the record |  |
 | capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_top_ns | 12.93 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_rc_n392_top_ns | 14.35 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
 | capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_rc_n392_ns | 7.419 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
@@ -135,10 +139,10 @@ signoff sim: Not a sign-off. Schematic of bias, ofsdac, capcode, levelup, capban
 | capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_fixed_n99_pct | 0.2719 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.029, 1.025 | | printed for the record |  |
 | capbank | corner (x_ff_125_3v0/spec/capbank/x_ff_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.09982 | | printed for the record |  |
-| startup | corner (x_ff_125_3v0/spec/startup/x_ff_125_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 118.7, 111.3, 118.7 | | rows startup, below |  |
-| startup | row startup | worst of the row | 118.71 us at x_ff_125_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| thd | vdd 3.0 (x_ff_125_3v0/spec/thd/x_ff_125_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -79.36, -79.66, -82.7, -83.12 | | rows thd, below |  |
-| thd | row thd | worst of the row | -79.357 dBc at x_ff_125_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| startup | corner (x_ff_125_3v0/spec/startup/x_ff_125_3v0) | settle_us: VDD first, VDDD first, VDDD absent until 150 us | 134.8, 111.5, 134.8 | | rows startup, below |  |
+| startup | row startup | worst of the row | 134.79 us at x_ff_125_3v0 | at most 200 us (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| thd | vdd 3.0 (x_ff_125_3v0/spec/thd/x_ff_125_3v0_vdd_3.0) | thd_dbc, bands 22, 32, 42, 52 kHz | -79.32, -79.62, -82.66, -83.05 | | rows thd, below |  |
+| thd | row thd | worst of the row | -79.319 dBc at x_ff_125_3v0 vdd=3.0 | at most -60 dBc (specification: every corner, at 3.0 V) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_1v00_db | 83.57 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 74.46 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_ff_125_3v0/spec/opamp_range/x_ff_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 74.46, 84.51 | | printed for the record |  |
@@ -148,41 +152,41 @@ signoff sim: Not a sign-off. Schematic of bias, ofsdac, capcode, levelup, capban
 | fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 1.999, 2.348, 1.179, 1.123 | | printed for the record |  |
 | fc | temp -40 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_-40) | err_pct (largest absolute error) | 2.348 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | trim_t | -3 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -1.139, -0.85, -1.963, -2.068 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -1.138, -0.8498, -1.963, -2.068 | | printed for the record |  |
 | fc | temp 125 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_125) | err_pct (largest absolute error) | 2.068 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | trim_t | -3 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | 0.981, 1.291, 0.1701, 0.0934 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | 0.981, 1.291, 0.1702, 0.09356 | | printed for the record |  |
 | fc | temp 27 (x_ff_125_3v0/spec/fc/x_ff_125_3v0_temp_27) | err_pct (largest absolute error) | 1.291 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 1.2906 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.2906 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c_tt | worst of the row | 1.2908 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.2908 % at x_ff_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | fc | row fc_temp | worst of the row | 2.3478 % at x_ff_125_3v0 temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | atten_db | 59.12 | | rows stopband, below |  |
 | stopband | corner (x_ff_125_3v0/spec/stopband/x_ff_125_3v0) | trim_t | -3 | | printed for the record |  |
-| stopband | row stopband | worst of the row | 59.124 dB at x_ff_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| pd | corner (x_ff_125_3v0/spec/pd/x_ff_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 3.256, -0.01494 | | printed for the record |  |
-| pd | row pd_current | worst of the row | 0.031837 uA at x_ff_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake | worst of the row | 145.37 us at x_ff_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| stopband | row stopband | worst of the row | 59.122 dB at x_ff_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| pd | corner (x_ff_125_3v0/spec/pd/x_ff_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 3.256, -0.01462 | | printed for the record |  |
+| pd | row pd_current | worst of the row | 0.031464 uA at x_ff_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake | worst of the row | 145.6 us at x_ff_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | pd | row pd_wake_code | worst of the row | 0  at x_ff_125_3v0 | 0 wrong bits (project row: the level-shifted lines after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake_dc | worst of the row | 1.5349 mV at x_ff_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| ofsdac | corner (x_ff_125_3v0/spec/ofsdac/x_ff_125_3v0) | max_step_mv, mean_step_mv | 0.7078, 0.7063 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.70455 mV at x_ff_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_dc | worst of the row | 1.5522 mV at x_ff_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_ff_125_3v0/spec/ofsdac/x_ff_125_3v0) | max_step_mv, mean_step_mv | 0.7075, 0.7063 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.70436 mV at x_ff_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 
 ## x_ss_125_3v0
 
 slow and hot at low supply, the switches' worst corner (Maulden architecture, capbank): ss, 125 C, 3.0 V, vddd 1.08 V, typical R and C; fc: trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank opamp_range fc stopband headroom pd ofsdac --corner x_ss_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_ss_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp, ofsdac and 1 more.
+signoff sim: Not a sign-off. Schematic of capbank, opamp, capcode.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | powerup_mv | 4.832 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | powerup_end_mv | 7.617e-05 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | vddd_on_mv | 7.631e-05 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | powerup_mv | 10.52 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | powerup_end_mv | 7.576e-05 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | vddd_on_mv | 7.635e-05 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | delay_ns | 6.225 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_na | 0.1412 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_pu_na | 0.1412 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | delay_rise_ns, delay_fall_ns | 2.292, 6.225 | | printed for the record |  |
+| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | delay_ns | 6.662 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_na | 0.1406 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_pu_na | 0.1406 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | delay_rise_ns, delay_fall_ns | 2.367, 6.662 | | printed for the record |  |
 | levelup | corner (x_ss_125_3v0/spec/levelup/x_ss_125_3v0) | static_vddd_na | 0.3898 | | printed for the record |  |
 | capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b2_rc_n392_top_ns | 19.44 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_ss_125_3v0/spec/capbank/x_ss_125_3v0) | b1_rc_n392_top_ns | 21.35 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
@@ -200,48 +204,48 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, opamp, ofsdac 
 | fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_22k/32k/42k/52k_pct | 1.993, 2.329, 1.154, 1.081 | | printed for the record |  |
 | fc | temp -40 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_-40) | err_pct (largest absolute error) | 2.329 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | trim_t | -3 | | printed for the record |  |
-| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -1.142, -0.8807, -1.998, -2.127 | | printed for the record |  |
+| fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_22k/32k/42k/52k_pct | -1.142, -0.8805, -1.998, -2.127 | | printed for the record |  |
 | fc | temp 125 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_125) | err_pct (largest absolute error) | 2.127 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | trim_t | -3 | | printed for the record |  |
-| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | 0.9682, 1.26, 0.1294, 0.03752 | | printed for the record |  |
+| fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_22k/32k/42k/52k_pct | 0.9682, 1.26, 0.1295, 0.03771 | | printed for the record |  |
 | fc | temp 27 (x_ss_125_3v0/spec/fc/x_ss_125_3v0_temp_27) | err_pct (largest absolute error) | 1.26 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 1.2598 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.2598 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 2.3291 % at x_ss_125_3v0 temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | atten_db | 59.17 | | rows stopband, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.2599 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.2599 % at x_ss_125_3v0 temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 2.3292 % at x_ss_125_3v0 temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | atten_db | 59.16 | | rows stopband, below |  |
 | stopband | corner (x_ss_125_3v0/spec/stopband/x_ss_125_3v0) | trim_t | -3 | | printed for the record |  |
-| stopband | row stopband | worst of the row | 59.167 dB at x_ss_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_dbc (worst of the two cases, at the middle stage's output) | -60.59 | | rows headroom_thd, below |  |
-| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_22k_dbc, thd_52k_dbc | -67.67, -60.59 | | printed for the record |  |
+| stopband | row stopband | worst of the row | 59.165 dB at x_ss_125_3v0 | at least 50 dB, 156 kHz to 2 MHz, 52 kHz code (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_dbc (worst of the two cases, at the middle stage's output) | -60.6 | | rows headroom_thd, below |  |
+| headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | thd_22k_dbc, thd_52k_dbc | -67.72, -60.6 | | printed for the record |  |
 | headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | s2_lo_22k_v, s2_hi_22k_v, s2_lo_52k_v, s2_hi_52k_v (the node's swing) | 0.4185, 1.581, 0.4228, 1.577 | | printed for the record |  |
 | headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | peak_22k, peak_52k (gain to the middle stage's output) | 1.165, 1.156 | | printed for the record |  |
 | headroom | vdd 3.0 (x_ss_125_3v0/spec/headroom/x_ss_125_3v0_vdd_3.0) | fpk_22k_hz, fpk_52k_hz | 1.371e+04, 4.131e+04 | | printed for the record |  |
-| headroom | row headroom_thd | worst of the row | -60.587 dBc at x_ss_125_3v0 vdd=3.0 | at most -60 dBc at 3.0 V (project row: the thd row's limit at the middle stage's output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | corner (x_ss_125_3v0/spec/pd/x_ss_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.1104, -0.02077 | | printed for the record |  |
-| pd | row pd_current | worst of the row | 0.0047357 uA at x_ss_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake | worst of the row | 145.44 us at x_ss_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| headroom | row headroom_thd | worst of the row | -60.602 dBc at x_ss_125_3v0 vdd=3.0 | at most -60 dBc at 3.0 V (project row: the thd row's limit at the middle stage's output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | corner (x_ss_125_3v0/spec/pd/x_ss_125_3v0) | host_ua (the host's 10 uA, unmoved), vddd_ua, out_pd_mv (the output held low) | 10, 0.1103, -0.01994 | | printed for the record |  |
+| pd | row pd_current | worst of the row | 0.0049665 uA at x_ss_125_3v0 | at most 1 uA (project row: the current at the IP's vdd pin in power-down) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake | worst of the row | 145.67 us at x_ss_125_3v0 | at most 200 us (project row: wake-up to 10 mV of the final output) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
 | pd | row pd_wake_code | worst of the row | 0  at x_ss_125_3v0 | 0 wrong bits (project row: the level-shifted lines after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| pd | row pd_wake_dc | worst of the row | 0.013538 mV at x_ss_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
-| ofsdac | corner (x_ss_125_3v0/spec/ofsdac/x_ss_125_3v0) | max_step_mv, mean_step_mv | 0.7001, 0.6989 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.69593 mV at x_ss_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| pd | row pd_wake_dc | worst of the row | 0.029469 mV at x_ss_125_3v0 | at most 15 mV (project row: |out - in| after wake-up) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_ss_125_3v0/spec/ofsdac/x_ss_125_3v0) | max_step_mv, mean_step_mv | 0.7005, 0.6989 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69503 mV at x_ss_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 
 ## x_sf_m40_3v0
 
 mos_sf: sf, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
+signoff sim: Not a sign-off. Schematic of capbank, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | powerup_mv | 3.702 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | powerup_end_mv | 1.634e-07 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | vddd_on_mv | 2.193e-07 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | powerup_mv | 4.465 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | powerup_end_mv | 5.271e-08 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | vddd_on_mv | 4.245e-07 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | delay_ns | 3.651 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_na | 0.0004484 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_pu_na | 0.0004484 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.405, 3.651 | | printed for the record |  |
-| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_vddd_na | 0.01296 | | printed for the record |  |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | delay_ns | 3.875 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_na | 0.0001518 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_pu_na | 0.0004079 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.452, 3.875 | | printed for the record |  |
+| levelup | corner (x_sf_m40_3v0/spec/levelup/x_sf_m40_3v0) | static_vddd_na | 0.01121 | | printed for the record |  |
 | capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_top_ns | 9.154 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_rc_n392_top_ns | 10.24 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
 | capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_rc_n392_ns | 4.413 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
@@ -249,8 +253,8 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_fixed_n99_pct | 0.2771 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.028, 1.025 | | printed for the record |  |
 | capbank | corner (x_sf_m40_3v0/spec/capbank/x_sf_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.1006 | | printed for the record |  |
-| ofsdac | corner (x_sf_m40_3v0/spec/ofsdac/x_sf_m40_3v0) | max_step_mv, mean_step_mv | 0.6974, 0.6965 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.69474 mV at x_sf_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_sf_m40_3v0/spec/ofsdac/x_sf_m40_3v0) | max_step_mv, mean_step_mv | 0.6977, 0.6965 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69416 mV at x_sf_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 | opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_1v00_db | 86.38 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 80.29 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_sf_m40_3v0/spec/opamp_range/x_sf_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 80.29, 87.55 | | printed for the record |  |
@@ -261,19 +265,19 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 mos_sf: sf, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
+signoff sim: Not a sign-off. Schematic of capbank.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | powerup_mv | 3.736 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | powerup_end_mv | 7.786e-07 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | vddd_on_mv | 8.255e-07 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | powerup_mv | 4.495 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | powerup_end_mv | 2.428e-07 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | vddd_on_mv | 6.585e-07 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | delay_ns | 2.989 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_na | 0.002249 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_pu_na | 0.002249 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | delay_rise_ns, delay_fall_ns | 0.9697, 2.989 | | printed for the record |  |
-| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_vddd_na | 0.02602 | | printed for the record |  |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | delay_ns | 3.146 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_na | 0.0007101 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_pu_na | 0.0009671 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | delay_rise_ns, delay_fall_ns | 0.9909, 3.146 | | printed for the record |  |
+| levelup | corner (x_sf_m40_3v6/spec/levelup/x_sf_m40_3v6) | static_vddd_na | 0.02274 | | printed for the record |  |
 | capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_top_ns | 4.617 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_rc_n392_top_ns | 4.871 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
 | capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_rc_n392_ns | 3.393 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
@@ -281,25 +285,25 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
 | capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_fixed_n99_pct | 0.2736 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.028, 1.025 | | printed for the record |  |
 | capbank | corner (x_sf_m40_3v6/spec/capbank/x_sf_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.0998 | | printed for the record |  |
-| ofsdac | corner (x_sf_m40_3v6/spec/ofsdac/x_sf_m40_3v6) | max_step_mv, mean_step_mv | 0.7138, 0.7127 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.71093 mV at x_sf_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_sf_m40_3v6/spec/ofsdac/x_sf_m40_3v6) | max_step_mv, mean_step_mv | 0.7136, 0.7127 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71123 mV at x_sf_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 
 ## x_sf_125_3v0
 
 mos_sf: sf, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_sf_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
+signoff sim: Not a sign-off. Schematic of capbank, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | powerup_mv | 9.403 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | powerup_end_mv | 0.0002858 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | vddd_on_mv | 0.000286 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | powerup_mv | 23.44 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | powerup_end_mv | 0.0002748 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | vddd_on_mv | 0.0002753 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | delay_ns | 5.71 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_na | 0.478 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_pu_na | 0.478 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | delay_rise_ns, delay_fall_ns | 1.944, 5.71 | | printed for the record |  |
+| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | delay_ns | 6.045 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_na | 0.4613 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_pu_na | 0.4613 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | delay_rise_ns, delay_fall_ns | 2.001, 6.045 | | printed for the record |  |
 | levelup | corner (x_sf_125_3v0/spec/levelup/x_sf_125_3v0) | static_vddd_na | 5.576 | | printed for the record |  |
 | capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_rc_n392_top_ns | 16.68 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_rc_n392_top_ns | 18.59 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
@@ -308,8 +312,8 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_fixed_n99_pct | 0.2811 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.029, 1.025 | | printed for the record |  |
 | capbank | corner (x_sf_125_3v0/spec/capbank/x_sf_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.1017 | | printed for the record |  |
-| ofsdac | corner (x_sf_125_3v0/spec/ofsdac/x_sf_125_3v0) | max_step_mv, mean_step_mv | 0.7037, 0.702 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.69891 mV at x_sf_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_sf_125_3v0/spec/ofsdac/x_sf_125_3v0) | max_step_mv, mean_step_mv | 0.7034, 0.702 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69879 mV at x_sf_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 | opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_1v00_db | 83.97 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 71.48 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_sf_125_3v0/spec/opamp_range/x_sf_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 71.48, 84.98 | | printed for the record |  |
@@ -320,19 +324,19 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 mos_sf: sf, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_sf_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
+signoff sim: Not a sign-off. Schematic of capbank.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | powerup_mv | 8.917 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | powerup_end_mv | 0.0002953 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | vddd_on_mv | 0.0002954 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | powerup_mv | 22.49 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | powerup_end_mv | 0.0002694 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | vddd_on_mv | 0.0002699 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | delay_ns | 4.63 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_na | 0.562 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_pu_na | 0.562 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | delay_rise_ns, delay_fall_ns | 1.347, 4.63 | | printed for the record |  |
-| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_vddd_na | 6.613 | | printed for the record |  |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | delay_ns | 4.87 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_na | 0.5181 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_pu_na | 0.5181 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | delay_rise_ns, delay_fall_ns | 1.373, 4.87 | | printed for the record |  |
+| levelup | corner (x_sf_125_3v6/spec/levelup/x_sf_125_3v6) | static_vddd_na | 6.611 | | printed for the record |  |
 | capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_top_ns | 8.872 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_rc_n392_top_ns | 9.479 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
 | capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_rc_n392_ns | 6.315 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
@@ -340,26 +344,26 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
 | capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_fixed_n99_pct | 0.2772 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.028, 1.025 | | printed for the record |  |
 | capbank | corner (x_sf_125_3v6/spec/capbank/x_sf_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.1008 | | printed for the record |  |
-| ofsdac | corner (x_sf_125_3v6/spec/ofsdac/x_sf_125_3v6) | max_step_mv, mean_step_mv | 0.7156, 0.7143 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.71261 mV at x_sf_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_sf_125_3v6/spec/ofsdac/x_sf_125_3v6) | max_step_mv, mean_step_mv | 0.7157, 0.7143 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71259 mV at x_sf_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 
 ## x_fs_m40_3v0
 
 mos_fs: fs, -40 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_m40_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
+signoff sim: Not a sign-off. Schematic of capbank, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | powerup_mv | 3.323 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | powerup_end_mv | 2.091e-09 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | vddd_on_mv | 5.18e-08 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | powerup_mv | 3.894 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | powerup_end_mv | 2.594e-09 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | vddd_on_mv | 3.646e-07 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | delay_ns | 3.638 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_na | 2.119e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_pu_na | 1.674e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.299, 3.638 | | printed for the record |  |
-| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_vddd_na | 0.004968 | | printed for the record |  |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | delay_ns | 3.871 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_na | 2.415e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_pu_na | 0.0003036 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | delay_rise_ns, delay_fall_ns | 1.329, 3.871 | | printed for the record |  |
+| levelup | corner (x_fs_m40_3v0/spec/levelup/x_fs_m40_3v0) | static_vddd_na | 0.004387 | | printed for the record |  |
 | capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_top_ns | 7.854 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_rc_n392_top_ns | 8.574 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
 | capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_rc_n392_ns | 4.043 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
@@ -367,8 +371,8 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_fixed_n99_pct | 0.2757 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.028, 1.025 | | printed for the record |  |
 | capbank | corner (x_fs_m40_3v0/spec/capbank/x_fs_m40_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.1001 | | printed for the record |  |
-| ofsdac | corner (x_fs_m40_3v0/spec/ofsdac/x_fs_m40_3v0) | max_step_mv, mean_step_mv | 0.6988, 0.6978 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.69603 mV at x_fs_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_fs_m40_3v0/spec/ofsdac/x_fs_m40_3v0) | max_step_mv, mean_step_mv | 0.6989, 0.6978 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.69549 mV at x_fs_m40_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 | opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_1v00_db | 86.01 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 80.76 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_fs_m40_3v0/spec/opamp_range/x_fs_m40_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 80.76, 87.13 | | printed for the record |  |
@@ -379,19 +383,19 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 mos_fs: fs, -40 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_m40_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_m40_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
+signoff sim: Not a sign-off. Schematic of capbank.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | powerup_mv | 3.358 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | powerup_end_mv | 1.133e-08 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | vddd_on_mv | 5.528e-08 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | powerup_mv | 3.935 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | powerup_end_mv | 5.681e-09 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | vddd_on_mv | 4.18e-07 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | delay_ns | 2.981 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_na | 4.942e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_pu_na | 4.945e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | delay_rise_ns, delay_fall_ns | 0.9883, 2.981 | | printed for the record |  |
-| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_vddd_na | 0.00971 | | printed for the record |  |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | delay_ns | 3.155 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_na | 3.565e-05 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_pu_na | 0.0003198 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | delay_rise_ns, delay_fall_ns | 1.007, 3.155 | | printed for the record |  |
+| levelup | corner (x_fs_m40_3v6/spec/levelup/x_fs_m40_3v6) | static_vddd_na | 0.008558 | | printed for the record |  |
 | capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_top_ns | 4.27 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_rc_n392_top_ns | 4.469 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
 | capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_rc_n392_ns | 3.159 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
@@ -399,26 +403,26 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
 | capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_fixed_n99_pct | 0.272 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.7, 1.028, 1.025 | | printed for the record |  |
 | capbank | corner (x_fs_m40_3v6/spec/capbank/x_fs_m40_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.5, 1.005, 1.004, 0.09926 | | printed for the record |  |
-| ofsdac | corner (x_fs_m40_3v6/spec/ofsdac/x_fs_m40_3v6) | max_step_mv, mean_step_mv | 0.715, 0.7142 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.7125 mV at x_fs_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_fs_m40_3v6/spec/ofsdac/x_fs_m40_3v6) | max_step_mv, mean_step_mv | 0.7151, 0.7142 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71253 mV at x_fs_m40_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 
 ## x_fs_125_3v0
 
 mos_fs: fs, 125 C, 3.0 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac opamp_range --corner x_fs_125_3v0 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v0`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
+signoff sim: Not a sign-off. Schematic of capbank, opamp.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | powerup_mv | 3.619 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | powerup_end_mv | 0.0001028 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | vddd_on_mv | 0.0001029 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | powerup_mv | 7.176 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | powerup_end_mv | 0.0001014 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | vddd_on_mv | 0.0001019 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | delay_ns | 5.693 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_na | 0.4956 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_pu_na | 0.4423 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | delay_rise_ns, delay_fall_ns | 1.791, 5.693 | | printed for the record |  |
-| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_vddd_na | 1.375 | | printed for the record |  |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | delay_ns | 6.051 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_na | 0.4954 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_pu_na | 0.4401 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | delay_rise_ns, delay_fall_ns | 1.83, 6.051 | | printed for the record |  |
+| levelup | corner (x_fs_125_3v0/spec/levelup/x_fs_125_3v0) | static_vddd_na | 1.373 | | printed for the record |  |
 | capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_top_ns | 14.72 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_rc_n392_top_ns | 16.13 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
 | capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_rc_n392_ns | 7.8 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
@@ -426,8 +430,8 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 | capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_fixed_n99_pct | 0.2797 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.029, 1.025 | | printed for the record |  |
 | capbank | corner (x_fs_125_3v0/spec/capbank/x_fs_125_3v0) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.1012 | | printed for the record |  |
-| ofsdac | corner (x_fs_125_3v0/spec/ofsdac/x_fs_125_3v0) | max_step_mv, mean_step_mv | 0.7044, 0.703 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.70036 mV at x_fs_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_fs_125_3v0/spec/ofsdac/x_fs_125_3v0) | max_step_mv, mean_step_mv | 0.7043, 0.703 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.70006 mV at x_fs_125_3v0 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 | opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_1v00_db | 83.6 | >= 70 dB | Maulden architecture, Blocks, opamp: DC gain >= 70 dB (its budget, stated at the worst corner); here open loop, as a loaded follower at 1.0 V, the stages' operating point, at 3.0 V | pass |
 | opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_range_db (least of the two ends) | 76.05 | | rows opamp_range_gain, below |  |
 | opamp_range | vdd 3.0 (x_fs_125_3v0/spec/opamp_range/x_fs_125_3v0_vdd_3.0) | a0_0v35_db, a0_1v65_db (open-loop DC gain at the ends of the range) | 76.05, 84.51 | | printed for the record |  |
@@ -438,19 +442,19 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac, opamp.
 
 mos_fs: fs, 125 C, 3.6 V, vddd 1.32 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup capbank ofsdac --corner x_fs_125_3v6 --samples 0 -j 3 --out build/crossings-runs/x_fs_125_3v6`.
 
-signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
+signoff sim: Not a sign-off. Schematic of capbank.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | powerup_mv | 3.51 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | powerup_end_mv | 0.0001036 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | vddd_on_mv | 0.0001037 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | powerup_mv | 6.884 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | powerup_end_mv | 9.923e-05 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | vddd_on_mv | 9.973e-05 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
 | levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | delay_ns | 4.631 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_na | 0.635 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_pu_na | 0.5431 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | delay_rise_ns, delay_fall_ns | 1.351, 4.631 | | printed for the record |  |
-| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_vddd_na | 1.572 | | printed for the record |  |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | delay_ns | 4.893 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_na | 0.6344 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_pu_na | 0.5352 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | delay_rise_ns, delay_fall_ns | 1.374, 4.893 | | printed for the record |  |
+| levelup | corner (x_fs_125_3v6/spec/levelup/x_fs_125_3v6) | static_vddd_na | 1.568 | | printed for the record |  |
 | capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_top_ns | 8.174 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): each group's R*C <= 25 ns at its worst corner; here the capacitance-weighted mean at N = 392 of the smallest bank (C2 of the Q = 1.932 stage), hot at 1.65 V, the top of the signal range 0.35-1.65 V | pass |
 | capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_rc_n392_top_ns | 8.678 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, C1-type bank, hot at 1.65 V | pass |
 | capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_rc_n392_ns | 5.826 | <= 25 ns | Maulden architecture, Blocks, capbank (revision 4): the same, smallest bank, hot at 1.0 V | pass |
@@ -458,50 +462,86 @@ signoff sim: Not a sign-off. Schematic of levelup, capbank, bias, ofsdac.
 | capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_fixed_n99_pct | 0.2755 | <= 0.5 % | Maulden architecture, Blocks, capbank: fixed capacitance on hot <= 0.5% of C2 at N = 99 | pass |
 | capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b2_cu_ff, b2_ratio_n99, b2_ratio_n392 | 13.71, 1.028, 1.025 | | printed for the record |  |
 | capbank | corner (x_fs_125_3v6/spec/capbank/x_fs_125_3v6) | b1_cu_ff, b1_ratio_n99, b1_ratio_n392, b1_fixed_n99_pct | 257.6, 1.005, 1.004, 0.1002 | | printed for the record |  |
-| ofsdac | corner (x_fs_125_3v6/spec/ofsdac/x_fs_125_3v6) | max_step_mv, mean_step_mv | 0.7168, 0.7154 | | printed for the record |  |
-| ofsdac | row ofs_monotonic | worst of the row | 0.71366 mV at x_fs_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met on the schematic |
+| ofsdac | corner (x_fs_125_3v6/spec/ofsdac/x_fs_125_3v6) | max_step_mv, mean_step_mv | 0.7171, 0.7153 | | printed for the record |  |
+| ofsdac | row ofs_monotonic | worst of the row | 0.71336 mV at x_fs_125_3v6 | at least 0.25 mV (project row: the offset DAC's least step, monotonic) | signoff/maulden.toml, the project's row (signoff's status) | met |
 
 ## x_ff_125_3v6_rcwcs
 
 passives against transistors: ff, 125 C, 3.6 V, vddd 1.32 V, R and C wcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ff_125_3v6_rcwcs --samples 0 -j 3 --out build/crossings-runs/x_ff_125_3v6_rcwcs`.
 
-signoff sim: Not a sign-off. Schematic of opamp, bias, ofsdac, capbank, levelup and 1 more.
+signoff sim: Not a sign-off. Schematic of opamp, capbank, capcode.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | trim_t | -20 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_22k/32k/42k/52k_pct | 1.477, 1.278, 1.223, 2.203 | | printed for the record |  |
-| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_pct (largest absolute error) | 2.203 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | trim_t | -20 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_22k/32k/42k/52k_pct | -1.601, -1.826, -1.882, -0.9995 | | printed for the record |  |
-| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_pct (largest absolute error) | 1.882 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | trim_t | -20 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_22k/32k/42k/52k_pct | 0.4936, 0.2743, 0.2283, 1.138 | | printed for the record |  |
-| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_pct (largest absolute error) | 1.138 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
-| fc | row fc_27c_tt | worst of the row | 1.1383 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_27c | worst of the row | 1.1383 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
-| fc | row fc_temp | worst of the row | 2.203 % at x_ff_125_3v6_rcwcs temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | trim_t | -19 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_22k/32k/42k/52k_pct | -0.09205, -0.1228, 0.03176, 0.6973 | | printed for the record |  |
+| fc | temp -40 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_-40) | err_pct (largest absolute error) | 0.6973 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | trim_t | -19 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_22k/32k/42k/52k_pct | -3.147, -3.209, -3.077, -2.404 | | printed for the record |  |
+| fc | temp 125 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_125) | err_pct (largest absolute error) | 3.209 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | trim_t | -19 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_22k/32k/42k/52k_pct | -1.095, -1.149, -0.9949, -0.292 | | printed for the record |  |
+| fc | temp 27 (x_ff_125_3v6_rcwcs/spec/fc/x_ff_125_3v6_rcwcs_temp_27) | err_pct (largest absolute error) | 1.149 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
+| fc | row fc_27c_tt | worst of the row | 1.1486 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_27c | worst of the row | 1.1486 % at x_ff_125_3v6_rcwcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+| fc | row fc_temp | worst of the row | 3.2086 % at x_ff_125_3v6_rcwcs temp=125 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 
 ## x_ss_m40_3v0_rcbcs
 
 passives against transistors: ss, -40 C, 3.0 V, vddd 1.08 V, R and C bcs; trim at 27 C, fc at 27, -40 and 125 C.  Command: `signoff sim crossings/maulden_crossings.toml fc --corner x_ss_m40_3v0_rcbcs --samples 0 -j 3 --out build/crossings-runs/x_ss_m40_3v0_rcbcs`.
 
-signoff sim: Not a sign-off. Schematic of opamp, bias, ofsdac, capbank, levelup and 1 more.
+signoff sim: Not a sign-off. Schematic of opamp, capbank, capcode.
 
 | Bench | Run | Figure | Value | Limit | Source of the limit | Result |
 |---|---|---|---|---|---|---|
 | fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | trim_t | 15 | | printed for the record |  |
-| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_22k/32k/42k/52k_pct | 2.87, 0.8906, 1.191, 1.184 | | printed for the record |  |
+| fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_22k/32k/42k/52k_pct | 2.87, 0.8906, 1.192, 1.184 | | printed for the record |  |
 | fc | temp -40 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_-40) | err_pct (largest absolute error) | 2.87 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | trim_t | 15 | | printed for the record |  |
 | fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_22k/32k/42k/52k_pct | -0.291, -2.207, -1.943, -2.002 | | printed for the record |  |
 | fc | temp 125 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_125) | err_pct (largest absolute error) | 2.207 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | trim_t | 15 | | printed for the record |  |
-| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_22k/32k/42k/52k_pct | 1.821, -0.1025, 0.1766, 0.1465 | | printed for the record |  |
+| fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_22k/32k/42k/52k_pct | 1.821, -0.1025, 0.1767, 0.1467 | | printed for the record |  |
 | fc | temp 27 (x_ss_m40_3v0_rcbcs/spec/fc/x_ss_m40_3v0_rcbcs_temp_27) | err_pct (largest absolute error) | 1.821 | | rows fc_27c_tt, fc_27c, fc_temp, below |  |
 | fc | row fc_27c_tt | worst of the row | 1.8207 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: typical corner alone; applied here by --corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | fc | row fc_27c | worst of the row | 1.8207 % at x_ss_m40_3v0_rcbcs temp=27 | at most 3% at 27 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
 | fc | row fc_temp | worst of the row | 2.8699 % at x_ss_m40_3v0_rcbcs temp=-40 | at most 8% at -40 C and 125 C (specification: every corner) | Maulden specification, Limits (signoff's status) | met on the schematic |
+
+## x_sf_m40_3v6_vddd1v08
+
+the level shifter's worst case: sf, -40 C, 3.6 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup --corner x_sf_m40_3v6_vddd1v08 --samples 0 -j 3 --out build/crossings-runs/x_sf_m40_3v6_vddd1v08`.
+
+signoff sim: Not a sign-off. Configured netlists.
+
+| Bench | Run | Figure | Value | Limit | Source of the limit | Result |
+|---|---|---|---|---|---|---|
+| levelup | corner (x_sf_m40_3v6_vddd1v08/spec/levelup/x_sf_m40_3v6_vddd1v08) | powerup_mv | 4.495 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_sf_m40_3v6_vddd1v08/spec/levelup/x_sf_m40_3v6_vddd1v08) | powerup_end_mv | 2.428e-07 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_sf_m40_3v6_vddd1v08/spec/levelup/x_sf_m40_3v6_vddd1v08) | vddd_on_mv | 5.829e-07 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_sf_m40_3v6_vddd1v08/spec/levelup/x_sf_m40_3v6_vddd1v08) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
+| levelup | corner (x_sf_m40_3v6_vddd1v08/spec/levelup/x_sf_m40_3v6_vddd1v08) | delay_ns | 3.315 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_sf_m40_3v6_vddd1v08/spec/levelup/x_sf_m40_3v6_vddd1v08) | static_na | 0.0007101 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_sf_m40_3v6_vddd1v08/spec/levelup/x_sf_m40_3v6_vddd1v08) | static_pu_na | 0.0009671 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_sf_m40_3v6_vddd1v08/spec/levelup/x_sf_m40_3v6_vddd1v08) | delay_rise_ns, delay_fall_ns | 1.527, 3.315 | | printed for the record |  |
+| levelup | corner (x_sf_m40_3v6_vddd1v08/spec/levelup/x_sf_m40_3v6_vddd1v08) | static_vddd_na | 0.01121 | | printed for the record |  |
+
+## x_sf_125_3v6_vddd1v08
+
+the level shifter's worst case: sf, 125 C, 3.6 V, vddd 1.08 V, typical R and C.  Command: `signoff sim crossings/maulden_crossings.toml levelup --corner x_sf_125_3v6_vddd1v08 --samples 0 -j 3 --out build/crossings-runs/x_sf_125_3v6_vddd1v08`.
+
+signoff sim: Not a sign-off. Configured netlists.
+
+| Bench | Run | Figure | Value | Limit | Source of the limit | Result |
+|---|---|---|---|---|---|---|
+| levelup | corner (x_sf_125_3v6_vddd1v08/spec/levelup/x_sf_125_3v6_vddd1v08) | powerup_mv | 22.49 | <= 300 mV | levelup bench's criterion: o below 0.3 V while vddd is absent (R5) | pass |
+| levelup | corner (x_sf_125_3v6_vddd1v08/spec/levelup/x_sf_125_3v6_vddd1v08) | powerup_end_mv | 0.0002694 | <= 300 mV | levelup bench's criterion: o settled to 0 at 100 us, vddd absent (R5) | pass |
+| levelup | corner (x_sf_125_3v6_vddd1v08/spec/levelup/x_sf_125_3v6_vddd1v08) | vddd_on_mv | 0.0002698 | <= 300 mV | levelup bench's criterion: o stays 0 as vddd arrives with i = 0 (R5) | pass |
+| levelup | corner (x_sf_125_3v6_vddd1v08/spec/levelup/x_sf_125_3v6_vddd1v08) | o_high_mv | 0 | <= 300 mV | this report's criterion for switching: o within 0.3 V of vdd with i = 1 (no limit in the architecture) | pass |
+| levelup | corner (x_sf_125_3v6_vddd1v08/spec/levelup/x_sf_125_3v6_vddd1v08) | delay_ns | 5.076 | measured | switching: both edges measured (no delay limit in the architecture; the code pins are static) | pass |
+| levelup | corner (x_sf_125_3v6_vddd1v08/spec/levelup/x_sf_125_3v6_vddd1v08) | static_na | 0.5181 | <= 556 nA | Maulden architecture, Budgets, Supply current: level shifters and leakage <= 5 uA, 5 uA / 9 shifters | pass |
+| levelup | corner (x_sf_125_3v6_vddd1v08/spec/levelup/x_sf_125_3v6_vddd1v08) | static_pu_na | 0.5181 | <= 556 nA | Maulden architecture, Budgets, Supply current: the same share, vddd absent | pass |
+| levelup | corner (x_sf_125_3v6_vddd1v08/spec/levelup/x_sf_125_3v6_vddd1v08) | delay_rise_ns, delay_fall_ns | 2.115, 5.076 | | printed for the record |  |
+| levelup | corner (x_sf_125_3v6_vddd1v08/spec/levelup/x_sf_125_3v6_vddd1v08) | static_vddd_na | 5.576 | | printed for the record |  |
 
 ## Misses and failures
 
