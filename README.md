@@ -270,6 +270,7 @@ packages installed by hand were removed (pip uninstall), 8 cores, nothing else r
 |---|---|
 | .ci/run, wall | 1,514 s (25.2 minutes; the aim is at most 30) |
 | .ci/run, CPU (user + sys of every process) | 8,909 s (148.5 minutes; at most 160, so that a two-core machine ends within about 90 minutes) |
+| the same on commit 51bbc05 (the docs of this run added; 2026-12-26, 02:00 to 02:25 UTC) | 1,510 s wall, 8,848 s CPU (147.5 minutes); every configuration's values.csv equal to 2216d79's |
 | signoff/maulden.toml: spec check (every bench, corner and sample, side by side) | 1,013 s |
 | signoff/maulden.toml: faults (5 patched copies; the op-amp's three redraw the blocks) | 315 s |
 | each drawn block's own configuration (DRC, LVS, extraction, its row, its fault) | 40-45 s a stage, 5-30 s a peripheral block |
