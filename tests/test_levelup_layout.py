@@ -30,12 +30,17 @@ def size(run):
     return float(m.group(1)), float(m.group(2))
 
 
-def test_draws_the_cell_with_its_ports(tmp_path):
+def drawn(tmp_path):
+    """The unedited cell drawn in tmp_path: (its layout, its top cell)."""
     run = draw(tmp_path)
     assert run.returncode == 0, run.stderr
     ly = db.Layout()
     ly.read(str(tmp_path / "build/layout/levelup.gds"))
-    top = ly.top_cell()
+    return ly, ly.top_cell()
+
+
+def test_draws_the_cell_with_its_ports(tmp_path):
+    ly, top = drawn(tmp_path)
     assert top.name == "levelup"
     texts = {s.text.string for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text()}
     assert texts == {"i", "o", "vddd", "vdd", "vss"}
@@ -60,11 +65,7 @@ def test_the_two_wells_keep_their_different_net_spacing(tmp_path):
     # nets (signoff/pending, kit_drc_diff_net_wells); this measures them on the drawn shifter, whose two
     # NWells are the vddd well of the input inverter and the vdd well of the latch and output:
     # NW.b1, 1.8 um between the wells; NBL.c, 3.2 um between their tie bars' nBuLay.
-    run = draw(tmp_path)
-    assert run.returncode == 0, run.stderr
-    ly = db.Layout()
-    ly.read(str(tmp_path / "build/layout/levelup.gds"))
-    top = ly.top_cell()
+    ly, top = drawn(tmp_path)
     dbu = ly.dbu
 
     def pieces(layer, datatype):
