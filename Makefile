@@ -13,8 +13,9 @@
 #   make biquads    re-type cells/biquad_*.spice from cells/gen_biquads.py
 #   make layout     draw every analog block: the three biquads (layout/biquad.py STAGE) and the bias block,
 #                   the offset DAC and the level shifter (layout/bias.py, ofsdac.py, levelup.py) into
-#                   build/layout/BLOCK.gds, and the IP's MIM and core area from them (layout/plot_layout.py
-#                   --mim: build/layout/mim.txt)
+#                   build/layout/BLOCK.gds, and the IP's MIM and the drawn blocks' area from them
+#                   (layout/plot_layout.py --mim: build/layout/mim.txt; the core with the code logic's
+#                   estimate is the area bench's, --core)
 #   make drawn      their own sign-off: DRC, LVS and each block's row on its extraction (signoff/BLOCK.toml)
 #   make rules      the project's own LU.b and wide-line spacings on every build/layout/BLOCK.gds (doc/rules.md)
 #   make crossings  each block's shortest bench once at the corner crossings, outside CI
